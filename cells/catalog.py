@@ -1,0 +1,34 @@
+import dataclasses
+
+
+@dataclasses.dataclass(frozen=True)
+class Entry:
+    """One catalogue cell: the primitive, its parameters, and what the layout check holds it to."""
+
+    name: str
+    primitive: str
+    params: dict
+    ring: str = None  # kind of the ring the cell must carry: "p", "n" or None
+    dummies: tuple = ()  # rows that carry dummies, as (device kind, row name)
+
+
+CATALOG = [
+    # switch-resistor segments; the switch widths give a switch share near one half at tt
+    Entry("sr_small", "switch_resistor", dict(res_w=0.5, res_l=2.0, switch_w=0.66, switch_l=0.45)),
+    Entry("sr_medium", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.47, switch_l=0.45)),
+    Entry("sr_large", "switch_resistor", dict(res_w=2.0, res_l=10.0, switch_w=1.16, switch_l=0.9)),
+    Entry("sr_medium_pring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.47, switch_l=0.45, ring="p"), ring="p"),
+    Entry("sr_medium_nring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.47, switch_l=0.45, ring="n"), ring="n"),
+
+    # bare guard rings
+    Entry("gr_p_small", "guard_ring", dict(kind="p", inner_width=2.0, inner_height=2.0), ring="p"),
+    Entry("gr_n_medium", "guard_ring", dict(kind="n", inner_width=6.0, inner_height=4.0), ring="n"),
+    Entry("gr_p_large", "guard_ring", dict(kind="p", inner_width=12.0, inner_height=10.0, ring_width=0.6), ring="p"),
+]
+
+
+def entry(name):
+    for one in CATALOG:
+        if one.name == name:
+            return one
+    raise KeyError(f"no catalogue cell {name}")

@@ -1,0 +1,54 @@
+import klayout.db as db
+
+from . import tech
+from .geometry import Box
+
+LIBRARY = "SG13_dev"
+
+
+def microns(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+class Placed:
+    """A PCell instance and the boxes of its layers in the parent's coordinates."""
+
+    def __init__(self, layout, instance):
+        self.layout = layout
+        self.instance = instance
+
+    def boxes(self, name):
+        layer, datatype = tech.layer(name)
+        index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return []
+        found = []
+        shapes = self.instance.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                found.append(Box.of(shape.dbbox().transformed(self.instance.dcplx_trans * shapes.dtrans())))
+            shapes.next()
+        return sorted(found, key=lambda box: (box.left, box.bottom))
+
+    @property
+    def bbox(self):
+        return Box.of(self.instance.dbbox())
+
+
+def place(layout, parent, name, params, x=0.0, y=0.0, mirror=False):
+    """An SG13_dev PCell placed with its origin at (x, y); mirror flips it about the x axis."""
+    tech.load_device_library()
+    master = layout.create_cell(name, LIBRARY, {key: str(value) for key, value in params.items()})
+    if master is None:
+        raise tech.KitError(f"{LIBRARY} has no PCell {name}")
+    trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
+    return Placed(layout, parent.insert(db.DCellInstArray(master.cell_index(), trans)))
+
+
+def nmos_hv(layout, parent, w, l, x=0.0, y=0.0, mirror=False):
+    return place(layout, parent, "nmosHV", {"w": microns(w), "l": microns(l), "ng": "1"}, x, y, mirror)
+
+
+def rhigh(layout, parent, w, l, x=0.0, y=0.0):
+    return place(layout, parent, "rhigh", {"w": microns(w), "l": microns(l), "b": "0"}, x, y)

@@ -1,0 +1,118 @@
+from .. import devices, limits, tech
+from ..geometry import Box
+from ..netlist import Subcircuit
+from ..primitive import Primitive
+from ..route import Drawer
+from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, minimum_width, thick_oxide
+
+PORTS = ["p", "n", "g", "b"]
+DEVICE_GAP = 0.4
+TAP_GAP = 0.5
+TAP_SIZE = 0.8
+
+
+def _gate_contact(drawer, switch, upward):
+    """A poly pad and contact at one end of a single-finger switch's gate; returns the Metal1 pad."""
+    active = _active(switch)
+    gate = switch.boxes("GatPoly.drawing")[0]
+    size, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
+    x, _ = gate.center
+    space = tech.rule("Cnt_e") + 0.01
+    if upward:
+        cut = Box(x - size / 2, active.top + space, x + size / 2, active.top + space + size)
+        poly = Box(gate.left, active.top, gate.right, cut.top + enclosure)
+    else:
+        cut = Box(x - size / 2, active.bottom - space - size, x + size / 2, active.bottom - space)
+        poly = Box(gate.left, cut.bottom - enclosure, gate.right, active.bottom)
+    drawer.rect("GatPoly.drawing", poly)
+    drawer.rect("Cont.drawing", cut)
+    return drawer.rect("Metal1.drawing", cut.grown(tech.rule("M1_c1")))
+
+
+def _active(placed):
+    boxes = placed.boxes("Activ.drawing")
+    extent = boxes[0]
+    for box in boxes[1:]:
+        extent = extent.joined(box)
+    return extent
+
+
+def _columns(placed):
+    """Source and drain Metal1 columns of a single-finger device, left to right."""
+    columns = [box for box in placed.boxes("Metal1.drawing") if box.height > 0.3 or box.width < 0.3]
+    return sorted(columns, key=lambda box: box.left)[:2]
+
+
+def check(res_w, res_l, switch_w, switch_l):
+    limits.size("res_w", res_w, limits.device_minimum("rhigh", "Wmin"))
+    limits.size("res_l", res_l, limits.device_minimum("rhigh", "Lmin"))
+    limits.size("switch_w", switch_w, limits.device_minimum("nmosHV", "Wmin"))
+    limits.size("switch_l", switch_l, limits.device_minimum("nmosHV", "Lmin"))
+
+
+def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, ring_width=None, ring_inner=None):
+    """An rhigh resistor between two triode sg13_hv_nmos switches, with ports p n g b."""
+    check(res_w, res_l, switch_w, switch_l)
+    if ring is not None:
+        limits.choice("ring", ring, RING_KINDS)
+    ports = list(PORTS) + (["ring"] if ring == "n" else [])
+    cell = layout.create_cell(name)
+    drawer = Drawer(layout, cell)
+
+    # switch at the p end
+    lower = devices.nmos_hv(layout, cell, switch_w, switch_l)
+    lower_pad = _gate_contact(drawer, lower, upward=True)
+    lower_outer, lower_inner = _columns(lower)
+    lower_top = lower.bbox.top
+
+    # resistor above it, its lower head over the inner column
+    resistor_x = lower_inner.left - 0.02
+    resistor_y = lower_top + DEVICE_GAP + (tech.rule("Rhi_c") + 0.43)
+    resistor = devices.rhigh(layout, cell, res_w, res_l, resistor_x, resistor_y)
+    heads = sorted(resistor.boxes("Metal1.drawing"), key=lambda box: box.bottom)
+    low_head, high_head = heads[0], heads[-1]
+    drawer.rect("Metal1.drawing", Box(lower_inner.left, lower_inner.top - 0.1, lower_inner.right, low_head.top))
+
+    # switch at the n end, mirrored so that its gate faces the resistor
+    upper_bottom = resistor.bbox.top + DEVICE_GAP + (lower_top - _active(lower).top)
+    upper = devices.nmos_hv(layout, cell, switch_w, switch_l, 0, upper_bottom + switch_w, mirror=True)
+    upper_pad = _gate_contact(drawer, upper, upward=False)
+    upper_outer, upper_inner = _columns(upper)
+    drawer.rect("Metal1.drawing", Box(upper_inner.left, high_head.bottom, upper_inner.right, upper_inner.bottom + 0.1))
+
+    # gate wire between the two pads
+    wire = drawer.rect("Metal1.drawing", Box(lower_pad.left, lower_pad.bottom, lower_pad.right, upper_pad.top))
+
+    # ports, on outer columns grown away from the resistor to the kit's least Metal1 area
+    reach = max(0.0, tech.rule("M1_d") / lower_outer.width - lower_outer.height)
+    drawer.pin("Metal1", Box(lower_outer.left, lower_outer.bottom - reach, lower_outer.right, lower_outer.top), "p")
+    drawer.pin("Metal1", Box(upper_outer.left, upper_outer.bottom, upper_outer.right, upper_outer.top + reach), "n")
+    x, y = wire.center
+    drawer.pin("Metal1", Box(wire.left, y - 0.2, wire.right, y + 0.2), "g")
+
+    contents = Box.of(cell.dbbox())
+    if ring == "p":
+        extent = around(drawer, contents, "p", ring_width or minimum_width(), ring_inner, "b")
+    else:
+        tap = _substrate_tap(drawer, _active(lower))
+        extent = contents.joined(tap)
+        if ring == "n":
+            extent = around(drawer, extent, "n", ring_width or minimum_width(), ring_inner, "b")
+    thick_oxide(drawer, extent)
+
+    subcircuit = Subcircuit(name, ports)
+    subcircuit.mos("sg13_hv_nmos", "p", "g", "lo", "b", switch_w, switch_l)
+    subcircuit.resistor("rhigh", "lo", "hi", "b", res_w, res_l)
+    subcircuit.mos("sg13_hv_nmos", "n", "g", "hi", "b", switch_w, switch_l)
+    return Primitive(cell, subcircuit.text(), ports)
+
+
+def _substrate_tap(drawer, active):
+    """A p+ substrate tie left of the lower switch, labelled b."""
+    right = active.left - TAP_GAP - 0.27
+    tap = Box(right - TAP_SIZE, active.bottom, right, active.bottom + TAP_SIZE)
+    drawer.rect("Activ.drawing", tap)
+    drawer.rect("pSD.drawing", tap.grown(IMPLANT_MARGIN))
+    drawer.contacts(tap.grown(-tech.rule("Cnt_c")))
+    drawer.pin("Metal1", tap.grown(-0.05), "b")
+    return tap.grown(IMPLANT_MARGIN)
