@@ -1,5 +1,5 @@
 from .. import devices, limits, tech
-from ..geometry import Box
+from ..geometry import Box, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive
 from ..route import Drawer
@@ -35,6 +35,11 @@ def _active(placed):
     for box in boxes[1:]:
         extent = extent.joined(box)
     return extent
+
+
+def _reach(column):
+    """How far a column must grow to reach the kit's least Metal1 area, rounded up to the grid."""
+    return max(0.0, snap_up(tech.rule("M1_d") / column.width - column.height + tech.grid() / 2))
 
 
 def _columns(placed):
@@ -84,9 +89,9 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
     wire = drawer.rect("Metal1.drawing", Box(lower_pad.left, lower_pad.bottom, lower_pad.right, upper_pad.top))
 
     # ports, on outer columns grown away from the resistor to the kit's least Metal1 area
-    reach = max(0.0, tech.rule("M1_d") / lower_outer.width - lower_outer.height)
-    drawer.pin("Metal1", Box(lower_outer.left, lower_outer.bottom - reach, lower_outer.right, lower_outer.top), "p")
-    drawer.pin("Metal1", Box(upper_outer.left, upper_outer.bottom, upper_outer.right, upper_outer.top + reach), "n")
+    lower_reach, upper_reach = _reach(lower_outer), _reach(upper_outer)
+    drawer.pin("Metal1", Box(lower_outer.left, lower_outer.bottom - lower_reach, lower_outer.right, lower_outer.top), "p")
+    drawer.pin("Metal1", Box(upper_outer.left, upper_outer.bottom, upper_outer.right, upper_outer.top + upper_reach), "n")
     x, y = wire.center
     drawer.pin("Metal1", Box(wire.left, y - 0.2, wire.right, y + 0.2), "g")
 
