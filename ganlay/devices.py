@@ -52,3 +52,11 @@ def nmos_hv(layout, parent, w, l, x=0.0, y=0.0, mirror=False):
 
 def rhigh(layout, parent, w, l, x=0.0, y=0.0):
     return place(layout, parent, "rhigh", {"w": microns(w), "l": microns(l), "b": "0"}, x, y)
+
+
+def ptap1(layout, parent, w=0.78, l=0.78, x=0.0, y=0.0):
+    return place(layout, parent, "ptap1", {"w": microns(w), "l": microns(l)}, x, y)
+
+
+def ntap1(layout, parent, w=0.78, l=0.78, x=0.0, y=0.0):
+    return place(layout, parent, "ntap1", {"w": microns(w), "l": microns(l)}, x, y)

@@ -2,7 +2,7 @@ from .. import limits, tech
 from ..errors import ParameterError
 from ..geometry import Box, snap_up
 from ..netlist import Subcircuit
-from ..primitive import Primitive
+from ..primitive import Primitive, generator
 from ..route import Drawer
 
 KINDS = ("p", "n")
@@ -76,6 +76,7 @@ def thick_oxide(drawer, extent):
     drawer.rect("ThickGateOx.drawing", extent.grown(tech.rule("TGO_a")))
 
 
+@generator
 def guard_ring(layout, name, kind, inner_width, inner_height, ring_width=None):
     """A closed p+ substrate ring or n+ n-well ring with one port, ring."""
     width = minimum_width() if ring_width is None else ring_width

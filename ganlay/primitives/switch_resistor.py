@@ -1,9 +1,9 @@
 from .. import devices, limits, tech
 from ..geometry import Box, snap_up
 from ..netlist import Subcircuit
-from ..primitive import Primitive
+from ..primitive import Primitive, generator
 from ..route import Drawer
-from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, minimum_width, thick_oxide
+from .guard_ring import KINDS as RING_KINDS, around, minimum_width, thick_oxide
 
 PORTS = ["p", "n", "g", "b"]
 DEVICE_GAP = 0.4
@@ -55,6 +55,7 @@ def check(res_w, res_l, switch_w, switch_l):
     limits.size("switch_l", switch_l, limits.device_minimum("nmosHV", "Lmin"))
 
 
+@generator
 def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, ring_width=None, ring_inner=None):
     """An rhigh resistor between two triode sg13_hv_nmos switches, with ports p n g b."""
     check(res_w, res_l, switch_w, switch_l)
@@ -113,11 +114,9 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
 
 
 def _substrate_tap(drawer, active):
-    """A p+ substrate tie left of the lower switch, labelled b."""
+    """A ptap1 substrate tie left of the lower switch, labelled b."""
     right = active.left - TAP_GAP - 0.27
-    tap = Box(right - TAP_SIZE, active.bottom, right, active.bottom + TAP_SIZE)
-    drawer.rect("Activ.drawing", tap)
-    drawer.rect("pSD.drawing", tap.grown(IMPLANT_MARGIN))
-    drawer.contacts(tap.grown(-tech.rule("Cnt_c")))
-    drawer.pin("Metal1", tap.grown(-0.05), "b")
-    return tap.grown(IMPLANT_MARGIN)
+    tap = devices.ptap1(drawer.layout, drawer.cell, TAP_SIZE, TAP_SIZE, right - TAP_SIZE, active.bottom)
+    metal = max(tap.boxes("Metal1.drawing"), key=lambda box: box.width * box.height)
+    drawer.pin("Metal1", metal, "b")
+    return tap.bbox.joined(tap.boxes("pSD.drawing")[0])

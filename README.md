@@ -1,0 +1,48 @@
+# ganlay
+
+ganlay is a Python library of analog layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rhigh, rppd and cap_cmim), and the blocks built from them. Each primitive is drawn with `klayout.db` and the kit's SG13_dev PCells, and one call returns the cell, its SPICE subcircuit and its port list. The subcircuit is written from the same parameters as the layout, never extracted from it. The first block is a 3-bit IF programmable gain amplifier for receivers that duty-cycle their IF strip.
+
+## Set-up
+
+On a fresh machine two commands do all of the set-up and checking:
+
+```sh
+make        # builds every catalogue layout and netlist into build/ and signs them off
+make test   # the same, then the pytest suites
+```
+
+`.ci/run` installs what these commands use (Debian packages and a virtual environment with the package and its test extras) and runs `make test`. `make check-layout` runs the project's own layout check (guard rings) over the whole catalogue.
+
+## Tools
+
+The flow needs the following on the machine, with the kit `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`):
+
+| tool | used for |
+|---|---|
+| KLayout (`klayout`, and the `klayout` Python module) | drawing every cell under `klayout -zz -r`, and the layout check |
+| `signoff` | sign-off: the kit's KLayout DRC deck, Magic and Netgen LVS, Magic extraction and the benches on the extracted netlists |
+| ngspice, Magic, Netgen | run by `signoff`, and ngspice by the tests |
+| Python 3.11 or newer with pytest | the tests |
+
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints at its end. Every Python package that the project needs is served by PyPI, so none is replaced by a stand-in.
+
+## Using a primitive
+
+A primitive is called from a script run by KLayout in batch mode. `examples/segment.py` draws a switch-resistor segment in a p+ ring and writes its GDS cell and netlist:
+
+```python
+from ganlay import build
+from ganlay.primitives import switch_resistor
+
+layout = build.new_layout()
+segment = switch_resistor(layout, "segment", res_w=1.0, res_l=6.0, switch_w=0.5, switch_l=0.45, ring="p")
+layout.write("segment.gds")
+with open("segment.spice", "w") as spice:
+    spice.write(segment.spice)
+```
+
+```sh
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r examples/segment.py -rd out=segment
+```
+
+A parameter outside the kit's or the generator's limits raises `ganlay.ParameterError`, which names the parameter and its limit, and leaves no cell in the layout. The primitives, their ports and the catalogue sizes are described in `docs/primitives.md`. The catalogue of built cells is `cells/catalog.py`.
