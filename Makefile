@@ -20,7 +20,7 @@ check-layout: cells
 signoff: cells
 	signoff run signoff/primitives.toml
 
-test: signoff
+test: check-layout signoff
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -14,11 +14,11 @@ class Entry:
 
 CATALOG = [
     # switch-resistor segments; the switch widths give a switch share near one half at tt
-    Entry("sr_small", "switch_resistor", dict(res_w=0.5, res_l=2.0, switch_w=0.66, switch_l=0.45)),
-    Entry("sr_medium", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.47, switch_l=0.45)),
-    Entry("sr_large", "switch_resistor", dict(res_w=2.0, res_l=10.0, switch_w=1.16, switch_l=0.9)),
-    Entry("sr_medium_pring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.47, switch_l=0.45, ring="p"), ring="p"),
-    Entry("sr_medium_nring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.47, switch_l=0.45, ring="n"), ring="n"),
+    Entry("sr_small", "switch_resistor", dict(res_w=0.5, res_l=2.0, switch_w=0.63, switch_l=0.45)),
+    Entry("sr_medium", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.48, switch_l=0.45)),
+    Entry("sr_large", "switch_resistor", dict(res_w=2.0, res_l=10.0, switch_w=1.25, switch_l=0.9)),
+    Entry("sr_medium_pring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.48, switch_l=0.45, ring="p"), ring="p"),
+    Entry("sr_medium_nring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.48, switch_l=0.45, ring="n"), ring="n"),
 
     # bare guard rings
     Entry("gr_p_small", "guard_ring", dict(kind="p", inner_width=2.0, inner_height=2.0), ring="p"),

@@ -58,10 +58,10 @@ class Cell:
 
     def devices(self):
         """Every MOS gate and resistor body as (description, region), in layout order."""
-        poly = self.region("GatPoly.drawing")
+        gates = self.region("GatPoly.drawing") & self.region("Activ.drawing")
         found = []
-        for label, region in (("gate", poly & self.region("Activ.drawing")),
-                              ("resistor body", poly & self.region("PolyRes.drawing"))):
+        # the kit draws an rhigh or rppd body on PolyRes alone, with GatPoly only at its heads
+        for label, region in (("gate", gates), ("resistor body", self.region("PolyRes.drawing"))):
             for polygon in region.each_merged():
                 found.append((f"{label} at {self.microns(polygon.bbox())}", db.Region(polygon)))
         return found
@@ -148,6 +148,7 @@ def ring(entry, cell):
     # metal1 loop over the diffusion loop
     loop = db.Region(polygon)
     covered = loop & metal
+    covered.merge()
     closed = any((opening - hole).is_empty() for piece in covered.each() for hole in hole_regions(piece))
     sides = strips(polygon.bbox(), opening.bbox())
     if not closed:
