@@ -46,3 +46,18 @@ def test_unringed_segment_has_one_bulk_label():
     made = switch_resistor(layout, "bare", **SEGMENT)
     assert made.ports == ["p", "n", "g", "b"]
     assert sorted(labels(made.cell, layout)) == ["b", "g", "n", "p"]
+
+
+def test_bare_rings_carry_one_port_on_the_loop(catalogue):
+    # stands in for lvs of the bare rings, which signoff can't judge (see signoff/pending)
+    for entry in catalogue.CATALOG:
+        if entry.primitive != "guard_ring":
+            continue
+        layout, made = build.build(entry)
+        assert made.ports == ["ring"]
+        assert ".subckt " + entry.name + " ring\n" in made.spice
+        found = labels(made.cell, layout)
+        assert list(found) == ["ring"] and len(found["ring"]) == 1
+        (where,) = found["ring"]
+        probe = db.Region(db.Box(db.DBox(where, where).enlarged(0.01, 0.01).to_itype(layout.dbu)))
+        assert ring_region(made.cell, layout).interacting(probe).count() == 1
