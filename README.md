@@ -20,7 +20,7 @@ The flow needs the following on the machine, with the kit `ihp-sg13g2` under `$P
 | tool | used for |
 |---|---|
 | KLayout (`klayout`, and the `klayout` Python module) | drawing every cell under `klayout -zz -r`, and the layout check |
-| `signoff` | sign-off: the kit's KLayout DRC deck, Magic and Netgen LVS, Magic extraction and the benches on the extracted netlists |
+| `signoff` | sign-off: DRC, LVS, extraction and the benches run on the extracted netlists (`signoff help` tells what each check runs) |
 | ngspice, Magic, Netgen | run by `signoff`, and ngspice by the tests |
 | Python 3.11 or newer with pytest | the tests |
 

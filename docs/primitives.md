@@ -1,0 +1,104 @@
+# Primitive reference
+
+Every primitive is a Python function that draws one cell into a `klayout.db` layout with the kit's SG13_dev PCells and returns the cell, its SPICE subcircuit and its port list. All devices are the 3.3 V ones (`sg13_hv_nmos`, `rhigh`), and every cell sits under one ThickGateOx cover. Sizes are in um and must lie on the 5 nm grid. A parameter below the kit's minimum, off the grid, zero or negative, or a ring too small for what it holds raises `ParameterError` naming the parameter and its limit, and no cell is left in the layout.
+
+The catalogue in `cells/catalog.py` builds each primitive at three sizes. Each entry states whether the cell carries a ring and which rows carry dummies, and `make check-layout` holds the layout to that statement.
+
+## Switch-resistor segment
+
+`switch_resistor` draws an rhigh resistor between two triode `sg13_hv_nmos` switches. It is the unit segment of the PGA's degeneration bank.
+
+| port | function |
+|---|---|
+| `p` | end of the segment, drain of the lower switch |
+| `n` | other end, drain of the upper switch |
+| `g` | both switch gates |
+| `b` | bulk of the switches and body of the resistor, tied to a ptap1 substrate contact in the cell |
+| `ring` | n-well ring, only when `ring = "n"` |
+
+| parameter | meaning | least |
+|---|---|---|
+| `res_w`, `res_l` | rhigh body width and length | 0.5, 0.96 (the PCell's minimum) |
+| `switch_w`, `switch_l` | width and length of each switch | 0.3, 0.45 (the PCell's minimum) |
+| `ring` | `None`, `"p"` (p+ substrate ring) or `"n"` (n+ ring in an n-well) | |
+| `ring_width` | width of the ring's diffusion | 0.30 |
+| `ring_inner` | opening of the ring as (width, height), or `None` for the least | the contents plus 0.51 (p) or 1.24 (n) on each side |
+
+A p+ ring ties the same substrate as the switches' bulk, so it is labelled `b` and adds no port. An n-well ring is a net of its own and keeps the port `ring`, which is normally tied to `vdd`.
+
+The switch width is chosen so that the two switches together take half of the segment's resistance at tt, which is the sizing rule of the bank. The source of the switches sits near 1.0 V, the common mode of the bank, with the gate at `vdd`.
+
+| cell | rhigh W x L | switch W x L | ring | area (um2) |
+|---|---|---|---|---|
+| `sr_small` | 0.5 x 2.0 | 0.63 x 0.45 | none | 29.388 |
+| `sr_medium` | 1.0 x 6.0 | 0.48 x 0.45 | none | 48.952 |
+| `sr_large` | 2.0 x 10.0 | 1.25 x 0.9 | none | 97.184 |
+| `sr_medium_pring` | 1.0 x 6.0 | 0.48 x 0.45 | p | 63.208 |
+| `sr_medium_nring` | 1.0 x 6.0 | 0.48 x 0.45 | n | 135.96 |
+
+## Guard ring
+
+`guard_ring` draws one closed ring of contacted diffusion with Metal1 over it. The p kind is p+ diffusion under pSD, which ties the substrate. The n kind is n+ diffusion in an n-well. The same drawing code puts a ring around a switch-resistor segment.
+
+| port | function |
+|---|---|
+| `ring` | the ring's Metal1, labelled once on the bottom side |
+
+| parameter | meaning | least |
+|---|---|---|
+| `kind` | `"p"` or `"n"` | |
+| `inner_width`, `inner_height` | opening of the ring | 0.5 |
+| `ring_width` | width of the diffusion, `None` for the least | 0.30 |
+
+| cell | kind | opening W x H | ring width | area (um2) |
+|---|---|---|---|---|
+| `gr_p_small` | p | 2.0 x 2.0 | 0.30 | 11.156 |
+| `gr_n_medium` | n | 6.0 x 4.0 | 0.30 | 53.464 |
+| `gr_p_large` | p | 12.0 x 10.0 | 0.60 | 166.44 |
+
+The areas of both tables are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit ef95e25 (2026-12-23). That run ended SIGNOFF OPEN, because its LVS can't judge a cell with no device, which a bare ring is. The item is listed in `signoff/pending` and `make check-layout` stands in for it.
+
+## Segment limits
+
+The bench `benches/primitives/segment.sp` biases every catalogue segment with its gate at `vdd`, its bulk at ground and its ends at 1.005 V and 0.995 V. It prints the resistance between the ends (`r_<size>_kohm`) and the share of the two switches in it (`share_<size>`), taken from the voltages at the resistor's heads. `signoff` runs it on the extracted netlists at every corner of the primitives' specification.
+
+The limits follow from the sizing rule. At tt the switches take a share s of the segment, and the rule sets s to 0.5. The rule is held within 0.05, which leaves room for the 5 nm width grid and the extracted wiring, so the tt rows are
+
+- share between 0.45 and 0.55,
+- resistance between R / 0.55 and R / 0.45, where R is the resistor alone.
+
+R is computed by hand from the kit's rhigh model: the sheet resistance of the corner (1360 ohm/sq typical, 1700 worst, 1020 best), an electrical width 0.08 um narrower than drawn, 80 ohm um for each head, and the temperature law 1 - 2300e-6 dT + 2.1e-6 dT^2 from 27 C. For `sr_medium` at tt this gives 1360 x 6 / 0.92 + 2 x 80 = 9030 ohm, so the resistance row runs from 16.41 to 20.07 kohm. A sheet resistance off by a factor of 2 would put the segment outside this band.
+
+At another corner the switches' on-resistance moves against its tt value by a factor k, and the resistor by its own corner and temperature. The switches are then s / (1 - s) times the tt resistor, times k, and the band of each row is the least and greatest of the four combinations of s (0.45, 0.55) and the ends of k. The range of k is set from the plan's estimate that the switches rise by about 1.7 times from tt to the slow, hot, low-supply corner, widened for the longer switches and the threshold spread:
+
+| process | k |
+|---|---|
+| tt | 1 |
+| ss | 1 to 2.5 |
+| ff | 0.4 to 1 |
+
+`scripts/segment_rows.py` computes every band this way from the catalogue and the kit's model files and writes `signoff/segment.rows.toml`, which `signoff/primitives.toml` includes. A test re-runs the derivation and fails if the committed rows differ. The corner bands are wide on purpose. They catch a switch that is not on or a resistor that is broken, while the tt rows hold the sizing rule itself.
+
+## Segment figures
+
+The figures below are those of the same run (commit ef95e25), on the extracted netlists with resistance. Every row was met.
+
+| cell | corner | resistance (kohm) | limits | share | limits |
+|---|---|---|---|---|---|
+| `sr_small` | tt | 13.729 | 12.35 to 15.11 | 0.506 | 0.45 to 0.55 |
+| `sr_small` | slow_hot | 19.541 | 12.24 to 27.46 | 0.658 | 0.453 to 0.757 |
+| `sr_small` | fast_cold | 10.386 | 8.24 to 14.34 | 0.422 | 0.269 to 0.58 |
+| `sr_medium` | tt | 18.108 | 16.41 to 20.07 | 0.502 | 0.45 to 0.55 |
+| `sr_medium` | slow_hot | 25.696 | 16.32 to 36.53 | 0.652 | 0.452 to 0.756 |
+| `sr_medium` | fast_cold | 13.638 | 10.88 to 18.97 | 0.420 | 0.271 to 0.583 |
+| `sr_large` | tt | 14.347 | 13.02 to 15.92 | 0.501 | 0.45 to 0.55 |
+| `sr_large` | slow_hot | 21.325 | 12.96 to 28.99 | 0.667 | 0.452 to 0.756 |
+| `sr_large` | fast_cold | 10.359 | 8.61 to 15.03 | 0.395 | 0.272 to 0.583 |
+
+`sr_medium_pring` and `sr_medium_nring` gave the same figures as `sr_medium` to the last printed digit, so the rings add no measurable resistance.
+
+The tt figure is held against the hand calculation in `tests/test_segment.py`, which runs the bench with ngspice on the generators' netlists. The resistor's part of the simulated segment, r (1 - share), must lie within 2 % of R, and the whole segment within 10 % of 2R. At `slow_hot` the same test holds the resistor's part against R at the worst sheet resistance and 125 C, and requires the share to rise, which catches a share taken from the wrong nodes. On the schematic `sr_medium` reads 18.037 kohm at tt, and its resistor part, 18.037 x (1 - 0.49938) = 9.029 kohm, is within 0.01 % of the hand figure of 9.030 kohm. The switches' k at ss read from the run is about 1.85 for the 0.45 um switches and 1.98 for the 0.9 um switches of `sr_large`, close to the edge of the assumed range, so the range should be revisited if longer switches are used.
+
+## Layout check
+
+`python3 -m ganlay.layout_check` (run over the whole catalogue by `make check-layout`) reads each GDS and its catalogue entry. A cell that states a ring fails unless one loop of diffusion of that kind has an opening that holds every gate and resistor body, Metal1 covers the loop without a break, and each of its four sides carries contacts. A missing or unreadable GDS, a missing cell and a missing layer fail as well. It prints one `pass` or `fail` line per cell and exits 1 on any failure. The dummy part is not written yet, so a cell that states dummies fails the check rather than passing unchecked.
