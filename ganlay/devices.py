@@ -46,12 +46,22 @@ def place(layout, parent, name, params, x=0.0, y=0.0, mirror=False):
     return Placed(layout, parent.insert(db.DCellInstArray(master.cell_index(), trans)))
 
 
-def nmos_hv(layout, parent, w, l, x=0.0, y=0.0, mirror=False):
-    return place(layout, parent, "nmosHV", {"w": microns(w), "l": microns(l), "ng": "1"}, x, y, mirror)
+def nmos_hv(layout, parent, w, l, x=0.0, y=0.0, mirror=False, ng=1):
+    """w is the total width over all ng fingers, as the PCell takes it."""
+    return place(layout, parent, "nmosHV", {"w": microns(w), "l": microns(l), "ng": str(ng)}, x, y, mirror)
+
+
+def pmos_hv(layout, parent, w, l, x=0.0, y=0.0, mirror=False, ng=1):
+    """w is the total width over all ng fingers, as the PCell takes it."""
+    return place(layout, parent, "pmosHV", {"w": microns(w), "l": microns(l), "ng": str(ng)}, x, y, mirror)
 
 
 def rhigh(layout, parent, w, l, x=0.0, y=0.0):
     return place(layout, parent, "rhigh", {"w": microns(w), "l": microns(l), "b": "0"}, x, y)
+
+
+def rppd(layout, parent, w, l, x=0.0, y=0.0):
+    return place(layout, parent, "rppd", {"w": microns(w), "l": microns(l), "b": "0"}, x, y)
 
 
 def ptap1(layout, parent, w=0.78, l=0.78, x=0.0, y=0.0):
