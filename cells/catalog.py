@@ -2,6 +2,15 @@ import dataclasses
 
 
 @dataclasses.dataclass(frozen=True)
+class Row:
+    """A row whose two outermost devices must be dummies of the same W and L as their neighbours."""
+
+    kind: str  # "nmos", "pmos", "rhigh" or "rppd"
+    count: int  # gates or resistor bodies in the row, both dummies included
+    rail: str = "b"  # port that every terminal of each dummy is tied to
+
+
+@dataclasses.dataclass(frozen=True)
 class Entry:
     """One catalogue cell: the primitive, its parameters, and what the layout check holds it to."""
 
@@ -9,7 +18,7 @@ class Entry:
     primitive: str
     params: dict
     ring: str = None  # kind of the ring the cell must carry: "p", "n" or None
-    dummies: tuple = ()  # rows that carry dummies, as (device kind, row name)
+    dummies: tuple = ()  # Row records, bottom to top within each kind
 
 
 CATALOG = [
