@@ -89,8 +89,12 @@ def guard_ring(layout, name, kind, inner_width, inner_height, ring_width=None):
     return Primitive(cell, subcircuit.text(), ["ring"])
 
 
-def around(drawer, contents, kind, width, inner, bulk_label):
-    """A ring drawn around contents; inner is the requested opening (width, height) or None for the least."""
+def around(drawer, contents, kind, width, inner, label):
+    """A ring drawn around contents; inner is the requested opening (width, height) or None for the least.
+
+    label is "b" where the ring ties the cell's own bulk (a p ring around NMOS, an n ring around
+    PMOS in the same well), and "ring" where it is a net of its own.
+    """
     limits.choice("ring", kind, KINDS)
     limits.size("ring_width", width, minimum_width())
     gap = minimum_gap(kind)
@@ -109,5 +113,4 @@ def around(drawer, contents, kind, width, inner, bulk_label):
                                  f"ring too small for its contents: at least {least.height:g} um")
         x, y = contents.center
         opening = Box(x - want_width / 2, y - want_height / 2, x + want_width / 2, y + want_height / 2)
-    label = bulk_label if kind == "p" else "ring"
     return draw(drawer, opening, kind, width, label)

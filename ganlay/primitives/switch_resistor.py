@@ -103,7 +103,7 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
         tap = _substrate_tap(drawer, _active(lower))
         extent = contents.joined(tap)
         if ring == "n":
-            extent = around(drawer, extent, "n", ring_width or minimum_width(), ring_inner, "b")
+            extent = around(drawer, extent, "n", ring_width or minimum_width(), ring_inner, "ring")
     thick_oxide(drawer, extent)
 
     subcircuit = Subcircuit(name, ports)
