@@ -5,7 +5,7 @@ BUILD := build
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cells check-layout signoff test clean
+.PHONY: all cells check-layout signoff test draw clean
 
 all: signoff
 
@@ -22,6 +22,14 @@ signoff: cells
 
 test: check-layout signoff
 	$(PYTHON) -m pytest -q tests
+
+# random legal sizes of every primitive, judged whole by signoff; a score, never a gate of CI
+draw:
+	@test -n "$(SEED)" -a -n "$(COUNT)" || { echo "make draw SEED=n COUNT=n"; exit 2; }
+	rm -rf $(BUILD)/draw
+	$(KLAYOUT) -zz -r scripts/draw.py -rd seed=$(SEED) -rd count=$(COUNT) -rd out=$(BUILD)/draw
+	$(PYTHON) -m ganlay.layout_check --catalog $(BUILD)/draw/catalog.py --gds-dir $(BUILD)/draw/gds
+	signoff run $(BUILD)/draw/primitives.toml
 
 clean:
 	rm -rf $(BUILD)
