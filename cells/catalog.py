@@ -29,6 +29,16 @@ CATALOG = [
     Entry("sr_medium_pring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.48, switch_l=0.45, ring="p"), ring="p"),
     Entry("sr_medium_nring", "switch_resistor", dict(res_w=1.0, res_l=6.0, switch_w=0.48, switch_l=0.45, ring="n"), ring="n"),
 
+    # matched resistor strings, one dummy body at each end of the row
+    Entry("rs_small", "resistor_string", dict(model="rhigh", w=1.0, l=4.0, segments=2),
+          dummies=(Row("rhigh", 4),)),
+    Entry("rs_medium", "resistor_string", dict(model="rppd", w=1.0, l=8.0, segments=4),
+          dummies=(Row("rppd", 6),)),
+    Entry("rs_large", "resistor_string", dict(model="rhigh", w=1.0, l=4.0, segments=8),
+          dummies=(Row("rhigh", 10),)),
+    Entry("rs_medium_pring", "resistor_string", dict(model="rppd", w=1.0, l=8.0, segments=4, ring="p"),
+          ring="p", dummies=(Row("rppd", 6),)),
+
     # bare guard rings
     Entry("gr_p_small", "guard_ring", dict(kind="p", inner_width=2.0, inner_height=2.0), ring="p"),
     Entry("gr_n_medium", "guard_ring", dict(kind="n", inner_width=6.0, inner_height=4.0), ring="n"),

@@ -31,8 +31,22 @@ def guard_ring(rng):
                 ring_width=grid_value(rng, 0.3, 1.0))
 
 
-SAMPLERS = {"switch_resistor": switch_resistor, "guard_ring": guard_ring}
-PREFIX = {"switch_resistor": "sr", "guard_ring": "gr"}
+def resistor_string(rng):
+    model = rng.choice(("rhigh", "rppd"))
+    return dict(model=model,
+                w=grid_value(rng, limits.device_minimum(model, "Wmin"), 3.0),
+                l=grid_value(rng, limits.device_minimum(model, "Lmin"), 15.0),
+                segments=rng.choice((2, 4, 8)),
+                ring=rng.choice(RINGS))
+
+
+def string_rows(params, catalogue):
+    return (catalogue.Row(params["model"], params["segments"] + 2),)
+
+
+SAMPLERS = {"switch_resistor": switch_resistor, "guard_ring": guard_ring, "resistor_string": resistor_string}
+PREFIX = {"switch_resistor": "sr", "guard_ring": "gr", "resistor_string": "rs"}
+DUMMIES = {"resistor_string": string_rows}
 
 
 def entries(seed, count, catalogue):
@@ -46,7 +60,8 @@ def entries(seed, count, catalogue):
             params = SAMPLERS[primitive](rng)
             name = f"{PREFIX[primitive]}_draw_{number}"
             ring = params.get("ring") or (params["kind"] if primitive == "guard_ring" else None)
-            drawn.append(catalogue.Entry(name, primitive, params, ring=ring))
+            dummies = DUMMIES[primitive](params, catalogue) if primitive in DUMMIES else ()
+            drawn.append(catalogue.Entry(name, primitive, params, ring=ring, dummies=dummies))
     return drawn
 
 
