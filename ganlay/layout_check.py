@@ -13,6 +13,13 @@ RING_DIFFUSION = {
     "n": "n+ diffusion (Activ in NWell, no pSD)",
 }
 SIDES = ("bottom", "top", "left", "right")
+MOS_KINDS = ("nmos", "pmos")
+RESISTOR_KINDS = ("rhigh", "rppd")
+LEAST_ROW = 3
+LABEL_LAYERS = {
+    "Metal1": ("Metal1.pin", "Metal1.drawing", "Metal1.text"),
+    "Metal2": ("Metal2.pin", "Metal2.drawing", "Metal2.text"),
+}
 
 
 class Unreadable(Exception):
@@ -165,11 +172,240 @@ def ring(entry, cell):
     return problems
 
 
+class Device:
+    """One gate or resistor body, its W and L in database units and its terminals."""
+
+    def __init__(self, kind, body, terminals, shared=False):
+        self.kind = kind
+        self.box = body.bbox()
+        self.terminals = terminals  # (name, conductor, region or None where none is drawn)
+        self.shared = shared  # another gate on its Activ island, or another body on one of its heads
+        if kind in MOS_KINDS:
+            self.w, self.l = self.box.height(), self.box.width()
+        else:
+            self.w, self.l = self.box.width(), self.box.height()
+
+
+class Connectivity:
+    """Nets of the flattened cell over poly, diffusion, contacts and the two lower metals."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        poly = cell.region("GatPoly.drawing")
+        self.layers = {
+            "poly": poly - cell.region("PolyRes.drawing"),
+            "diffusion": cell.region("Activ.drawing") - poly,
+            "contact": cell.region("Cont.drawing"),
+            "Metal1": cell.region("Metal1.drawing"),
+            "via": cell.region("Via1.drawing"),
+            "Metal2": cell.region("Metal2.drawing"),
+        }
+        self.extractor = db.LayoutToNetlist(cell.cell.name, cell.layout.dbu)
+        for name, region in self.layers.items():
+            self.extractor.register(region, name)
+            self.extractor.connect(region)
+        for lower, upper in (("poly", "contact"), ("diffusion", "contact"), ("contact", "Metal1"),
+                             ("Metal1", "via"), ("via", "Metal2")):
+            self.extractor.connect(self.layers[lower], self.layers[upper])
+        self.extractor.extract_netlist()
+        self.rails = {}
+
+    def rail(self, name):
+        """The shapes of every net under a label of that name in the top cell, and any problem with them."""
+        if name in self.rails:
+            return self.rails[name]
+        nets, problems = {}, []
+        layout = self.cell.layout
+        for metal, layer_names in LABEL_LAYERS.items():
+            for layer_name in layer_names:
+                index = layout.find_layer(*tech.layer(layer_name))
+                if index is None:
+                    continue
+                for shape in self.cell.cell.shapes(index).each(db.Shapes.STexts):
+                    if shape.text_string != name:
+                        continue
+                    point = shape.text.trans.disp.to_p()
+                    net = self.extractor.probe_net(self.layers[metal], point)
+                    if net is None:
+                        problems.append(f"label {name} at {self.cell.microns(db.Box(point, point))} is not on {metal}")
+                    else:
+                        nets[net.cluster_id] = net
+        if not nets and not problems:
+            raise Unreadable(f"{self.cell.path} has no label {name} on Metal1 or Metal2 in {self.cell.cell.name}")
+        if len(nets) > 1:
+            problems.append(f"the labels {name} sit on {len(nets)} separate nets")
+        shapes = {conductor: db.Region() for conductor in self.layers}
+        for net in nets.values():
+            for conductor, region in self.layers.items():
+                shapes[conductor] += self.extractor.shapes_of_net(net, region, True)
+        self.rails[name] = (shapes, problems)
+        return self.rails[name]
+
+    def loose(self, device, rail):
+        """Names of the device's terminals that are not on the rail's net."""
+        shapes, _ = self.rail(rail)
+        return [name for name, conductor, region in device.terminals
+                if region is None or not (region - shapes[conductor]).is_empty()]
+
+
+def either(region):
+    return None if region.is_empty() else region
+
+
+def split(pieces, center, axis):
+    """Pieces below and above a centre line, along x (axis 0) or y (axis 1)."""
+    low, high = db.Region(), db.Region()
+    for piece in pieces.each():
+        middle = piece.bbox().center()
+        if (middle.x, middle.y)[axis] < center:
+            low.insert(piece)
+        else:
+            high.insert(piece)
+    return either(low), either(high)
+
+
+def mos_devices(cell):
+    poly = cell.region("GatPoly.drawing")
+    active = cell.region("Activ.drawing")
+    well = cell.region("NWell.drawing")
+    gates = poly & active
+    diffusion = active - poly
+    found = []
+    for polygon in gates.each():
+        gate = db.Region(polygon)
+        kind = "nmos" if gate.overlapping(well).is_empty() else "pmos"
+        left, right = split(diffusion.interacting(gate.sized(1, 0)), polygon.bbox().center().x, 0)
+        terminals = [("gate", "poly", gate), ("left source/drain", "diffusion", left),
+                     ("right source/drain", "diffusion", right)]
+        shared = gates.interacting(active.interacting(gate)).count() > 1
+        found.append(Device(kind, gate, terminals, shared))
+    return found
+
+
+def resistor_devices(cell):
+    bodies = cell.region("PolyRes.drawing")
+    heads = cell.region("GatPoly.drawing") - bodies
+    high_implant = cell.region("nSD.drawing")
+    low_implant = cell.region("pSD.drawing")
+    found = []
+    for polygon in bodies.each():
+        body = db.Region(polygon)
+        # the kit's rhigh draws nSD over its body besides pSD, rppd draws pSD alone
+        if not body.overlapping(high_implant).is_empty():
+            kind = "rhigh"
+        elif not body.overlapping(low_implant).is_empty():
+            kind = "rppd"
+        else:
+            continue
+        ends = heads.interacting(body.sized(0, 1))
+        bottom, top = split(ends, polygon.bbox().center().y, 1)
+        shared = bodies.sized(0, 1).interacting(ends).count() > 1
+        found.append(Device(kind, body, [("bottom head", "poly", bottom), ("top head", "poly", top)], shared))
+    return found
+
+
+def counted(number, noun, plural):
+    return f"{number} {noun if number == 1 else plural}"
+
+
+def rows_of(devices):
+    """Devices grouped where their y ranges overlap, rows bottom to top, each left to right."""
+    rows, top = [], None
+    for device in sorted(devices, key=lambda device: (device.box.bottom, device.box.left)):
+        if rows and device.box.bottom < top:
+            rows[-1].append(device)
+            top = max(top, device.box.top)
+        else:
+            rows.append([device])
+            top = device.box.top
+    return [sorted(row, key=lambda device: device.box.left) for row in rows]
+
+
+def stated_rows(entry):
+    problems = []
+    for row in entry.dummies:
+        kind, count, rail = (getattr(row, field, None) for field in ("kind", "count", "rail"))
+        if kind not in MOS_KINDS + RESISTOR_KINDS:
+            problems.append(f"catalogue dummy row {row!r}: kind must be one of {', '.join(MOS_KINDS + RESISTOR_KINDS)}")
+        elif isinstance(count, bool) or not isinstance(count, int) or count < LEAST_ROW:
+            problems.append(f"catalogue {kind} row: count {count!r} must be a whole number of at least {LEAST_ROW}")
+        elif not isinstance(rail, str) or not rail:
+            problems.append(f"catalogue {kind} row: rail {rail!r} must name a port")
+    return problems
+
+
+def sizes(name, noun, devices, dbu):
+    """Every step along the row where W or L changes, named by the side for the two dummies."""
+    problems = []
+    last = len(devices) - 1
+    for index in range(1, len(devices)):
+        for size in ("W", "L"):
+            left, right = (getattr(device, size.lower()) * dbu for device in devices[index - 1:index + 1])
+            if left == right:
+                continue
+            if index == 1:
+                problems.append(f"{name} left: dummy {size} {left:g} differs from its neighbour's {right:g}")
+            elif index == last:
+                problems.append(f"{name} right: dummy {size} {right:g} differs from its neighbour's {left:g}")
+            else:
+                problems.append(f"{name}: {noun} {index + 1} {size} {right:g} differs from {noun} {index}'s {left:g}")
+    return problems
+
+
+def ends(name, noun, devices, rail, nets, cell):
+    problems = []
+    for side, device in (("left", devices[0]), ("right", devices[-1])):
+        where = f"{noun} at {cell.microns(device.box)}"
+        loose = nets.loose(device, rail)
+        if len(loose) == len(device.terminals):
+            problems.append(f"{name} {side}: missing dummy, the outermost {where} has no terminal tied to {rail}")
+            continue
+        if loose:
+            problems.append(f"{name} {side}: the {' and '.join(loose)} of the dummy {where} not tied to {rail}")
+        if device.shared:
+            other = "its Activ with another gate" if noun == "gate" else "a head with another body"
+            problems.append(f"{name} {side}: the dummy {where} shares {other}")
+    return problems
+
+
 def dummies(entry, cell):
-    # a stated dummy row fails until its check is written, so that it never passes unchecked
-    if entry.dummies:
-        return ["the catalogue states dummies, which this check cannot verify yet"]
-    return []
+    if not entry.dummies:
+        return []
+    problems = stated_rows(entry)
+    if problems:
+        return problems
+
+    # devices and nets
+    kinds = {row.kind for row in entry.dummies}
+    cell.needed("Cont.drawing")
+    cell.needed("Metal1.drawing")
+    found = []
+    if kinds & set(MOS_KINDS):
+        found += mos_devices(cell)
+    if kinds & set(RESISTOR_KINDS):
+        found += resistor_devices(cell)
+    nets = Connectivity(cell)
+    for rail in sorted({row.rail for row in entry.dummies}):
+        problems += nets.rail(rail)[1]
+
+    # stated rows against found rows, bottom to top
+    for kind in MOS_KINDS + RESISTOR_KINDS:
+        stated = [row for row in entry.dummies if row.kind == kind]
+        if not stated:
+            continue
+        rows = rows_of([device for device in found if device.kind == kind])
+        if len(rows) != len(stated):
+            problems.append(f"{kind}: {counted(len(rows), 'row', 'rows')} found, {len(stated)} stated")
+            continue
+        noun, plural = ("gate", "gates") if kind in MOS_KINDS else ("body", "bodies")
+        for number, (row, devices) in enumerate(zip(stated, rows), start=1):
+            name = f"{kind} row {number}"
+            if len(devices) != row.count:
+                problems.append(f"{name}: {counted(len(devices), noun, plural)} found, {row.count} stated")
+            problems += sizes(name, noun, devices, cell.layout.dbu)
+            if len(devices) > 1:
+                problems += ends(name, noun, devices, row.rail, nets, cell)
+    return problems
 
 
 def check(entry, gds):
@@ -183,7 +419,7 @@ def check(entry, gds):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ganlay.layout_check",
-                                     description="Check built catalogue cells for closed, contacted guard rings.")
+                                     description="Check built catalogue cells for their stated guard rings and dummy rows.")
     parser.add_argument("--gds-dir", default="build/gds", type=Path)
     parser.add_argument("--catalog", default="cells/catalog.py", type=Path)
     parser.add_argument("cells", nargs="*", metavar="CELL")

@@ -174,11 +174,6 @@ def test_gds_without_diffusion_fails(catalogue, copy):
     assert len(found) == 1 and "no Activ.drawing shapes" in found[0]
 
 
-def test_stated_dummies_are_not_passed(catalogue, built):
-    found = problems(catalogue, "sr_small", built["sr_small"], dummies=(("nmos", "switch"),))
-    assert found == ["the catalogue states dummies, which this check cannot verify yet"]
-
-
 # command line
 def run(*arguments):
     return subprocess.run([sys.executable, "-m", "ganlay.layout_check", *map(str, arguments)],
