@@ -39,6 +39,26 @@ CATALOG = [
     Entry("rs_medium_pring", "resistor_string", dict(model="rppd", w=1.0, l=8.0, segments=4, ring="p"),
           ring="p", dummies=(Row("rppd", 6),)),
 
+    # common-centroid pairs, sources apart; one row of single-finger islands with a dummy at each end
+    Entry("cc_small", "common_centroid_pair", dict(kind="n", w=2.0, l=0.5, fingers=2),
+          dummies=(Row("nmos", 6),)),
+    Entry("cc_medium", "common_centroid_pair", dict(kind="p", w=3.0, l=0.5, fingers=4),
+          dummies=(Row("pmos", 10),)),
+    Entry("cc_large", "common_centroid_pair", dict(kind="n", w=4.0, l=1.0, fingers=8),
+          dummies=(Row("nmos", 18),)),
+    Entry("cc_medium_nring", "common_centroid_pair", dict(kind="p", w=3.0, l=0.5, fingers=4, ring="n"),
+          ring="n", dummies=(Row("pmos", 10),)),
+
+    # current mirrors; the reference is two fingers in the middle of 2 x ratio output fingers
+    Entry("cm_small", "current_mirror", dict(kind="n", w=2.0, l=1.0, ratio=1),
+          dummies=(Row("nmos", 6),)),
+    Entry("cm_medium", "current_mirror", dict(kind="p", w=3.0, l=1.5, ratio=2),
+          dummies=(Row("pmos", 8),)),
+    Entry("cm_large", "current_mirror", dict(kind="n", w=4.0, l=2.0, ratio=4, diode=False),
+          dummies=(Row("nmos", 12),)),
+    Entry("cm_medium_pring", "current_mirror", dict(kind="n", w=3.0, l=1.5, ratio=2, ring="p"), ring="p",
+          dummies=(Row("nmos", 8),)),
+
     # bare guard rings
     Entry("gr_p_small", "guard_ring", dict(kind="p", inner_width=2.0, inner_height=2.0), ring="p"),
     Entry("gr_n_medium", "guard_ring", dict(kind="n", inner_width=6.0, inner_height=4.0), ring="n"),

@@ -31,6 +31,35 @@ def guard_ring(rng):
                 ring_width=grid_value(rng, 0.3, 1.0))
 
 
+def common_centroid_pair(rng):
+    kind = rng.choice(("n", "p"))
+    pcell = {"n": "nmosHV", "p": "pmosHV"}[kind]
+    return dict(kind=kind,
+                w=grid_value(rng, limits.device_minimum(pcell, "Wmin"), 5.0),
+                l=grid_value(rng, limits.device_minimum(pcell, "Lmin"), 2.0),
+                fingers=rng.choice((2, 4, 8)),
+                ring=rng.choice(RINGS))
+
+
+def pair_rows(params, catalogue):
+    return (catalogue.Row({"n": "nmos", "p": "pmos"}[params["kind"]], 2 * params["fingers"] + 2),)
+
+
+def current_mirror(rng):
+    kind = rng.choice(("n", "p"))
+    pcell = {"n": "nmosHV", "p": "pmosHV"}[kind]
+    return dict(kind=kind,
+                w=grid_value(rng, limits.device_minimum(pcell, "Wmin"), 5.0),
+                l=grid_value(rng, limits.device_minimum(pcell, "Lmin"), 3.0),
+                ratio=rng.choice((1, 2, 4)),
+                diode=rng.choice((True, False)),
+                ring=rng.choice(RINGS))
+
+
+def mirror_rows(params, catalogue):
+    return (catalogue.Row({"n": "nmos", "p": "pmos"}[params["kind"]], 2 * params["ratio"] + 4),)
+
+
 def resistor_string(rng):
     model = rng.choice(("rhigh", "rppd"))
     return dict(model=model,
@@ -44,9 +73,11 @@ def string_rows(params, catalogue):
     return (catalogue.Row(params["model"], params["segments"] + 2),)
 
 
-SAMPLERS = {"switch_resistor": switch_resistor, "guard_ring": guard_ring, "resistor_string": resistor_string}
-PREFIX = {"switch_resistor": "sr", "guard_ring": "gr", "resistor_string": "rs"}
-DUMMIES = {"resistor_string": string_rows}
+SAMPLERS = {"switch_resistor": switch_resistor, "guard_ring": guard_ring, "resistor_string": resistor_string,
+            "current_mirror": current_mirror, "common_centroid_pair": common_centroid_pair}
+PREFIX = {"switch_resistor": "sr", "guard_ring": "gr", "resistor_string": "rs", "current_mirror": "cm",
+          "common_centroid_pair": "cc"}
+DUMMIES = {"resistor_string": string_rows, "current_mirror": mirror_rows, "common_centroid_pair": pair_rows}
 
 
 def entries(seed, count, catalogue):

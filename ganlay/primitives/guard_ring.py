@@ -62,6 +62,11 @@ def draw(drawer, inner, kind, width, label):
              Box(outer.left - margin, inner.top - margin, outer.right + margin, outer.top + margin),
              Box(outer.left - margin, inner.bottom, inner.left + margin, inner.top),
              Box(inner.right - margin, inner.bottom, outer.right + margin, inner.top)]
+
+    # a slot in the well or implant narrower than its spacing rule is filled
+    slot = min(inner.width, inner.height) - 2 * margin
+    if 0 < slot < _spacing(layer):
+        grown = [outer.grown(margin)]
     for box in grown:
         drawer.rect(layer, box)
 
@@ -69,6 +74,10 @@ def draw(drawer, inner, kind, width, label):
     half = min(inner.width / 2, 1.0)
     drawer.pin("Metal1", Box(x - half, outer.bottom, x + half, inner.bottom), label)
     return outer.grown(margin)
+
+
+def _spacing(layer):
+    return tech.rule("NW_b") if layer == "NWell.drawing" else max(tech.rule("pSD_b"), tech.rule("pSD_d"))
 
 
 def thick_oxide(drawer, extent):

@@ -1,5 +1,5 @@
 from .. import devices, limits, tech
-from ..geometry import Box, snap_up
+from ..geometry import Box, snap, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
@@ -16,7 +16,8 @@ def _gate_contact(drawer, switch, upward):
     active = _active(switch)
     gate = switch.boxes("GatPoly.drawing")[0]
     size, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
-    x, _ = gate.center
+    # the centre of an odd gate length is off the grid, which would shrink the contact by one step
+    x = snap(gate.center[0])
     space = tech.rule("Cnt_e") + 0.01
     if upward:
         cut = Box(x - size / 2, active.top + space, x + size / 2, active.top + space + size)
