@@ -58,6 +58,91 @@ The switch width is chosen so that the two switches together take half of the se
 
 The areas of both tables are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit ef95e25 (2026-12-23). That run ended SIGNOFF OPEN, because its LVS can't judge a cell with no device, which a bare ring is. The item is listed in `signoff/pending` and `make check-layout` stands in for it.
 
+## Common-centroid pair
+
+`common_centroid_pair` draws two matched 3.3 V MOS devices, a and b, as one row of single-finger islands in the order A B B A, repeated, so that both devices share the row's centre. Fingers in the right half have their source on the right. A dummy of the same W and L sits at each row end, with gate, source and drain tied to `b`. The sources stay apart, so the PGA's degeneration bank can sit between them, and the caller joins them where a common source is wanted.
+
+| port | function |
+|---|---|
+| `da`, `db` | drains, Metal2 rails below the row |
+| `ga`, `gb` | gates, Metal2 rails above the row |
+| `sa`, `sb` | sources, Metal2 rails below the drain rails |
+| `b` | substrate (NMOS) or n-well (PMOS), a Metal2 rail over a ptap1 or ntap1 strip along the row |
+| `ring` | only for an n ring around NMOS or a p ring around PMOS |
+
+| parameter | meaning | least |
+|---|---|---|
+| `kind` | `"n"` (sg13_hv_nmos) or `"p"` (sg13_hv_pmos in its own n-well) | |
+| `w`, `l` | width and length of one finger | 0.3, 0.45 (n) or 0.4 (p) |
+| `fingers` | fingers of each device, 2, 4 or 8 | |
+| `ring`, `ring_width`, `ring_inner` | as for the switch-resistor segment; a ring on the bulk replaces the tap strip and is joined to the bulk rail | |
+
+| cell | kind | W x L | fingers | ring | dummy row | area (um2) |
+|---|---|---|---|---|---|---|
+| `cc_small` | n | 2.0 x 0.5 | 2 | none | nmos, 6 gates | 85.649 |
+| `cc_medium` | p | 3.0 x 0.5 | 4 | none | pmos, 10 gates | 172.14 |
+| `cc_large` | n | 4.0 x 1.0 | 8 | none | nmos, 18 gates | 397.59 |
+| `cc_medium_nring` | p | 3.0 x 0.5 | 4 | n (on `b`) | pmos, 10 gates | 288.53 |
+
+The rails are stacked, so the wiring of a and b is not balanced. In the extraction of `cc_large` the drains carry 12.05 fF (a) and 17.89 fF (b), and the gate-to-drain coupling is 1.53 fF against 0.94 fF. Only a linear gradient along the row is cancelled.
+
+## Current mirror
+
+`current_mirror` draws one row of single-finger devices: a dummy, ratio output fingers, the two reference fingers, ratio output fingers and a dummy. The output therefore carries ratio times the reference current, and the reference drains sit together in the middle. Gates run up to a Metal1 gate rail above the row. Sources and drains drop to Metal2 rails below it (`s`, `out`, `ref`, nearest first).
+
+| port | function |
+|---|---|
+| `ref` | reference drain, and the gate too when `diode = True` |
+| `out` | output drain |
+| `g` | gate, only when `diode = False` |
+| `s` | sources |
+| `b` | bulk, a Metal1 rail over a ptap1 (n) or ntap1 (p) strip |
+| `ring` | only for a ring on its own net |
+
+With `diode = True` the reference drains are tied to the gate rail in the cell, and the cell has no `g` port. Two ports on one net are refused by the sign-off LVS ("the ports ref and g are shorted"), so the gate is reached through `ref`. The PGA drives its mirror gates from elsewhere and uses `diode = False`, which keeps `g`.
+
+| parameter | meaning | least |
+|---|---|---|
+| `kind` | `"n"` or `"p"` | |
+| `w`, `l` | width and length of one finger | 0.3, 0.45 (n) or 0.4 (p) |
+| `ratio` | 1, 2 or 4 | |
+| `diode` | reference drain tied to the gate in the cell | |
+| `ring`, `ring_width`, `ring_inner` | as for the switch-resistor segment | |
+
+| cell | kind | W x L | ratio | diode | ring | dummy row | area (um2) |
+|---|---|---|---|---|---|---|---|
+| `cm_small` | n | 2.0 x 1.0 | 1 | on | none | nmos, 6 gates | 73.618 |
+| `cm_medium` | p | 3.0 x 1.5 | 2 | on | none | pmos, 8 gates | 165.12 |
+| `cm_large` | n | 4.0 x 2.0 | 4 | off | none | nmos, 12 gates | 285.56 |
+| `cm_medium_pring` | n | 3.0 x 1.5 | 2 | on | p (on `b`) | nmos, 8 gates | 193.77 |
+
+## Matched resistor string
+
+`resistor_string` draws equal rhigh or rppd segments side by side in one row and joins them in series in Metal1, alternately across the top and bottom heads. One dummy body of the same W and L sits at each end of the row, with both heads strapped to a Metal1 rail under the row that carries `b`. The bodies are 0.36 um apart, where the pSD, nSD, SalBlock and EXTBlock of neighbours merge. The segments are placed in plain order, so a linear gradient along the row adds to the tap error.
+
+| port | function |
+|---|---|
+| `t0`, `tN` | ends of the string |
+| `t1` to `tN-1` | taps, each on the strap between two segments |
+| `b` | body terminal of every resistor and both dummies, tied to a ptap1 substrate contact, or to the p+ ring when `ring = "p"` |
+| `ring` | n-well ring, only when `ring = "n"` |
+
+| parameter | meaning | least |
+|---|---|---|
+| `model` | `"rhigh"` or `"rppd"` | |
+| `w`, `l` | width and length of one segment | rhigh 0.5, 0.96; rppd 0.5, 0.5 |
+| `segments` | 2, 4 or 8 | |
+| `ring`, `ring_width`, `ring_inner` | as for the switch-resistor segment | |
+
+| cell | model | W x L | segments | ring | dummy row | area (um2) |
+|---|---|---|---|---|---|---|
+| `rs_small` | rhigh | 1.0 x 4.0 | 2 | none | rhigh, 4 bodies | 47.324 |
+| `rs_medium` | rppd | 1.0 x 8.0 | 4 | none | rppd, 6 bodies | 104.31 |
+| `rs_large` | rhigh | 1.0 x 4.0 | 8 | none | rhigh, 10 bodies | 104.28 |
+| `rs_medium_pring` | rppd | 1.0 x 8.0 | 4 | p (on `b`) | rppd, 6 bodies | 135.84 |
+
+The areas of the three tables above are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit 3c238bf (2026-12-23), which ended SIGNOFF OPEN on the bare rings' LVS alone.
+
 ## Segment limits
 
 The bench `benches/primitives/segment.sp` biases every catalogue segment with its gate at `vdd`, its bulk at ground and its ends at 1.005 V and 0.995 V. It prints the resistance between the ends (`r_<size>_kohm`) and the share of the two switches in it (`share_<size>`), taken from the voltages at the resistor's heads. `signoff` runs it on the extracted netlists at every corner of the primitives' specification.
