@@ -108,31 +108,101 @@ def catalogue_text(seed, count, drawn):
     return "\n".join(lines)
 
 
-def segment_bench(entries):
-    """Deck lines and specification rows of the resistor part of each drawn segment at tt."""
+def instance(name, ports, nets):
+    """An instance line of a drawn cell; ports not in nets are the n-well ring, tied to the supply."""
+    return f"X{name} " + " ".join(nets.get(port, "ring") for port in ports) + f" {name}"
+
+
+def tt_row(name, figure, low, high, unit, reason):
+    return ["[[spec]]", f'name = "{name}"', f'figure = "{figure}"', f"min = {low}", f"max = {high}", f'unit = "{unit}"',
+            'corners = ["tt"]', f'reason = "{reason}"', ""]
+
+
+def segment_bench(entries, ports):
+    """The resistor part of each drawn segment against the hand figure from the typical sheet resistance."""
     model = hand.rhigh_model()
     deck = ["drawn switch-resistor segments: resistor part at tt", "Vg g 0 {vdd}", "Vring ring 0 {vdd}"]
     control, rows = [], []
     for entry in entries:
         name = entry.name
-        ring = " ring" if entry.params.get("ring") == "n" else ""
         deck += [f"V{name}_p {name}_p 0 1.005", f"V{name}_n {name}_n 0 0.995",
-                 f"X{name} {name}_p {name}_n g 0{ring} {name}"]
+                 instance(name, ports[name], {"p": f"{name}_p", "n": f"{name}_n", "g": "g", "b": "0"})]
         control += [f"let r_{name}_kohm = (v(x{name}.lo) - v(x{name}.hi)) / -i(V{name}_p) / 1000",
                     f'echo "r_{name}_kohm = $&r_{name}_kohm"']
         resistor = hand.rhigh_resistance(entry.params["res_w"], entry.params["res_l"], hand.sheet_resistance("typ"), model)
         low, high = hand.outward(resistor * 0.97 / 1000, resistor * 1.03 / 1000, 0.01)
-        rows += ["[[spec]]", f'name = "{name}_resistor"', f'figure = "segment.r_{name}_kohm"', f"min = {low}", f"max = {high}",
-                 'unit = "kohm"', 'corners = ["tt"]', 'reason = "the hand figure is the typical sheet resistance at 27 C"', ""]
+        rows += tt_row(f"{name}_resistor", f"segment.r_{name}_kohm", low, high, "kohm",
+                       "the hand figure is the typical sheet resistance at 27 C")
     deck += [".control", "op", *control, ".endc", ".end", ""]
     return "\n".join(deck), rows
 
 
-BENCHES = {"switch_resistor": ("segment", segment_bench)}
+def string_bench(entries, ports):
+    """Every tap of each drawn string, as a fraction of the end voltage over its nominal k/N."""
+    deck = ["drawn resistor strings: tap ratios at tt", "Vring ring 0 {vdd}"]
+    control, rows = [], []
+    for entry in entries:
+        name, count = entry.name, entry.params["segments"]
+        nets = {f"t{k}": f"{name}_t{k}" for k in range(count + 1)} | {"b": "0"}
+        deck += [f"V{name} {name}_t{count} 0 1.0", f"V{name}_low {name}_t0 0 0", instance(name, ports[name], nets)]
+        for k in range(1, count):
+            figure = f"tap_{name}_{k}"
+            control += [f"let {figure} = v({name}_t{k}) / v({name}_t{count}) * {count / k:.12g}",
+                        f'echo "{figure} = $&{figure}"']
+            rows += tt_row(f"{name}_tap_{k}", f"string.{figure}", 0.99, 1.01, "ratio",
+                           "without mismatch the taps differ from k/N only by the wiring")
+    deck += [".control", "op", *control, ".endc", ".end", ""]
+    return "\n".join(deck), rows
 
 
-def configuration_text(drawn, out):
-    """The configuration's text and {deck file name: deck text} of its benches."""
+def mirror_bench(entries, ports):
+    """Output over reference current of each drawn mirror over its nominal ratio, with both drains at one voltage."""
+    deck = ["drawn current mirrors: current ratio at tt", "Vdd vdd 0 {vdd}", "Vring ring 0 {vdd}"]
+    control, rows = [], []
+    for entry in entries:
+        name, params = entry.name, entry.params
+        current = 2 * 2e-6 * params["w"] / params["l"]
+        rail = "0" if params["kind"] == "n" else "vdd"
+        nets = {"ref": f"{name}_ref", "out": f"{name}_out", "g": f"{name}_ref", "s": rail, "b": rail}
+        feed = f"I{name} vdd {name}_ref {current:.6g}" if params["kind"] == "n" else f"I{name} {name}_ref 0 {current:.6g}"
+        deck += [feed, f"E{name} {name}_sense 0 {name}_ref 0 1", f"V{name}_out {name}_sense {name}_out 0",
+                 instance(name, ports[name], nets)]
+        figure = f"ratio_{name}"
+        sign = "" if params["kind"] == "n" else "-"
+        control += [f"let {figure} = {sign}i(V{name}_out) / {current:.6g} / {params['ratio']}", f'echo "{figure} = $&{figure}"']
+        rows += tt_row(f"{name}_ratio", f"mirror.{figure}", 0.98, 1.02, "ratio",
+                       "without mismatch and with equal drain voltages the ratio is set by the drawn widths")
+    deck += [".control", "op", *control, ".endc", ".end", ""]
+    return "\n".join(deck), rows
+
+
+def pair_bench(entries, ports):
+    """Gate-voltage difference of each drawn pair at equal drain currents, both halves diode-connected."""
+    deck = ["drawn common-centroid pairs: offset at tt", "Vdd vdd 0 {vdd}", "Vring ring 0 {vdd}"]
+    control, rows = [], []
+    for entry in entries:
+        name, params = entry.name, entry.params
+        current = params["fingers"] * 2e-6 * params["w"] / params["l"]
+        rail = "0" if params["kind"] == "n" else "vdd"
+        nets = {"da": f"{name}_a", "ga": f"{name}_a", "db": f"{name}_b", "gb": f"{name}_b", "sa": rail, "sb": rail, "b": rail}
+        for side in "ab":
+            ends = f"vdd {name}_{side}" if params["kind"] == "n" else f"{name}_{side} 0"
+            deck.append(f"I{name}_{side} {ends} {current:.6g}")
+        deck.append(instance(name, ports[name], nets))
+        figure = f"offset_{name}_mv"
+        control += [f"let {figure} = (v({name}_a) - v({name}_b)) * 1000", f'echo "{figure} = $&{figure}"']
+        rows += tt_row(f"{name}_offset", f"pair.{figure}", -1.0, 1.0, "mV",
+                       "without mismatch the offset comes only from the wiring")
+    deck += [".control", "op", *control, ".endc", ".end", ""]
+    return "\n".join(deck), rows
+
+
+BENCHES = {"switch_resistor": ("segment", segment_bench), "resistor_string": ("string", string_bench),
+           "current_mirror": ("mirror", mirror_bench), "common_centroid_pair": ("pair", pair_bench)}
+
+
+def configuration_text(drawn, out, ports):
+    """The configuration's text and {deck file name: deck text} of its benches; ports is {cell: port list}."""
     decks = {}
     cells = ", ".join(f'"{entry.name}"' for entry in drawn)
     lines = ['# generated by ganlay.draw; do not edit',
@@ -152,7 +222,7 @@ def configuration_text(drawn, out):
         chosen = [entry for entry in drawn if entry.primitive == primitive]
         if not chosen:
             continue
-        deck, rows = write(chosen)
+        deck, rows = write(chosen, ports)
         decks[f"{bench}.sp"] = deck
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{out}/{bench}.sp"', "", *rows]
 
@@ -163,6 +233,14 @@ def configuration_text(drawn, out):
     return "\n".join(lines), decks
 
 
+def subcircuit_ports(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"no .subckt {name} in the netlist")
+
+
 def main(seed, count, out):
     out = Path(out)
     catalogue = build.catalogue()
@@ -171,10 +249,12 @@ def main(seed, count, out):
     (out / "catalog.py").write_text(catalogue_text(seed, count, drawn))
     relative = out.resolve().relative_to(build.ROOT) if out.resolve().is_relative_to(build.ROOT) else out.resolve()
     # the file's stem makes the open items of the primitives configuration stand for the draw too
-    text, decks = configuration_text(drawn, relative)
+    ports = {}
+    for entry in drawn:
+        _, spice = build.write(entry, out)
+        ports[entry.name] = subcircuit_ports(spice.read_text(), entry.name)
+        print(f"drew {entry.name}: {entry.params}")
+    text, decks = configuration_text(drawn, relative, ports)
     (out / "primitives.toml").write_text(text)
     for file, deck in decks.items():
         (out / file).write_text(deck)
-    for entry in drawn:
-        build.write(entry, out)
-        print(f"drew {entry.name}: {entry.params}")

@@ -43,9 +43,17 @@ def test_drawn_entries_build(catalogue, tmp_path):
         assert gds.stat().st_size > 0 and f".subckt {entry.name} " in spice.read_text()
 
 
-def test_configuration_names_every_cell_and_a_bench(catalogue):
+def test_configuration_names_every_cell_and_a_bench(catalogue, tmp_path):
+    from ganlay import build
     drawn = draw.entries(4, 1, catalogue)
-    text, decks = draw.configuration_text(drawn, "build/draw")
+    ports = {entry.name: draw.subcircuit_ports(build.write(entry, tmp_path)[1].read_text(), entry.name) for entry in drawn}
+    text, decks = draw.configuration_text(drawn, "build/draw", ports)
     for entry in drawn:
         assert f'"{entry.name}"' in text and f'figure = "{entry.name}.area_um2"' in text
-    assert "[[bench]]" in text and decks
+    assert sorted(decks) == ["mirror.sp", "pair.sp", "segment.sp", "string.sp"]
+    assert text.count("[[bench]]") == 4
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ValueError, match="no .subckt cm_draw_0"):
+        draw.subcircuit_ports(".subckt cm_draw_1 ref out s b\n.ends\n", "cm_draw_0")
