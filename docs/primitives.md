@@ -191,3 +191,9 @@ The tt figure is held against the hand calculation in `tests/test_segment.py`, w
 A cell that states dummy rows is held to them kind by kind. Gates (GatPoly over Activ) are nmos outside NWell and pmos inside it, and resistor bodies (PolyRes) are rhigh where nSD covers them and rppd where only pSD does, as the kit's PCells draw them. Devices of one kind whose y ranges overlap form a row, and rows are matched bottom to top with the stated `Row` records. The cell fails unless it holds exactly the stated number of rows of each kind, every row holds `count` devices of one W and L, and both outermost devices are dummies. A dummy has its gate and both source and drain pieces, or both resistor heads, on the net that carries the rail's label in the top cell, and it shares neither its Activ island nor a resistor head with another device. Nets are traced over poly, diffusion split by the gates, Cont, Metal1, Via1 and Metal2. A missing rail label fails.
 
 The check prints one `pass` or `fail` line per cell and exits 1 on any failure. It must read the GDS in a process where the SG13_dev library is not loaded, as the command line does, because KLayout redraws library cells from a loaded library when it reads a file and would hide an edit to a stored PCell.
+
+## Random-size draw
+
+`make draw SEED=n COUNT=n` draws COUNT random legal sizes of every primitive from the seed (`ganlay/draw.py`), builds them into `build/draw`, runs the layout check on them and then `signoff run build/draw/primitives.toml`, a configuration of their own named `primitives-draw`. Each drawn cell must fit in the PGA's area budget of 0.01 mm2, and a bench for each primitive holds its figures at tt without mismatch: the resistor part of each segment within 3 % of the hand figure, every string tap within 1 % of k/N, every mirror ratio within 2 % of nominal with both drains at one voltage, and every pair offset within 1 mV with both halves diode-connected at equal currents. The configuration file is named `primitives.toml`, so that the open items of the primitives configuration stand for it too. The draw is a score and never gates CI.
+
+`make draw SEED=7 COUNT=3` on commit 3988a0c (2026-12-23) drew 15 cells. All 15 passed the layout check, DRC and extraction, all 38 rows were met, and LVS matched the 12 cells with devices. The run ended SIGNOFF OPEN, because the three bare rings can't be judged by LVS (see `signoff/pending`).
