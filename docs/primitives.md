@@ -196,4 +196,4 @@ The check prints one `pass` or `fail` line per cell and exits 1 on any failure. 
 
 `make draw SEED=n COUNT=n` draws COUNT random legal sizes of every primitive from the seed (`ganlay/draw.py`), builds them into `build/draw`, runs the layout check on them and then `signoff run build/draw/primitives.toml`, a configuration of their own named `primitives-draw`. Each drawn cell must fit in the PGA's area budget of 0.01 mm2, and a bench for each primitive holds its figures at tt without mismatch: the resistor part of each segment within 3 % of the hand figure, every string tap within 1 % of k/N, every mirror ratio within 2 % of nominal with both drains at one voltage, and every pair offset within 1 mV with both halves diode-connected at equal currents. The configuration file is named `primitives.toml`, so that the open items of the primitives configuration stand for it too. The draw is a score and never gates CI.
 
-`make draw SEED=7 COUNT=3` on commit 3988a0c (2026-12-23) drew 15 cells. All 15 passed the layout check, DRC and extraction, all 38 rows were met, and LVS matched the 12 cells with devices. The run ended SIGNOFF OPEN, because the three bare rings can't be judged by LVS (see `signoff/pending`).
+`make draw SEED=7 COUNT=3` on commit 3988a0c (2026-12-23) drew 15 cells. All 15 passed the layout check, DRC and extraction, all 38 rows were met, and LVS matched the 12 cells with devices. The run ended SIGNOFF OPEN, because the three bare rings can't be judged by LVS (see `signoff/pending`). `make draw SEED=23 COUNT=6` on the same commit drew 30 cells with the same outcome: every cell passed the layout check, DRC and extraction, all 63 rows were met, and only the six bare rings were left open in LVS.
