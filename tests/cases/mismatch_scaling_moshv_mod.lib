@@ -1,0 +1,10 @@
+* an nmos wrapper that scales the threshold sigma by the width alone
+.subckt sg13_hv_nmos d g s b
++ w=0.35u l=0.34u ng=1 m=1 mm_ok=1
+Nsg13_hv_nmos d g s b sg13g2_hv_nmos_psp
++ w='agauss(w, sg13g2_hv_nmos_dw_mm, 1)'
++ l='agauss(l, sg13g2_hv_nmos_dl_mm, 1)'
++ nf='ng' mult='m'
++ delvto='agauss(0, sg13g2_hv_nmos_delvto_mm/sqrt(m*w*1e6), 1)'
++ factuo='agauss(1, sg13g2_hv_nmos_factuo_mm/sqrt(m*l*w*1e12), 1)'
+.ends
