@@ -11,7 +11,7 @@ make        # builds every catalogue layout and netlist into build/ and signs th
 make test   # the same, then the pytest suites
 ```
 
-`.ci/run` installs what these commands use (Debian packages and a virtual environment with the package and its test extras) and runs `make test`. `make check-layout` runs the project's own layout check (guard rings) over the whole catalogue.
+`.ci/run` installs what these commands use (Debian packages and a virtual environment with the package and its test extras) and runs `make test`. `make check-layout` runs the project's own layout check (guard rings and dummy rows) over the whole catalogue, and `make draw SEED=n COUNT=n` builds and signs off COUNT random legal sizes of every primitive, as a score that never gates CI.
 
 ## Tools
 

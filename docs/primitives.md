@@ -143,6 +143,60 @@ With `diode = True` the reference drains are tied to the gate rail in the cell, 
 
 The areas of the three tables above are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit 3c238bf (2026-12-23), which ended SIGNOFF OPEN on the bare rings' LVS alone.
 
+## Mismatch limits
+
+`ganlay/mismatch.py` reads the kit's local variation from its ngspice model files at run time. Every sg13_hv_nmos or sg13_hv_pmos instance draws a threshold shift and a mobility factor whose sigmas are A / sqrt(W L), and its W and L each move by 3 nm. The netlists hold one instance per finger, so each finger draws its own.
+
+| device | A_VT (mV um) | A_mobility (% um) |
+|---|---|---|
+| sg13_hv_nmos | 7 | 0.5 |
+| sg13_hv_pmos | 4.5 | 0.4 |
+
+An rhigh or rppd body scales its sheet resistance by exp(0.01 n smm_rsh / sqrt(W L)) and moves its width by n smm_w / sqrt(L) and its length by n smm_l / sqrt(W), in um, with W the model's width (0.04 um under the drawn width for rhigh, 0.006 um over it for rppd). smm_rsh is 5 %um for rhigh and 1.5 %um for rppd, smm_w and smm_l are 0.01 um^1.5, and the heads do not vary. Note that the kit draws each n with mean 1 rather than 0, so every resistor of a sample sits one sigma high, which leaves ratios alone. This reading of the model card was held against Monte Carlo runs of single bodies: three runs of 3,000 rhigh 1 x 4 um bodies gave relative sigmas of 2.52 to 2.58 % against 2.55 % by hand, and two runs of 1,000 rppd 1 x 8 um bodies gave 0.63 % against 0.62 %.
+
+The hand sigmas are
+
+- mirror, relative sigma of Iout / (ratio Iref): sqrt((gm/Id sVT)^2 + sB^2) sqrt(1/n_ref + 1/n_out),
+- pair, sigma of the offset: sqrt(2/n (sVT^2 + (sB / (gm/Id))^2)),
+- string, sigma of V(tk) / V(tN): sR sqrt(k (N - k) / N^3), divided by k/N for the printed figure,
+
+with sVT and sB those of one finger and n the fingers of one device. sB holds the mobility term and the gate-voltage change that 3 nm of W and of L cause at fixed current, times gm/Id. gm/Id and both slopes come from an operating point of one finger in the kit's typical model at the bench's bias. At L = 0.5 um the length slope is 2.6 times what W/L alone gives, because the threshold rolls off with L. Without it, the pair sigma came out 7 to 8 % under a 300-sample Monte Carlo of `cc_small` and `cc_medium`, and with it 4 to 5 % under.
+
+The benches run at a reference or tail current of 10 uA per mirror reference and 40 uA per pair tail. The mirror holds its output drain at the reference's drain voltage, so the figure is the matching alone. The string has t0 at ground and tN at 1 V. The pair's offset is the gate-voltage difference at which the two drain currents cross, found by a DC sweep of one gate.
+
+A row over 30 samples holds every sample within the nominal value +/- (S + 1.2 z sigma). z = 4.15 is the bound within which 30 normal draws all fall with probability 0.999, and 1.2 lets the Monte Carlo sigma exceed the hand sigma by 20 %. S is the systematic error allowed beside mismatch, from the sheet resistances of the kit's Magic extraction rules.
+
+| primitive | S | derivation |
+|---|---|---|
+| mirror | 0.5 % | Both drains sit at one voltage, so only the `s` rail counts. An output source that lies R further along the rail than the reference's loses gm/Id x I x R, with gm/Id at most 8.6 /V and up to 50 uA in the rail, so 0.5 % allows 11 ohm (about 110 squares of Metal2 at 0.103 ohm/sq). |
+| string | 0.1 % | Taps carry no current and the junctions are drawn alike, so only the wires from the end segments to t0 and tN count. 0.1 % of the 8.5 kohm of `rs_medium` is 8.5 ohm, about 60 squares of Metal1 at 0.135 ohm/sq. |
+| pair | 0.2 mV | Each source path carries 20 uA, so 0.2 mV allows 10 ohm between the two. |
+
+The mirror rows at every corner hold 1 +/- S alone. A missing output finger moves the ratio by at least 12.5 % and fails them.
+
+The sigma rows (`cm_small` ratio, `rs_large` middle tap, `cc_medium` offset) hold the sigma of the 30 samples between 1/1.5 and 1.5 times the hand sigma, which compares the hand figure with Monte Carlo tightly enough to catch a factor of 2. From the chi distribution with 29 degrees of freedom, a correct hand sigma fails with probability 0.44 %, a Monte Carlo sigma twice the hand sigma passes with probability 2.8 %, and one half of it with 0.6 %. These probabilities were computed twice, once in the derivation and once from the regularized gamma function. `scripts/mismatch_rows.py` writes every row into `signoff/mismatch.rows.toml`, and a test fails if the committed rows differ from a fresh run.
+
+## Mismatch figures
+
+The figures below are those of `signoff run signoff/primitives.toml` on commit 33e6f67 (2026-12-23), on the extracted netlists, 30 samples with fixed seeds at tt. Every row was met.
+
+| cell | figure | hand sigma | sigma of 30 samples | limits | worst sample |
+|---|---|---|---|---|---|
+| `cm_small` | Iout / Iref | 0.0426 | 0.0482 | 0.783 to 1.217 | 0.916 |
+| `cm_medium` | Iout / (2 Iref) | 0.00906 | | 0.949 to 1.051 | 0.982 |
+| `cm_large` | Iout / (4 Iref) | 0.0155 | | 0.917 to 1.083 | 1.032 |
+| `cm_medium_pring` | Iout / (2 Iref) | 0.0231 | | 0.879 to 1.121 | 0.935 |
+| `rs_small` | every tap over k/N | 0.0181 (middle) | | 0.909 to 1.091 | 0.954 |
+| `rs_medium` | every tap over k/N | 0.00312 (middle) | | 0.972 to 1.028 | 0.987 |
+| `rs_large` | every tap over k/N | 0.00902 (middle) | 0.00756 (middle) | 0.88 to 1.12 | 1.070 |
+| `rs_medium_pring` | every tap over k/N | 0.00312 (middle) | | 0.972 to 1.028 | 0.988 |
+| `cc_small` | offset (mV) | 7.19 | | -35.98 to 35.98 | 14.98 |
+| `cc_medium` | offset (mV) | 2.78 | 2.28 | -14.06 to 14.06 | -5.13 |
+| `cc_large` | offset (mV) | 1.76 | | -8.94 to 8.94 | 3.08 |
+| `cc_medium_nring` | offset (mV) | 2.78 | | -14.06 to 14.06 | -5.07 |
+
+Without mismatch the mirror ratios lay within 0.04 % of nominal at every corner and the pair offsets within 0.006 mV at tt. The strings are extracted with capacitance only, so their tap rows can't see the wire resistance, and the 0.1 % allowance for it is an estimate.
+
 ## Segment limits
 
 The bench `benches/primitives/segment.sp` biases every catalogue segment with its gate at `vdd`, its bulk at ground and its ends at 1.005 V and 0.995 V. It prints the resistance between the ends (`r_<size>_kohm`) and the share of the two switches in it (`share_<size>`), taken from the voltages at the resistor's heads. `signoff` runs it on the extracted netlists at every corner of the primitives' specification.
