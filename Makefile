@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 KLAYOUT ?= klayout
+XSCHEM ?= xschem
 BUILD := build
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cells check-layout signoff test draw clean
+.PHONY: all cells netlist check-layout signoff test draw clean
 
 all: signoff
 
@@ -13,12 +14,22 @@ all: signoff
 cells:
 	$(KLAYOUT) -zz -r scripts/build_catalog.py -rd out=$(BUILD)
 
+# the pga schematic as a subcircuit in the symbol's port order
+netlist: $(BUILD)/pga/pga.spice
+
+$(BUILD)/pga/pga.spice: blocks/pga/pga.sch blocks/pga/pga.sym
+	mkdir -p $(BUILD)/pga $(HOME)/.xschem
+	PDK=ihp-sg13g2 $(XSCHEM) -n -s -q --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+		--tcl "set top_is_subckt 1" -o $(BUILD)/pga -N pga.spice blocks/pga/pga.sch
+	grep -q '^\.subckt pga vdd vss inp inn outp outn g0 g1 g2 pd ibias$$' $@
+
 check-layout: cells
 	$(PYTHON) -m ganlay.layout_check --gds-dir $(BUILD)/gds
 
 # the verdict is the last line; only SIGNOFF PASS is signed off
-signoff: cells
+signoff: cells netlist
 	signoff run signoff/primitives.toml
+	signoff run signoff/pga.toml
 
 test: check-layout signoff
 	$(PYTHON) -m pytest -q tests

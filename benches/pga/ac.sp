@@ -1,0 +1,53 @@
+pga ac: low-frequency gain step between adjacent codes and -3 dB bandwidth of every code
+
+* The differential source drives inp and inn symmetrically about vcm. The
+* low-frequency gain is read at 1 kHz, where the block is flat.
+.param vcm = 1.7
+.param iref = 10u
+.param cload = 150f
+
+* supply, input and reference
+Vdd vdd 0 {vdd}
+Vcm cm 0 {vcm}
+Vdiff drive 0 dc 0 ac 1
+Einp inp cm drive 0 0.5
+Einn inn cm drive 0 -0.5
+Epd pd 0 vdd 0 0
+Iref vdd ibias {iref}
+Gref ibias vdd pd 0 {iref / vdd}
+
+* gain code, each pin at vdd or 0
+Eg0 g0 0 vdd 0 0
+Eg1 g1 0 vdd 0 0
+Eg2 g2 0 vdd 0 0
+
+Xdut vdd 0 inp inn outp outn g0 g1 g2 pd ibias pga
+Coutp outp 0 {cload}
+Coutn outn 0 {cload}
+
+* codes 000, 001, 011 and 111 in turn
+.control
+save outp outn
+set g0 = ( 0 1 1 1 )
+set g1 = ( 0 0 1 1 )
+set g2 = ( 0 0 0 1 )
+foreach code 1 2 3 4
+  alter eg0 gain = $g0[$code]
+  alter eg1 gain = $g1[$code]
+  alter eg2 gain = $g2[$code]
+  ac dec 50 1k 10g
+  let gain_db = db(v(outp) - v(outn))
+  meas ac gain_low find gain_db at=1k
+  let corner_db = gain_low - 3
+  meas ac bw when gain_db = $&corner_db fall=1
+  let bw_mhz = bw / 1e6
+  echo "bw_mhz = $&bw_mhz"
+  if $code > 1
+    let step_db = gain_low - $previous
+    echo "step_db = $&step_db"
+  end
+  set previous = $&gain_low
+end
+.endc
+
+.end

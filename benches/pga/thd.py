@@ -1,0 +1,61 @@
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from ganlay import measure  # noqa: E402
+
+CASES = ("plain", "offset")
+CODES = ("000", "001", "011", "111")
+RECORD = re.compile(r"^fft (\S+) frequency (\S+) periods (\S+) points (\S+) input (\S+)\s*$", re.M)
+
+
+def number(word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise measure.MeasureError(f"{what} is not a number: {word!r}") from None
+    if not value > 0:
+        raise measure.MeasureError(f"{what} is not positive: {word!r}")
+    return value
+
+
+def count(word, what):
+    value = number(word, what)
+    if value != int(value):
+        raise measure.MeasureError(f"{what} is not a whole number: {word!r}")
+    return int(value)
+
+
+def figures(folder):
+    """thd_db of every record that the deck announced, centred codes first."""
+    records = {match[1]: match.groups()[1:] for match in RECORD.finditer(measure.run_log(folder))}
+    wanted = [f"thd_{case}_{index}.txt" for case in CASES for index in range(1, len(CODES) + 1)]
+    if sorted(records) != sorted(wanted):
+        raise measure.MeasureError(f"the log announces {', '.join(sorted(records)) or 'no record'}, not {', '.join(wanted)}")
+    found = []
+    for name in wanted:
+        frequency, periods, points, amplitude = records[name]
+        frequency = number(frequency, f"the frequency of {name}")
+        periods, points = count(periods, f"the periods of {name}"), count(points, f"the points of {name}")
+        amplitude = number(amplitude, f"the input amplitude of {name}")
+        columns = measure.read_columns(folder / name, ["time", "v(outp)", "v(outn)"])
+        record = measure.coherent_record(columns["time"], columns["v(outp)"] - columns["v(outn)"], frequency, periods, points)
+        found.append((name, amplitude, measure.thd_db(record, periods)))
+    return found
+
+
+def main():
+    try:
+        found = figures(measure.run_folder())
+    except measure.MeasureError as error:
+        sys.exit(f"thd post: {error}")
+    for name, amplitude, value in found:
+        case, index = name.removesuffix(".txt").split("_")[1:]
+        print(f"code {CODES[int(index) - 1]} {case}, input {amplitude * 1e3:.4g} mV peak")
+        print(f"thd_db = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,74 @@
+pga thd: harmonic distortion at 10 MHz for 0.2 Vpp differential output, with and without an input offset
+
+* Each code is run twice, once centred and once with voffset_mv across the
+* inputs, the three-sigma offset of the input pair. Before each transient an
+* ac point at fsig gives the gain, and the input amplitude is set from it.
+* Sampling is coherent: periods_fft whole periods of points samples each,
+* after periods_settle periods, written out for the post script's FFT.
+.param vcm = 1.7
+.param voffset_mv = 7.9
+.param iref = 10u
+.param cload = 150f
+.csparam fsig = 10meg
+.csparam vout_peak = 0.1
+.csparam offset = {voffset_mv / 1000}
+.csparam periods_settle = 4
+.csparam periods_fft = 4
+.csparam points = 128
+
+* tighter than the default, to keep integration error far below the harmonics
+.option reltol = 1e-4
+
+* supply, input and reference
+Vdd vdd 0 {vdd}
+Vcm cm 0 {vcm}
+Vdiff drive 0 dc 0 ac 1 sin(0 1m 10meg)
+Einp inp cm drive 0 0.5
+Einn inn cm drive 0 -0.5
+Epd pd 0 vdd 0 0
+Iref vdd ibias {iref}
+Gref ibias vdd pd 0 {iref / vdd}
+
+* gain code, each pin at vdd or 0
+Eg0 g0 0 vdd 0 0
+Eg1 g1 0 vdd 0 0
+Eg2 g2 0 vdd 0 0
+
+Xdut vdd 0 inp inn outp outn g0 g1 g2 pd ibias pga
+Coutp outp 0 {cload}
+Coutn outn 0 {cload}
+
+.control
+save outp outn
+set g0 = ( 0 1 1 1 )
+set g1 = ( 0 0 1 1 )
+set g2 = ( 0 0 0 1 )
+set wr_singlescale
+set wr_vecnames
+let period = 1 / fsig
+let tstep = period / points
+let tstart = periods_settle * period
+let tstop = (periods_settle + periods_fft) * period
+set cases = ( plain offset )
+set shifts = ( 0 $&offset )
+foreach index 1 2
+  set case = $cases[$index]
+  foreach code 1 2 3 4
+    alter eg0 gain = $g0[$code]
+    alter eg1 gain = $g1[$code]
+    alter eg2 gain = $g2[$code]
+    alter vdiff dc = $shifts[$index]
+    ac lin 1 $&fsig $&fsig
+    let gain = mag(v(outp) - v(outn))
+    let amplitude = vout_peak / gain
+    set amplitude = $&amplitude
+    alter @vdiff[sin] = [ $shifts[$index] $amplitude $&fsig ]
+    tran $&tstep $&tstop $&tstart $&tstep
+    linearize
+    wrdata thd_{$case}_{$code}.txt v(outp) v(outn)
+    echo "fft thd_{$case}_{$code}.txt frequency $&fsig periods $&periods_fft points $&points input $amplitude"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,167 @@
+"""Distortion and settling figures of the PGA benches, from the files and log that an ngspice run leaves."""
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+HIGHEST_HARMONIC = 9
+
+# notes that ngspice prints when the plain Newton iteration of an operating point failed
+FALLBACK = re.compile(r"^.*\b(gmin stepping|source stepping|transient op)\b.*$", re.I | re.M)
+
+
+class MeasureError(ValueError):
+    """A waveform or log that cannot give a figure."""
+
+
+@dataclass(frozen=True)
+class Settling:
+    time: float  # last time outside a band, from the start of the run
+    settled: bool  # the last tenth of the run lies inside both bands
+    diff_db: float  # largest distance from the final differential value in the last tenth, dB
+    cm_v: float  # largest distance from the final common mode in the last tenth, V
+
+
+def is_power_of_two(count):
+    return isinstance(count, int) and count > 0 and count & (count - 1) == 0
+
+
+# files
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by their header names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"data file not found: {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)} (only {', '.join(header)})")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(words)} values for {len(header)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numbers: {' '.join(words)}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: table[:, header.index(name.lower())] for name in names}
+
+
+def fallbacks(log):
+    """The notes of an ngspice log that tell of gmin stepping, source stepping or a transient operating point."""
+    return [match.group(0).strip() for match in FALLBACK.finditer(log)]
+
+
+# distortion
+def coherent_record(times, values, frequency, periods, points):
+    """Exactly periods whole periods of a waveform sampled points times a period, from a uniform time grid."""
+    for name, count in (("periods", periods), ("points a period", points)):
+        if not is_power_of_two(count):
+            raise MeasureError(f"{name} must be a power of two, not {count!r}")
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, not {frequency!r}")
+    length = periods * points
+    step = 1 / (frequency * points)
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if len(times) != len(values):
+        raise MeasureError("times and values differ in length")
+    if len(times) < length:
+        raise MeasureError(f"{len(times)} samples, fewer than the {length} of {periods} periods")
+    # wrdata prints times to its numdgt digits, so a step may be off in its last places
+    steps = np.diff(times[:length + 1] if len(times) > length else times)
+    if not np.allclose(steps, step, rtol=1e-4, atol=0):
+        raise MeasureError(f"the samples are not {step:.6g} s apart")
+    return values[:length]
+
+
+def harmonics(samples, periods, highest=HIGHEST_HARMONIC):
+    """Peak amplitudes of harmonics 1 to highest of a record of whole periods."""
+    samples = np.asarray(samples, float)
+    if not (isinstance(periods, int) and periods > 0):
+        raise MeasureError(f"periods must be a positive whole number, not {periods!r}")
+    if not is_power_of_two(len(samples)):
+        raise MeasureError(f"the record length must be a power of two, not {len(samples)}")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the record holds a value that is not finite")
+    if highest * periods >= len(samples) // 2:
+        raise MeasureError(f"harmonic {highest} of {periods} periods is past the Nyquist bin of {len(samples)} samples")
+    spectrum = np.abs(np.fft.rfft(samples)) * 2 / len(samples)
+    return spectrum[periods * np.arange(1, highest + 1)]
+
+
+def thd_db(samples, periods, highest=HIGHEST_HARMONIC):
+    """Total harmonic distortion from harmonics 2 to highest, in dB of the fundamental."""
+    if highest < 2:
+        raise MeasureError(f"distortion needs harmonics up to 2 or more, not {highest}")
+    amplitudes = harmonics(samples, periods, highest)
+    fundamental, rest = amplitudes[0], math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
+    if not fundamental > 0:
+        raise MeasureError("the record has no fundamental")
+    return 20 * math.log10(rest / fundamental) if rest > 0 else -math.inf
+
+
+# settling
+def settling(times, diff, cm, final_diff, final_cm, band_db, band_v, start=0.0):
+    """The last time, from start, at which diff is outside band_db of final_diff or cm outside band_v of final_cm.
+
+    The crossing into the bands is interpolated between the last sample outside and the next one.
+    """
+    times, diff, cm = (np.asarray(column, float) for column in (times, diff, cm))
+    if not len(times) == len(diff) == len(cm) or len(times) < 2:
+        raise MeasureError("the waveform needs two samples or more, with as many values as times")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(diff)) and np.all(np.isfinite(cm))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the times do not rise")
+    if not (math.isfinite(final_diff) and final_diff != 0 and math.isfinite(final_cm)):
+        raise MeasureError(f"final values {final_diff!r} and {final_cm!r} cannot bound a band")
+    if not (band_db > 0 and band_v > 0):
+        raise MeasureError("the bands must be positive")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start!r} is outside the run")
+
+    # distance from final in units of each band, infinite in dB where the sign differs
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = diff / final_diff
+        diff_db = np.where(ratio > 0, np.abs(20 * np.log10(np.where(ratio > 0, ratio, 1))), np.inf)
+    cm_v = np.abs(cm - final_cm)
+    distance = np.maximum(diff_db / band_db, cm_v / band_v)
+
+    tail = times >= times[-1] - (times[-1] - times[0]) / 10
+    settled = bool(np.all(distance[tail] <= 1))
+    outside = np.flatnonzero(distance > 1)
+    if len(outside) == 0:
+        time = times[0]
+    elif outside[-1] == len(times) - 1:
+        time = times[-1]
+    else:
+        last = outside[-1]
+        before, after = distance[last], distance[last + 1]
+        share = 1.0 if math.isinf(before) else (before - 1) / (before - after)
+        time = times[last] + share * (times[last + 1] - times[last])
+    return Settling(float(max(time, start) - start), settled, float(np.max(diff_db[tail])), float(np.max(cm_v[tail])))
+
+
+# signoff runs
+def run_folder():
+    """The folder of the current signoff run, from SIGNOFF_DIR."""
+    name = os.environ.get("SIGNOFF_DIR", "")
+    if not name or not Path(name).is_dir():
+        raise MeasureError(f"SIGNOFF_DIR is not a folder: {name!r}")
+    return Path(name)
+
+
+def run_log(folder):
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"ngspice log not found: {path}")
+    return path.read_text(errors="replace")

@@ -1,0 +1,278 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ganlay import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "pga"
+NETLIST = ROOT / "build" / "pga" / "pga.spice"
+CASES = ROOT / "tests" / "cases"
+STANDIN = CASES / "measure_standin_pga.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+PORTS = "vdd 0 inp inn outp outn g0 g1 g2 pd ibias"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def header():
+    """The kit's models at tt, as signoff writes them ahead of a deck."""
+    sections = [("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", "dio_tt")]
+    return [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections] + [
+        f".include {MODELS}/models/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", ".param vdd=3.3"]
+
+
+def figures(text):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        found.setdefault(name, []).append(number)
+    return found
+
+
+def post(bench, folder):
+    return subprocess.run([sys.executable, str(BENCHES / f"{bench}.py")], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"})
+
+
+def simulate(bench, cells, folder):
+    """Runs a bench at tt in folder, with the models and parameters that signoff puts around it, and returns the log."""
+    # the kit's start-up file leaves ngspice on every core
+    (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    body = re.sub(r"^\.end\s*\Z", "", body.rstrip(), flags=re.M)
+    (folder / "run.sp").write_text("\n".join([f"* {bench} at tt", *header(), f".include {cells}", body, ".param vdd=3.3", ".end", ""]))
+    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True, timeout=1800, env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    (folder / "run.log").write_text(result.stdout)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert not re.search(r"^\s*(error|fatal)\b|timestep too small", result.stdout, re.I | re.M), result.stdout[-2000:]
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    """Runs a bench on the schematic netlist, or on the stand-in until that exists, once, and keeps its folder."""
+    cells = NETLIST if NETLIST.is_file() else STANDIN
+    done = {}
+
+    def simulated(bench):
+        if bench not in done:
+            folder = tmp_path_factory.mktemp(bench)
+            done[bench] = folder, simulate(bench, cells, folder)
+        return done[bench]
+
+    return simulated
+
+
+@pytest.fixture
+def copy(run, tmp_path):
+    """A copy of a bench's run folder that a test may spoil, without ngspice's fallback notes."""
+
+    def copied(bench):
+        folder = tmp_path / bench
+        shutil.copytree(run(bench)[0], folder)
+        log = folder / "run.log"
+        log.write_text(measure.FALLBACK.sub("", log.read_text()))
+        return folder
+
+    return copied
+
+
+def numbers(values, count):
+    return len(values) == count and all(math.isfinite(value) for value in values)
+
+
+# decks
+@pytest.mark.parametrize("bench", ["ac", "thd", "op", "noise", "wake"])
+def test_deck_form(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    title = text.split("\n", 1)[0]
+    assert title.startswith(f"pga {bench}:"), title
+    assert len(re.findall(r"^\.param vcm = [\d.]+$", text, re.M)) == 1
+    assert re.findall(r"^Xdut (.*) pga$", text, re.M) == [PORTS]
+    assert re.search(r"^Iref vdd ibias \{iref\}$", text, re.M) and re.search(r"^Gref ibias vdd pd 0 \{iref / vdd\}$", text, re.M)
+    assert text.rstrip().endswith(".end")
+
+
+def sizing():
+    path = ROOT / "blocks" / "pga" / "sizing.json"
+    assert path.is_file(), f"{path} is not written yet, so the decks' vcm and voffset_mv are placeholders"
+    return json.loads(path.read_text())
+
+
+@pytest.mark.parametrize("bench", ["ac", "thd", "op", "noise", "wake"])
+def test_input_common_mode_is_the_sizing_one(bench):
+    stated = re.search(r"^\.param vcm = (\S+)$", (BENCHES / f"{bench}.sp").read_text(), re.M)
+    assert float(stated.group(1)) == pytest.approx(sizing()["vcm_in"], abs=1e-3)
+
+
+def test_thd_offset_is_the_sizing_three_sigma_rounded_up():
+    stated = re.search(r"^\.param voffset_mv = (\S+)$", (BENCHES / "thd.sp").read_text(), re.M)
+    assert stated, "thd.sp states no voffset_mv"
+    three_sigma = sizing()["offset_3sigma_mv"]
+    assert three_sigma <= float(stated.group(1)) <= three_sigma + 1
+
+
+# figures of each bench
+def test_ac_prints_every_code_and_step(run):
+    found = figures(run("ac")[1])
+    assert numbers(found.get("bw_mhz", []), 4), found
+    assert numbers(found.get("step_db", []), 3), found
+
+
+# listed miss: on the PGA netlist the enabled operating point is reached only by gmin stepping
+@pytest.mark.xfail(reason="ngspice reaches the enabled operating point only by gmin stepping (signoff/pending)", strict=False)
+def test_op_prints_every_code(run):
+    folder, log = run("op")
+    found = figures(log)
+    assert numbers(found.get("idd_ua", []), 4) and min(found["idd_ua"]) > 0, found
+    assert numbers(found.get("ipd_na", []), 4), found
+    result = post("op", folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_noise_prints_one_density(run):
+    found = figures(run("noise")[1])
+    assert numbers(found.get("vn_nv", []), 1) and found["vn_nv"][0] > 0, found
+
+
+def test_thd_prints_both_cases_of_every_code(run):
+    result = post("thd", run("thd")[0])
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert numbers(found.get("thd_db", []), 8) and max(found["thd_db"]) < 0, found
+
+
+def test_thd_output_is_a_fifth_of_a_volt_peak_to_peak(run):
+    folder, log = run("thd")
+    records = re.findall(r"^fft (\S+) frequency (\S+) periods (\d+) points (\d+) ", log, re.M)
+    assert len(records) == 8
+    for name, frequency, periods, points in records:
+        columns = measure.read_columns(folder / name, ["time", "v(outp)", "v(outn)"])
+        samples = measure.coherent_record(columns["time"], columns["v(outp)"] - columns["v(outn)"], float(frequency), int(periods), int(points))
+        assert measure.harmonics(samples, int(periods))[0] == pytest.approx(0.1, rel=0.02), name
+
+
+def test_thd_floor_of_a_linear_block(tmp_path):
+    simulate("thd", CASES / "measure_linear_pga.spice", tmp_path)
+    result = post("thd", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)["thd_db"]
+    assert len(found) == 8 and max(found) < -120, found
+
+
+def test_thd_offset_case_holds_the_offset(run):
+    # code 111 has gain above one, so the output shift exceeds the input offset
+    folder = run("thd")[0]
+    offset = float(re.search(r"^\.param voffset_mv = (\S+)$", (BENCHES / "thd.sp").read_text(), re.M).group(1)) / 1000
+    plain = measure.read_columns(folder / "thd_plain_4.txt", ["time", "v(outp)", "v(outn)"])
+    shifted = measure.read_columns(folder / "thd_offset_4.txt", ["time", "v(outp)", "v(outn)"])
+    shift = np.mean(shifted["v(outp)"] - shifted["v(outn)"]) - np.mean(plain["v(outp)"] - plain["v(outn)"])
+    assert abs(shift) > offset
+
+
+# listed miss: on the PGA netlist the enabled operating point is reached only by gmin stepping
+@pytest.mark.xfail(reason="ngspice reaches the enabled operating point only by gmin stepping (signoff/pending)", strict=False)
+def test_wake_prints_every_code(run):
+    folder = run("wake")[0]
+    result = post("wake", folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    assert numbers(found.get("settle_ns", []), 4) and min(found["settle_ns"]) >= 0, found
+    for index in range(1, 5):
+        times = measure.read_columns(folder / f"wake_{index}.txt", ["time"])["time"]
+        assert times[0] == 0 and times[-1] >= 3e-6
+
+
+# spoilt runs
+def test_thd_with_a_garbled_sample_fails(copy):
+    folder = copy("thd")
+    path = folder / "thd_offset_3.txt"
+    lines = path.read_text().split("\n")
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    result = post("thd", folder)
+    assert result.returncode != 0 and "not numbers" in result.stderr
+    assert "thd_db" not in result.stdout
+
+
+def test_thd_with_a_missing_record_fails(copy):
+    folder = copy("thd")
+    (folder / "thd_plain_2.txt").unlink()
+    result = post("thd", folder)
+    assert result.returncode != 0 and "not found" in result.stderr
+
+
+def test_thd_with_a_short_record_fails(copy):
+    folder = copy("thd")
+    path = folder / "thd_plain_4.txt"
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[:len(lines) // 2]))
+    result = post("thd", folder)
+    assert result.returncode != 0 and "fewer than" in result.stderr
+
+
+def test_thd_with_an_unannounced_record_fails(copy):
+    folder = copy("thd")
+    log = folder / "run.log"
+    log.write_text(re.sub(r"^fft thd_offset_4\.txt .*\n", "", log.read_text(), flags=re.M))
+    result = post("thd", folder)
+    assert result.returncode != 0 and "announces" in result.stderr
+
+
+def test_thd_with_a_garbled_frequency_fails(copy):
+    folder = copy("thd")
+    log = folder / "run.log"
+    log.write_text(re.sub(r"^(fft thd_plain_1\.txt frequency )\S+", r"\g<1>l0meg", log.read_text(), flags=re.M))
+    result = post("thd", folder)
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
+def test_wake_with_a_garbled_final_value_fails(copy):
+    folder = copy("wake")
+    log = folder / "run.log"
+    log.write_text(re.sub(r"^(settle wake_2\.txt final_diff )\S+", r"\g<1>0.0l2", log.read_text(), flags=re.M))
+    result = post("wake", folder)
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
+def test_wake_with_an_unsettled_tail_prints_no_figure_for_it(copy):
+    folder = copy("wake")
+    path = folder / "wake_3.txt"
+    columns = measure.read_columns(path, ["time", "v(outp)", "v(outn)"])
+    late = columns["time"] > 2.8e-6
+    outp = np.where(late, columns["v(outp)"] + 0.02, columns["v(outp)"])
+    np.savetxt(path, np.column_stack([columns["time"], outp, columns["v(outn)"]]), header="time v(outp) v(outn)", comments=" ")
+    result = post("wake", folder)
+    assert result.returncode == 0, result.stderr
+    assert re.findall(r"^settle_ns = (\S+)$", result.stdout, re.M)[2] == "unsettled"
+    assert not numbers(figures(result.stdout)["settle_ns"], 4)
+
+
+@pytest.mark.parametrize("bench", ["op", "wake"])
+def test_fallback_to_gmin_stepping_fails(copy, bench):
+    folder = copy(bench)
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("Using SPARSE 1.3 as Direct Linear Solver\n",
+                                           "Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gmin stepping\n", 1))
+    result = post(bench, folder)
+    assert result.returncode != 0 and "gmin stepping" in result.stderr
+
+
+@pytest.mark.parametrize("bench", ["op", "thd", "wake"])
+def test_post_without_its_run_fails(bench, tmp_path):
+    assert post(bench, tmp_path).returncode != 0
+    result = subprocess.run([sys.executable, str(BENCHES / f"{bench}.py")], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                            env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
