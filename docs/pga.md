@@ -1,0 +1,120 @@
+# IF programmable gain amplifier
+
+The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bit thermometer-coded degeneration bank, built from 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rhigh). It follows "Low-voltage low-power 100 MHz programmable gain amplifier in 0.35 um CMOS" (section Amplifier architecture), moved to SG13G2 at 3.3 V. This document covers the schematic. The layout is not drawn yet.
+
+## Design
+
+In each half the input follower M1 carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL. The MOS capacitor MCC on X sets the loop's phase margin. The differential gain is alpha RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S.
+
+The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 9.19 kohm, the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
+
+The input common mode is 1.7 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners, where the code-000 THD was -59.7 dB at 2.0 V and -65.0 dB at 1.8 V in the design runs. The output common mode is `vdd` - I1 RL. The drop across RL is only about 0.39 V, so the PMOS currents IQ into the outputs of the reference design would sit in triode and are left out.
+
+Three devices go beyond the plan, each added to meet a row in simulation. Without MC the source impedance was 52 to 56 ohm, which compresses the top step. Without MK the 000 to 001 step read 5.78 dB. MF gives the headroom for MC.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| `vdd`, `vss` | supply | 3.0 to 3.6 V |
+| `inp`, `inn` | input | differential input, common mode 1.7 V |
+| `outp`, `outn` | output | differential output, 150 fF load on each, common mode `vdd` - 0.3 to 0.5 V |
+| `g0`, `g1`, `g2` | input | thermometer gain code, CMOS levels, buffered from `vdd` |
+| `pd` | input | power-down, active high |
+| `ibias` | input | 10 uA sunk into the NMOS diode MB0, off while `pd` is high |
+
+The subcircuit is `pga` with the ports in the order above, written by `make netlist` from `blocks/pga/pga.sch` through the kit's xschemrc into `build/pga/pga.spice`.
+
+## Code table
+
+| code g2 g1 g0 | segments on | units on | gain at tt, hand (dB) | gain at tt, simulated (dB) |
+|---|---|---|---|---|
+| 000 | R0 | 1 | 0.00 | 0.16 |
+| 001 | R0, S1 | 2 | 6.02 | 6.16 |
+| 011 | R0, S1, S2 | 4 | 12.03 | 12.17 |
+| 111 | R0, S1, S2, S3 | 8 | 18.03 | 18.17 |
+
+Other codes are legal and give gains between these. No specification row applies to them.
+
+## Hand sizing
+
+`python3 blocks/pga/sizing.py` sizes the block and writes `blocks/pga/sizing.json` and the w, l and ng of the 86 named instances in `pga.sch`. Both files say that they are generated. It takes each device's small-signal data from a short ngspice operating point of that device alone at the corner, biased at its estimated voltages, and computes
+
+- alpha = gm1 / (gm1 + gmb1 + gds1),
+- Zs = 1 / ((gm1 + gmb1)(1 + gm2 aF RX)), with aF the follower gain and RX the output resistance at X,
+- the gain of each code from alpha RL / (R + Zs),
+- the output pole from RL and 150 fF plus ML's drain capacitance and RL's end capacitance,
+- the input noise at code 000 from the bank, RL, M1, M2, M3 and MI1, with a channel-noise factor of 2/3,
+- the supply current from the device currents, the reference included,
+- the sigma of each step from the kit's mismatch data (`ganlay/mismatch.py`).
+
+rhigh is taken at the corner's sheet resistance and temperature coefficient and the switches at the corner's model and supply. The switch width is sized to a share of 0.5 at tt, RL to 0 dB at code 000 at tt, and the unit area from the step budget. The script exits 1 if a hand figure misses a limit.
+
+| corner | alpha | Zs (ohm) | unit (ohm) | share | gain 000 (dB) | steps (dB) | pole (MHz) | noise (nV/rtHz) | supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.828 | 2.17 | 9188 | 0.499 | 0.00 | 6.017 / 6.012 / 6.004 | 172.9 | 36.4 | 340.0 |
+| slow_hot | 0.818 | 4.00 | 12525 | 0.636 | -2.88 | 6.015 / 6.010 / 5.998 | 173.8 | 51.6 | 339.2 |
+| fast_cold | 0.833 | 1.77 | 7051 | 0.428 | 1.21 | 6.016 / 6.012 / 6.003 | 198.1 | 27.2 | 340.6 |
+| slow_mos_low_res | 0.818 | 4.00 | 10729 | 0.743 | -5.91 | 6.014 / 6.008 / 5.995 | 287.9 | 47.6 | 339.2 |
+| fast_mos_high_res | 0.833 | 1.77 | 9680 | 0.311 | 2.83 | 6.017 / 6.014 / 6.008 | 119.6 | 34.8 | 340.6 |
+| slow_cold | 0.829 | 2.11 | 10666 | 0.375 | 1.94 | 6.017 / 6.014 / 6.007 | 118.6 | 36.9 | 339.2 |
+| fast_hot_low | 0.821 | 3.82 | 9950 | 0.723 | -5.23 | 6.014 / 6.007 / 5.994 | 288.7 | 45.1 | 339.9 |
+
+The table is `sizing.json` as committed on c7fed53. With identical units the 000 to 001 step has the largest sigma. The worst-corner hand sigmas of the three steps are 0.062, 0.044 and 0.031 dB, so three sigma plus the systematic error is 0.203, 0.145 and 0.101 dB against the budget of 0.35 dB. The least unit width that meets the budget is 1.25 um, and 2 um is drawn. The three-sigma input offset of the M1 pair is 7.89 mV, which the thd bench applies.
+
+The hand figures are held against ngspice on the xschem netlist in `tests/test_sizing.py`: the gain of each code within 2 dB, the pole against the simulated code-000 bandwidth and the noise within a factor of 1.5, and the supply current within 15 %, at tt and at slow_hot. Each of these tolerances fails a figure off by a factor of 2.
+
+| figure | tt hand | tt simulated | slow_hot hand | slow_hot simulated |
+|---|---|---|---|---|
+| gain 000, 001, 011, 111 (dB) | 0.00, 6.02, 12.03, 18.03 | 0.16, 6.16, 12.17, 18.17 | -2.88, 3.13, 9.14, 15.14 | -2.71, 3.28, 9.28, 15.27 |
+| output pole, bandwidth of code 000 (MHz) | 172.9 | 198.9 | 173.8 | 213.5 |
+| noise at 10 MHz, code 000 (nV/rtHz) | 36.4 | 43.6 | 51.6 | 61.9 |
+| supply current (uA) | 340.0 | 344.3 | 339.2 | 341.6 |
+
+The simulated column comes from the decks of `tests/test_sizing.py` on 2026-12-23. The hand noise reads 14 to 17 % under simulation and the hand gains 0.13 to 0.17 dB under.
+
+## Benches
+
+The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corner. Each deck instantiates the block once as `Xdut`, steps through the codes 000, 001, 011 and 111 with `alter`, and prints one value for each code under the figure's name. The thd, op and wake benches have a `post` script that reads the run's log and data files and uses `ganlay/measure.py`.
+
+| pin | drive |
+|---|---|
+| `vdd` | the corner's supply |
+| `inp`, `inn` | `vcm` (1.7 V) plus and minus half of one differential source |
+| `g0`, `g1`, `g2`, `pd` | 0 or `vdd`, from sources controlled by `vdd` |
+| `ibias` | 10 uA from `vdd` into the pin, less a current in proportion to `pd`, so that the reference is off while `pd` is at `vdd` |
+| `outp`, `outn` | 150 fF to ground each |
+
+| bench | figures | method |
+|---|---|---|
+| `ac` | `step_db` (3), `bw_mhz` (4) | AC from 1 kHz to 10 GHz at 50 points a decade. `step_db` is each code's 1 kHz gain less that of the code below it, and `bw_mhz` the first frequency 3 dB below the 1 kHz gain. |
+| `thd` | `thd_db` (8) | For each code an AC point at 10 MHz gives the gain, and the input is set for 0.2 Vpp at the differential output. A transient settles for 4 periods and records 4 more at 128 points a period, so the FFT has 512 points and harmonics 2 to 9 fall on bins 8 to 36. The four codes run centred and again with a differential DC input of 7.9 mV, the three-sigma offset of the input pair, and all eight values are held to one limit. |
+| `op` | `idd_ua` (4), `ipd_na` (4) | Operating points with `pd` low and then high at each code. The supply current includes the reference. |
+| `noise` | `vn_nv` (1) | Noise analysis at 10 MHz, code 000, referred to the differential source. |
+| `wake` | `settle_ns` (4) | A 3 us transient from the powered-down state with `pd` falling at time zero and 10 mV of differential input. The final values are those of an operating point with `pd` low in the same run, and `settle_ns` is the last time at which the differential output is outside 0.2 dB, or the output common mode outside 10 mV, of them. |
+
+A figure that can't be computed is never printed as a number. The post scripts stop with an error when a data file or a line of the log is missing or garbled, and a code of the wake bench whose last tenth is not inside both bands prints `settle_ns = unsettled`, which `signoff` reads as no value. The op and wake post scripts also stop when the log shows that ngspice reached an operating point only by gmin stepping, source stepping or a transient operating point.
+
+The FFT was compared once with ngspice's `fourier` on the same waveform and with a cubic of known harmonics (-45.88 dB by hand), within 0.02 dB (`tests/test_measure.py`), and a linear block in place of the PGA reads below -120 dB. The settling search is tested on hand-made waveforms of known settling time.
+
+## Schematic results
+
+`signoff run signoff/pga.toml` on commit c7fed53 (2026-12-23), on the schematic, gave the figures below. It ended SIGNOFF OPEN: every row needs the layout, which is not drawn, and the supply-current and wake rows were not measured (see Open items).
+
+| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with offset (dB) | noise (nV/rtHz) |
+|---|---|---|---|---|---|
+| tt | 6.006 / 6.007 / 6.001 | 199 / 185 / 164 / 133 | -82.5 / -85.0 / -82.9 / -79.7 | -81.8 / -83.4 / -78.5 / -70.6 | 43.6 |
+| slow_hot | 5.994 / 5.999 / 5.992 | 213 / 188 / 159 / 124 | -78.4 / -83.1 / -81.2 / -78.1 | -77.9 / -82.1 / -78.4 / -71.5 | 61.9 |
+| fast_cold | 6.009 / 6.008 / 6.001 | 232 / 215 / 188 / 148 | -82.5 / -83.5 / -81.2 / -77.9 | -81.7 / -81.6 / -75.9 / -67.7 | 32.3 |
+| slow_mos_low_res | 5.996 / 5.998 / 5.989 | 358 / 283 / 210 / 143 | -68.7 / -73.6 / -71.7 / -68.4 | -68.5 / -73.1 / -70.1 / -63.9 | 55.9 |
+| fast_mos_high_res | 6.007 / 6.009 / 6.005 | 127 / 125 / 121 / 112 | -89.2 / -93.0 / -91.3 / -88.4 | -87.9 / -90.4 / -84.8 / -76.8 | 42.0 |
+| slow_cold | 6.004 / 6.007 / 6.003 | 126 / 124 / 120 / 111 | -86.6 / -92.6 / -91.5 / -88.6 | -85.3 / -90.1 / -85.7 / -77.8 | 45.5 |
+| fast_hot_low | 6.003 / 6.001 / 5.990 | 350 / 278 / 206 / 139 | -64.4 / -71.8 / -71.0 / -67.8 | -64.1 / -71.1 / -69.1 / -62.8 | 52.5 |
+
+Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.083 dB. Against the binding limits the worst figures are a step of 5.889 dB (0.39 dB margin), 111 MHz of bandwidth (39 %), -62.8 dB of THD (2.8 dB, with the offset applied, at fast_hot_low code 111) and 61.9 nV/rtHz of noise (23 %). The stretch rows for THD (-72 dB) and noise (51 nV/rtHz) are missed. The planted fault `switch_length_doubled` (both S1 switches at twice their length in the sizing) was caught by the gain-step row in the same run.
+
+## Open items
+
+ngspice reaches the enabled operating point of the PGA only by dynamic gmin stepping, at every corner. The op and wake benches count that as a miss and print no figure, so the supply-current and wake rows are unmeasured in `signoff`. The design's own decks, which accept the fallback, read at most 347.5 uA (fast_cold) and a wake time of at most 200 ns (slow_cold). Both rows are listed in `signoff/pending`.
+
+The layout, the LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet and are listed in `signoff/pending`.
