@@ -7,7 +7,7 @@ ganlay is a Python library of analog layout primitives for the 3.3 V devices of 
 On a fresh machine two commands do all of the set-up and checking:
 
 ```sh
-make        # builds every catalogue layout and netlist into build/ and signs them off
+make        # builds every catalogue layout and the PGA netlist into build/ and signs them off
 make test   # the same, then the pytest suites
 ```
 
@@ -21,8 +21,9 @@ The flow needs the following on the machine, with the kit `ihp-sg13g2` under `$P
 |---|---|
 | KLayout (`klayout`, and the `klayout` Python module) | drawing every cell under `klayout -zz -r`, and the layout check |
 | `signoff` | sign-off: DRC, LVS, extraction and the benches run on the extracted netlists (`signoff help` tells what each check runs) |
-| ngspice, Magic, Netgen | run by `signoff`, and ngspice by the tests |
-| Python 3.11 or newer with pytest | the tests |
+| xschem | writes the PGA netlist from `blocks/pga/pga.sch` with the kit's xschemrc (`make netlist`) |
+| ngspice, Magic, Netgen | run by `signoff`, and ngspice by the tests and the PGA's hand sizing |
+| Python 3.11 or newer with NumPy and pytest | the PGA benches' FFT and settling search, and the tests |
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints at its end. Every Python package that the project needs is served by PyPI, so none is replaced by a stand-in.
 
@@ -46,3 +47,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r examples/segm
 ```
 
 A parameter outside the kit's or the generator's limits raises `ganlay.ParameterError`, which names the parameter and its limit, and leaves no cell in the layout. The primitives, their ports and the catalogue sizes are described in `docs/primitives.md`. The catalogue of built cells is `cells/catalog.py`.
+
+## The PGA
+
+The PGA's hand sizing, schematic, symbol and benches are in `blocks/pga/` and `benches/pga/`, and `signoff/pga.toml` holds it to the specification on the schematic until its layout is drawn. `docs/pga.md` describes the design and its results.
