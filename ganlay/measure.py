@@ -151,6 +151,17 @@ def settling(times, diff, cm, final_diff, final_cm, band_db, band_v, start=0.0):
     return Settling(float(max(time, start) - start), settled, float(np.max(diff_db[tail])), float(np.max(cm_v[tail])))
 
 
+def check_start(diff, cm, start_diff, start_cm, tolerance):
+    """Fails unless the first sample of diff and cm lies within tolerance, in V, of start_diff and start_cm."""
+    values = [float(np.asarray(column, float)[0]) if len(column) else math.nan for column in (diff, cm)]
+    wanted = [start_diff, start_cm]
+    if not (tolerance > 0 and all(math.isfinite(value) for value in values + wanted)):
+        raise MeasureError(f"first sample {values!r} or start values {wanted!r} cannot be compared")
+    for name, value, start in zip(("differential output", "common mode"), values, wanted):
+        if abs(value - start) > tolerance:
+            raise MeasureError(f"the run starts with its {name} at {value:.6g} V, not at {start:.6g} V")
+
+
 # signoff runs
 def run_folder():
     """The folder of the current signoff run, from SIGNOFF_DIR."""

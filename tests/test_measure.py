@@ -264,6 +264,35 @@ def test_start_outside_the_run_fails():
         measure.settling(times, np.full_like(times, 0.08), np.full_like(times, 2.0), 0.08, 2.0, 0.2, 0.01, start=3e-6)
 
 
+# start of a run
+@pytest.mark.parametrize("diff_error, cm_error, passes", [
+    (0.9e-3, 0, True), (1.1e-3, 0, False), (-1.1e-3, 0, False),
+    (0, 0.9e-3, True), (0, 1.1e-3, False), (0, -1.1e-3, False),
+])
+def test_first_sample_just_inside_and_just_past_the_start_values(diff_error, cm_error, passes):
+    diff, cm = np.array([diff_error, 0.08]), np.array([3.3 + cm_error, 2.9])
+    if passes:
+        measure.check_start(diff, cm, 0.0, 3.3, 1e-3)
+    else:
+        with pytest.raises(MeasureError, match="differential output" if diff_error else "common mode"):
+            measure.check_start(diff, cm, 0.0, 3.3, 1e-3)
+
+
+def test_only_the_first_sample_is_held_to_the_start_values():
+    measure.check_start(np.array([0.0, 0.5, -0.5]), np.array([3.3, 1.0, 2.0]), 0.0, 3.3, 1e-3)
+
+
+@pytest.mark.parametrize("diff, cm, start_diff, start_cm, tolerance", [
+    ([], [3.3], 0.0, 3.3, 1e-3),
+    ([math.nan], [3.3], 0.0, 3.3, 1e-3),
+    ([0.0], [3.3], 0.0, math.nan, 1e-3),
+    ([0.0], [3.3], 0.0, 3.3, 0.0),
+])
+def test_start_that_cannot_be_compared_fails(diff, cm, start_diff, start_cm, tolerance):
+    with pytest.raises(MeasureError, match="cannot be compared"):
+        measure.check_start(np.array(diff, float), np.array(cm, float), start_diff, start_cm, tolerance)
+
+
 # files and logs
 def test_columns_by_header_name():
     columns = measure.read_columns(CASES / "measure_one_output_wrdata.txt", ["time", "V(OUTP)"])

@@ -20,6 +20,8 @@ STANDIN = CASES / "measure_standin_pga.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 PORTS = "vdd 0 inp inn outp outn g0 g1 g2 pd ibias"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+NODESET = re.compile(r"^\.nodeset .*$", re.M)
+GUESS = re.compile(r"\bguess_(\w+) = (\S+)")
 
 
 def header():
@@ -45,11 +47,11 @@ def post(bench, folder):
                           env=os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"})
 
 
-def simulate(bench, cells, folder):
-    """Runs a bench at tt in folder, with the models and parameters that signoff puts around it, and returns the log."""
+def simulate(bench, cells, folder, text=None):
+    """Runs a bench, or text in its place, at tt in folder, with the models and parameters that signoff puts around it, and returns the log."""
     # the kit's start-up file leaves ngspice on every core
     (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n")
-    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    body = (text or (BENCHES / f"{bench}.sp").read_text()).split("\n", 1)[1]
     body = re.sub(r"^\.end\s*\Z", "", body.rstrip(), flags=re.M)
     (folder / "run.sp").write_text("\n".join([f"* {bench} at tt", *header(), f".include {cells}", body, ".param vdd=3.3", ".end", ""]))
     result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -124,6 +126,41 @@ def test_thd_offset_is_the_sizing_three_sigma_rounded_up():
     assert three_sigma <= float(stated.group(1)) <= three_sigma + 1
 
 
+# starting guess of the operating points
+def guesses(bench):
+    return {name: float(value) for name, value in GUESS.findall((BENCHES / f"{bench}.sp").read_text())}
+
+
+@pytest.mark.parametrize("bench", ["ac", "thd", "noise", "wake"])
+def test_every_bench_starts_from_the_op_guess(bench):
+    op, other = ((BENCHES / f"{name}.sp").read_text() for name in ("op", bench))
+    assert len(NODESET.findall(op)) == 7 and NODESET.findall(op) == NODESET.findall(other)
+    assert guesses("op") == guesses(bench) and len(guesses("op")) == 9
+
+
+def test_guess_is_the_sizing_estimate_at_tt():
+    sys.path.insert(0, str(ROOT / "blocks" / "pga"))
+    import sizing as hand_sizing
+
+    result = sizing()
+    typical = next(corner for corner in hand_sizing.corners() if corner["name"] == "tt")
+    table = {name: (size["w"], size["l"], size["ng"]) for name, size in result["instances"].items()}
+    load = result["corners"]["tt"]["load_ohm"]
+    data = hand_sizing.characterise(typical, table, load)
+    expected = {"ibias": data["vnb"], "pb": typical["vdd"] - data["vpb"], "vc": data["vc"], "vk": data["vk"], "x": data["x"],
+                "d": data["d1"], "s": data["vs"], "g": data["vg2"], "load": hand_sizing.I1_UNITS * hand_sizing.UNIT * load}
+    assert guesses("op") == pytest.approx(expected, abs=2e-3)
+
+
+def test_op_without_its_starting_guess_falls_back_and_prints_no_figure(tmp_path):
+    assert NETLIST.is_file(), "the PGA netlist is not built (make netlist)"
+    log = simulate("op", NETLIST, tmp_path, NODESET.sub("", (BENCHES / "op.sp").read_text()))
+    assert any("gmin stepping" in note for note in measure.fallbacks(log)), log[-2000:]
+    result = post("op", tmp_path)
+    assert result.returncode != 0 and "gmin stepping" in result.stderr
+    assert "converged" not in result.stdout
+
+
 # figures of each bench
 def test_ac_prints_every_code_and_step(run):
     found = figures(run("ac")[1])
@@ -131,8 +168,6 @@ def test_ac_prints_every_code_and_step(run):
     assert numbers(found.get("step_db", []), 3), found
 
 
-# listed miss: on the PGA netlist the enabled operating point is reached only by gmin stepping
-@pytest.mark.xfail(reason="ngspice reaches the enabled operating point only by gmin stepping (signoff/pending)", strict=False)
 def test_op_prints_every_code(run):
     folder, log = run("op")
     found = figures(log)
@@ -165,7 +200,8 @@ def test_thd_output_is_a_fifth_of_a_volt_peak_to_peak(run):
 
 
 def test_thd_floor_of_a_linear_block(tmp_path):
-    simulate("thd", CASES / "measure_linear_pga.spice", tmp_path)
+    # the linear stand-in has none of the nets that the nodesets name
+    simulate("thd", CASES / "measure_linear_pga.spice", tmp_path, NODESET.sub("", (BENCHES / "thd.sp").read_text()))
     result = post("thd", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout)["thd_db"]
@@ -182,8 +218,6 @@ def test_thd_offset_case_holds_the_offset(run):
     assert abs(shift) > offset
 
 
-# listed miss: on the PGA netlist the enabled operating point is reached only by gmin stepping
-@pytest.mark.xfail(reason="ngspice reaches the enabled operating point only by gmin stepping (signoff/pending)", strict=False)
 def test_wake_prints_every_code(run):
     folder = run("wake")[0]
     result = post("wake", folder)
@@ -195,7 +229,41 @@ def test_wake_prints_every_code(run):
         assert times[0] == 0 and times[-1] >= 3e-6
 
 
+def test_wake_starts_powered_down(run):
+    folder, log = run("wake")
+    records = re.findall(r"^settle (\S+) final_diff \S+ final_cm (\S+) down_diff (\S+) down_cm (\S+)$", log, re.M)
+    assert len(records) == 4
+    for name, final_cm, down_diff, down_cm in records:
+        columns = measure.read_columns(folder / name, ["time", "v(outp)", "v(outn)"])
+        outp, outn = columns["v(outp)"][0], columns["v(outn)"][0]
+        assert float(down_cm) == pytest.approx(3.3, abs=1e-3) and float(down_diff) == pytest.approx(0, abs=1e-3)
+        assert (outp + outn) / 2 == pytest.approx(float(down_cm), abs=1e-3) and outp - outn == pytest.approx(float(down_diff), abs=1e-3)
+        assert float(final_cm) < float(down_cm) - 0.1, name
+
+
 # spoilt runs
+def test_wake_that_starts_enabled_fails(copy):
+    folder = copy("wake")
+    log = (folder / "run.log").read_text()
+    final_diff, final_cm = map(float, re.search(r"^settle wake_2\.txt final_diff (\S+) final_cm (\S+) ", log, re.M).groups())
+    path = folder / "wake_2.txt"
+    columns = measure.read_columns(path, ["time", "v(outp)", "v(outn)"])
+    outp, outn = columns["v(outp)"].copy(), columns["v(outn)"].copy()
+    outp[0], outn[0] = final_cm + final_diff / 2, final_cm - final_diff / 2
+    np.savetxt(path, np.column_stack([columns["time"], outp, outn]), header="time v(outp) v(outn)", comments=" ")
+    result = post("wake", folder)
+    assert result.returncode != 0 and "does not start powered down" in result.stderr
+    assert "settle_ns" not in result.stdout
+
+
+def test_wake_with_a_garbled_powered_down_value_fails(copy):
+    folder = copy("wake")
+    log = folder / "run.log"
+    log.write_text(re.sub(r"^(settle wake_3\.txt .* down_cm )\S+", r"\g<1>3.3x", log.read_text(), flags=re.M))
+    result = post("wake", folder)
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
 def test_thd_with_a_garbled_sample_fails(copy):
     folder = copy("thd")
     path = folder / "thd_offset_3.txt"

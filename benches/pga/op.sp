@@ -5,6 +5,22 @@ pga op: supply current of every code enabled, and with pd asserted
 .param vcm = 1.7
 .param iref = 10u
 .param cload = 150f
+.param enabled = 1
+.param code0 = 0 code1 = 0 code2 = 0
+
+* From zero volts, plain Newton iteration fails on these PSP devices (even on
+* a lone diode fed 10 uA) and ngspice falls back to gmin stepping. The main nets
+* therefore start from the hand sizing's estimates at tt when enabled, and
+* from the rails that pd ties them to when powered down.
+.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
+.param guess_x = 1.895 guess_d = 1.238 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
+.nodeset v(ibias)={enabled * guess_ibias} v(xdut.pb)={vdd - enabled * guess_pb}
+.nodeset v(xdut.vc)={enabled * guess_vc} v(xdut.vk)={enabled * guess_vk}
+.nodeset v(xdut.xp)={enabled * guess_x} v(xdut.xn)={enabled * guess_x}
+.nodeset v(xdut.dp)={enabled * guess_d} v(xdut.dn)={enabled * guess_d}
+.nodeset v(xdut.sp)={enabled * guess_s} v(xdut.sn)={enabled * guess_s}
+.nodeset v(xdut.gp)={enabled * guess_g} v(xdut.gn)={enabled * guess_g}
+.nodeset v(outp)={vdd - enabled * guess_load} v(outn)={vdd - enabled * guess_load}
 
 * supply, input and reference
 Vdd vdd 0 {vdd}
@@ -12,32 +28,35 @@ Vcm cm 0 {vcm}
 Vdiff drive 0 0
 Einp inp cm drive 0 0.5
 Einn inn cm drive 0 -0.5
-Epd pd 0 vdd 0 0
+Epd pd 0 vdd 0 {1 - enabled}
 Iref vdd ibias {iref}
 Gref ibias vdd pd 0 {iref / vdd}
 
 * gain code, each pin at vdd or 0
-Eg0 g0 0 vdd 0 0
-Eg1 g1 0 vdd 0 0
-Eg2 g2 0 vdd 0 0
+Eg0 g0 0 vdd 0 {code0}
+Eg1 g1 0 vdd 0 {code1}
+Eg2 g2 0 vdd 0 {code2}
 
 Xdut vdd 0 inp inn outp outn g0 g1 g2 pd ibias pga
 Coutp outp 0 {cload}
 Coutn outn 0 {cload}
 
+* reset re-reads the netlist, so the nodesets follow enabled
 .control
 set g0 = ( 0 1 1 1 )
 set g1 = ( 0 0 1 1 )
 set g2 = ( 0 0 0 1 )
 foreach code 1 2 3 4
-  alter eg0 gain = $g0[$code]
-  alter eg1 gain = $g1[$code]
-  alter eg2 gain = $g2[$code]
-  alter epd gain = 0
+  alterparam code0 = $g0[$code]
+  alterparam code1 = $g1[$code]
+  alterparam code2 = $g2[$code]
+  alterparam enabled = 1
+  reset
   op
   let idd_ua = -i(vdd) * 1e6
   echo "idd_ua = $&idd_ua"
-  alter epd gain = 1
+  alterparam enabled = 0
+  reset
   op
   let ipd_na = -i(vdd) * 1e9
   echo "ipd_na = $&ipd_na"

@@ -1,17 +1,35 @@
 pga wake: settling from the fall of pd, against the operating point with pd deasserted
 
-* pd falls at time zero and the reference follows it. The transient starts
-* from the powered-down operating point, and the final values come from an
-* operating point with pd low (the dc value of Vpd). The post script finds the
-* last time outside the bands and fails any code whose last tenth of the run
-* is not inside them.
+* Each code has three runs. An operating point with pd low gives the final
+* values, one with pd high gives the powered-down values, and the transient
+* starts from the powered-down operating point, because the dc value of Vpd
+* is then vdd, and pd falls at time zero with the reference following it. The
+* post script checks the first sample against the powered-down values, finds
+* the last time outside the bands and fails any code whose last tenth of the
+* run is not inside them.
 .param vcm = 1.7
 .param vin_mv = 10
 .param iref = 10u
 .param cload = 150f
 .param tfall = 1n
+.param enabled = 1
+.param code0 = 0 code1 = 0 code2 = 0
 .csparam tstop = 3u
 .csparam tmax = 1n
+
+* From zero volts, plain Newton iteration fails on these PSP devices (even on
+* a lone diode fed 10 uA) and ngspice falls back to gmin stepping. The main nets
+* therefore start from the hand sizing's estimates at tt when enabled, and
+* from the rails that pd ties them to when powered down.
+.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
+.param guess_x = 1.895 guess_d = 1.238 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
+.nodeset v(ibias)={enabled * guess_ibias} v(xdut.pb)={vdd - enabled * guess_pb}
+.nodeset v(xdut.vc)={enabled * guess_vc} v(xdut.vk)={enabled * guess_vk}
+.nodeset v(xdut.xp)={enabled * guess_x} v(xdut.xn)={enabled * guess_x}
+.nodeset v(xdut.dp)={enabled * guess_d} v(xdut.dn)={enabled * guess_d}
+.nodeset v(xdut.sp)={enabled * guess_s} v(xdut.sn)={enabled * guess_s}
+.nodeset v(xdut.gp)={enabled * guess_g} v(xdut.gn)={enabled * guess_g}
+.nodeset v(outp)={vdd - enabled * guess_load} v(outn)={vdd - enabled * guess_load}
 
 * supply, input and reference
 Vdd vdd 0 {vdd}
@@ -19,19 +37,20 @@ Vcm cm 0 {vcm}
 Vdiff drive 0 {vin_mv / 1000}
 Einp inp cm drive 0 0.5
 Einn inn cm drive 0 -0.5
-Vpd pd 0 dc 0 pwl(0 {vdd} {tfall} 0)
+Vpd pd 0 dc {vdd * (1 - enabled)} pwl(0 {vdd} {tfall} 0)
 Iref vdd ibias {iref}
 Gref ibias vdd pd 0 {iref / vdd}
 
 * gain code, each pin at vdd or 0
-Eg0 g0 0 vdd 0 0
-Eg1 g1 0 vdd 0 0
-Eg2 g2 0 vdd 0 0
+Eg0 g0 0 vdd 0 {code0}
+Eg1 g1 0 vdd 0 {code1}
+Eg2 g2 0 vdd 0 {code2}
 
 Xdut vdd 0 inp inn outp outn g0 g1 g2 pd ibias pga
 Coutp outp 0 {cload}
 Coutn outn 0 {cload}
 
+* reset re-reads the netlist, so the nodesets and the dc value of Vpd follow enabled
 .control
 save outp outn
 set g0 = ( 0 1 1 1 )
@@ -40,17 +59,29 @@ set g2 = ( 0 0 0 1 )
 set wr_singlescale
 set wr_vecnames
 foreach code 1 2 3 4
-  alter eg0 gain = $g0[$code]
-  alter eg1 gain = $g1[$code]
-  alter eg2 gain = $g2[$code]
+  alterparam code0 = $g0[$code]
+  alterparam code1 = $g1[$code]
+  alterparam code2 = $g2[$code]
+
+  alterparam enabled = 1
+  reset
   op
   let final_diff = v(outp) - v(outn)
   let final_cm = (v(outp) + v(outn)) / 2
   set final_diff = $&final_diff
   set final_cm = $&final_cm
+
+  alterparam enabled = 0
+  reset
+  op
+  let down_diff = v(outp) - v(outn)
+  let down_cm = (v(outp) + v(outn)) / 2
+  set down_diff = $&down_diff
+  set down_cm = $&down_cm
+
   tran $&tmax $&tstop 0 $&tmax
   wrdata wake_{$code}.txt v(outp) v(outn)
-  echo "settle wake_{$code}.txt final_diff $final_diff final_cm $final_cm"
+  echo "settle wake_{$code}.txt final_diff $final_diff final_cm $final_cm down_diff $down_diff down_cm $down_cm"
 end
 .endc
 
