@@ -97,24 +97,28 @@ A figure that can't be computed is never printed as a number. The post scripts s
 
 The FFT was compared once with ngspice's `fourier` on the same waveform and with a cubic of known harmonics (-45.88 dB by hand), within 0.02 dB (`tests/test_measure.py`), and a linear block in place of the PGA reads below -120 dB. The settling search is tested on hand-made waveforms of known settling time.
 
+## Operating points
+
+From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, and when `pd` is asserted they are the rails that `pd` ties each net to. A test holds the estimates to the sizing's within 2 mV. With them every operating point of the five benches converged by plain Newton iteration at all seven corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
+
+The wake transient starts from the operating point with `pd` asserted and the reference off. The post script checks that the first sample lies within 1 mV of that operating point's differential output and common mode (0 V and `vdd`) before it searches for the settling time.
+
 ## Schematic results
 
-`signoff run signoff/pga.toml` on commit c7fed53 (2026-12-23), on the schematic, gave the figures below. It ended SIGNOFF OPEN: every row needs the layout, which is not drawn, and the supply-current and wake rows were not measured (see Open items).
+`signoff run signoff/pga.toml` on commit 2f38e8b (2026-12-23), on the schematic, gave the figures below. Every binding row was met on the schematic at all seven corners. The run ended SIGNOFF OPEN because every row also needs the layout, which is not drawn. The supply and wake columns give the largest value over the four codes.
 
-| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with offset (dB) | noise (nV/rtHz) |
-|---|---|---|---|---|---|
-| tt | 6.006 / 6.007 / 6.001 | 199 / 185 / 164 / 133 | -82.5 / -85.0 / -82.9 / -79.7 | -81.8 / -83.4 / -78.5 / -70.6 | 43.6 |
-| slow_hot | 5.994 / 5.999 / 5.992 | 213 / 188 / 159 / 124 | -78.4 / -83.1 / -81.2 / -78.1 | -77.9 / -82.1 / -78.4 / -71.5 | 61.9 |
-| fast_cold | 6.009 / 6.008 / 6.001 | 232 / 215 / 188 / 148 | -82.5 / -83.5 / -81.2 / -77.9 | -81.7 / -81.6 / -75.9 / -67.7 | 32.3 |
-| slow_mos_low_res | 5.996 / 5.998 / 5.989 | 358 / 283 / 210 / 143 | -68.7 / -73.6 / -71.7 / -68.4 | -68.5 / -73.1 / -70.1 / -63.9 | 55.9 |
-| fast_mos_high_res | 6.007 / 6.009 / 6.005 | 127 / 125 / 121 / 112 | -89.2 / -93.0 / -91.3 / -88.4 | -87.9 / -90.4 / -84.8 / -76.8 | 42.0 |
-| slow_cold | 6.004 / 6.007 / 6.003 | 126 / 124 / 120 / 111 | -86.6 / -92.6 / -91.5 / -88.6 | -85.3 / -90.1 / -85.7 / -77.8 | 45.5 |
-| fast_hot_low | 6.003 / 6.001 / 5.990 | 350 / 278 / 206 / 139 | -64.4 / -71.8 / -71.0 / -67.8 | -64.1 / -71.1 / -69.1 / -62.8 | 52.5 |
+| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with offset (dB) | noise (nV/rtHz) | supply (uA) | wake (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.006 / 6.007 / 6.001 | 199 / 185 / 164 / 133 | -82.5 / -85.0 / -82.9 / -79.7 | -81.8 / -83.4 / -78.5 / -70.6 | 43.6 | 344.3 | 189 |
+| slow_hot | 5.994 / 5.999 / 5.992 | 213 / 188 / 159 / 124 | -78.4 / -83.1 / -81.2 / -78.1 | -77.9 / -82.1 / -78.4 / -71.5 | 61.9 | 341.6 | 198 |
+| fast_cold | 6.009 / 6.008 / 6.001 | 231 / 215 / 188 / 148 | -82.5 / -83.5 / -81.2 / -77.9 | -81.7 / -81.6 / -75.9 / -67.7 | 32.3 | 347.5 | 175 |
+| slow_mos_low_res | 5.996 / 5.998 / 5.989 | 358 / 283 / 211 / 143 | -68.7 / -73.6 / -71.7 / -68.4 | -68.5 / -73.1 / -70.1 / -63.9 | 55.9 | 341.7 | 182 |
+| fast_mos_high_res | 6.007 / 6.009 / 6.005 | 127 / 125 / 121 / 112 | -89.2 / -93.0 / -91.3 / -88.4 | -87.9 / -90.4 / -84.8 / -76.8 | 42.0 | 347.0 | 188 |
+| slow_cold | 6.004 / 6.007 / 6.003 | 126 / 124 / 120 / 111 | -86.6 / -92.6 / -91.5 / -88.6 | -85.3 / -90.1 / -85.7 / -77.8 | 45.5 | 342.2 | 200 |
+| fast_hot_low | 6.003 / 6.001 / 5.990 | 350 / 278 / 206 / 139 | -64.4 / -71.8 / -71.0 / -67.8 | -64.1 / -71.1 / -69.1 / -62.8 | 52.5 | 343.1 | 157 |
 
-Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.083 dB. Against the binding limits the worst figures are a step of 5.889 dB (0.39 dB margin), 111 MHz of bandwidth (39 %), -62.8 dB of THD (2.8 dB, with the offset applied, at fast_hot_low code 111) and 61.9 nV/rtHz of noise (23 %). The stretch rows for THD (-72 dB) and noise (51 nV/rtHz) are missed. The planted fault `switch_length_doubled` (both S1 switches at twice their length in the sizing) was caught by the gain-step row in the same run.
+Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.083 dB. Against the binding limits the worst figures are a step of 5.889 dB (0.39 dB margin), 111 MHz of bandwidth (39 %), -62.8 dB of THD (2.8 dB, with the offset applied, at fast_hot_low code 111), 347.5 uA of supply current (13 %), 61.9 nV/rtHz of noise (23 %) and a wake time of 200 ns. The power-down current was at most 6.8 nA (fast_hot_low). The stretch rows for THD (-72 dB) and noise (51 nV/rtHz) are missed. The planted fault `switch_length_doubled` (both S1 switches at twice their length in the sizing) was caught by the gain-step row on the schematic in the same run.
 
 ## Open items
 
-ngspice reaches the enabled operating point of the PGA only by dynamic gmin stepping, at every corner. The op and wake benches count that as a miss and print no figure, so the supply-current and wake rows are unmeasured in `signoff`. The design's own decks, which accept the fallback, read at most 347.5 uA (fast_cold) and a wake time of at most 200 ns (slow_cold). Both rows are listed in `signoff/pending`.
-
-The layout, the LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet and are listed in `signoff/pending`.
+The layout, the LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet and are listed in `signoff/pending`, with every row of the specification, which the extracted layout must still meet.

@@ -5,7 +5,7 @@ Each finding of the design review of the plan is listed with the test or run tha
 | id | finding | state | closed by |
 |---|---|---|---|
 | R1 | gain step judged only at tt | schematic half closed, extraction half open | the rows `gain_step` (every corner) and `gain_step_mismatch` (30 samples at tt) of `signoff/pga.toml` are met on the schematic in `signoff run signoff/pga.toml` (5.989 dB worst corner, 5.889 dB worst sample, `docs/pga.md`). Open: the same rows on the extracted PGA, once the layout is drawn |
-| R2 | wake figure could pass an unsettled output | open | the `wake` bench holds the rule (final values from an operating point with `pd` low in the same deck, a 3 us run, no figure unless the last tenth lies in both bands), `pd` pulls every internal node to a rail, and the post script refuses a gmin or source-stepping fallback. Open: the enabled operating point needs gmin stepping, so no wake figure is printed yet (`signoff/pending`) |
+| R2 | wake figure could pass an unsettled output | schematic half closed, extraction half open | the `wake` bench takes its final values from an operating point with `pd` low in the same deck, runs 3 us from the powered-down state (its first sample is checked against the power-down operating point), prints no figure unless the last tenth lies in both bands, and refuses a gmin or source-stepping fallback, and `pd` pulls every internal node to a rail. The wake row is met on the schematic at every corner (200 ns worst, `docs/pga.md`). Open: the same row after extraction |
 | R3 | gain-code drive level set the step | buffers built, study pending | each code pin drives a NOR with `pd` and an inverter supplied from `vdd` in `blocks/pga/pga.sch`. The study run with the pins driven from 3.0 V at a supply of 3.6 V is reported in `docs/pga.md` (Study) |
 | R4 | crossings run with a bench that sees no miss | study pending | the corners `slow_cold` and `fast_hot_low` are locked corners of `signoff/pga.toml` and run in CI. The remaining crossings are reported in `docs/pga.md` (Study) |
 | R5 | missing dummy or open ring could pass | closed | ring part: `tests/test_layout_check.py` (a closed ring passes, each side deleted fails, a missing ring fails, a device outside the ring fails, a missing and a garbled GDS fail) and the planted fault `guard_ring_side_deleted`, caught in `signoff run signoff/primitives.toml`. Dummy part: `tests/test_layout_dummies.py` (the left and the right dummy removed fail for a MOS and a resistor row, a dummy of another W or L fails, fingers that differ fail in both orders, a dummy not tied to its rail fails, a missing and a garbled GDS fail). `make check-layout` passes on every catalogue cell, and the pairs, mirrors and strings state their dummy rows |
