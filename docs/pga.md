@@ -8,9 +8,9 @@ In each half the input follower M1 carries a constant 70 uA from the PMOS source
 
 The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 9.19 kohm, the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
 
-The input common mode is 1.7 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners, where the code-000 THD was -59.7 dB at 2.0 V and -65.0 dB at 1.8 V in the design runs. The output common mode is `vdd` - I1 RL. The drop across RL is only about 0.39 V, so the PMOS currents IQ into the outputs of the reference design would sit in triode and are left out.
+The input common mode is 1.7 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners, where the code-000 THD at fast_hot_low was -59.7 dB with a common mode of 2.0 V and -65.0 dB with 1.8 V in exploration runs of the design (scratch decks, not committed). The output common mode is `vdd` - I1 RL. The drop across RL is only about 0.39 V, so the PMOS currents IQ into the outputs of the reference design would sit in triode and are left out.
 
-Three devices go beyond the plan, each added to meet a row in simulation. Without MC the source impedance was 52 to 56 ohm, which compresses the top step. Without MK the 000 to 001 step read 5.78 dB. MF gives the headroom for MC.
+Three devices go beyond the plan, each added to meet a row in the same exploration runs. Without MC the source impedance was 52 to 56 ohm, which compresses the top step. Without MK the 000 to 001 step read 5.78 dB. MF gives the headroom for MC.
 
 ## Ports
 
