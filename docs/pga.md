@@ -105,7 +105,7 @@ The wake transient starts from the operating point with `pd` asserted and the re
 
 ## Schematic results
 
-`signoff run signoff/pga.toml` on commit 2f38e8b (2026-12-23), on the schematic, gave the figures below. Every binding row was met on the schematic at all seven corners. The run ended SIGNOFF OPEN because every row also needs the layout, which is not drawn. The supply and wake columns give the largest value over the four codes.
+`signoff run signoff/pga.toml` on commit e98a517 (2026-12-23), on the schematic, gave the figures below. Every binding row was met on the schematic at the seven locked corners and at `fast_hot_high` (ff, 3.6 V, 125 C, bcs), which the study below added. The run ended SIGNOFF OPEN because every row also needs the layout, which is not drawn. The supply and wake columns give the largest value over the four codes.
 
 | corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with offset (dB) | noise (nV/rtHz) | supply (uA) | wake (ns) |
 |---|---|---|---|---|---|---|---|
@@ -116,8 +116,55 @@ The wake transient starts from the operating point with `pd` asserted and the re
 | fast_mos_high_res | 6.007 / 6.009 / 6.005 | 127 / 125 / 121 / 112 | -89.2 / -93.0 / -91.3 / -88.4 | -87.9 / -90.4 / -84.8 / -76.8 | 42.0 | 347.0 | 188 |
 | slow_cold | 6.004 / 6.007 / 6.003 | 126 / 124 / 120 / 111 | -86.6 / -92.6 / -91.5 / -88.6 | -85.3 / -90.1 / -85.7 / -77.8 | 45.5 | 342.2 | 200 |
 | fast_hot_low | 6.003 / 6.001 / 5.990 | 350 / 278 / 206 / 139 | -64.4 / -71.8 / -71.0 / -67.8 | -64.1 / -71.1 / -69.1 / -62.8 | 52.5 | 343.1 | 157 |
+| fast_hot_high | 6.004 / 6.001 / 5.989 | 338 / 264 / 192 / 125 | -70.1 / -72.8 / -70.6 / -67.1 | -69.7 / -72.0 / -68.1 / -61.0 | 45.3 | 346.1 | 156 |
 
-Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.083 dB. Against the binding limits the worst figures are a step of 5.889 dB (0.39 dB margin), 111 MHz of bandwidth (39 %), -62.8 dB of THD (2.8 dB, with the offset applied, at fast_hot_low code 111), 347.5 uA of supply current (13 %), 61.9 nV/rtHz of noise (23 %) and a wake time of 200 ns. The power-down current was at most 6.8 nA (fast_hot_low). The stretch rows for THD (-72 dB) and noise (51 nV/rtHz) are missed. The planted fault `switch_length_doubled` (both S1 switches at twice their length in the sizing) was caught by the gain-step row on the schematic in the same run.
+Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.083 dB. Against the binding limits the worst figures are a step of 5.889 dB (0.39 dB margin), 111 MHz of bandwidth (39 %), -61.0 dB of THD (0.97 dB, with the offset applied, at fast_hot_high code 111), 347.5 uA of supply current (13 %), 61.9 nV/rtHz of noise (23 %) and a wake time of 200 ns. The power-down current was at most 8.8 nA (fast_hot_high). The stretch rows for THD (-72 dB) and noise (51 nV/rtHz) are missed. The planted fault `switch_length_doubled` (both S1 switches at twice their length in the sizing) was caught by the gain-step row on the schematic in the same run.
+
+## Study
+
+The study is run outside CI from its own configuration, `signoff/pga-study.toml`. It includes the locked specification unchanged and adds 20 corners and the `ac_drive` bench. The figures below come from `signoff sim signoff/pga-study.toml BENCH --corner ... --schematic --samples 0`, on the schematic, on commit 2f38e8b (2026-12-23). `python3 scripts/pga_study.py OUT` tabulates such a run folder against the binding rows, and `--drive` sets the two ac benches side by side. A `signoff run signoff/pga-study.toml --only spec` on the same tree met every binding row on the schematic at all 27 corners and over the 30 Monte Carlo samples. Its verdict is FAIL only because the layout is not drawn and the study has no pending list.
+
+### Gain-code drive
+
+The `ac_drive` bench (`benches/pga/study/ac_drive.sp`) is the ac bench with `g0` to `g2` driven from a fixed 3.0 V source. With code 111 set it also prints how far each switch gate sits below `vdd`. It was run at the 14 corners of the study configuration that have `vdd` at 3.6 V: fast_cold, fast_mos_high_res, the eight sf and fs crossings at 3.6 V, and ss and ff at 125 C with both resistor corners. At each of them every step and bandwidth equals that of the ac bench with the pins at `vdd` to the six digits that the decks print. The switch gates sit at most 1.3 uV below `vdd` (ff_high_hot_bcs).
+
+| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) |
+|---|---|---|
+| fast_cold | 6.009 / 6.008 / 6.001 | 231 / 215 / 188 / 148 |
+| fast_mos_high_res | 6.007 / 6.009 / 6.005 | 127 / 125 / 121 / 112 |
+| ss_high_hot_wcs | 5.998 / 6.002 / 5.997 | 211 / 185 / 155 / 118 |
+| ff_high_hot_bcs | 6.004 / 6.001 / 5.989 | 338 / 264 / 192 / 125 |
+
+To check that the bench can see the hazard, the output inverters of the three buffers were replaced once by hand, in a copy of the netlist, with controlled sources that put each pin's own voltage on its switch gates. At ss_high_hot_wcs with the pins at 3.0 V the 000 to 001 step then read 5.39 dB, below the 5.5 dB limit, and the upper steps 5.68 and 5.83 dB.
+
+### Crossings
+
+The crossings are MOS sf and fs at 3.0 and 3.6 V and at -40 and 125 C, with rhigh and the capacitors together at bcs or at wcs, which gives 16 corners. A corner is named by process, supply, temperature and resistor corner (`sf_low_cold_wcs` is sf, 3.0 V, -40 C, wcs). Every bench ran once at each.
+
+| corner | steps (dB) | least bandwidth (MHz) | worst THD (dB) | supply (uA) | noise (nV/rtHz) | longest settling (ns) |
+|---|---|---|---|---|---|---|
+| sf_low_cold_bcs | 6.000 to 6.007 | 151.3 | -69.0 | 343.1 | 35.7 | 184 |
+| sf_low_cold_wcs | 6.004 to 6.008 | 111.4 | -77.7 | 342.9 | 45.3 | 197 |
+| sf_low_hot_bcs | 5.991 to 6.000 | 142.5 | -63.7 | 342.3 | 55.1 | 176 |
+| sf_low_hot_wcs | 5.994 to 6.001 | 124.2 | -71.3 | 342.2 | 61.2 | 192 |
+| sf_high_cold_bcs | 6.002 to 6.008 | 148.3 | -68.1 | 346.7 | 33.2 | 184 |
+| sf_high_cold_wcs | 6.006 to 6.009 | 111.5 | -77.0 | 346.2 | 42.9 | 197 |
+| sf_high_hot_bcs | 5.994 to 6.003 | 129.1 | -61.9 | 345.4 | 47.4 | 175 |
+| sf_high_hot_wcs | 5.997 to 6.003 | 117.8 | -69.8 | 345.1 | 53.8 | 191 |
+| fs_low_cold_bcs | 6.000 to 6.008 | 151.3 | -68.7 | 343.2 | 34.9 | 179 |
+| fs_low_cold_wcs | 6.004 to 6.008 | 111.6 | -77.5 | 343.1 | 44.6 | 192 |
+| fs_low_hot_bcs | 5.991 to 6.003 | 140.1 | -63.1 | 342.5 | 53.2 | 165 |
+| fs_low_hot_wcs | 5.995 to 6.003 | 123.1 | -70.7 | 342.4 | 59.4 | 180 |
+| fs_high_cold_bcs | 6.002 to 6.009 | 148.2 | -67.8 | 346.9 | 32.5 | 179 |
+| fs_high_cold_wcs | 6.006 to 6.009 | 111.7 | -76.8 | 346.4 | 42.2 | 192 |
+| fs_high_hot_bcs | 5.992 to 6.004 | 126.8 | -61.3 | 345.5 | 45.8 | 164 |
+| fs_high_hot_wcs | 5.996 to 6.004 | 116.7 | -69.2 | 345.2 | 52.4 | 178 |
+
+No crossing misses a binding row, and every operating point of the op and wake benches converged by plain Newton iteration. The worst figures are a step of 5.991 dB (0.49 dB margin), 111.4 MHz (39 %), -61.3 dB of THD at fs_high_hot_bcs (1.3 dB, code 111 with the offset applied), 346.9 uA (13 %), 61.2 nV/rtHz (23 %) and 197 ns of settling. The THD stretch row (-72 dB) is missed at 12 crossings, every one except the four cold ones at wcs, and the noise stretch row (51 nV/rtHz) at six. The power-down current is at most 3.9 nA.
+
+### High supply at 125 C
+
+The worst THD crossing lies at 3.6 V and 125 C, where neither the locked corners nor the crossings place ss or ff. Every bench was therefore also run at ss and ff at 3.6 V and 125 C, bcs and wcs. ff_high_hot_bcs gave -60.97 dB of THD at code 111 with the offset (0.97 dB margin), the worst THD of any corner run on the schematic, against -62.8 dB at fast_hot_low. That corner is kept in `signoff/pga.toml` as `fast_hot_high`, so that CI holds every row to it, and the extracted layout will be too. The other rows hold there with margins like those of the crossings (steps 5.989 to 6.004 dB, at least 116.1 MHz, at most 346.1 uA, 54.4 nV/rtHz and 196 ns).
 
 ## Open items
 
