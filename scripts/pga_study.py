@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -6,10 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "pga"))
 
 from ganlay import measure  # noqa: E402
-import wake  # noqa: E402
 
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
@@ -34,18 +33,6 @@ def echoed(folder, name):
     return found
 
 
-def settled(folder):
-    """settle_ns of each code with the fallback check left out; None where a code is unsettled"""
-    found = []
-    for match in wake.RECORD.finditer(measure.run_log(folder)):
-        columns = measure.read_columns(folder / match[1], ["time", "v(outp)", "v(outn)"])
-        outp, outn = columns["v(outp)"], columns["v(outn)"]
-        result = measure.settling(columns["time"], outp - outn, (outp + outn) / 2,
-                                  float(match[2]), float(match[3]), wake.BAND_DB, wake.BAND_V)
-        found.append(result.time * 1e9 if result.settled else None)
-    return found
-
-
 def figures(out, row, corner):
     """the values of a row at a corner, and the first fallback note of the run that gave them"""
     bench, name = row["figure"].split(".")
@@ -57,8 +44,6 @@ def figures(out, row, corner):
         fell_back = next(iter(measure.fallbacks(measure.run_log(folder))), "").strip()
     try:
         values = echoed(folder, name)
-        if not values and bench == "wake":
-            values = settled(folder)
     except measure.MeasureError:
         return None, fell_back
     return values or None, fell_back
@@ -66,7 +51,7 @@ def figures(out, row, corner):
 
 def margin(row, values):
     """distance of the worst value inside the limit; negative is a miss"""
-    if any(value is None for value in values):
+    if any(value is None or math.isnan(value) for value in values):
         return None
     spans = []
     if "min" in row:
@@ -77,8 +62,8 @@ def margin(row, values):
 
 
 def worst(row, values):
-    if any(value is None for value in values):
-        return "unsettled"
+    if any(value is None or math.isnan(value) for value in values):
+        return "unreadable"
     low = [min(values) - row["min"]] if "min" in row else []
     high = [row["max"] - max(values)] if "max" in row else []
     return min(values) if low and (not high or low[0] <= high[0]) else max(values)
@@ -116,6 +101,9 @@ def main():
 
     rows = binding_rows(arguments.limits)
     corners = sorted({path.name for path in (Path(arguments.out) / "spec").glob("*/*") if path.is_dir()})
+    if not corners:
+        print("miss: every corner: no run in the folder")
+        return 1
     print("| corner | " + " | ".join(f"{row['name']} ({row['unit']})" for row in rows) + " |")
     print("|---" * (len(rows) + 1) + "|")
     misses = []
@@ -142,7 +130,8 @@ def main():
         print("no miss")
     for corner, name, what, span in misses:
         print(f"miss: {corner} {name}: {what}" + ("" if span is None else f", margin {span:.4g}"))
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,139 @@
+import importlib.util
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff" / "pga.limits.toml"
+MISS = re.compile(r"^miss: (\S+) (\S+): (.*?)(?:, margin (\S+))?$", re.M)
+
+loader = importlib.util.spec_from_file_location("pga_study", ROOT / "scripts" / "pga_study.py")
+study = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(study)
+
+
+def run(out, monkeypatch, capsys):
+    """the printed table and its misses, keyed by corner and row"""
+    monkeypatch.setattr(sys, "argv", ["pga_study.py", str(out), "--limits", str(LIMITS)])
+    study.main()
+    text = capsys.readouterr().out
+    misses = {(corner, name): (what, float(span) if span else None) for corner, name, what, span in MISS.findall(text)}
+    return text, misses
+
+
+def row(name):
+    return next(row for row in study.binding_rows(LIMITS) if row["name"] == name)
+
+
+# binding rows
+def test_binding_rows_leave_out_stretch_and_samples():
+    names = [row["name"] for row in study.binding_rows(LIMITS)]
+    assert names == ["gain_step", "bandwidth", "thd", "supply_current", "noise", "wake"]
+
+
+# limits, just inside and just past
+def test_values_just_inside_every_limit_pass(tmp_path, monkeypatch, capsys):
+    shutil.copytree(CASES / "study_edges", tmp_path / "out", ignore=shutil.ignore_patterns("past_*"))
+    text, misses = run(tmp_path / "out", monkeypatch, capsys)
+    assert misses == {} and "no miss" in text
+
+
+def test_values_just_past_every_limit_miss(monkeypatch, capsys):
+    text, misses = run(CASES / "study_edges", monkeypatch, capsys)
+    expected = {
+        ("past_low", "gain_step"): ("worst 5.499", -0.001),
+        ("past_low", "bandwidth"): ("worst 79.99", -0.01),
+        ("past_high", "gain_step"): ("worst 6.501", -0.001),
+        ("past_high", "thd"): ("worst -59.99", -0.01),
+        ("past_high", "supply_current"): ("worst 400.1", -0.1),
+        ("past_high", "noise"): ("worst 80.01", -0.01),
+        ("past_high", "wake"): ("worst 1000.1", -0.1),
+    }
+    assert set(misses) == set(expected)
+    for key, (what, span) in expected.items():
+        assert misses[key][0] == what
+        assert misses[key][1] == pytest.approx(span, abs=1e-6)
+    assert "no miss" not in text
+
+
+# worst of the codes and of the corners
+@pytest.mark.parametrize("corner, name, what, span", [
+    ("bw_low_first", "bandwidth", "worst 79.9", -0.1),
+    ("bw_low_last", "bandwidth", "worst 79.9", -0.1),
+    ("step_low_first", "gain_step", "worst 5.45", -0.05),
+    ("step_low_last", "gain_step", "worst 5.45", -0.05),
+    ("idd_high_first", "supply_current", "worst 401.0", -1.0),
+    ("idd_high_last", "supply_current", "worst 401.0", -1.0),
+])
+def test_worst_code_misses_in_either_order(monkeypatch, capsys, corner, name, what, span):
+    _, misses = run(CASES / "study_order", monkeypatch, capsys)
+    assert misses[corner, name][0] == what
+    assert misses[corner, name][1] == pytest.approx(span, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, failing, passing", [("study_corners_a", "fast", "slow"), ("study_corners_b", "slow", "fast")])
+def test_worst_corner_misses_in_either_order(monkeypatch, capsys, case, failing, passing):
+    _, misses = run(CASES / case, monkeypatch, capsys)
+    assert misses[failing, "wake"][1] == pytest.approx(-0.5, abs=1e-6)
+    assert (passing, "wake") not in misses
+
+
+@pytest.mark.parametrize("values, worst, span", [
+    ([5.4, 6.0, 6.2], 5.4, -0.1),
+    ([6.2, 6.0, 5.4], 5.4, -0.1),
+    ([5.8, 6.6], 6.6, -0.1),
+    ([6.6, 5.8], 6.6, -0.1),
+    ([5.4, 6.7], 6.7, -0.2),
+    ([6.7, 5.4], 6.7, -0.2),
+    ([5.6, 6.45], 6.45, 0.05),
+    ([6.45, 5.6], 6.45, 0.05),
+])
+def test_band_picks_the_nearer_edge_in_either_order(values, worst, span):
+    assert study.margin(row("gain_step"), values) == pytest.approx(span, abs=1e-9)
+    assert study.worst(row("gain_step"), values) == worst
+
+
+# missing and garbled input
+@pytest.mark.parametrize("corner, name, what", [
+    ("no_log", "gain_step", "no value"),
+    ("no_log", "bandwidth", "no value"),
+    ("word", "bandwidth", "worst unreadable"),
+    ("gmin", "supply_current", "Note: Starting dynamic gmin stepping"),
+    ("gmin", "wake", "no value"),
+    ("unsettled", "wake", "worst unreadable"),
+])
+def test_missing_or_garbled_input_misses(monkeypatch, capsys, corner, name, what):
+    _, misses = run(CASES / "study_garbled", monkeypatch, capsys)
+    assert misses[corner, name][0] == what
+
+
+def test_nan_value_misses(monkeypatch, capsys):
+    _, misses = run(CASES / "study_garbled", monkeypatch, capsys)
+    assert ("nan", "bandwidth") in misses
+
+
+def test_empty_folder_is_not_a_pass(tmp_path, monkeypatch, capsys):
+    (tmp_path / "spec").mkdir()
+    text, misses = run(tmp_path, monkeypatch, capsys)
+    assert misses and "no miss" not in text
+
+
+# wake figures come only from the post script, which checks the start and the record count
+def test_wake_without_post_figures_misses(monkeypatch, capsys):
+    text, misses = run(CASES / "study_wake", monkeypatch, capsys)
+    assert misses["settled", "wake"][0] == "no value"
+    assert misses["no_data", "wake"][0] == "no value"
+
+
+def test_wake_with_one_record_of_four_misses(monkeypatch, capsys):
+    _, misses = run(CASES / "study_wake", monkeypatch, capsys)
+    assert ("one_record", "wake") in misses
+
+
+def test_wake_without_wake_up_misses(monkeypatch, capsys):
+    _, misses = run(CASES / "study_wake", monkeypatch, capsys)
+    assert ("no_wake_up", "wake") in misses
