@@ -36,6 +36,14 @@ class Placed:
         return Box.of(self.instance.dbbox())
 
 
+def columns(placed):
+    """The two source and drain Metal1 columns of a single-finger MOS device, left to right."""
+    found = sorted(placed.boxes("Metal1.drawing"), key=lambda box: box.left)
+    if len(found) != 2:
+        raise tech.KitError(f"a single-finger MOS PCell drew {len(found)} Metal1 columns, not 2")
+    return found
+
+
 def place(layout, parent, name, params, x=0.0, y=0.0, mirror=False):
     """An SG13_dev PCell placed with its origin at (x, y); mirror flips it about the x axis."""
     tech.load_device_library()

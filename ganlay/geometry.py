@@ -20,6 +20,17 @@ def on_grid(value):
     return abs(value / step - round(value / step)) < 1e-6
 
 
+def bounding_box(boxes):
+    """The bounding box of one or more boxes."""
+    boxes = list(boxes)
+    if not boxes:
+        raise ValueError("no box to take the extent of")
+    found = boxes[0]
+    for box in boxes[1:]:
+        found = found.joined(box)
+    return found
+
+
 class Box:
     """An axis-aligned rectangle in um."""
 

@@ -3,20 +3,18 @@
 python3 scripts/mismatch_rows.py            rewrite signoff/mismatch.rows.toml
 python3 scripts/mismatch_rows.py --check    exit 1 if the committed rows differ from a fresh derivation
 """
-import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ganlay import hand, mismatch  # noqa: E402
+from ganlay.rows import corners, write_or_check  # noqa: E402
 
 ROWS = ROOT / "signoff" / "mismatch.rows.toml"
-CORNERS = ROOT / "signoff" / "primitives.limits.toml"
 BENCHES = ROOT / "benches" / "primitives"
 
 SAMPLES = 30
@@ -45,13 +43,6 @@ def number(word, where):
     if match is None:
         raise SystemExit(f"{where}: {word!r} is not a number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def corners(path=CORNERS):
-    found = tomllib.loads(Path(path).read_text()).get("corner", [])
-    if not found:
-        raise SystemExit(f"{path} names no corner")
-    return found
 
 
 def typical(corner_list):
@@ -258,20 +249,7 @@ def catalogue_cells():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--check", action="store_true")
-    parser.add_argument("--out", type=Path, default=ROWS)
-    arguments = parser.parse_args(argv)
-    fresh = rows(catalogue_cells(), corners())
-    if arguments.check:
-        if not arguments.out.is_file() or arguments.out.read_text() != fresh:
-            print(f"{arguments.out} differs from a fresh derivation: run python3 scripts/mismatch_rows.py")
-            return 1
-        print(f"{arguments.out} matches a fresh derivation")
-        return 0
-    arguments.out.write_text(fresh)
-    print(f"wrote {arguments.out}")
-    return 0
+    return write_or_check(argv, __doc__.splitlines()[0], ROWS, lambda: rows(catalogue_cells(), corners()), "python3 scripts/mismatch_rows.py")
 
 
 if __name__ == "__main__":

@@ -3,25 +3,16 @@
 python3 scripts/segment_rows.py            rewrite signoff/segment.rows.toml
 python3 scripts/segment_rows.py --check    exit 1 if the committed rows differ from a fresh derivation
 """
-import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ganlay import build, hand  # noqa: E402
+from ganlay.rows import corners, write_or_check  # noqa: E402
 
 ROWS = ROOT / "signoff" / "segment.rows.toml"
-CORNERS = ROOT / "signoff" / "primitives.limits.toml"
-
-
-def corners(path=CORNERS):
-    found = tomllib.loads(Path(path).read_text()).get("corner", [])
-    if not found:
-        raise SystemExit(f"{path} names no corner")
-    return found
 
 
 def segments(catalogue):
@@ -67,20 +58,7 @@ def rows(catalogue, corner_list):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--check", action="store_true")
-    parser.add_argument("--out", type=Path, default=ROWS)
-    arguments = parser.parse_args(argv)
-    fresh = rows(build.catalogue(), corners())
-    if arguments.check:
-        if not arguments.out.is_file() or arguments.out.read_text() != fresh:
-            print(f"{arguments.out} differs from a fresh derivation: run python3 scripts/segment_rows.py")
-            return 1
-        print(f"{arguments.out} matches a fresh derivation")
-        return 0
-    arguments.out.write_text(fresh)
-    print(f"wrote {arguments.out}")
-    return 0
+    return write_or_check(argv, __doc__.splitlines()[0], ROWS, lambda: rows(build.catalogue(), corners()), "python3 scripts/segment_rows.py")
 
 
 if __name__ == "__main__":

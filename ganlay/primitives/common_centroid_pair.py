@@ -1,10 +1,10 @@
 from .. import devices, limits, tech
 from ..errors import ParameterError
-from ..geometry import Box, snap, snap_up
+from ..geometry import Box, bounding_box, snap, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
-from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, minimum_gap, minimum_width, thick_oxide
+from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, bulk_label, minimum_gap, minimum_width, thick_oxide
 
 PORTS = ["da", "db", "ga", "gb", "sa", "sb", "b"]
 KINDS = {
@@ -42,30 +42,9 @@ def check(kind, w, l, fingers, ring, ring_width, ring_inner):
         limits.size("ring_inner_height", ring_inner[1])
 
 
-def shares_bulk(kind, ring):
-    """A p ring ties the substrate under NMOS, an n ring the well of PMOS."""
-    return (kind, ring) in (("n", "p"), ("p", "n"))
-
-
-def _active(placed):
-    boxes = placed.boxes("Activ.drawing")
-    extent = boxes[0]
-    for box in boxes[1:]:
-        extent = extent.joined(box)
-    return extent
-
-
-def _columns(placed):
-    """The two source and drain Metal1 columns of a single-finger device, left to right."""
-    columns = sorted(placed.boxes("Metal1.drawing"), key=lambda box: box.left)
-    if len(columns) != 2:
-        raise tech.KitError(f"a single-finger MOS PCell drew {len(columns)} Metal1 columns, not 2")
-    return columns
-
-
 def _gate_pad(drawer, placed):
     """Poly pad and contact above the active of a single-finger device; returns its Metal1."""
-    active = _active(placed)
+    active = bounding_box(placed.boxes("Activ.drawing"))
     gate = placed.boxes("GatPoly.drawing")[0]
     size, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
     x, _ = gate.center
@@ -99,7 +78,7 @@ def _rail(left, right, bottom):
 def common_centroid_pair(layout, name, kind, w, l, fingers, ring=None, ring_width=None, ring_inner=None):
     """Two matched MOS devices a and b interleaved about one centroid, sources apart; w and l per finger."""
     check(kind, w, l, fingers, ring, ring_width, ring_inner)
-    shared = shares_bulk(kind, ring)
+    shared = bulk_label(kind, ring) == "b"
     ports = list(PORTS) + (["ring"] if ring is not None and not shared else [])
     _, model, place, tap = KINDS[kind]
     cell = layout.create_cell(name)
@@ -112,8 +91,8 @@ def common_centroid_pair(layout, name, kind, w, l, fingers, ring=None, ring_widt
     for role in roles:
         placed = place(layout, cell, w, l, x, 0.0)
         row.append((role, placed))
-        x = _active(placed).right + DEVICE_GAP
-    actives = [_active(placed) for _, placed in row]
+        x = bounding_box(placed.boxes("Activ.drawing")).right + DEVICE_GAP
+    actives = [bounding_box(placed.boxes("Activ.drawing")) for _, placed in row]
     pads = [_gate_pad(drawer, placed) for _, placed in row]
 
     left, right = actives[0].left, actives[-1].right
@@ -143,7 +122,7 @@ def common_centroid_pair(layout, name, kind, w, l, fingers, ring=None, ring_widt
     for index, ((role, placed), pad) in enumerate(zip(row[1:-1], pads[1:-1])):
         gate_x, _ = pad.center
         _drop(drawer, gate_x, pad.top, rails["g" + role], STUB_WIDTH)
-        outer, inner = _columns(placed)
+        outer, inner = devices.columns(placed)
         source, drain = (outer, inner) if index < fingers else (inner, outer)
         for net, column in (("s" + role, source), ("d" + role, drain)):
             column_x, _ = column.center
@@ -151,7 +130,7 @@ def common_centroid_pair(layout, name, kind, w, l, fingers, ring=None, ring_widt
 
     # dummies: source, drain and gate joined over the gate and taken to the tap or the bulk rail
     for (_, placed), pad in ((row[0], pads[0]), (row[-1], pads[-1])):
-        first_column, second_column = _columns(placed)
+        first_column, second_column = devices.columns(placed)
         drawer.rect("Metal1.drawing", Box(first_column.left, pad.bottom, second_column.right, pad.top))
         for column in (first_column, second_column):
             drawer.rect("Metal1.drawing", Box(column.left, column.top - 0.1, column.right, pad.top))
@@ -170,7 +149,7 @@ def common_centroid_pair(layout, name, kind, w, l, fingers, ring=None, ring_widt
             covered = covered.joined(box)
         drawer.rect("pSD.drawing", covered)
         well = actives[0]
-        for active in actives[1:] + ([] if strip is None else [_active(strip)]):
+        for active in actives[1:] + ([] if strip is None else [bounding_box(strip.boxes("Activ.drawing"))]):
             well = well.joined(active)
         drawer.rect("NWell.drawing", well.grown(tech.rule("NW_c1")))
 

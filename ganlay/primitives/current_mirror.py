@@ -1,12 +1,12 @@
 import klayout.db as db
 
 from .. import devices, limits, tech
-from ..errors import KitError, ParameterError
-from ..geometry import Box, snap, snap_up
+from ..errors import ParameterError
+from ..geometry import Box, bounding_box, snap, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
-from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, minimum_gap, minimum_width, thick_oxide
+from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, bulk_label, minimum_gap, minimum_width, thick_oxide
 
 KINDS = ("n", "p")
 RATIOS = (1, 2, 4)
@@ -65,29 +65,9 @@ def port_names(diode, label):
     return names + (["ring"] if label == "ring" else [])
 
 
-def ring_label(kind, ring):
-    """b where the ring ties the cell's own bulk: a p ring around NMOS, an n ring merged with the PMOS well."""
-    return "b" if (kind, ring) in (("n", "p"), ("p", "n")) else "ring"
-
-
-def _extent(boxes):
-    extent = boxes[0]
-    for box in boxes[1:]:
-        extent = extent.joined(box)
-    return extent
-
-
-def _columns(placed):
-    """The two Metal1 columns of a single-finger device, left to right."""
-    columns = sorted(placed.boxes("Metal1.drawing"), key=lambda box: box.left)
-    if len(columns) != 2:
-        raise KitError(f"a single-finger MOS PCell drew {len(columns)} Metal1 columns, not 2")
-    return columns
-
-
 def _gate_contact(drawer, placed, band):
     """Poly from the top of the finger's diffusion up to a contact in the gate band; returns the Metal1 pad."""
-    active = _extent(placed.boxes("Activ.drawing"))
+    active = bounding_box(placed.boxes("Activ.drawing"))
     gate = placed.boxes("GatPoly.drawing")[0]
     size = tech.rule("Cnt_a")
     # an odd l puts the gate's centre between grid points, and rounding both edges there can draw a bar
@@ -134,7 +114,7 @@ def current_mirror(layout, name, kind, w, l, ratio, diode=True, ring=None, ring_
     reference drains are tied to the gate rail in the cell and the gate is reached through ref.
     """
     check(kind, w, l, ratio, diode, ring, ring_width, ring_inner)
-    label = None if ring is None else ring_label(kind, ring)
+    label = None if ring is None else bulk_label(kind, ring)
     ports = port_names(diode, label)
     gate = "ref" if diode else "g"
     cell = layout.create_cell(name)
@@ -143,11 +123,11 @@ def current_mirror(layout, name, kind, w, l, ratio, diode=True, ring=None, ring_
 
     # fingers, each on its own diffusion island
     fingers = [PLACERS[kind](layout, cell, w, l)]
-    active = _extent(fingers[0].boxes("Activ.drawing"))
+    active = bounding_box(fingers[0].boxes("Activ.drawing"))
     pitch = active.width + FINGER_GAP
     for index in range(1, len(roles)):
         fingers.append(PLACERS[kind](layout, cell, w, l, snap(index * pitch), 0))
-    actives = [_extent(finger.boxes("Activ.drawing")) for finger in fingers]
+    actives = [bounding_box(finger.boxes("Activ.drawing")) for finger in fingers]
     top = actives[0].top
     band = Box(actives[0].left, top + GATE_GAP, actives[-1].right, top + GATE_GAP + RAIL_WIDTH)
 
@@ -155,7 +135,7 @@ def current_mirror(layout, name, kind, w, l, ratio, diode=True, ring=None, ring_
     middle = len(roles) / 2
     nets = []
     for index, (role, finger) in enumerate(zip(roles, fingers)):
-        left, right = _columns(finger)
+        left, right = devices.columns(finger)
         if role == "dummy":
             nets.append(None)
         elif index < middle:
@@ -185,16 +165,16 @@ def current_mirror(layout, name, kind, w, l, ratio, diode=True, ring=None, ring_
     # bulk tap along the bottom of the row
     tap_top = _rail_y(RAILS[-1]) - half_pad - RAIL_SPACE
     tap = TAPS[kind](layout, cell, actives[-1].right - actives[0].left, TAP_LENGTH[kind], actives[0].left, 0)
-    tap_metal = _extent(tap.boxes("Metal1.drawing"))
+    tap_metal = bounding_box(tap.boxes("Metal1.drawing"))
     _move(tap, 0, tap_top - tap_metal.top)
-    tap_metal = _extent(tap.boxes("Metal1.drawing"))
+    tap_metal = bounding_box(tap.boxes("Metal1.drawing"))
     bulk_rail = Box(actives[0].left, tap_metal.bottom, actives[-1].right, tap_metal.top)
 
     # dummies: gate and both columns strapped over the top, the outer column down to the bulk rail
     for index, (role, finger) in enumerate(zip(roles, fingers)):
         if role != "dummy":
             continue
-        left, right = _columns(finger)
+        left, right = devices.columns(finger)
         drawer.rect("Metal1.drawing", Box(left.left, band.bottom, right.right, band.top))
         for column in (left, right):
             drawer.rect("Metal1.drawing", Box(column.left, column.top - 0.1, column.right, band.top))
@@ -204,10 +184,10 @@ def current_mirror(layout, name, kind, w, l, ratio, diode=True, ring=None, ring_
     # wells and implants of the PMOS row
     if kind == "p":
         implant = [box for finger in fingers for box in finger.boxes("pSD.drawing")]
-        drawer.rect("pSD.drawing", _extent(implant))
+        drawer.rect("pSD.drawing", bounding_box(implant))
         wells = [box for finger in fingers for box in finger.boxes("NWell.drawing")]
-        tap_active = _extent(tap.boxes("Activ.drawing"))
-        drawer.rect("NWell.drawing", _extent(wells).joined(tap_active.grown(tech.rule("NW_e1"))))
+        tap_active = bounding_box(tap.boxes("Activ.drawing"))
+        drawer.rect("NWell.drawing", bounding_box(wells).joined(tap_active.grown(tech.rule("NW_e1"))))
 
     # ports
     if not diode:

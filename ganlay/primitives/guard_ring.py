@@ -98,6 +98,11 @@ def guard_ring(layout, name, kind, inner_width, inner_height, ring_width=None):
     return Primitive(cell, subcircuit.text(), ["ring"])
 
 
+def bulk_label(device_kind, ring):
+    """b where the ring ties the cell's own bulk (a p ring around NMOS, an n ring around PMOS), else ring."""
+    return "b" if (device_kind, ring) in (("n", "p"), ("p", "n")) else "ring"
+
+
 def around(drawer, contents, kind, width, inner, label):
     """A ring drawn around contents; inner is the requested opening (width, height) or None for the least.
 

@@ -1,5 +1,5 @@
 from .. import devices, limits, tech
-from ..geometry import Box, snap, snap_up
+from ..geometry import Box, bounding_box, snap, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
@@ -13,7 +13,7 @@ TAP_SIZE = 0.8
 
 def _gate_contact(drawer, switch, upward):
     """A poly pad and contact at one end of a single-finger switch's gate; returns the Metal1 pad."""
-    active = _active(switch)
+    active = bounding_box(switch.boxes("Activ.drawing"))
     gate = switch.boxes("GatPoly.drawing")[0]
     size, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
     # the centre of an odd gate length is off the grid, which would shrink the contact by one step
@@ -28,14 +28,6 @@ def _gate_contact(drawer, switch, upward):
     drawer.rect("GatPoly.drawing", poly)
     drawer.rect("Cont.drawing", cut)
     return drawer.rect("Metal1.drawing", cut.grown(tech.rule("M1_c1")))
-
-
-def _active(placed):
-    boxes = placed.boxes("Activ.drawing")
-    extent = boxes[0]
-    for box in boxes[1:]:
-        extent = extent.joined(box)
-    return extent
 
 
 def _reach(column):
@@ -81,7 +73,7 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
     drawer.rect("Metal1.drawing", Box(lower_inner.left, lower_inner.top - 0.1, lower_inner.right, low_head.top))
 
     # switch at the n end, mirrored so that its gate faces the resistor
-    upper_bottom = resistor.bbox.top + DEVICE_GAP + (lower_top - _active(lower).top)
+    upper_bottom = resistor.bbox.top + DEVICE_GAP + (lower_top - bounding_box(lower.boxes("Activ.drawing")).top)
     upper = devices.nmos_hv(layout, cell, switch_w, switch_l, 0, upper_bottom + switch_w, mirror=True)
     upper_pad = _gate_contact(drawer, upper, upward=False)
     upper_outer, upper_inner = _columns(upper)
@@ -101,7 +93,7 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
     if ring == "p":
         extent = around(drawer, contents, "p", ring_width or minimum_width(), ring_inner, "b")
     else:
-        tap = _substrate_tap(drawer, _active(lower))
+        tap = _substrate_tap(drawer, bounding_box(lower.boxes("Activ.drawing")))
         extent = contents.joined(tap)
         if ring == "n":
             extent = around(drawer, extent, "n", ring_width or minimum_width(), ring_inner, "ring")
