@@ -6,12 +6,13 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
+from ganlay import tech
 
 
 def test_readme_example_under_klayout(tmp_path):
     assert shutil.which("klayout"), "klayout is not on PATH"
     environment = dict(os.environ, GANLAY_ROOT=str(ROOT),
-                       KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+                       KLAYOUT_PATH=str(tech.klayout_tech()))
     out = tmp_path / "segment"
     run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "examples" / "segment.py"), "-rd", f"out={out}"],
                          env=environment, cwd=tmp_path, capture_output=True, text=True, timeout=120)

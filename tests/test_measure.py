@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ganlay import measure
+from ganlay import measure, tech
 from ganlay.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+KIT_SPICEINIT = tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
 FREQUENCY = 10e6
 PERIODS = 8
 POINTS = 256

@@ -68,7 +68,7 @@ def test_unknown_device_fails():
         mismatch.resistor_mismatch("rsil")
 
 
-# MOS sigmas by hand
+# MOS sigmas against the formulas
 def test_finger_sigmas_by_hand():
     vt, beta = mismatch.finger_sigmas(NMOS, 2.0, 1.0)
     assert vt == pytest.approx(0.007 / math.sqrt(2))
@@ -105,7 +105,7 @@ def test_offset_sigma_by_hand():
     assert expected == pytest.approx(2.6688e-3, rel=1e-4)
 
 
-# resistor sigmas by hand
+# resistor sigmas against the formulas
 def test_resistor_sigma_by_hand():
     # rhigh 1 x 4 um: model width 0.96, effective 0.92, body 1360 x 4 / 0.92, heads 2 x 80
     spread = math.sqrt((0.05 / math.sqrt(0.96 * 4)) ** 2 + (0.01 / 2 / 0.92) ** 2 + (0.01 / math.sqrt(0.96) / 4) ** 2)

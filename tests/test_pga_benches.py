@@ -10,14 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ganlay import measure
+from ganlay import measure, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "pga"
 NETLIST = ROOT / "build" / "pga" / "pga.spice"
 CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "measure_standin_pga.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = tech.kit_root() / "libs.tech" / "ngspice"
 PORTS = "vdd 0 inp inn outp outn g0 g1 g2 pd ibias"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 NODESET = re.compile(r"^\.nodeset .*$", re.M)

@@ -95,7 +95,7 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 
 A figure that can't be computed is never printed as a number. The post scripts stop with an error when a data file or a line of the log is missing or garbled, and a code of the wake bench whose last tenth is not inside both bands prints `settle_ns = unsettled`, which `signoff` reads as no value. The op and wake post scripts also stop when the log shows that ngspice reached an operating point only by gmin stepping, source stepping or a transient operating point.
 
-The FFT was compared once with ngspice's `fourier` on the same waveform and with a cubic of known harmonics (-45.88 dB by hand), within 0.02 dB (`tests/test_measure.py`), and a linear block in place of the PGA reads below -120 dB. The settling search is tested on hand-made waveforms of known settling time.
+The FFT was compared once with ngspice's `fourier` on the same waveform and with a cubic of known harmonics (-45.88 dB calculated from its coefficients), within 0.02 dB (`tests/test_measure.py`), and a linear block in place of the PGA reads below -120 dB. The settling search is tested on hand-made waveforms of known settling time.
 
 ## Operating points
 
@@ -135,7 +135,7 @@ The `ac_drive` bench (`benches/pga/study/ac_drive.sp`) is the ac bench with `g0`
 | ss_high_hot_wcs | 5.998 / 6.002 / 5.997 | 211 / 185 / 155 / 118 |
 | ff_high_hot_bcs | 6.004 / 6.001 / 5.989 | 338 / 264 / 192 / 125 |
 
-To check that the bench can see the hazard, the output inverters of the three buffers were replaced once by hand, in a copy of the netlist, with controlled sources that put each pin's own voltage on its switch gates. At ss_high_hot_wcs with the pins at 3.0 V the 000 to 001 step then read 5.39 dB, below the 5.5 dB limit, and the upper steps 5.68 and 5.83 dB.
+To check that the bench can see the hazard, the output inverters of the three buffers were replaced once, in an edited copy of the netlist, with controlled sources that put each pin's own voltage on its switch gates. At ss_high_hot_wcs with the pins at 3.0 V the 000 to 001 step then read 5.39 dB, below the 5.5 dB limit, and the upper steps 5.68 and 5.83 dB.
 
 ### Crossings
 

@@ -152,7 +152,7 @@ The areas of the three tables above are the `area_um2` figures of `signoff run s
 | sg13_hv_nmos | 7 | 0.5 |
 | sg13_hv_pmos | 4.5 | 0.4 |
 
-An rhigh or rppd body scales its sheet resistance by exp(0.01 n smm_rsh / sqrt(W L)) and moves its width by n smm_w / sqrt(L) and its length by n smm_l / sqrt(W), in um, with W the model's width (0.04 um under the drawn width for rhigh, 0.006 um over it for rppd). smm_rsh is 5 %um for rhigh and 1.5 %um for rppd, smm_w and smm_l are 0.01 um^1.5, and the heads do not vary. Note that the kit draws each n with mean 1 rather than 0, so every resistor of a sample sits one sigma high, which leaves ratios alone. This reading of the model card was held against Monte Carlo runs of single bodies: three runs of 3,000 rhigh 1 x 4 um bodies gave relative sigmas of 2.52 to 2.58 % against 2.55 % by hand, and two runs of 1,000 rppd 1 x 8 um bodies gave 0.63 % against 0.62 %.
+An rhigh or rppd body scales its sheet resistance by exp(0.01 n smm_rsh / sqrt(W L)) and moves its width by n smm_w / sqrt(L) and its length by n smm_l / sqrt(W), in um, with W the model's width (0.04 um under the drawn width for rhigh, 0.006 um over it for rppd). smm_rsh is 5 %um for rhigh and 1.5 %um for rppd, smm_w and smm_l are 0.01 um^1.5, and the heads do not vary. Note that the kit draws each n with mean 1 rather than 0, so every resistor of a sample sits one sigma high, which leaves ratios alone. This reading of the model card was held against Monte Carlo runs of single bodies: three runs of 3,000 rhigh 1 x 4 um bodies gave relative sigmas of 2.52 to 2.58 % against 2.55 % from the formula, and two runs of 1,000 rppd 1 x 8 um bodies gave 0.63 % against 0.62 %.
 
 The hand sigmas are
 
@@ -206,7 +206,7 @@ The limits follow from the sizing rule. At tt the switches take a share s of the
 - share between 0.45 and 0.55,
 - resistance between R / 0.55 and R / 0.45, where R is the resistor alone.
 
-R is computed by hand from the kit's rhigh model: the sheet resistance of the corner (1360 ohm/sq typical, 1700 worst, 1020 best), an electrical width 0.08 um narrower than drawn, 80 ohm um for each head, and the temperature law 1 - 2300e-6 dT + 2.1e-6 dT^2 from 27 C. For `sr_medium` at tt this gives 1360 x 6 / 0.92 + 2 x 80 = 9030 ohm, so the resistance row runs from 16.41 to 20.07 kohm. A sheet resistance off by a factor of 2 would put the segment outside this band.
+R is calculated from the kit's rhigh model: the sheet resistance of the corner (1360 ohm/sq typical, 1700 worst, 1020 best), an electrical width 0.08 um narrower than drawn, 80 ohm um for each head, and the temperature law 1 - 2300e-6 dT + 2.1e-6 dT^2 from 27 C. For `sr_medium` at tt this gives 1360 x 6 / 0.92 + 2 x 80 = 9030 ohm, so the resistance row runs from 16.41 to 20.07 kohm. A sheet resistance off by a factor of 2 would put the segment outside this band.
 
 At another corner the switches' on-resistance moves against its tt value by a factor k, and the resistor by its own corner and temperature. The switches are then s / (1 - s) times the tt resistor, times k, and the band of each row is the least and greatest of the four combinations of s (0.45, 0.55) and the ends of k. The range of k is set from the plan's estimate that the switches rise by about 1.7 times from tt to the slow, hot, low-supply corner, widened for the longer switches and the threshold spread:
 

@@ -6,7 +6,7 @@ Each finding of the design review of the plan is listed with the test or run tha
 |---|---|---|---|
 | R1 | gain step judged only at tt | schematic half closed, extraction half open | the rows `gain_step` (every corner) and `gain_step_mismatch` (30 samples at tt) of `signoff/pga.toml` are met on the schematic in `signoff run signoff/pga.toml` (5.989 dB worst corner, 5.889 dB worst sample, `docs/pga.md`). Open: the same rows on the extracted PGA, once the layout is drawn |
 | R2 | wake figure could pass an unsettled output | schematic half closed, extraction half open | the `wake` bench takes its final values from an operating point with `pd` low in the same deck, runs 3 us from the powered-down state (its first sample is checked against the power-down operating point), prints no figure unless the last tenth lies in both bands, and refuses a gmin or source-stepping fallback, and `pd` pulls every internal node to a rail. The wake row is met on the schematic at every corner (200 ns worst, `docs/pga.md`). Open: the same row after extraction |
-| R3 | gain-code drive level set the step | closed on the schematic | each code pin drives a NOR with `pd` and an inverter supplied from `vdd` in `blocks/pga/pga.sch`. The study ran the `ac_drive` bench with the pins at 3.0 V and `vdd` at 3.6 V at 14 corners, and every step and bandwidth equalled that with the pins at `vdd` (switch gates at most 1.3 uV below `vdd`). With the buffers bypassed by hand in a copy of the netlist the 000 to 001 step read 5.39 dB, so the bench sees the hazard (`docs/pga.md`, Study) |
+| R3 | gain-code drive level set the step | closed on the schematic | each code pin drives a NOR with `pd` and an inverter supplied from `vdd` in `blocks/pga/pga.sch`. The study ran the `ac_drive` bench with the pins at 3.0 V and `vdd` at 3.6 V at 14 corners, and every step and bandwidth equalled that with the pins at `vdd` (switch gates at most 1.3 uV below `vdd`). With the buffers bypassed in an edited copy of the netlist the 000 to 001 step read 5.39 dB, so the bench sees the hazard (`docs/pga.md`, Study) |
 | R4 | crossings run with a bench that sees no miss | closed on the schematic | `slow_cold` and `fast_hot_low` are locked corners run in CI. Every bench ran once at the 16 sf and fs crossings and at ss and ff at 3.6 V and 125 C (`signoff/pga-study.toml`), with no binding row missed. The worst THD corner of the study is kept in `signoff/pga.toml` as `fast_hot_high` (`docs/pga.md`, Study) |
 | R5 | missing dummy or open ring could pass | closed | ring part: `tests/test_layout_check.py` (a closed ring passes, each side deleted fails, a missing ring fails, a device outside the ring fails, a missing and a garbled GDS fail) and the planted fault `guard_ring_side_deleted`, caught in `signoff run signoff/primitives.toml`. Dummy part: `tests/test_layout_dummies.py` (the left and the right dummy removed fail for a MOS and a resistor row, a dummy of another W or L fails, fingers that differ fail in both orders, a dummy not tied to its rail fails, a missing and a garbled GDS fail). `make check-layout` passes on every catalogue cell, and the pairs, mirrors and strings state their dummy rows |
 | R6 | bank mismatch not sized | schematic half closed, extraction half open | `blocks/pga/sizing.py` sets the unit area from the kit's mismatch data so that three sigma plus the systematic error of each step stays within 0.35 dB (0.203 dB worst, least unit width 1.25 um, 2 um drawn), and `gain_step_mismatch` is met over 30 samples on the schematic. Open: the same row after extraction |
