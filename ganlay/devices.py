@@ -2,6 +2,7 @@ import klayout.db as db
 
 from . import tech
 from .geometry import Box
+from .route import Drawer
 
 LIBRARY = "SG13_dev"
 
@@ -72,9 +73,32 @@ def rppd(layout, parent, w, l, x=0.0, y=0.0):
     return place(layout, parent, "rppd", {"w": microns(w), "l": microns(l), "b": "0"}, x, y)
 
 
-def ptap1(layout, parent, w=0.78, l=0.78, x=0.0, y=0.0):
-    return place(layout, parent, "ptap1", {"w": microns(w), "l": microns(l)}, x, y)
+def _tie(layout, parent, kind, w, l, x, y):
+    """A contacted p+ (substrate) or n+ (n-well) tie of w x l diffusion, drawn in a subcell of its own.
+
+    The kit's ptap1 and ntap1 carry a sub! or well text that the kit's KLayout LVS turns into a
+    two-terminal tap device, while netgen reads the same shapes as a wire. A tie drawn from plain
+    layers reads as a wire in both.
+    """
+    name = f"ganlay_{kind}tie_{microns(w)}_{microns(l)}".replace(".", "p")
+    master = layout.cell(name)
+    if master is None:
+        master = layout.create_cell(name)
+        drawer = Drawer(layout, master)
+        active = drawer.rect("Activ.drawing", Box(0, 0, w, l))
+        drawer.contacts(active.grown(-tech.rule("Cnt_c")))
+        drawer.rect("Metal1.drawing", active)
+        if kind == "p":
+            drawer.rect("pSD.drawing", active.grown(tech.rule("pSD_c1")))
+        else:
+            drawer.rect("NWell.drawing", active.grown(tech.rule("NW_e")))
+    trans = db.DTrans(db.DVector(x, y))
+    return Placed(layout, parent.insert(db.DCellInstArray(master.cell_index(), trans)))
 
 
-def ntap1(layout, parent, w=0.78, l=0.78, x=0.0, y=0.0):
-    return place(layout, parent, "ntap1", {"w": microns(w), "l": microns(l)}, x, y)
+def substrate_tie(layout, parent, w=0.8, l=0.8, x=0.0, y=0.0):
+    return _tie(layout, parent, "p", w, l, x, y)
+
+
+def well_tie(layout, parent, w=1.0, l=1.0, x=0.0, y=0.0):
+    return _tie(layout, parent, "n", w, l, x, y)

@@ -216,7 +216,7 @@ def configuration_text(drawn, out, ports):
              'parasitics = "rc"',
              ""]
     for entry in drawn:
-        if entry.primitive in ("guard_ring", "resistor_string"):
+        if entry.primitive == "guard_ring":
             lines += ["[[cell]]", f'name = "{entry.name}"', 'parasitics = "c"', ""]
     for primitive, (bench, write) in BENCHES.items():
         chosen = [entry for entry in drawn if entry.primitive == primitive]

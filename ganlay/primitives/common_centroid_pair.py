@@ -8,12 +8,11 @@ from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, bulk_label,
 
 PORTS = ["da", "db", "ga", "gb", "sa", "sb", "b"]
 KINDS = {
-    "n": ("nmosHV", "sg13_hv_nmos", devices.nmos_hv, devices.ptap1),
-    "p": ("pmosHV", "sg13_hv_pmos", devices.pmos_hv, devices.ntap1),
+    "n": ("nmosHV", "sg13_hv_nmos", devices.nmos_hv, devices.substrate_tie),
+    "p": ("pmosHV", "sg13_hv_pmos", devices.pmos_hv, devices.well_tie),
 }
 FINGERS = (2, 4, 8)
 DEVICE_GAP = 0.4
-# ntap1 is drawn 1 um high for its buried layer (NBL.a), and ptap1 the same
 TAP_HEIGHT = 1.0
 RAIL_WIDTH = 0.4
 RAIL_SPACE = 0.3
@@ -180,7 +179,7 @@ def common_centroid_pair(layout, name, kind, w, l, fingers, ring=None, ring_widt
             subcircuit.mos(model, "b", "b", "b", "b", w, l)
         else:
             subcircuit.mos(model, "d" + role, "g" + role, "s" + role, "b", w, l)
-    return Primitive(cell, subcircuit.text(), ports)
+    return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())
 
 
 def _bulk_to_ring(drawer, rail, extent, kind, width):

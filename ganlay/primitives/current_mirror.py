@@ -21,7 +21,7 @@ TAP_LENGTH = {"n": 0.8, "p": 1.0}
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 PCELLS = {"n": "nmosHV", "p": "pmosHV"}
 PLACERS = {"n": devices.nmos_hv, "p": devices.pmos_hv}
-TAPS = {"n": devices.ptap1, "p": devices.ntap1}
+TAPS = {"n": devices.substrate_tie, "p": devices.well_tie}
 
 # the rail order below the row, nearest first
 RAILS = ("s", "out", "ref")
@@ -226,4 +226,4 @@ def current_mirror(layout, name, kind, w, l, ratio, diode=True, ring=None, ring_
             subcircuit.mos(model, "b", "b", "b", "b", w, l)
             continue
         subcircuit.mos(model, role, gate, "s", "b", w, l)
-    return Primitive(cell, subcircuit.text(), ports)
+    return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())

@@ -95,7 +95,7 @@ def guard_ring(layout, name, kind, inner_width, inner_height, ring_width=None):
     extent = draw(drawer, Box(0, 0, inner_width, inner_height), kind, width, "ring")
     thick_oxide(drawer, extent)
     subcircuit = Subcircuit(name, ["ring"])
-    return Primitive(cell, subcircuit.text(), ["ring"])
+    return Primitive(cell, subcircuit.text(), ["ring"], subcircuit.cdl())
 
 
 def bulk_label(device_kind, ring):

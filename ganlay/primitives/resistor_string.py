@@ -5,7 +5,7 @@ from ..geometry import Box, snap
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
-from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, minimum_width, thick_oxide
+from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, minimum_width
 
 MODELS = {"rhigh": devices.rhigh, "rppd": devices.rppd}
 SEGMENTS = (2, 4, 8)
@@ -71,6 +71,7 @@ def resistor_string(layout, name, model, w, l, segments, ring=None, ring_width=N
     drawer.rect("Metal1.drawing", right_strap)
     rail = drawer.rect("Metal1.drawing", Box(left_strap.left, rail_bottom, right_strap.right, rail_top))
 
+    # no ThickGateOx: the kit's KLayout LVS extracts no poly resistor under it
     contents = Box.of(cell.dbbox())
     middle = snap(rail.center[0])
     if ring == "p":
@@ -81,22 +82,20 @@ def resistor_string(layout, name, model, w, l, segments, ring=None, ring_width=N
         blocks = [box for body in bodies for box in body.boxes("EXTBlock.drawing")]
         below = min(box.bottom for box in blocks) - tech.rule("EXTB_c") - TAP_CLEARANCE
         tap = _substrate_tap(drawer, middle, below, rail)
-        extent = contents.joined(tap)
         if ring == "n":
-            extent = around(drawer, extent, "n", ring_width or minimum_width(), ring_inner, "ring")
-    thick_oxide(drawer, extent)
+            around(drawer, contents.joined(tap), "n", ring_width or minimum_width(), ring_inner, "ring")
 
     subcircuit = Subcircuit(name, ports)
     subcircuit.resistor(model, "b", "b", "b", w, l)
     for index in range(segments):
         subcircuit.resistor(model, f"t{index}", f"t{index + 1}", "b", w, l)
     subcircuit.resistor(model, "b", "b", "b", w, l)
-    return Primitive(cell, subcircuit.text(), ports)
+    return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())
 
 
 def _substrate_tap(drawer, middle, below, rail):
-    """A ptap1 centred on middle whose pSD stays under the height below, joined to the rail and labelled b."""
-    tap = devices.ptap1(drawer.layout, drawer.cell, TAP_SIZE, TAP_SIZE)
+    """A p+ substrate tie centred on middle whose pSD stays under the height below, joined to the rail and labelled b."""
+    tap = devices.substrate_tie(drawer.layout, drawer.cell, TAP_SIZE, TAP_SIZE)
     implant = tap.boxes("pSD.drawing")[0]
     shift = db.DVector(snap(middle - TAP_SIZE / 2), snap(below - implant.top))
     tap.instance.transform(db.DTrans(shift))

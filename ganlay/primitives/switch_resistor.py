@@ -3,7 +3,7 @@ from ..geometry import Box, bounding_box, snap, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
-from .guard_ring import KINDS as RING_KINDS, around, minimum_width, thick_oxide
+from .guard_ring import KINDS as RING_KINDS, around, minimum_width
 
 PORTS = ["p", "n", "g", "b"]
 DEVICE_GAP = 0.4
@@ -89,27 +89,27 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
     x, y = wire.center
     drawer.pin("Metal1", Box(wire.left, y - 0.2, wire.right, y + 0.2), "g")
 
+    # ThickGateOx only from the switches' own PCells, because the kit's KLayout LVS extracts no
+    # poly resistor under it
     contents = Box.of(cell.dbbox())
     if ring == "p":
-        extent = around(drawer, contents, "p", ring_width or minimum_width(), ring_inner, "b")
+        around(drawer, contents, "p", ring_width or minimum_width(), ring_inner, "b")
     else:
         tap = _substrate_tap(drawer, bounding_box(lower.boxes("Activ.drawing")))
-        extent = contents.joined(tap)
         if ring == "n":
-            extent = around(drawer, extent, "n", ring_width or minimum_width(), ring_inner, "ring")
-    thick_oxide(drawer, extent)
+            around(drawer, contents.joined(tap), "n", ring_width or minimum_width(), ring_inner, "ring")
 
     subcircuit = Subcircuit(name, ports)
     subcircuit.mos("sg13_hv_nmos", "p", "g", "lo", "b", switch_w, switch_l)
     subcircuit.resistor("rhigh", "lo", "hi", "b", res_w, res_l)
     subcircuit.mos("sg13_hv_nmos", "n", "g", "hi", "b", switch_w, switch_l)
-    return Primitive(cell, subcircuit.text(), ports)
+    return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())
 
 
 def _substrate_tap(drawer, active):
-    """A ptap1 substrate tie left of the lower switch, labelled b."""
+    """A p+ substrate tie left of the lower switch, labelled b."""
     right = active.left - TAP_GAP - 0.27
-    tap = devices.ptap1(drawer.layout, drawer.cell, TAP_SIZE, TAP_SIZE, right - TAP_SIZE, active.bottom)
+    tap = devices.substrate_tie(drawer.layout, drawer.cell, TAP_SIZE, TAP_SIZE, right - TAP_SIZE, active.bottom)
     metal = max(tap.boxes("Metal1.drawing"), key=lambda box: box.width * box.height)
     drawer.pin("Metal1", metal, "b")
     return tap.bbox.joined(tap.boxes("pSD.drawing")[0])
