@@ -6,7 +6,7 @@ BUILD := build
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cells netlist check-layout signoff test draw clean
+.PHONY: all cells netlist check-layout signoff test draw kit-lvs clean
 
 all: signoff
 
@@ -41,6 +41,10 @@ draw:
 	$(KLAYOUT) -zz -r scripts/draw.py -rd seed=$(SEED) -rd count=$(COUNT) -rd out=$(BUILD)/draw
 	$(PYTHON) -m ganlay.layout_check --catalog $(BUILD)/draw/catalog.py --gds-dir $(BUILD)/draw/gds
 	signoff run $(BUILD)/draw/primitives.toml
+
+# the kit's KLayout LVS deck on every catalogue cell, or on a draw with BUILD=build/draw; a record, never run by CI
+kit-lvs:
+	sh scripts/kit_lvs.sh $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

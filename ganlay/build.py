@@ -37,10 +37,12 @@ def write(entry, out):
     layout, made = build(entry)
     gds = Path(out) / "gds" / f"{entry.name}.gds"
     spice = Path(out) / "spice" / f"{entry.name}.spice"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    spice.parent.mkdir(parents=True, exist_ok=True)
+    cdl = Path(out) / "cdl" / f"{entry.name}.cdl"
+    for path in (gds, spice, cdl):
+        path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds), db.SaveLayoutOptions())
     spice.write_text("* written by ganlay.netlist from the catalogue parameters\n" + made.spice)
+    cdl.write_text("* written by ganlay.netlist from the catalogue parameters, for the kit's KLayout LVS\n" + made.cdl)
     return gds, spice
 
 

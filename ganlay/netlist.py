@@ -3,33 +3,48 @@ def value(microns):
 
 
 class Subcircuit:
-    """A SPICE subcircuit written from a primitive's parameters."""
+    """A SPICE subcircuit written from a primitive's parameters, with its CDL view for the kit's KLayout LVS."""
 
     def __init__(self, name, ports):
         self.name = name
         self.ports = list(ports)
-        self.lines = []
+        self.devices = []
         self.counts = {}
 
-    def _name(self, prefix):
+    def _add(self, prefix, nets, model, params=""):
         self.counts[prefix] = self.counts.get(prefix, 0) + 1
-        return f"X{prefix}{self.counts[prefix]}"
+        name = f"{prefix}{self.counts[prefix]}"
+        self.devices.append((name, list(nets), model, params))
+        return "X" + name
 
     def mos(self, model, drain, gate, source, bulk, w, l, ng=1):
-        name = self._name("M")
-        self.lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={value(w)} l={value(l)} ng={ng}")
-        return name
+        return self._add("M", [drain, gate, source, bulk], model, f"w={value(w)} l={value(l)} ng={ng}")
 
     def resistor(self, model, plus, minus, bulk, w, l):
-        name = self._name("R")
-        self.lines.append(f"{name} {plus} {minus} {bulk} {model} w={value(w)} l={value(l)} b=0")
-        return name
+        return self._add("R", [plus, minus, bulk], model, f"w={value(w)} l={value(l)} b=0")
 
     def instance(self, subcircuit, nets):
-        name = self._name("I")
-        self.lines.append(f"{name} {' '.join(nets)} {subcircuit}")
-        return name
+        return self._add("I", nets, subcircuit)
+
+    def _lines(self, lines):
+        body = "".join(line + "\n" for line in lines)
+        return f".subckt {self.name} {' '.join(self.ports)}\n{body}.ends {self.name}\n"
 
     def text(self):
-        body = "\n".join(self.lines)
-        return f".subckt {self.name} {' '.join(self.ports)}\n{body}\n.ends {self.name}\n".replace("\n\n", "\n")
+        """Every device as an instance of the kit's subcircuit models, for ngspice and netgen."""
+        return self._lines(" ".join(["X" + name, *nets, model, params]).rstrip()
+                           for name, nets, model, params in self.devices)
+
+    def cdl(self):
+        """M and R lines as the kit's KLayout LVS reads them.
+
+        That deck drops a device whose terminals all share one net from the layout, so such a
+        dummy is left out here too. Instances of other subcircuits stay X lines.
+        """
+        lines = []
+        for name, nets, model, params in self.devices:
+            if name.startswith("I"):
+                lines.append(" ".join(["X" + name, *nets, model]))
+            elif len(set(nets)) > 1:
+                lines.append(" ".join([name, *nets, model, params]))
+        return self._lines(lines)

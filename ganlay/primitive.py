@@ -4,11 +4,12 @@ import functools
 
 @dataclasses.dataclass
 class Primitive:
-    """A drawn cell, its SPICE subcircuit and its ports in netlist order."""
+    """A drawn cell, its SPICE subcircuit, its ports in netlist order and its CDL view."""
 
     cell: object
     spice: str
     ports: list
+    cdl: str
 
     @property
     def name(self):

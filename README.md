@@ -1,6 +1,6 @@
 # ganlay
 
-ganlay is a Python library of analog layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rhigh, rppd and cap_cmim), and the blocks built from them. Each primitive is drawn with `klayout.db` and the kit's SG13_dev PCells, and one call returns the cell, its SPICE subcircuit and its port list. The subcircuit is written from the same parameters as the layout, never extracted from it. The first block is a 3-bit IF programmable gain amplifier for receivers that duty-cycle their IF strip.
+ganlay is a Python library of analog layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rhigh, rppd and cap_cmim), and the blocks built from them. Each primitive is drawn with `klayout.db` and the kit's SG13_dev PCells, and one call returns the cell, its SPICE subcircuit, its port list and a CDL view for the kit's KLayout LVS deck. The subcircuit is written from the same parameters as the layout, never extracted from it. The first block is a 3-bit IF programmable gain amplifier for receivers that duty-cycle their IF strip.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make        # builds every catalogue layout and the PGA netlist into build/ and 
 make test   # the same, then the pytest suites
 ```
 
-`.ci/run` installs what these commands use (Debian packages and a virtual environment with the package and its test extras) and runs `make test`. `make check-layout` runs the project's own layout check (guard rings and dummy rows) over the whole catalogue, and `make draw SEED=n COUNT=n` builds and signs off COUNT random legal sizes of every primitive, as a score that never gates CI.
+`.ci/run` installs what these commands use (Debian packages and a virtual environment with the package and its test extras) and runs `make test`. `make check-layout` runs the project's own layout check (guard rings and dummy rows) over the whole catalogue, and `make draw SEED=n COUNT=n` builds and signs off COUNT random legal sizes of every primitive, as a score that never gates CI. `make kit-lvs` runs the kit's KLayout LVS deck on every catalogue cell that `make cells` built, against its CDL view (`make kit-lvs BUILD=build/draw` on a draw). It is a record for designers who verify with that deck, never a gate, and CI does not run it.
 
 ## Tools
 
@@ -21,6 +21,7 @@ The flow needs the following on the machine, with the kit `ihp-sg13g2` under `$P
 |---|---|
 | KLayout (`klayout`, and the `klayout` Python module) | drawing every cell under `klayout -zz -r`, and the layout check |
 | `signoff` | sign-off: DRC, LVS, extraction and the benches run on the extracted netlists (`signoff help` tells what each check runs) |
+| the kit's KLayout LVS deck (`run_lvs.py`) | `make kit-lvs` only, outside CI |
 | xschem | writes the PGA netlist from `blocks/pga/pga.sch` with the kit's xschemrc (`make netlist`) |
 | ngspice, Magic, Netgen | run by `signoff`, and ngspice by the tests and the PGA's hand sizing |
 | Python 3.11 or newer with NumPy and pytest | the PGA benches' FFT and settling search, and the tests |
