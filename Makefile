@@ -44,7 +44,7 @@ draw:
 
 # the kit's KLayout LVS deck on every catalogue cell, or on a draw with BUILD=build/draw; a record, never run by CI
 kit-lvs:
-	sh scripts/kit_lvs.sh $(BUILD)
+	PYTHON=$(PYTHON) sh scripts/kit_lvs.sh $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -51,22 +51,15 @@ def test_one_difference_fails_in_either_order(kit, tmp_path, order):
     assert "match first" in done.stdout and "1 of 2 cells differ" in done.stdout
 
 
-def test_a_pass_summary_with_a_failed_exit_fails(kit, tmp_path):
-    views(tmp_path / "build", {"one": "kit_lvs_pass.txt 3"})
+@pytest.mark.parametrize("answer, said", [
+    ("kit_lvs_pass.txt 3", "differ one: Comparison mode: PASS"),
+    ("none 0", "differ one: no outcome (exit 0)"),
+    ("README.md 0", "differ one: no outcome (exit 0)"),
+])
+def test_a_failed_exit_or_a_missing_or_garbled_summary_fails(kit, tmp_path, answer, said):
+    views(tmp_path / "build", {"one": answer})
     done = run(kit, tmp_path / "build")
-    assert done.returncode == 1 and "differ one" in done.stdout
-
-
-def test_no_summary_fails(kit, tmp_path):
-    views(tmp_path / "build", {"one": "none 0"})
-    done = run(kit, tmp_path / "build")
-    assert done.returncode == 1 and "differ one: no outcome (exit 0)" in done.stdout
-
-
-def test_a_garbled_summary_fails(kit, tmp_path):
-    views(tmp_path / "build", {"one": "README.md 0"})
-    done = run(kit, tmp_path / "build")
-    assert done.returncode == 1 and "differ one" in done.stdout
+    assert done.returncode == 1 and said in done.stdout
 
 
 def test_a_missing_layout_fails(kit, tmp_path):

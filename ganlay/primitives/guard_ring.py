@@ -81,7 +81,7 @@ def _spacing(layer):
 
 
 def thick_oxide(drawer, extent):
-    """One ThickGateOx cover over the whole cell, since every device of the library is a 3.3 V one."""
+    """One ThickGateOx cover over a cell of 3.3 V MOS devices; a cell with a poly resistor must not get one."""
     drawer.rect("ThickGateOx.drawing", extent.grown(tech.rule("TGO_a")))
 
 

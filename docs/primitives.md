@@ -1,6 +1,6 @@
 # Primitive reference
 
-Every primitive is a Python function that draws one cell into a `klayout.db` layout with the kit's SG13_dev PCells and returns the cell, its SPICE subcircuit and its port list. All devices are the 3.3 V ones (`sg13_hv_nmos`, `rhigh`), and every cell sits under one ThickGateOx cover. Sizes are in um and must lie on the 5 nm grid. A parameter below the kit's minimum, off the grid, zero or negative, or a ring too small for what it holds raises `ParameterError` naming the parameter and its limit, and no cell is left in the layout.
+Every primitive is a Python function that draws one cell into a `klayout.db` layout with the kit's SG13_dev PCells and returns the cell, its SPICE subcircuit and its port list. All devices are the 3.3 V ones (`sg13_hv_nmos`, `sg13_hv_pmos`, `rhigh`, `rppd`). A cell that holds only MOS devices sits under one ThickGateOx cover. No ThickGateOx lies over an rhigh or rppd body, because the kit's KLayout LVS deck extracts no poly resistor under it, so a segment carries only the ThickGateOx that the kit's PCells draw over its switches. Substrate and well ties are drawn from Activ, Cont and Metal1 with pSD or NWell, without the `sub!` or `well` text of the kit's ptap1 and ntap1, which that deck would turn into tap devices, so netgen and the KLayout deck both read a tie as a wire. Each call also returns a CDL view of the cell for that deck, described in "Kit LVS deck" below. Sizes are in um and must lie on the 5 nm grid. A parameter below the kit's minimum, off the grid, zero or negative, or a ring too small for what it holds raises `ParameterError` naming the parameter and its limit, and no cell is left in the layout.
 
 The catalogue in `cells/catalog.py` builds each primitive at three sizes. Each entry states whether the cell carries a ring and which rows carry dummies, and `make check-layout` holds the layout to that statement.
 
@@ -13,7 +13,7 @@ The catalogue in `cells/catalog.py` builds each primitive at three sizes. Each e
 | `p` | end of the segment, drain of the lower switch |
 | `n` | other end, drain of the upper switch |
 | `g` | both switch gates |
-| `b` | bulk of the switches and body of the resistor, tied to a ptap1 substrate contact in the cell |
+| `b` | bulk of the switches and body of the resistor, tied to a p+ substrate tie in the cell |
 | `ring` | n-well ring, only when `ring = "n"` |
 
 | parameter | meaning | least |
@@ -30,11 +30,11 @@ The switch width is chosen so that the two switches together take half of the se
 
 | cell | rhigh W x L | switch W x L | ring | area (um2) |
 |---|---|---|---|---|
-| `sr_small` | 0.5 x 2.0 | 0.63 x 0.45 | none | 29.388 |
-| `sr_medium` | 1.0 x 6.0 | 0.48 x 0.45 | none | 48.952 |
-| `sr_large` | 2.0 x 10.0 | 1.25 x 0.9 | none | 97.184 |
-| `sr_medium_pring` | 1.0 x 6.0 | 0.48 x 0.45 | p | 63.208 |
-| `sr_medium_nring` | 1.0 x 6.0 | 0.48 x 0.45 | n | 135.96 |
+| `sr_small` | 0.5 x 2.0 | 0.63 x 0.45 | none | 23.405 |
+| `sr_medium` | 1.0 x 6.0 | 0.48 x 0.45 | none | 40.701 |
+| `sr_large` | 2.0 x 10.0 | 1.25 x 0.9 | none | 85.158 |
+| `sr_medium_pring` | 1.0 x 6.0 | 0.48 x 0.45 | p | 53.71 |
+| `sr_medium_nring` | 1.0 x 6.0 | 0.48 x 0.45 | n | 123.04 |
 
 ## Guard ring
 
@@ -56,7 +56,7 @@ The switch width is chosen so that the two switches together take half of the se
 | `gr_n_medium` | n | 6.0 x 4.0 | 0.30 | 53.464 |
 | `gr_p_large` | p | 12.0 x 10.0 | 0.60 | 166.44 |
 
-The areas of both tables are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit ef95e25 (2026-12-23). That run ended SIGNOFF OPEN, because its LVS can't judge a cell with no device, which a bare ring is. The item is listed in `signoff/pending` and `make check-layout` stands in for it.
+The areas of both tables are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit e3aefd5 (2026-12-23). That run ended SIGNOFF OPEN, because its LVS can't judge a cell with no device, which a bare ring is. The item is listed in `signoff/pending` and `make check-layout` stands in for it.
 
 ## Common-centroid pair
 
@@ -67,7 +67,7 @@ The areas of both tables are the `area_um2` figures of `signoff run signoff/prim
 | `da`, `db` | drains, Metal2 rails below the row |
 | `ga`, `gb` | gates, Metal2 rails above the row |
 | `sa`, `sb` | sources, Metal2 rails below the drain rails |
-| `b` | substrate (NMOS) or n-well (PMOS), a Metal2 rail over a ptap1 or ntap1 strip along the row |
+| `b` | substrate (NMOS) or n-well (PMOS), a Metal2 rail over a p+ or n+ tie strip along the row |
 | `ring` | only for an n ring around NMOS or a p ring around PMOS |
 
 | parameter | meaning | least |
@@ -96,7 +96,7 @@ The rails are stacked, so the wiring of a and b is not balanced. In the extracti
 | `out` | output drain |
 | `g` | gate, only when `diode = False` |
 | `s` | sources |
-| `b` | bulk, a Metal1 rail over a ptap1 (n) or ntap1 (p) strip |
+| `b` | bulk, a Metal1 rail over a p+ (n) or n+ (p) tie strip |
 | `ring` | only for a ring on its own net |
 
 With `diode = True` the reference drains are tied to the gate rail in the cell, and the cell has no `g` port. Two ports on one net are refused by the sign-off LVS ("the ports ref and g are shorted"), so the gate is reached through `ref`. The PGA drives its mirror gates from elsewhere and uses `diode = False`, which keeps `g`.
@@ -111,10 +111,10 @@ With `diode = True` the reference drains are tied to the gate rail in the cell, 
 
 | cell | kind | W x L | ratio | diode | ring | dummy row | area (um2) |
 |---|---|---|---|---|---|---|---|
-| `cm_small` | n | 2.0 x 1.0 | 1 | on | none | nmos, 6 gates | 73.618 |
-| `cm_medium` | p | 3.0 x 1.5 | 2 | on | none | pmos, 8 gates | 165.12 |
-| `cm_large` | n | 4.0 x 2.0 | 4 | off | none | nmos, 12 gates | 285.56 |
-| `cm_medium_pring` | n | 3.0 x 1.5 | 2 | on | p (on `b`) | nmos, 8 gates | 193.77 |
+| `cm_small` | n | 2.0 x 1.0 | 1 | on | none | nmos, 6 gates | 74.884 |
+| `cm_medium` | p | 3.0 x 1.5 | 2 | on | none | pmos, 8 gates | 165.76 |
+| `cm_large` | n | 4.0 x 2.0 | 4 | off | none | nmos, 12 gates | 289.21 |
+| `cm_medium_pring` | n | 3.0 x 1.5 | 2 | on | p (on `b`) | nmos, 8 gates | 196.01 |
 
 ## Matched resistor string
 
@@ -124,7 +124,7 @@ With `diode = True` the reference drains are tied to the gate rail in the cell, 
 |---|---|
 | `t0`, `tN` | ends of the string |
 | `t1` to `tN-1` | taps, each on the strap between two segments |
-| `b` | body terminal of every resistor and both dummies, tied to a ptap1 substrate contact, or to the p+ ring when `ring = "p"` |
+| `b` | body terminal of every resistor and both dummies, tied to a p+ substrate tie, or to the p+ ring when `ring = "p"` |
 | `ring` | n-well ring, only when `ring = "n"` |
 
 | parameter | meaning | least |
@@ -136,12 +136,12 @@ With `diode = True` the reference drains are tied to the gate rail in the cell, 
 
 | cell | model | W x L | segments | ring | dummy row | area (um2) |
 |---|---|---|---|---|---|---|
-| `rs_small` | rhigh | 1.0 x 4.0 | 2 | none | rhigh, 4 bodies | 47.324 |
-| `rs_medium` | rppd | 1.0 x 8.0 | 4 | none | rppd, 6 bodies | 104.31 |
-| `rs_large` | rhigh | 1.0 x 4.0 | 8 | none | rhigh, 10 bodies | 104.28 |
-| `rs_medium_pring` | rppd | 1.0 x 8.0 | 4 | p (on `b`) | rppd, 6 bodies | 135.84 |
+| `rs_small` | rhigh | 1.0 x 4.0 | 2 | none | rhigh, 4 bodies | 40.186 |
+| `rs_medium` | rppd | 1.0 x 8.0 | 4 | none | rppd, 6 bodies | 93.542 |
+| `rs_large` | rhigh | 1.0 x 4.0 | 8 | none | rhigh, 10 bodies | 92.736 |
+| `rs_medium_pring` | rppd | 1.0 x 8.0 | 4 | p (on `b`) | rppd, 6 bodies | 123.54 |
 
-The areas of the three tables above are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit 3c238bf (2026-12-23), which ended SIGNOFF OPEN on the bare rings' LVS alone.
+The areas of the three tables above are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit e3aefd5 (2026-12-23), which ended SIGNOFF OPEN on the bare rings' LVS alone. Beside the commit before it, the segments and strings are smaller by the ThickGateOx cover they no longer carry, and the mirrors larger by up to 1.7 %, because the tie's Metal1 now covers its whole diffusion and the tie sits 0.1 um lower.
 
 ## Mismatch limits
 
@@ -169,7 +169,7 @@ A row over 30 samples holds every sample within the nominal value +/- (S + 1.2 z
 | primitive | S | derivation |
 |---|---|---|
 | mirror | 0.5 % | Both drains sit at one voltage, so only the `s` rail counts. An output source that lies R further along the rail than the reference's loses gm/Id x I x R, with gm/Id at most 8.6 /V and up to 50 uA in the rail, so 0.5 % allows 11 ohm (about 110 squares of Metal2 at 0.103 ohm/sq). |
-| string | 0.1 % | Taps carry no current and the junctions are drawn alike, so only the wires from the end segments to t0 and tN count. 0.1 % of the 8.5 kohm of `rs_medium` is 8.5 ohm, about 60 squares of Metal1 at 0.135 ohm/sq. |
+| string | 0.1 % | Taps carry no current and the junctions are drawn alike, so only the wires from the end segments to t0 and tN and the two halves of each tap strap count. Extracted with resistance, they move the taps of the catalogue by at most 0.006 % (see below). |
 | pair | 0.2 mV | Each source path carries 20 uA, so 0.2 mV allows 10 ohm between the two. |
 
 The mirror rows at every corner hold 1 +/- S alone. A missing output finger moves the ratio by at least 12.5 % and fails them.
@@ -178,7 +178,7 @@ The sigma rows (`cm_small` ratio, `rs_large` middle tap, `cc_medium` offset) hol
 
 ## Mismatch figures
 
-The figures below are those of `signoff run signoff/primitives.toml` on commit 33e6f67 (2026-12-23), on the extracted netlists, 30 samples with fixed seeds at tt. Every row was met.
+The figures below are those of `signoff run signoff/primitives.toml` on commit e3aefd5 (2026-12-23), on the extracted netlists, 30 samples with fixed seeds at tt. Every row was met.
 
 | cell | figure | hand sigma | sigma of 30 samples | limits | worst sample |
 |---|---|---|---|---|---|
@@ -188,14 +188,14 @@ The figures below are those of `signoff run signoff/primitives.toml` on commit 3
 | `cm_medium_pring` | Iout / (2 Iref) | 0.0231 | | 0.879 to 1.121 | 0.935 |
 | `rs_small` | every tap over k/N | 0.0181 (middle) | | 0.909 to 1.091 | 0.954 |
 | `rs_medium` | every tap over k/N | 0.00312 (middle) | | 0.972 to 1.028 | 0.987 |
-| `rs_large` | every tap over k/N | 0.00902 (middle) | 0.00756 (middle) | 0.88 to 1.12 | 1.070 |
+| `rs_large` | every tap over k/N | 0.00902 (middle) | 0.00755 (middle) | 0.88 to 1.12 | 1.070 |
 | `rs_medium_pring` | every tap over k/N | 0.00312 (middle) | | 0.972 to 1.028 | 0.988 |
 | `cc_small` | offset (mV) | 7.19 | | -35.98 to 35.98 | 14.98 |
 | `cc_medium` | offset (mV) | 2.78 | 2.28 | -14.06 to 14.06 | -5.13 |
 | `cc_large` | offset (mV) | 1.76 | | -8.94 to 8.94 | 3.08 |
 | `cc_medium_nring` | offset (mV) | 2.78 | | -14.06 to 14.06 | -5.07 |
 
-Without mismatch the mirror ratios lay within 0.04 % of nominal at every corner and the pair offsets within 0.006 mV at tt. The strings are extracted with capacitance only, so their tap rows can't see the wire resistance, and the 0.1 % allowance for it is an estimate.
+Without mismatch the mirror ratios lay within 0.04 % of nominal at every corner and the pair offsets within 0.006 mV at tt. The strings are extracted with resistance. Each end port reaches its segment through 5.0 ohm of Metal1, and each tap port sits in the middle of its strap, 5.25 ohm (`rs_medium`) to 5.29 ohm (`rs_small`, `rs_large`) from either segment. The current passes every one of these wires except the tap ports' own, so for tap k of N segments of R the figure is (k R + 5.0 + (2k - 1) 5.25) / (N R + 10.0 + (N - 1) 10.5) over k/N. For the first tap of `rs_medium`, with R = 2125 ohm, this gives 1 - 5.9e-5, and `signoff sim signoff/primitives.toml string --corner tt --samples 0` on commit e3aefd5 read 0.99994. That is the largest departure of any catalogue tap from k/N, so the wiring takes 0.006 % of the 0.1 % allowance.
 
 ## Segment limits
 
@@ -220,7 +220,7 @@ At another corner the switches' on-resistance moves against its tt value by a fa
 
 ## Segment figures
 
-The figures below are those of the same run (commit ef95e25), on the extracted netlists with resistance. Every row was met.
+The figures below are those of the run on commit e3aefd5, on the extracted netlists with resistance, and equal those of commit ef95e25, before the segments lost their ThickGateOx cover, to the printed digit. Every row was met.
 
 | cell | corner | resistance (kohm) | limits | share | limits |
 |---|---|---|---|---|---|
@@ -251,3 +251,32 @@ The check prints one `pass` or `fail` line per cell and exits 1 on any failure. 
 `make draw SEED=n COUNT=n` draws COUNT random legal sizes of every primitive from the seed (`ganlay/draw.py`), builds them into `build/draw`, runs the layout check on them and then `signoff run build/draw/primitives.toml`, a configuration of their own named `primitives-draw`. Each drawn cell must fit in the PGA's area budget of 0.01 mm2, and a bench for each primitive holds its figures at tt without mismatch: the resistor part of each segment within 3 % of the hand figure, every string tap within 1 % of k/N, every mirror ratio within 2 % of nominal with both drains at one voltage, and every pair offset within 1 mV with both halves diode-connected at equal currents. The configuration file is named `primitives.toml`, so that the open items of the primitives configuration stand for it too. The draw is a score and never gates CI.
 
 `make draw SEED=7 COUNT=3` on commit 3988a0c (2026-12-23) drew 15 cells. All 15 passed the layout check, DRC and extraction, all 38 rows were met, and LVS matched the 12 cells with devices. The run ended SIGNOFF OPEN, because the three bare rings can't be judged by LVS (see `signoff/pending`). `make draw SEED=23 COUNT=6` on the same commit drew 30 cells with the same outcome: every cell passed the layout check, DRC and extraction, all 63 rows were met, and only the six bare rings were left open in LVS.
+
+`make draw SEED=41 COUNT=3` and `make draw SEED=59 COUNT=6` on commit e3aefd5 (2026-12-23), with the strings extracted with resistance, drew 15 and 30 cells. Every cell passed the layout check, DRC and extraction, all 34 and 67 rows were met, and LVS matched the 12 and 24 cells with devices. Both runs ended SIGNOFF OPEN on the bare rings' LVS alone.
+
+## Kit LVS deck
+
+Every cell also has a CDL view, `build/cdl/{cell}.cdl`, which `ganlay.netlist` writes from the same parameters as the SPICE netlist. Its devices are M and R lines with the kit's model names, as the kit's KLayout LVS deck reads them. That deck drops a device whose terminals all lie on one net from the layout's netlist, so the view leaves out every dummy whose terminals are all tied to `b`, while the SPICE netlist keeps it for simulation. The deck compares W and L: a copy of the `cc_small` view with W = 2.1 um in place of 2 um did not match, and neither did copies of the `cm_small` and `rs_small` views that kept their dummies.
+
+`make kit-lvs` (after `make cells`) runs the deck once for each cell, as
+
+```sh
+python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/CELL.gds \
+    --netlist=build/cdl/CELL.cdl --topcell=CELL --run_dir=build/kit-lvs/CELL
+```
+
+with the deck's other options at their defaults (flat mode, netlist simplification on), and prints `match` or `differ` with the deck's outcome line. The deck exits with 0 whether or not the netlists match, so `scripts/kit_lvs.sh` reads the Status and Mode lines of its summary, and a missing view, a missing summary or a non-zero exit counts as a difference. The run is a record for designers who verify with that deck. It gates nothing, CI does not run it, and `signoff` stays the sign-off.
+
+`make kit-lvs` on commit e3aefd5 (2026-12-23) gave
+
+| cells | result |
+|---|---|
+| `sr_small`, `sr_medium`, `sr_large`, `sr_medium_pring`, `sr_medium_nring` | match |
+| `rs_small`, `rs_medium`, `rs_large`, `rs_medium_pring` | match |
+| `cc_small`, `cc_medium`, `cc_large`, `cc_medium_nring` | match |
+| `cm_small`, `cm_medium`, `cm_large`, `cm_medium_pring` | match |
+| `gr_p_small`, `gr_n_medium`, `gr_p_large` | differ: "Netlists don't match" |
+
+A bare ring holds no device, and the deck's extracted netlist then holds no circuit at all, which it does not match with the view's empty subcircuit and its port `ring`. The three rings are listed in `signoff/pending`, and `make check-layout` and the ring port test of `tests/test_ports.py` stand in for them, as they do for `signoff`'s LVS. On the same commit, `make kit-lvs BUILD=build/draw` after each of the two draws above matched 12 of 15 and 24 of 30 cells, and only the bare rings differed, for the same reason.
+
+The layouts of the commit before (e42ced2), with the kit's ptap1 and ntap1 and one ThickGateOx cover over every cell, did not match with these views: `sr_small`, `rs_small`, `cm_small` and `cc_medium` were run, and all four differed.
