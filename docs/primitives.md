@@ -277,6 +277,13 @@ with the deck's other options at their defaults (flat mode, netlist simplificati
 | `cm_small`, `cm_medium`, `cm_large`, `cm_medium_pring` | match |
 | `gr_p_small`, `gr_n_medium`, `gr_p_large` | differ: "Netlists don't match" |
 
-A bare ring holds no device, and the deck's extracted netlist then holds no circuit at all, which it does not match with the view's empty subcircuit and its port `ring`. The three rings are listed in `signoff/pending`, and `make check-layout` and the ring port test of `tests/test_ports.py` stand in for them, as they do for `signoff`'s LVS. On the same commit, `make kit-lvs BUILD=build/draw` after each of the two draws above matched 12 of 15 and 24 of 30 cells, and only the bare rings differed, for the same reason.
+A bare ring holds no device, and the deck's extracted netlist then holds no circuit at all, which it does not match with the view's empty subcircuit and its port `ring`. The three rings are listed in `signoff/pending`, and `make check-layout` and the ring port test of `tests/test_ports.py` stand in for them, as they do for `signoff`'s LVS. On the same commit, `make kit-lvs BUILD=build/draw` ran after each of the two draws above, with the same result for the same reason.
+
+| draw | match | differ |
+|---|---|---|
+| `SEED=41 COUNT=3` | `sr_draw_0` to `_2`, `rs_draw_0` to `_2`, `cc_draw_0` to `_2`, `cm_draw_0` to `_2` (12 cells) | `gr_draw_0` to `_2` |
+| `SEED=59 COUNT=6` | `sr_draw_0` to `_5`, `rs_draw_0` to `_5`, `cc_draw_0` to `_5`, `cm_draw_0` to `_5` (24 cells) | `gr_draw_0` to `_5` |
+
+The draw of seed 41 holds rhigh strings only and that of seed 59 rppd strings only, and between them every ring kind around every primitive.
 
 The layouts of the commit before (e42ced2), with the kit's ptap1 and ntap1 and one ThickGateOx cover over every cell, did not match with these views: `sr_small`, `rs_small`, `cm_small` and `cc_medium` were run, and all four differed.
