@@ -195,7 +195,7 @@ The figures below are those of `signoff run signoff/primitives.toml` on commit e
 | `cc_large` | offset (mV) | 1.76 | | -8.94 to 8.94 | 3.08 |
 | `cc_medium_nring` | offset (mV) | 2.78 | | -14.06 to 14.06 | -5.07 |
 
-Without mismatch the mirror ratios lay within 0.04 % of nominal at every corner and the pair offsets within 0.006 mV at tt. The strings are extracted with resistance. Each end port reaches its segment through 5.0 ohm of Metal1, and each tap port sits in the middle of its strap, 5.25 ohm (`rs_medium`) to 5.29 ohm (`rs_small`, `rs_large`) from either segment. The current passes every one of these wires except the tap ports' own, so for tap k of N segments of R the figure is (k R + 5.0 + (2k - 1) 5.25) / (N R + 10.0 + (N - 1) 10.5) over k/N. For the first tap of `rs_medium`, with R = 2125 ohm, this gives 1 - 5.9e-5, and `signoff sim signoff/primitives.toml string --corner tt --samples 0` on commit e3aefd5 read 0.99994. That is the largest departure of any catalogue tap from k/N, so the wiring takes 0.006 % of the 0.1 % allowance.
+Without mismatch the mirror ratios lay within 0.04 % of nominal at every corner and the pair offsets within 0.006 mV at tt. The strings are extracted with resistance. Each end port reaches its segment through 5.0 ohm of Metal1, and each tap port sits in the middle of its strap, 5.25 ohm (`rs_medium`) to 5.29 ohm (`rs_small`, `rs_large`) from either segment. The string current passes through all of these wires, and each tap port reads the middle of its strap, so for tap k of N segments of R the figure is (k R + 5.0 + (2k - 1) 5.25) / (N R + 10.0 + (N - 1) 10.5) over k/N. For the first tap of `rs_medium`, with R = 2125 ohm, this gives 1 - 5.9e-5, and `signoff sim signoff/primitives.toml string --corner tt --samples 0` on commit e3aefd5 read 0.99994. That is the largest departure of any catalogue tap from k/N, so the wiring takes 0.006 % of the 0.1 % allowance.
 
 ## Segment limits
 
