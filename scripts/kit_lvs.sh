@@ -18,7 +18,7 @@ for cell in $cells; do
     rm -rf "$run"
     mkdir -p "$run"
     for view in "$build/gds/$cell.gds" "$build/cdl/$cell.cdl"; do
-        [ -f "$view" ] || echo "missing view: $view" >"$run/run.txt"
+        [ -f "$view" ] || echo "missing view: $view" >>"$run/run.txt"
     done
     if [ -s "$run/run.txt" ]; then
         code=missing
