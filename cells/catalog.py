@@ -59,6 +59,16 @@ CATALOG = [
     Entry("cm_medium_pring", "current_mirror", dict(kind="n", w=3.0, l=1.5, ratio=2, ring="p"), ring="p",
           dummies=(Row("nmos", 8),)),
 
+    # degeneration banks: one gate net per unit, a dummy unit at each end, all in a p+ ring on b
+    Entry("sb_small", "segment_bank", dict(res_w=1.0, res_l=4.0, switch_w=0.48, switch_l=0.45, gates=["ga", "gb"]),
+          ring="p", dummies=(Row("nmos", 4), Row("rhigh", 4), Row("nmos", 4))),
+    Entry("sb_medium", "segment_bank", dict(res_w=1.0, res_l=6.0, switch_w=0.48, switch_l=0.45,
+                                            gates=["gb", "ga", "gc", "gb"]),
+          ring="p", dummies=(Row("nmos", 6), Row("rhigh", 6), Row("nmos", 6))),
+    Entry("sb_large", "segment_bank", dict(res_w=2.0, res_l=6.38, switch_w=0.84, switch_l=0.45,
+                                           gates=["k2", "k1", "k2", "k0", "on", "k2", "k1", "k2"]),
+          ring="p", dummies=(Row("nmos", 10), Row("rhigh", 10), Row("nmos", 10))),
+
     # bare guard rings
     Entry("gr_p_small", "guard_ring", dict(kind="p", inner_width=2.0, inner_height=2.0), ring="p"),
     Entry("gr_n_medium", "guard_ring", dict(kind="n", inner_width=6.0, inner_height=4.0), ring="n"),

@@ -73,11 +73,27 @@ def string_rows(params, catalogue):
     return (catalogue.Row(params["model"], params["segments"] + 2),)
 
 
+def segment_bank(rng):
+    pool = ["ga", "gb", "gc", "gd"]
+    return dict(res_w=grid_value(rng, limits.device_minimum("rhigh", "Wmin"), 3.0),
+                res_l=grid_value(rng, limits.device_minimum("rhigh", "Lmin"), 15.0),
+                switch_w=grid_value(rng, limits.device_minimum("nmosHV", "Wmin"), 3.0),
+                switch_l=grid_value(rng, limits.device_minimum("nmosHV", "Lmin"), 1.5),
+                gates=[rng.choice(pool) for _ in range(rng.randint(2, 8))])
+
+
+def bank_rows(params, catalogue):
+    count = len(params["gates"]) + 2
+    return (catalogue.Row("nmos", count), catalogue.Row("rhigh", count), catalogue.Row("nmos", count))
+
+
 SAMPLERS = {"switch_resistor": switch_resistor, "guard_ring": guard_ring, "resistor_string": resistor_string,
-            "current_mirror": current_mirror, "common_centroid_pair": common_centroid_pair}
+            "current_mirror": current_mirror, "common_centroid_pair": common_centroid_pair,
+            "segment_bank": segment_bank}
 PREFIX = {"switch_resistor": "sr", "guard_ring": "gr", "resistor_string": "rs", "current_mirror": "cm",
-          "common_centroid_pair": "cc"}
-DUMMIES = {"resistor_string": string_rows, "current_mirror": mirror_rows, "common_centroid_pair": pair_rows}
+          "common_centroid_pair": "cc", "segment_bank": "sb"}
+DUMMIES = {"resistor_string": string_rows, "current_mirror": mirror_rows, "common_centroid_pair": pair_rows,
+           "segment_bank": bank_rows}
 
 
 def entries(seed, count, catalogue):
@@ -90,7 +106,7 @@ def entries(seed, count, catalogue):
         for number in range(count):
             params = SAMPLERS[primitive](rng)
             name = f"{PREFIX[primitive]}_draw_{number}"
-            ring = params.get("ring") or (params["kind"] if primitive == "guard_ring" else None)
+            ring = params.get("ring") or {"guard_ring": params.get("kind"), "segment_bank": "p"}.get(primitive)
             dummies = DUMMIES[primitive](params, catalogue) if primitive in DUMMIES else ()
             drawn.append(catalogue.Entry(name, primitive, params, ring=ring, dummies=dummies))
     return drawn

@@ -1,3 +1,5 @@
+import dataclasses
+
 from .. import devices, limits, tech
 from ..geometry import Box, bounding_box, snap, snap_up
 from ..netlist import Subcircuit
@@ -48,18 +50,30 @@ def check(res_w, res_l, switch_w, switch_l):
     limits.size("switch_l", switch_l, limits.device_minimum("nmosHV", "Lmin"))
 
 
-@generator
-def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, ring_width=None, ring_inner=None):
-    """An rhigh resistor between two triode sg13_hv_nmos switches, with ports p n g b."""
-    check(res_w, res_l, switch_w, switch_l)
-    if ring is not None:
-        limits.choice("ring", ring, RING_KINDS)
-    ports = list(PORTS) + (["ring"] if ring == "n" else [])
-    cell = layout.create_cell(name)
-    drawer = Drawer(layout, cell)
+@dataclasses.dataclass
+class Segment:
+    """The drawn parts of one segment that its callers wire up, in the parent's coordinates."""
+
+    lower: object
+    upper: object
+    resistor: object
+    lower_pad: Box
+    upper_pad: Box
+    lower_outer: Box
+    lower_inner: Box
+    upper_outer: Box
+    upper_inner: Box
+    low_head: Box
+    high_head: Box
+    wire: Box
+
+
+def draw_segment(drawer, res_w, res_l, switch_w, switch_l, x=0.0):
+    """The two switches, the resistor and their joins of one segment, with the lower switch's origin at (x, 0)."""
+    layout, cell = drawer.layout, drawer.cell
 
     # switch at the p end
-    lower = devices.nmos_hv(layout, cell, switch_w, switch_l)
+    lower = devices.nmos_hv(layout, cell, switch_w, switch_l, x, 0)
     lower_pad = _gate_contact(drawer, lower, upward=True)
     lower_outer, lower_inner = _columns(lower)
     lower_top = lower.bbox.top
@@ -74,13 +88,35 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
 
     # switch at the n end, mirrored so that its gate faces the resistor
     upper_bottom = resistor.bbox.top + DEVICE_GAP + (lower_top - bounding_box(lower.boxes("Activ.drawing")).top)
-    upper = devices.nmos_hv(layout, cell, switch_w, switch_l, 0, upper_bottom + switch_w, mirror=True)
+    upper = devices.nmos_hv(layout, cell, switch_w, switch_l, x, upper_bottom + switch_w, mirror=True)
     upper_pad = _gate_contact(drawer, upper, upward=False)
     upper_outer, upper_inner = _columns(upper)
     drawer.rect("Metal1.drawing", Box(upper_inner.left, high_head.bottom, upper_inner.right, upper_inner.bottom + 0.1))
 
     # gate wire between the two pads
     wire = drawer.rect("Metal1.drawing", Box(lower_pad.left, lower_pad.bottom, lower_pad.right, upper_pad.top))
+    return Segment(lower, upper, resistor, lower_pad, upper_pad, lower_outer, lower_inner, upper_outer, upper_inner,
+                   low_head, high_head, wire)
+
+
+def segment_devices(subcircuit, p, n, g, b, res_w, res_l, switch_w, switch_l, low="lo", high="hi"):
+    """The segment's three devices, p-side switch, resistor and n-side switch."""
+    subcircuit.mos("sg13_hv_nmos", p, g, low, b, switch_w, switch_l)
+    subcircuit.resistor("rhigh", low, high, b, res_w, res_l)
+    subcircuit.mos("sg13_hv_nmos", n, g, high, b, switch_w, switch_l)
+
+
+@generator
+def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, ring_width=None, ring_inner=None):
+    """An rhigh resistor between two triode sg13_hv_nmos switches, with ports p n g b."""
+    check(res_w, res_l, switch_w, switch_l)
+    if ring is not None:
+        limits.choice("ring", ring, RING_KINDS)
+    ports = list(PORTS) + (["ring"] if ring == "n" else [])
+    cell = layout.create_cell(name)
+    drawer = Drawer(layout, cell)
+    segment = draw_segment(drawer, res_w, res_l, switch_w, switch_l)
+    lower, lower_outer, upper_outer, wire = segment.lower, segment.lower_outer, segment.upper_outer, segment.wire
 
     # ports, on outer columns grown away from the resistor to the kit's least Metal1 area
     lower_reach, upper_reach = _reach(lower_outer), _reach(upper_outer)
@@ -100,9 +136,7 @@ def switch_resistor(layout, name, res_w, res_l, switch_w, switch_l, ring=None, r
             around(drawer, contents.joined(tap), "n", ring_width or minimum_width(), ring_inner, "ring")
 
     subcircuit = Subcircuit(name, ports)
-    subcircuit.mos("sg13_hv_nmos", "p", "g", "lo", "b", switch_w, switch_l)
-    subcircuit.resistor("rhigh", "lo", "hi", "b", res_w, res_l)
-    subcircuit.mos("sg13_hv_nmos", "n", "g", "hi", "b", switch_w, switch_l)
+    segment_devices(subcircuit, "p", "n", "g", "b", res_w, res_l, switch_w, switch_l)
     return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())
 
 

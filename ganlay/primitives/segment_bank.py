@@ -1,0 +1,189 @@
+import re
+
+import klayout.db as db
+
+from .. import limits, tech
+from ..errors import ParameterError
+from ..geometry import Box, snap
+from ..netlist import Subcircuit
+from ..primitive import Primitive, generator
+from ..route import Drawer
+from .common_centroid_pair import _bulk_to_ring, _drop
+from .guard_ring import IMPLANT_MARGIN, around, minimum_width
+from .switch_resistor import check as check_segment, draw_segment, segment_devices
+
+RESERVED = ("p", "n", "b")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+LEAST_UNITS = 2
+END_WIDTH = 0.6
+TRACK_WIDTH = 0.4
+RAIL_SPACE = 0.3
+GATE_LENGTH = 1.2
+STUB_WIDTH = 0.2
+
+
+def spacing():
+    """Space kept between the extents of neighbouring units on each layer a unit draws."""
+    return {
+        "Metal1.drawing": tech.rule("M1_e"),
+        "Activ.drawing": tech.rule("Act_b"),
+        "GatPoly.drawing": tech.rule("Gat_b"),
+        "ThickGateOx.drawing": tech.rule("TGO_e"),
+        "pSD.drawing": tech.rule("pSD_b"),
+        "nSD.drawing": tech.rule("pSD_b"),
+        "SalBlock.drawing": tech.rule("Sal_b"),
+        "EXTBlock.drawing": tech.rule("EXTB_b"),
+    }
+
+
+def internal(count):
+    return {f"lo{index}" for index in range(1, count + 1)} | {f"hi{index}" for index in range(1, count + 1)}
+
+
+def nets_of(gates):
+    """The distinct gate nets in order of first appearance."""
+    if not isinstance(gates, (list, tuple)) or len(gates) < LEAST_UNITS:
+        raise ParameterError("gates", gates, f"must list at least {LEAST_UNITS} gate nets, one for each unit")
+    taken = {name.lower() for name in RESERVED} | internal(len(gates))
+    seen = {}
+    for gate in gates:
+        if not isinstance(gate, str) or not NAME.match(gate):
+            raise ParameterError("gates", gate, "a gate net must be a name of letters, digits and _")
+        if gate.lower() in taken:
+            raise ParameterError("gates", gate, f"a gate net can't be named {gate}, which the bank uses itself")
+        other = seen.setdefault(gate.lower(), gate)
+        if other != gate:
+            raise ParameterError("gates", gate, f"differs from the gate net {other} in case alone")
+    return list(seen.values())
+
+
+def check(res_w, res_l, switch_w, switch_l, gates, ring_width):
+    check_segment(res_w, res_l, switch_w, switch_l)
+    nets = nets_of(gates)
+    if ring_width is not None:
+        limits.size("ring_width", ring_width, minimum_width())
+    return nets
+
+
+def extents(layout, cell):
+    found = {}
+    for name in spacing():
+        index = layout.find_layer(*tech.layer(name))
+        if index is None:
+            continue
+        region = db.Region(cell.begin_shapes_rec(index))
+        if not region.is_empty():
+            found[name] = Box.of(region.bbox().to_dtype(layout.dbu))
+    return found
+
+
+def pack(spans):
+    """Gate rails onto tracks, first track first, rails of one track at least RAIL_SPACE apart."""
+    tracks = []
+    for net, (left, right) in spans.items():
+        for track in tracks:
+            if all(left >= other_right + RAIL_SPACE or right <= other_left - RAIL_SPACE
+                   for other_left, other_right in track.values()):
+                track[net] = (left, right)
+                break
+        else:
+            tracks.append({net: (left, right)})
+    return tracks
+
+
+@generator
+def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_width=None):
+    """A row of switch-resistor units between the rails p and n, one gate net per unit, in a p+ ring on b."""
+    nets = check(res_w, res_l, switch_w, switch_l, gates, ring_width)
+    width = minimum_width() if ring_width is None else ring_width
+    ports = ["p", "n", *nets, "b"]
+    cell = layout.create_cell(name)
+    drawer = Drawer(layout, cell)
+
+    # first unit, and the gate drop each unit carries left of its p column
+    first = draw_segment(drawer, res_w, res_l, switch_w, switch_l)
+    column = first.lower_outer
+    pad_half = tech.rule("V1_a") / 2 + tech.rule("V1_c1")
+    drop_x = snap(column.center[0] - pad_half - tech.rule("M1_e") - STUB_WIDTH / 2)
+
+    # pitch from the first unit's extent on every layer, its gate drop and via pad included
+    found = extents(layout, cell)
+    metal = found["Metal1.drawing"]
+    found["Metal1.drawing"] = metal.joined(Box(drop_x - pad_half, metal.bottom, drop_x + pad_half, metal.top))
+    pitch = snap(max(box.width + spacing()[layer] for layer, box in found.items()) + tech.grid() / 2)
+
+    # row: dummy, units, dummy
+    count = len(gates)
+    row = [first] + [draw_segment(drawer, res_w, res_l, switch_w, switch_l, index * pitch)
+                     for index in range(1, count + 2)]
+    units = row[1:-1]
+
+    # rails p and n beside the row, gate tracks under p
+    row_bottom = min(unit.lower.bbox.bottom for unit in row)
+    row_top = max(unit.upper.bbox.top for unit in row)
+    span_left = drop_x + pitch - GATE_LENGTH / 2
+    span_right = metal.right + count * pitch
+    rail_p = Box(span_left, row_bottom - RAIL_SPACE - END_WIDTH, span_right, row_bottom - RAIL_SPACE)
+    rail_n = Box(span_left, row_top + RAIL_SPACE, span_right, row_top + RAIL_SPACE + END_WIDTH)
+
+    spans = {}
+    for index, gate in enumerate(gates, start=1):
+        x = drop_x + index * pitch
+        left, right = spans.get(gate, (x - GATE_LENGTH / 2, x + GATE_LENGTH / 2))
+        spans[gate] = (min(left, x - GATE_LENGTH / 2), max(right, x + GATE_LENGTH / 2))
+    rails = {}
+    for number, track in enumerate(pack(spans)):
+        top = rail_p.bottom - RAIL_SPACE - number * (TRACK_WIDTH + RAIL_SPACE)
+        for net, (left, right) in track.items():
+            rails[net] = Box(left, top - TRACK_WIDTH, right, top)
+
+    # units onto the rails; the gate leaves its wire above the lower pad and drops past the p column
+    for index, (unit, gate) in enumerate(zip(units, gates), start=1):
+        lower, upper = unit.lower_outer, unit.upper_outer
+        _drop(drawer, lower.center[0], lower.bottom, rail_p, lower.width)
+        _drop(drawer, upper.center[0], upper.top, rail_n, upper.width)
+        x = drop_x + index * pitch
+        jog = drawer.rect("Metal1.drawing", Box(x - STUB_WIDTH / 2, unit.lower_pad.top, unit.wire.right,
+                                                unit.lower_pad.top + STUB_WIDTH))
+        _drop(drawer, x, jog.top, rails[gate], STUB_WIDTH)
+
+    # dummies: both columns of each switch joined over its gate pad
+    for dummy in (row[0], row[-1]):
+        lower, upper = dummy.lower_outer, dummy.upper_outer
+        drawer.rect("Metal1.drawing", Box(lower.left, lower.top - 0.1, lower.right, dummy.lower_pad.top))
+        drawer.rect("Metal1.drawing", Box(upper.left, dummy.upper_pad.bottom, upper.right, upper.bottom + 0.1))
+        for pad, outer, inner in ((dummy.lower_pad, lower, dummy.lower_inner),
+                                  (dummy.upper_pad, upper, dummy.upper_inner)):
+            drawer.rect("Metal1.drawing", Box(outer.left, pad.bottom, inner.right, pad.top))
+
+    # pins; the bulk rail's track above n is held in the ring's contents
+    drawer.pin("Metal2", rail_p, "p")
+    drawer.pin("Metal2", rail_n, "n")
+    for net in nets:
+        drawer.pin("Metal2", rails[net], net)
+    contents = Box.of(cell.dbbox())
+    bulk = Box(contents.left, rail_n.top + RAIL_SPACE, contents.right, rail_n.top + RAIL_SPACE + TRACK_WIDTH)
+    contents = contents.joined(bulk)
+
+    # ring on b, the bulk rail carried to its sides and the dummies strapped to it; ThickGateOx
+    # only from the switches' own PCells, because the kit's KLayout LVS extracts no poly resistor under it
+    extent = around(drawer, contents, "p", width, None, "b")
+    _bulk_to_ring(drawer, bulk, extent, "p", width)
+    outer = extent.grown(-IMPLANT_MARGIN)
+    left_centre, right_centre = outer.left + width / 2, outer.right - width / 2
+    drawer.pin("Metal2", Box(left_centre, bulk.bottom, right_centre, bulk.top), "b")
+    pad = row[0].lower_pad
+    drawer.rect("Metal1.drawing", Box(left_centre, pad.bottom, row[0].lower_outer.right, pad.top))
+    head = row[-1].low_head
+    drawer.rect("Metal1.drawing", Box(head.left, head.bottom, right_centre, head.top))
+
+    # origin at the lower left corner of the cell
+    corner = cell.dbbox()
+    cell.transform(db.DTrans(db.DVector(-corner.left, -corner.bottom)))
+
+    subcircuit = Subcircuit(name, ports)
+    segment_devices(subcircuit, "b", "b", "b", "b", res_w, res_l, switch_w, switch_l, "b", "b")
+    for index, gate in enumerate(gates, start=1):
+        segment_devices(subcircuit, "p", "n", gate, "b", res_w, res_l, switch_w, switch_l, f"lo{index}", f"hi{index}")
+    segment_devices(subcircuit, "b", "b", "b", "b", res_w, res_l, switch_w, switch_l, "b", "b")
+    return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())

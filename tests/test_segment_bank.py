@@ -1,0 +1,194 @@
+import dataclasses
+import shutil
+
+import klayout.db as db
+import pytest
+
+from ganlay import ParameterError, build, layout_check, tech
+from ganlay.primitives import segment_bank
+from ganlay.primitives.segment_bank import RAIL_SPACE, pack
+
+PGA = dict(res_w=2.0, res_l=6.38, switch_w=0.84, switch_l=0.45)
+PGA_GATES = ["k2", "k1", "k2", "k0", "vdd", "k2", "k1", "k2"]
+SMALL = dict(res_w=1.0, res_l=4.0, switch_w=0.48, switch_l=0.45)
+CELLS = ("sb_small", "sb_medium", "sb_large")
+
+
+@pytest.fixture
+def layout():
+    return build.new_layout()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, catalogue):
+    out = tmp_path_factory.mktemp("banks")
+    return {name: build.write(catalogue.entry(name), out)[0] for name in CELLS}
+
+
+def device_lines(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def pins(layout, cell):
+    """Metal2 pin boxes by label, in um."""
+    index = layout.find_layer(*tech.layer("Metal2.pin"))
+    shapes = list(cell.shapes(index).each())
+    boxes = [shape.dbbox() for shape in shapes if not shape.is_text()]
+    found = {}
+    for shape in shapes:
+        if shape.is_text():
+            point = shape.text.trans.disp.to_dtype(layout.dbu)
+            (box,) = [box for box in boxes if box.contains(point)]
+            found.setdefault(shape.text.string, []).append(box)
+    return found
+
+
+# ports and netlist
+def test_ports_are_p_n_gates_in_order_then_b(layout):
+    made = segment_bank(layout, "bank", **PGA, gates=PGA_GATES)
+    assert made.ports == ["p", "n", "k2", "k1", "k0", "vdd", "b"]
+    assert made.spice.startswith(".subckt bank p n k2 k1 k0 vdd b\n")
+    assert made.cdl.startswith(".subckt bank p n k2 k1 k0 vdd b\n")
+
+
+def test_netlist_holds_three_devices_a_unit_and_two_dummy_units(layout):
+    made = segment_bank(layout, "bank", **PGA, gates=PGA_GATES)
+    lines = device_lines(made.spice)
+    assert len(lines) == 3 * (len(PGA_GATES) + 2)
+    dummies = [words for words in lines if set(words[1:-4]) == {"b"}]
+    assert dummies == lines[:3] + lines[-3:]
+    assert [words[-4] for words in dummies] == ["sg13_hv_nmos", "rhigh", "sg13_hv_nmos"] * 2
+    assert lines[3:6] == [["XM3", "p", "k2", "lo1", "b", "sg13_hv_nmos", "w=0.84u", "l=0.45u", "ng=1"],
+                          ["XR2", "lo1", "hi1", "b", "rhigh", "w=2u", "l=6.38u", "b=0"],
+                          ["XM4", "n", "k2", "hi1", "b", "sg13_hv_nmos", "w=0.84u", "l=0.45u", "ng=1"]]
+    assert [words[2] for words in lines[3:-3:3]] == PGA_GATES
+    assert len([line for line in made.cdl.splitlines() if line[:1] in "MR"]) == 3 * len(PGA_GATES)
+
+
+# parameters
+def refused(layout, parameter, words, **params):
+    with pytest.raises(ParameterError) as raised:
+        segment_bank(layout, "bank", **params)
+    assert raised.value.parameter == parameter
+    assert words in str(raised.value)
+    assert not list(layout.each_cell()), "a refused call left a cell behind"
+
+
+@pytest.mark.parametrize("gates", [[], ["ga"], "gagb", None])
+def test_too_few_gates_are_refused(layout, gates):
+    refused(layout, "gates", "at least 2", **SMALL, gates=gates)
+
+
+def test_two_gates_are_drawn(layout):
+    assert segment_bank(layout, "bank", **SMALL, gates=["ga", "ga"]).ports == ["p", "n", "ga", "b"]
+
+
+@pytest.mark.parametrize("name", ["p", "n", "b", "B", "lo1", "hi2"])
+def test_gate_on_a_name_of_the_bank_is_refused(layout, name):
+    refused(layout, "gates", "which the bank uses itself", **SMALL, gates=["ga", name])
+
+
+@pytest.mark.parametrize("name", ["", "g a", "0", 7, "k-1"])
+def test_garbled_gate_name_is_refused(layout, name):
+    refused(layout, "gates", "letters, digits and _", **SMALL, gates=["ga", name])
+
+
+def test_gates_differing_in_case_alone_are_refused(layout):
+    refused(layout, "gates", "in case alone", **SMALL, gates=["ga", "GA"])
+
+
+@pytest.mark.parametrize("parameter, value, minimum", [
+    ("res_w", 0.495, "0.5"),
+    ("res_l", 0.955, "0.96"),
+    ("switch_w", 0.295, "0.3"),
+    ("switch_l", 0.445, "0.45"),
+])
+def test_under_kit_minimum_is_refused(layout, parameter, value, minimum):
+    refused(layout, parameter, f"kit minimum is {minimum} um", **{**SMALL, parameter: value}, gates=["ga", "gb"])
+
+
+def test_narrow_ring_is_refused(layout):
+    refused(layout, "ring_width", "kit minimum is 0.3 um", **SMALL, gates=["ga", "gb"], ring_width=0.295)
+
+
+# rails
+def test_rails_follow_their_units(layout):
+    made = segment_bank(layout, "bank", **PGA, gates=PGA_GATES)
+    found = pins(layout, made.cell)
+    assert sorted(found) == ["b", "k0", "k1", "k2", "n", "p", "vdd"]
+    (p,), (n,), (bulk,) = found["p"], found["n"], found["b"]
+    assert min(round(box.height(), 3) for box in (p, n, bulk)) >= 0.4
+    assert (p.left, p.right) == (n.left, n.right) and p.top < n.bottom < bulk.bottom
+    gates = {net: box for net, (box,) in found.items() if net in PGA_GATES}
+    for box in gates.values():
+        assert round(box.width(), 3) >= 1.2 and round(box.height(), 3) >= 0.4 and box.top < p.bottom
+        assert p.left <= box.left and box.right <= p.right
+    assert gates["k2"].width() > gates["k1"].width() > gates["k0"].width()
+    assert gates["k0"].top == gates["vdd"].top and round(gates["vdd"].left - gates["k0"].right, 3) >= RAIL_SPACE
+    assert len({box.top for box in gates.values()}) == 3
+
+
+def test_rails_just_apart_share_a_track():
+    assert pack({"a": (0.0, 1.2), "b": (1.5, 2.7)}) == [{"a": (0.0, 1.2), "b": (1.5, 2.7)}]
+    assert pack({"a": (1.5, 2.7), "b": (0.0, 1.2)}) == [{"a": (1.5, 2.7), "b": (0.0, 1.2)}]
+
+
+def test_rails_too_close_take_two_tracks():
+    assert pack({"a": (0.0, 1.2), "b": (1.495, 2.7)}) == [{"a": (0.0, 1.2)}, {"b": (1.495, 2.7)}]
+    assert pack({"a": (1.495, 2.7), "b": (0.0, 1.2)}) == [{"a": (1.495, 2.7)}, {"b": (0.0, 1.2)}]
+    assert pack({"a": (0.0, 9.0), "b": (3.0, 4.2), "c": (5.0, 6.2)}) == [{"a": (0.0, 9.0)},
+                                                                      {"b": (3.0, 4.2), "c": (5.0, 6.2)}]
+
+
+# layout check
+@pytest.mark.parametrize("name", CELLS)
+def test_layout_check_passes(catalogue, built, name):
+    assert layout_check.check(catalogue.entry(name), built[name]) == []
+
+
+def test_each_unit_is_wired_to_its_own_gate_p_and_n(catalogue, built):
+    entry = catalogue.entry("sb_large")
+    cell = layout_check.Cell(built["sb_large"], "sb_large")
+    nets = layout_check.Connectivity(cell)
+    lower, upper = layout_check.rows_of(layout_check.mos_devices(cell))
+    for row, end in ((lower, "p"), (upper, "n")):
+        assert len(row) == len(entry.params["gates"]) + 2
+        for device, gate in zip(row[1:-1], entry.params["gates"]):
+            assert nets.loose(device, gate) == ["left source/drain", "right source/drain"]
+            assert nets.loose(device, end) == ["gate", "right source/drain"]
+
+
+def without_unit(gds, name, side):
+    """Deletes the two switches and the resistor of the unit at one end of the row."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+
+    def placed(prefix):
+        found = [instance for instance in cell.each_inst() if layout.cell(instance.cell_index).name.startswith(prefix)]
+        return sorted(found, key=lambda instance: instance.bbox().center().x)
+
+    switches, resistors = placed("nmosHV"), placed("rhigh")
+    unit = switches[:2] + resistors[:1] if side == "left" else switches[-2:] + resistors[-1:]
+    assert len({instance.bbox().center().x for instance in unit[:2]}) == 1
+    for instance in unit:
+        instance.delete()
+    layout.write(str(gds))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_layout_check_fails_without_a_dummy_unit(catalogue, built, tmp_path, side):
+    gds = tmp_path / "sb_medium.gds"
+    shutil.copyfile(built["sb_medium"], gds)
+    without_unit(gds, "sb_medium", side)
+    found = layout_check.check(catalogue.entry("sb_medium"), gds)
+    for kind, noun, number in (("nmos", "gates", 1), ("rhigh", "bodies", 1), ("nmos", "gates", 2)):
+        assert f"{kind} row {number}: 5 {noun} found, 6 stated" in found
+        assert any(problem.startswith(f"{kind} row {number} {side}: missing dummy") for problem in found)
+    assert len(found) == 6
+
+
+def test_layout_check_fails_on_a_stated_row_too_many(catalogue, built):
+    entry = catalogue.entry("sb_small")
+    stated = dataclasses.replace(entry, dummies=entry.dummies + (catalogue.Row("nmos", 4),))
+    assert layout_check.check(stated, built["sb_small"]) == ["nmos: 2 rows found, 3 stated"]

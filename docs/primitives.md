@@ -36,6 +36,50 @@ The switch width is chosen so that the two switches together take half of the se
 | `sr_medium_pring` | 1.0 x 6.0 | 0.48 x 0.45 | p | 53.71 |
 | `sr_medium_nring` | 1.0 x 6.0 | 0.48 x 0.45 | n | 123.04 |
 
+## Segment bank
+
+`segment_bank` draws the PGA's degeneration bank, a row of switch-resistor segments (units) drawn by the same code as `switch_resistor`, with a dummy unit at each end of the row and one closed p+ ring around the whole cell. Every active unit joins the Metal2 rail `p` below the row with its p end and the rail `n` above the row with its n end, so the units lie in parallel between `p` and `n` and each is switched by its own gate net. The units are placed left to right in the order of `gates` at one pitch, which is the widest extent of a unit on any layer plus that layer's spacing rule. At the PGA's sizes the pitch is 3.54 um, set by Metal1, and at res_w = 1.0 um with 0.48 um switches it is 2.545 um.
+
+| port | function |
+|---|---|
+| `p` | Metal2 rail below the row, joined to the p end of every active unit |
+| `n` | Metal2 rail above the row, joined to the n end of every active unit |
+| gate nets | one Metal2 rail for each distinct net of `gates`, in order of first appearance, under `p` |
+| `b` | bulk: the p+ ring and a Metal2 rail above `n` that is joined to the ring's left and right sides |
+
+| parameter | meaning | least |
+|---|---|---|
+| `res_w`, `res_l`, `switch_w`, `switch_l` | sizes of every unit, as for the switch-resistor segment | 0.5, 0.96, 0.3, 0.45 |
+| `gates` | gate net of each active unit, left to right | two units |
+| `ring_width` | width of the ring's diffusion, `None` for the least | 0.30 |
+
+A gate net may not be named `p`, `n` or `b` in any case, nor `loK` or `hiK`, which are the nets inside unit K. Names must be letters, digits and `_`, and two names that differ in case alone are refused, because SPICE reads them as one net.
+
+The cell's origin is the lower left corner of its bounding box, the outer edge of the ring's pSD. From the bottom up the cell holds the ring, the gate tracks, `p`, the row of units, `n`, the bulk rail and the ring again. `p` and `n` are 0.6 um wide and sit 0.3 um outside the switches' PCells. Gate and bulk rails are 0.4 um wide, and every rail is 0.3 um from the next. A gate rail runs from 0.6 um left of the first gate drop of its net to 0.6 um right of the last, so it is at least 1.2 um long. The rails are packed in order of first appearance, each on the first track under `p` where it stays 0.3 um from the rails already there, so a net that spans the row takes the track next to `p`. `p` and `n` run from the left end of the first unit's gate rail to the right edge of the last unit's resistor heads, and the bulk rail from the centre of the ring's left side to that of its right side.
+
+| rail (`sb_large`) | x (um) | y (um) |
+|---|---|---|
+| `b` | 0.25 to 36.78 | 17.27 to 17.67 |
+| `n` | 3.805 to 32.36 | 16.37 to 16.97 |
+| `p` | 3.805 to 32.36 | 3.01 to 3.61 |
+| `k2` | 3.805 to 29.785 | 2.31 to 2.71 |
+| `k1` | 7.345 to 26.245 | 1.61 to 2.01 |
+| `k0`, `on` | 14.425 to 15.625, 17.965 to 19.165 | 0.91 to 1.31 |
+
+The cell is 37.03 um by 18.58 um, and its ring's outer diffusion edge lies 0.1 um inside the bounding box. The ring's Metal1 carries a second `b` label on its bottom side.
+
+Each unit's gate leaves its Metal1 wire above the lower switch's gate pad and drops in Metal1 left of the p column, under `p` and any track above its own, to a Via1 on its rail. The p and n columns reach their rails in Metal1 with one Via1 each. In a dummy unit both columns of each switch are joined to its gate pad in Metal1, which puts source, drain, gate and both resistor heads on one net, and that net is strapped in Metal1 to the ring's side. The units draw no substrate tie of their own, since the ring ties the bulk, and no ThickGateOx lies over the row but that of the switches' PCells.
+
+The netlist holds three devices for each unit in the order that `switch_resistor` writes them. Unit K is `sg13_hv_nmos` from `p` to `loK`, `rhigh` from `loK` to `hiK` and `sg13_hv_nmos` from `n` to `hiK`, with its gate net on both switches. Each dummy unit is the same three devices with every terminal on `b`, and the CDL view leaves them out.
+
+| cell | rhigh W x L | switch W x L | gates | dummy rows | area (um2) |
+|---|---|---|---|---|---|
+| `sb_small` | 1.0 x 4.0 | 0.48 x 0.45 | `ga gb` | nmos 4, rhigh 4, nmos 4 | 166.21 |
+| `sb_medium` | 1.0 x 6.0 | 0.48 x 0.45 | `gb ga gc gb` | nmos 6, rhigh 6, nmos 6 | 283.5 |
+| `sb_large` | 2.0 x 6.38 | 0.84 x 0.45 | `k2 k1 k2 k0 on k2 k1 k2` | nmos 10, rhigh 10, nmos 10 | 688.02 |
+
+Every bank states the ring `p`. The two nmos rows are the lower and the upper switches, bottom to top. The areas are the `area_um2` figures of `signoff run signoff/primitives.toml` on the commit that added the banks, where DRC, LVS and extraction passed on all three and the run ended SIGNOFF OPEN on the bare rings' LVS alone. No bench measures a bank yet.
+
 ## Guard ring
 
 `guard_ring` draws one closed ring of contacted diffusion with Metal1 over it. The p kind is p+ diffusion under pSD, which ties the substrate. The n kind is n+ diffusion in an n-well. The same drawing code puts a ring around a switch-resistor segment.
@@ -248,7 +292,7 @@ The check prints one `pass` or `fail` line per cell and exits 1 on any failure. 
 
 ## Random-size draw
 
-`make draw SEED=n COUNT=n` draws COUNT random legal sizes of every primitive from the seed (`ganlay/draw.py`), builds them into `build/draw`, runs the layout check on them and then `signoff run build/draw/primitives.toml`, a configuration of their own named `primitives-draw`. Each drawn cell must fit in the PGA's area budget of 0.01 mm2, and a bench for each primitive holds its figures at tt without mismatch: the resistor part of each segment within 3 % of the hand figure, every string tap within 1 % of k/N, every mirror ratio within 2 % of nominal with both drains at one voltage, and every pair offset within 1 mV with both halves diode-connected at equal currents. The configuration file is named `primitives.toml`, so that the open items of the primitives configuration stand for it too. The draw is a score and never gates CI.
+`make draw SEED=n COUNT=n` draws COUNT random legal sizes of every primitive from the seed (`ganlay/draw.py`), builds them into `build/draw`, runs the layout check on them and then `signoff run build/draw/primitives.toml`, a configuration of their own named `primitives-draw`. Each drawn cell must fit in the PGA's area budget of 0.01 mm2, and a bench for each primitive holds its figures at tt without mismatch: the resistor part of each segment within 3 % of the hand figure, every string tap within 1 % of k/N, every mirror ratio within 2 % of nominal with both drains at one voltage, and every pair offset within 1 mV with both halves diode-connected at equal currents. A drawn segment bank has two to eight units whose gate nets are drawn from `ga` to `gd`, states its p ring and its three dummy rows, and has no bench of its own. The configuration file is named `primitives.toml`, so that the open items of the primitives configuration stand for it too. The draw is a score and never gates CI.
 
 `make draw SEED=7 COUNT=3` on commit 3988a0c (2026-12-23) drew 15 cells. All 15 passed the layout check, DRC and extraction, all 38 rows were met, and LVS matched the 12 cells with devices. The run ended SIGNOFF OPEN, because the three bare rings can't be judged by LVS (see `signoff/pending`). `make draw SEED=23 COUNT=6` on the same commit drew 30 cells with the same outcome: every cell passed the layout check, DRC and extraction, all 63 rows were met, and only the six bare rings were left open in LVS.
 
@@ -285,5 +329,7 @@ A bare ring holds no device, and the deck's extracted netlist then holds no circ
 | `SEED=59 COUNT=6` | `sr_draw_0` to `_5`, `rs_draw_0` to `_5`, `cc_draw_0` to `_5`, `cm_draw_0` to `_5` (24 cells) | `gr_draw_0` to `_5` |
 
 The draw of seed 41 holds rhigh strings only and that of seed 59 rppd strings only, and between them every ring kind around every primitive.
+
+`sh scripts/kit_lvs.sh build sb_small sb_medium sb_large` on the commit that added the segment banks matched all three.
 
 The layouts of the commit before (e42ced2), with the kit's ptap1 and ntap1 and one ThickGateOx cover over every cell, did not match with these views: `sr_small`, `rs_small`, `cm_small` and `cc_medium` were run, and all four differed.
