@@ -21,6 +21,12 @@ class Entry:
     dummies: tuple = ()  # Row records, bottom to top within each kind
 
 
+# finger lists of the MOS rows, (drain, gate, source) left to right
+NOR_AND_INVERTER = [("y", "a", "vss"), ("y", "c", "vss"), ("k", "y", "vss")]
+MIRROR = [("out", "ref", "vss"), ("ref", "ref", "vss"), ("ref", "ref", "vss"), ("out", "ref", "vss")]
+LOAD = [("xa", "pb", "vdd")] * 3 + [("pb", "pb", "vdd"), ("vc", "pb", "vdd")] + [("xb", "pb", "vdd")] * 3
+CAPACITOR = [("vss", "ga", "vss"), ("vss", "gb", "vss")]
+
 CATALOG = [
     # switch-resistor segments; the switch widths give a switch share near one half at tt
     Entry("sr_small", "switch_resistor", dict(res_w=0.5, res_l=2.0, switch_w=0.63, switch_l=0.45)),
@@ -58,6 +64,20 @@ CATALOG = [
           dummies=(Row("nmos", 12),)),
     Entry("cm_medium_pring", "current_mirror", dict(kind="n", w=3.0, l=1.5, ratio=2, ring="p"), ring="p",
           dummies=(Row("nmos", 8),)),
+
+    # rows of single-finger islands for the PGA's logic, mirrors and MOS capacitors, a dummy at each end
+    Entry("mr_n_small", "mos_row", dict(kind="n", w=0.3, l=0.45, fingers=NOR_AND_INVERTER, bulk="vss"),
+          dummies=(Row("nmos", 5, rail="vss"),)),
+    Entry("mr_n_medium", "mos_row", dict(kind="n", w=1.0, l=4.0, fingers=MIRROR, bulk="vss"),
+          dummies=(Row("nmos", 6, rail="vss"),)),
+    Entry("mr_p_large", "mos_row", dict(kind="p", w=2.0, l=2.0, fingers=LOAD, bulk="vdd", ring="n"),
+          ring="n", dummies=(Row("pmos", 10, rail="vdd"),)),
+    Entry("mc_n_medium", "mos_row", dict(kind="n", w=5.0, l=4.5, fingers=CAPACITOR, bulk="vss"),
+          dummies=(Row("nmos", 4, rail="vss"),)),
+    Entry("mr_n_medium_pring", "mos_row", dict(kind="n", w=1.0, l=4.0, fingers=MIRROR, bulk="vss", ring="p"),
+          ring="p", dummies=(Row("nmos", 6, rail="vss"),)),
+    Entry("mr_n_small_nring", "mos_row", dict(kind="n", w=0.3, l=0.45, fingers=NOR_AND_INVERTER, bulk="vss", ring="n"),
+          ring="n", dummies=(Row("nmos", 5, rail="vss"),)),
 
     # bare guard rings
     Entry("gr_p_small", "guard_ring", dict(kind="p", inner_width=2.0, inner_height=2.0), ring="p"),
