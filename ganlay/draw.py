@@ -60,6 +60,25 @@ def mirror_rows(params, catalogue):
     return (catalogue.Row({"n": "nmos", "p": "pmos"}[params["kind"]], 2 * params["ratio"] + 4),)
 
 
+def mos_row(rng):
+    kind = rng.choice(("n", "p"))
+    pcell = {"n": "nmosHV", "p": "pmosHV"}[kind]
+    bulk = {"n": "vss", "p": "vdd"}[kind]
+    nets = [bulk] + [f"n{number}" for number in range(rng.randint(1, 6))]
+    fingers = [tuple(rng.choice(nets) for _ in range(3)) for _ in range(rng.randint(1, 30))]
+    if all(net == bulk for finger in fingers for net in finger):
+        fingers[0] = (bulk, "n0", bulk)
+    return dict(kind=kind,
+                w=grid_value(rng, limits.device_minimum(pcell, "Wmin"), 5.0),
+                l=grid_value(rng, limits.device_minimum(pcell, "Lmin"), 3.0),
+                fingers=fingers, bulk=bulk,
+                ring=rng.choice(RINGS))
+
+
+def row_rows(params, catalogue):
+    return (catalogue.Row({"n": "nmos", "p": "pmos"}[params["kind"]], len(params["fingers"]) + 2, rail=params["bulk"]),)
+
+
 def resistor_string(rng):
     model = rng.choice(("rhigh", "rppd"))
     return dict(model=model,
@@ -74,10 +93,14 @@ def string_rows(params, catalogue):
 
 
 SAMPLERS = {"switch_resistor": switch_resistor, "guard_ring": guard_ring, "resistor_string": resistor_string,
-            "current_mirror": current_mirror, "common_centroid_pair": common_centroid_pair}
+            "current_mirror": current_mirror, "common_centroid_pair": common_centroid_pair, "mos_row": mos_row}
 PREFIX = {"switch_resistor": "sr", "guard_ring": "gr", "resistor_string": "rs", "current_mirror": "cm",
-          "common_centroid_pair": "cc"}
-DUMMIES = {"resistor_string": string_rows, "current_mirror": mirror_rows, "common_centroid_pair": pair_rows}
+          "common_centroid_pair": "cc", "mos_row": "mr"}
+DUMMIES = {"resistor_string": string_rows, "current_mirror": mirror_rows, "common_centroid_pair": pair_rows,
+           "mos_row": row_rows}
+
+# a newer primitive is drawn after the others, so that a seed still draws the sizes recorded before it
+ORDER = ("common_centroid_pair", "current_mirror", "guard_ring", "resistor_string", "switch_resistor", "mos_row")
 
 
 def entries(seed, count, catalogue):
@@ -86,7 +109,7 @@ def entries(seed, count, catalogue):
         raise ValueError(f"count = {count}: at least 1")
     rng = random.Random(seed)
     drawn = []
-    for primitive in sorted(SAMPLERS):
+    for primitive in ORDER:
         for number in range(count):
             params = SAMPLERS[primitive](rng)
             name = f"{PREFIX[primitive]}_draw_{number}"

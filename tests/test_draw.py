@@ -18,6 +18,21 @@ def test_every_primitive_is_drawn(catalogue):
     assert drawn == set(primitives.__all__)
 
 
+def test_draw_order_holds_every_primitive_once():
+    assert sorted(draw.ORDER) == sorted(draw.SAMPLERS) == sorted(primitives.__all__)
+    assert draw.ORDER[-1] == "mos_row"
+
+
+def test_drawn_rows_count_both_dummies(catalogue):
+    rows = [entry for entry in draw.entries(3, 4, catalogue) if entry.primitive == "mos_row"]
+    assert len(rows) == 4
+    for entry in rows:
+        bulk = entry.params["bulk"]
+        assert entry.dummies == (catalogue.Row({"n": "nmos", "p": "pmos"}[entry.params["kind"]],
+                                                len(entry.params["fingers"]) + 2, rail=bulk),)
+        assert any(net != bulk for finger in entry.params["fingers"] for net in finger)
+
+
 def test_count_below_one_fails(catalogue):
     with pytest.raises(ValueError, match="count"):
         draw.entries(1, 0, catalogue)
