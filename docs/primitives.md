@@ -116,6 +116,55 @@ With `diode = True` the reference drains are tied to the gate rail in the cell, 
 | `cm_large` | n | 4.0 x 2.0 | 4 | off | none | nmos, 12 gates | 289.21 |
 | `cm_medium_pring` | n | 3.0 x 1.5 | 2 | on | p (on `b`) | nmos, 8 gates | 196.01 |
 
+## MOS row
+
+`mos_row` draws one row of single-finger 3.3 V MOS islands, one for each (drain, gate, source) tuple of `fingers`, left to right, with a dummy of the same W and L at each end. It holds the PGA's multi-finger devices, mirrors, cascodes, MOS capacitors and small logic, and every net named in the list becomes a port. The islands are 0.4 um apart, as in the common-centroid pair. An island whose centre lies left of the row's centre, or on it, has its source column on the left, and an island right of the centre has it on the right. A finger list and its mirror image therefore give mirror-image cells, except for the centre island of an odd row whose drain and source differ.
+
+Each gate has a poly pad and contact above its island. Gate nets run on Metal2 rails above the row, and source and drain nets on Metal2 rails below it, each rail a pin labelled with its net. Gates rise to their rails in Metal1 and columns drop to theirs, with one Via1 each. A net that is both a gate and a source or drain (a diode) has one rail, below the row. Its gate is strapped in Metal1 to a column of the same net on its own island, and a gate on an island without one reaches the net through a plain Metal2 rail above the row, with no label, that also joins the gates of the net that are strapped. Every terminal on the bulk net is tied to the bulk in the cell and gets no rail, and so are the gate, drain and source of both dummies.
+
+The bulk is a contacted tie strip along the row, above the gate rails: a p+ substrate tie for `kind = "n"`, and an n+ well tie for `kind = "p"` with NWell over the row and the strip. A Metal2 rail labelled with the bulk's name runs over the strip. A ring on the bulk (a p ring around NMOS, an n ring around PMOS) takes the strip's place: the bulk rail is carried to the ring's left and right sides, and the label sits on the ring. A ring on another net keeps the strip and adds the port `ring`. One ThickGateOx cover lies over the cell.
+
+| port | function |
+|---|---|
+| nets of `fingers` | in order of first appearance, taking drain, gate and source of each finger from left to right, with the bulk left out |
+| the bulk's name | the Metal2 rail over the tie strip, or the ring's Metal1 under a ring on the bulk |
+| `ring` | only for an n ring around NMOS or a p ring around PMOS |
+
+| parameter | meaning | least |
+|---|---|---|
+| `kind` | `"n"` (sg13_hv_nmos) or `"p"` (sg13_hv_pmos) | |
+| `w`, `l` | width and length of one finger | 0.3, 0.45 (n) or 0.4 (p) |
+| `fingers` | a list of (drain, gate, source) net names, one per island | one finger |
+| `bulk` | name of the bulk net, `"b"` by default | |
+| `ring`, `ring_width`, `ring_inner` | as for the switch-resistor segment | |
+
+Net names must be non-empty strings without spaces. A cell with a ring on its own net refuses a net named `ring`, and `ring_width` or `ring_inner` without a ring is refused. The netlist holds one `sg13_hv_nmos` or `sg13_hv_pmos` instance per island in row order, each with the finger's W and L and `ng=1`, and the dummies as (bulk, bulk, bulk, bulk).
+
+The coordinates below are in um, from the left edge of the left dummy's diffusion (x) and the bottom edge of the diffusion (y), with islands counted from k = 0 for the left dummy. A ring is drawn around the row and leaves these places as they are.
+
+| shape | x | y |
+|---|---|---|
+| island k diffusion | k (l + 1.08) to k (l + 1.08) + l + 0.68 | 0 to w |
+| gate via of island k | centred on k (l + 1.08) + 0.34 + l/2 | |
+| source and drain vias of island k | centred on k (l + 1.08) + 0.15 and k (l + 1.08) + l + 0.53 | |
+| gate rail on track t | its span | w + 0.66 + 0.7 t to w + 1.06 + 0.7 t |
+| source and drain rail on track t | its span | -0.7 - 0.7 t to -0.3 - 0.7 t |
+| tie strip | the row | 1.0 high, 0.3 above the highest rail above the row (from w + 0.66 with none) |
+| bulk rail | the row | 0.4 wide, centred in the tie strip |
+
+Every rail is 0.4 um wide. A rail spans the x range of its own vias, 0.145 um past the outermost via centres, and is stretched evenly at both ends to at least 1.2 um. Rails above and rails below take their tracks separately. The rails of one side are ordered by the distance of their centre from the row's centre, ties by net name, and each takes the lowest track on which both its span and the span's mirror image about the row's centre are 0.3 um or more from the rails already on that track. A mirror-image finger list thus gets mirror-image rails. The vias on vertical Metal1 wires have 0.01 um of Metal1 at their sides (V1.c) and the 0.05 um endcap above and below, so that a column's via stays M1.b clear of the gate wire beside it at the least l.
+
+| cell | kind | W x L | fingers | bulk | ring | dummy row | area (um2) |
+|---|---|---|---|---|---|---|---|
+| `mr_n_small` | n | 0.3 x 0.45 | (y a vss) (y c vss) (k y vss) | `vss` | none | nmos, 5 gates | 44.399 |
+| `mr_n_medium` | n | 1.0 x 4.0 | (out ref vss) (ref ref vss) (ref ref vss) (out ref vss) | `vss` | none | nmos, 6 gates | 166.08 |
+| `mr_p_large` | p | 2.0 x 2.0 | (xa pb vdd) x 3, (pb pb vdd), (vc pb vdd), (xb pb vdd) x 3 | `vdd` | n (on `vdd`) | pmos, 10 gates | 376.68 |
+| `mc_n_medium` | n | 5.0 x 4.5 | (vss ga vss) (vss gb vss) | `vss` | none | nmos, 4 gates | 210.45 |
+| `mr_n_medium_pring` | n | 1.0 x 4.0 | as `mr_n_medium` | `vss` | p (on `vss`) | nmos, 6 gates | 224.92 |
+| `mr_n_small_nring` | n | 0.3 x 0.45 | as `mr_n_small` | `vss` | n (port `ring`) | nmos, 5 gates | 122.07 |
+
+`mr_n_small` holds the pull-downs of a two-input NOR (gates `a` and `c`, output `y`) and of an inverter driven by `y`, `mr_n_medium` a 1:1 mirror whose diode-connected reference sits in the middle, `mr_p_large` a PMOS load with the diode `pb` beside the centre, and `mc_n_medium` two MOS capacitors from `ga` and `gb` to `vss`. The areas are the `area_um2` figures of `signoff run signoff/primitives.toml` on commit f3ffc52 (2026-12-23), in which DRC, LVS and extraction passed on all six cells and the run ended SIGNOFF OPEN on the bare rings' LVS alone.
+
 ## Matched resistor string
 
 `resistor_string` draws equal rhigh or rppd segments side by side in one row and joins them in series in Metal1, alternately across the top and bottom heads. One dummy body of the same W and L sits at each end of the row, with both heads strapped to a Metal1 rail under the row that carries `b`. The bodies are 0.36 um apart, where the pSD, nSD, SalBlock and EXTBlock of neighbours merge. The segments are placed in plain order, so a linear gradient along the row adds to the tap error.
@@ -254,6 +303,8 @@ The check prints one `pass` or `fail` line per cell and exits 1 on any failure. 
 
 `make draw SEED=41 COUNT=3` and `make draw SEED=59 COUNT=6` on commit e3aefd5 (2026-12-23), with the strings extracted with resistance, drew 15 and 30 cells. Every cell passed the layout check, DRC and extraction, all 34 and 67 rows were met, and LVS matched the 12 and 24 cells with devices. Both runs ended SIGNOFF OPEN on the bare rings' LVS alone.
 
+MOS rows are drawn after every other primitive, so a seed draws the same sizes of the others as before they were added. A drawn row has 1 to 30 fingers whose nets are picked from the bulk and up to six more, at least one of them not the bulk, and its stated dummy row counts both dummies. `make draw SEED=41 COUNT=3` and `make draw SEED=59 COUNT=6` on commit f3ffc52 (2026-12-23) drew 18 and 36 cells, among them 3 rows of 11 to 25 fingers and 6 rows of 5 to 26 fingers, with both ring kinds and none. Every cell passed the layout check, DRC and extraction, all 37 and 73 rows were met, and only the bare rings were left open in LVS.
+
 ## Kit LVS deck
 
 Every cell also has a CDL view, `build/cdl/{cell}.cdl`, which `ganlay.netlist` writes from the same parameters as the SPICE netlist. Its devices are M and R lines with the kit's model names, as the kit's KLayout LVS deck reads them. That deck drops a device whose terminals all lie on one net from the layout's netlist, so the view leaves out every dummy whose terminals are all tied to `b`, while the SPICE netlist keeps it for simulation. The deck compares W and L: a copy of the `cc_small` view with W = 2.1 um in place of 2 um did not match, and neither did copies of the `cm_small` and `rs_small` views that kept their dummies.
@@ -285,5 +336,7 @@ A bare ring holds no device, and the deck's extracted netlist then holds no circ
 | `SEED=59 COUNT=6` | `sr_draw_0` to `_5`, `rs_draw_0` to `_5`, `cc_draw_0` to `_5`, `cm_draw_0` to `_5` (24 cells) | `gr_draw_0` to `_5` |
 
 The draw of seed 41 holds rhigh strings only and that of seed 59 rppd strings only, and between them every ring kind around every primitive.
+
+`make kit-lvs` on commit f3ffc52 (2026-12-23) matched the six MOS rows of the catalogue (`mr_n_small`, `mr_n_medium`, `mr_p_large`, `mc_n_medium`, `mr_n_medium_pring`, `mr_n_small_nring`) and every other cell as in the table above, and the three bare rings differed.
 
 The layouts of the commit before (e42ced2), with the kit's ptap1 and ntap1 and one ThickGateOx cover over every cell, did not match with these views: `sr_small`, `rs_small`, `cm_small` and `cc_medium` were run, and all four differed.
