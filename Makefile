@@ -6,7 +6,7 @@ BUILD := build
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cells netlist check-layout signoff test draw kit-lvs clean
+.PHONY: all cells netlist layout check-layout signoff test draw kit-lvs clean
 
 all: signoff
 
@@ -23,11 +23,19 @@ $(BUILD)/pga/pga.spice: blocks/pga/pga.sch blocks/pga/pga.sym
 		--tcl "set top_is_subckt 1" -o $(BUILD)/pga -N pga.spice blocks/pga/pga.sch
 	grep -q '^\.subckt pga vdd vss inp inn outp outn g0 g1 g2 pd ibias$$' $@
 
-check-layout: cells
+# the pga from its primitives, with every size read from blocks/pga/sizing.json
+layout: $(BUILD)/gds/pga.gds
+
+$(BUILD)/gds/pga.gds: blocks/pga/layout.py blocks/pga/sizing.json $(wildcard ganlay/*.py ganlay/primitives/*.py)
+	$(KLAYOUT) -zz -r blocks/pga/layout.py -rd out=$(BUILD)
+	test -s $@
+
+check-layout: cells layout
 	$(PYTHON) -m ganlay.layout_check --gds-dir $(BUILD)/gds
+	$(PYTHON) -m ganlay.layout_check --catalog blocks/pga/checks.py --gds $(BUILD)/gds/pga.gds
 
 # the verdict is the last line; only SIGNOFF PASS is signed off
-signoff: cells netlist
+signoff: cells netlist layout
 	signoff run signoff/primitives.toml
 	signoff run signoff/pga.toml
 

@@ -422,6 +422,7 @@ def main(argv=None):
                                      description="Check built catalogue cells for their stated guard rings and dummy rows.")
     parser.add_argument("--gds-dir", default="build/gds", type=Path)
     parser.add_argument("--catalog", default="cells/catalog.py", type=Path)
+    parser.add_argument("--gds", type=Path, help="one file that holds every cell, in place of one file per cell")
     parser.add_argument("cells", nargs="*", metavar="CELL")
     arguments = parser.parse_args(argv)
 
@@ -442,7 +443,8 @@ def main(argv=None):
             problems = ["not in the catalogue"]
         else:
             try:
-                problems = check(entries[name], arguments.gds_dir / f"{name}.gds")
+                gds = arguments.gds if arguments.gds is not None else arguments.gds_dir / f"{name}.gds"
+                problems = check(entries[name], gds)
             except Exception as error:
                 problems = [f"the check crashed: {type(error).__name__}: {error}"]
         if problems:

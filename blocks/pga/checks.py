@@ -1,0 +1,24 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+
+from cells.catalog import Entry, Row  # noqa: E402
+
+# the pga's own rows and rings in build/gds/pga.gds, held by python3 -m ganlay.layout_check --gds
+CATALOG = [
+    Entry("pga_current_sources", "mos_row", {}, ring="n", dummies=(Row("pmos", 17, "vdd"),)),
+    Entry("pga_current_sources_lower", "mos_row", {}, ring="n", dummies=(Row("pmos", 17, "vdd"),)),
+    Entry("pga_compensation", "mos_row", {}, dummies=(Row("nmos", 4, "vss"),)),
+    Entry("pga_cascodes", "mos_row", {}, dummies=(Row("nmos", 24, "vss"),)),
+    Entry("pga_input_pair", "common_centroid_pair", {}, dummies=(Row("nmos", 10),)),
+    Entry("pga_bank", "segment_bank", {}, ring="p",
+          dummies=(Row("nmos", 10), Row("nmos", 10), Row("rhigh", 10))),
+    Entry("pga_mirrors", "mos_row", {}, dummies=(Row("nmos", 8, "vss"),)),
+    Entry("pga_bias", "mos_row", {}, dummies=(Row("nmos", 8, "vss"),)),
+    Entry("pga_bias_lower", "mos_row", {}, dummies=(Row("nmos", 8, "vss"),)),
+    Entry("pga_stack", "mos_row", {}, dummies=(Row("nmos", 3, "vss"),)),
+    Entry("pga_loads", "resistor_string", {}, dummies=(Row("rhigh", 4),)),
+    Entry("pga_logic_p", "mos_row", {}, dummies=(Row("pmos", 13, "vdd"),)),
+    Entry("pga_logic_n", "mos_row", {}, dummies=(Row("nmos", 25, "vss"),)),
+]

@@ -1,0 +1,137 @@
+import importlib.util
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ganlay import tech
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "blocks" / "pga" / "layout.py"
+SIZING = ROOT / "blocks" / "pga" / "sizing.json"
+BUILT = ROOT / "build" / "gds" / "pga.gds"
+BENCHES = ROOT / "benches" / "pga"
+
+
+def module():
+    spec = importlib.util.spec_from_file_location("pga_layout", SCRIPT)
+    found = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(found)
+    return found
+
+
+def sizing(tmp_path, change):
+    data = json.loads(SIZING.read_text())
+    change(data["instances"])
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def run(tmp_path, path):
+    out = tmp_path / "out"
+    return subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"out={out}", "-rd", f"sizing={path}"],
+                          capture_output=True, text=True, timeout=300), out / "gds" / "pga.gds"
+
+
+def test_a_missing_sizing_stops_the_script_and_writes_no_layout(tmp_path):
+    done, gds = run(tmp_path, tmp_path / "none.json")
+    assert done.returncode != 0
+    assert "no sizing file" in done.stdout
+    assert not gds.exists()
+
+
+def test_a_garbled_sizing_stops_the_script(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"instances": {"M1P": {"w": 32.0, "l": 0.5}}}')
+    done, gds = run(tmp_path, path)
+    assert done.returncode != 0 and "garbled" in done.stdout
+    assert not gds.exists()
+    path.write_text("{ not json")
+    done, gds = run(tmp_path, path)
+    assert done.returncode != 0 and "garbled" in done.stdout
+
+
+def test_an_instance_that_is_not_placed_is_named(tmp_path):
+    layout = module()
+    sizes = layout.read_sizing(sizing(tmp_path, lambda table: table.update(MSPARE={"w": 1.0, "l": 1.0, "ng": 1})))
+    with pytest.raises(layout.LayoutError, match="places no MSPARE"):
+        layout.Block(sizes).floorplan()
+
+
+def test_an_instance_missing_from_the_sizing_is_named(tmp_path):
+    layout = module()
+    sizes = layout.read_sizing(sizing(tmp_path, lambda table: table.pop("MD1")))
+    with pytest.raises(layout.LayoutError, match="MD1"):
+        layout.Block(sizes).floorplan()
+
+
+def test_a_finger_count_that_does_not_fill_its_places_is_named(tmp_path):
+    layout = module()
+    sizes = layout.read_sizing(sizing(tmp_path, lambda table: table["MI1P"].update(ng=16, w=32.0)))
+    with pytest.raises(layout.LayoutError, match="MI1P: 14 fingers placed, the sizing has 16"):
+        layout.Block(sizes).floorplan()
+
+
+def test_a_finger_of_another_size_in_a_row_is_named(tmp_path):
+    layout = module()
+    sizes = layout.read_sizing(sizing(tmp_path, lambda table: table["MP2"].update(l=3.0)))
+    with pytest.raises(layout.LayoutError, match="MP2"):
+        layout.Block(sizes).floorplan()
+
+
+def labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("pga")
+    found = set()
+    for metal in ("Metal2", "Metal3"):
+        for purpose in ("text", "pin"):
+            index = layout.find_layer(*tech.layer(f"{metal}.{purpose}"))
+            if index is None:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                found.add(shape.text_string)
+    return found
+
+
+def bench_nets():
+    names = set()
+    for deck in BENCHES.glob("*.sp"):
+        names |= set(re.findall(r"xdut\.([a-z_][a-z0-9_]*)", deck.read_text(), re.IGNORECASE))
+    return {name.lower() for name in names}
+
+
+def test_the_benches_name_inner_nets():
+    assert {"pb", "vc", "vk", "xp", "xn", "sp", "sn"} <= bench_nets()
+
+
+def test_every_net_a_bench_names_is_labelled_in_the_built_layout():
+    assert BUILT.is_file(), "build/gds/pga.gds is not built (make layout)"
+    missing = bench_nets() - labels(BUILT)
+    assert not missing, f"nets the benches name but the layout does not label: {sorted(missing)}"
+
+
+def test_every_port_is_a_pin_of_the_built_layout():
+    assert BUILT.is_file(), "build/gds/pga.gds is not built (make layout)"
+    layout = db.Layout()
+    layout.read(str(BUILT))
+    index = layout.find_layer(*tech.layer("Metal3.pin"))
+    pins = {shape.text_string for shape in layout.cell("pga").shapes(index).each(db.Shapes.STexts)}
+    assert pins == set(module().PORTS)
+
+
+def test_a_label_missing_from_the_layout_is_found(tmp_path):
+    layout = db.Layout()
+    layout.read(str(BUILT))
+    top = layout.cell("pga")
+    index = layout.find_layer(*tech.layer("Metal2.text"))
+    for shape in list(top.shapes(index).each(db.Shapes.STexts)):
+        if shape.text_string == "vk":
+            top.shapes(index).erase(shape)
+    edited = tmp_path / "pga.gds"
+    layout.write(str(edited))
+    assert "vk" in bench_nets() - labels(edited)
