@@ -1,6 +1,6 @@
 # IF programmable gain amplifier
 
-The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bit thermometer-coded degeneration bank, built from 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rhigh). It follows "Low-voltage low-power 100 MHz programmable gain amplifier in 0.35 um CMOS" (section Amplifier architecture), moved to SG13G2 at 3.3 V. This document covers the schematic. The layout is not drawn yet.
+The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bit thermometer-coded degeneration bank, built from 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rhigh). It follows "Low-voltage low-power 100 MHz programmable gain amplifier in 0.35 um CMOS" (section Amplifier architecture), moved to SG13G2 at 3.3 V. This document covers the schematic and the layout.
 
 ## Design
 
@@ -166,6 +166,51 @@ No crossing misses a binding row, and every operating point of the op and wake b
 
 The worst THD crossing lies at 3.6 V and 125 C, where neither the locked corners nor the crossings place ss or ff. Every bench was therefore also run at ss and ff at 3.6 V and 125 C, bcs and wcs. ff_high_hot_bcs gave -60.97 dB of THD at code 111 with the offset (0.97 dB margin), the worst THD of any corner run on the schematic, against -62.8 dB at fast_hot_low. That corner is kept in `signoff/pga.toml` as `fast_hot_high`, so that CI holds every row to it, and the extracted layout will be too. The other rows hold there with margins like those of the crossings (steps 5.989 to 6.004 dB, at least 116.1 MHz, at most 346.1 uA, 54.4 nV/rtHz and 196 ns).
 
+## Layout
+
+`blocks/pga/layout.py` draws the block under `klayout -zz -r` (`make layout`) into `build/gds/pga.gds`, top cell `pga`. Every W, L and finger count comes from `blocks/pga/sizing.json`, and the script stops with no GDS when that file is missing or garbled, when an instance of the sizing is not placed, or when a row would mix finger sizes. The connections are written in the floorplan and held against the schematic by LVS.
+
+![layout](pga-layout.png)
+
+The picture is rendered from the GDS by `scripts/render_layout.py`. The block is a stack of primitive cells centred on the vertical axis, top to bottom:
+
+| row | cell | devices |
+|---|---|---|
+| current sources | two `mos_row` PMOS rows, each in its own n-well ring | MI1P and MI1N (7 fingers of each per row), MP0 in the upper row and MP2 in the lower |
+| compensation | `mos_row` | MCCP, MCCN |
+| cascodes | `mos_row` of 10/0.5 fingers | MLP, MKP, MCP, then their mirror images MCN, MKN, MLN |
+| input pair | `common_centroid_pair`, sources apart | M1P (sa = `sp`), M1N (sb = `sn`) |
+| bank | `segment_bank` in a p+ ring | eight units, a dummy unit at each end, gates k2 k1 k2 k0 vdd k2 k1 k2 |
+| mirrors | `mos_row` | MFP, M3P, M2P, M2N, M3N, MFN |
+| bias | two `mos_row` rows of 1/4 fingers | MIFP and MIFN (2 fingers each per row), MB0, MD2, MB1 |
+| stack | `mos_row` | MD1 |
+| loads | `resistor_string`, two segments and end dummies | RLP (`outn`), RLN (`outp`), joined at `vdd` |
+| logic | a PMOS and an NMOS `mos_row` | the NOR gates and buffers, the `pd` inverter and every pull-down |
+
+Every row carries a dummy at each end, and `make check-layout` holds the rows and rings of the block against `blocks/pga/checks.py` as it holds the catalogue. The pull-downs of the signal nets sit in mirror order at the two ends of the NMOS logic row.
+
+The cells are joined by a maze router (`ganlay/grid_route.py`) on a 0.5 um grid of Metal2 and Metal3 above the cells' own Metal1 and Metal2, reaching each Metal2 rail through Via2. The grid is a mirror image about the axis. `xp`/`xn`, `gp`/`gn`, `ep`/`en`, `op`/`on` and `outn`/`outp` are routed on the left half and copied as mirror images to the right. `sp`, `dp` and `inp` are kept to the left half and their partners to the right, because the pair's and the bank's rails are not mirror images. The code and `pd` nets are routed afterwards. The ports are Metal3 pins on the block's edges (`vdd` at the top, the supply, code, `pd` and `ibias` pins at the bottom, the inputs and outputs on the sides), and every net carries a Metal2 text label with its schematic name, so the extracted netlist keeps the names that the benches probe.
+
+The block measures 66.3 x 167.3 um, 11,090 um2, which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the eleven rows stacked on one axis.
+
+### After extraction
+
+`signoff run signoff/pga.toml` on commit 18412a9 (2026-12-23) passed DRC and LVS on `pga`, extracted 530 fF of wiring capacitance, and ended SIGNOFF PASS for the configuration. The planted fault `segment_shorted` (a Metal1 strap over one unit's rhigh body) was caught by LVS. The extraction is Magic's with `parasitics = "c"`, so no wire resistance is simulated. On the `"rc"` extraction the operating points of the benches did not converge by Newton or gmin stepping at tt, even with a nodeset on every piece of the guessed nets, and each run fell back to source stepping or a transient operating point of one to ten minutes. One `signoff sim signoff/pga.toml ac --corner tt --samples 0` on that extraction, on the layout of the same floorplan before the merge, read steps of 5.83 to 5.95 dB and 115 to 203 MHz. Both items are listed in `signoff/pending`.
+
+The worst figure of each binding row, on the schematic (run of the Schematic results section) and on the extracted netlist (the run above), over the eight corners of `signoff/pga.toml` and the 30 samples:
+
+| row | limit | schematic | extracted | where (extracted) |
+|---|---|---|---|---|
+| gain step, every corner | 5.5 to 6.5 dB | 5.989 dB | 5.989 dB | slow_mos_low_res |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.889 dB | 5.877 dB | tt, sample 16 |
+| bandwidth | at least 80 MHz | 111 MHz | 99.2 MHz | slow_cold |
+| THD | at most -60 dB | -61.0 dB | -60.3 dB | fast_hot_high |
+| supply current | at most 400 uA | 347.5 uA | 347.5 uA | fast_cold |
+| noise | at most 80 nV/rtHz | 61.9 nV/rtHz | 61.5 nV/rtHz | slow_hot |
+| wake | at most 1000 ns | 200 ns | 243 ns | slow_hot |
+
+The wiring capacitance takes about 11 % of the least bandwidth and 0.7 dB of the THD margin, which is 0.3 dB after extraction. The planted fault `switch_length_doubled` is caught in the same run by the layout script, which refuses a bank whose units differ, and not by the gain-step row on the extracted netlist, because `segment_bank` draws every unit from one switch size. That is listed in `signoff/pending`.
+
 ## Open items
 
-The layout, the LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet and are listed in `signoff/pending`, with every row of the specification, which the extracted layout must still meet.
+The LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet, the crossing study has not been rerun on the extracted netlist, and the block is not yet simulated with wire resistance. Each is listed in `signoff/pending`.

@@ -31,8 +31,8 @@ The findings R12 to R17 came from a reading of the specification, the PGA design
 | id | finding | state | closed by |
 |---|---|---|---|
 | R12 | the primitives matched in netgen but not in the kit's KLayout LVS deck | closed for every cell with a device | substrate and well ties are drawn from plain layers with no `sub!` or `well` text, no ThickGateOx lies over an rhigh or rppd body, and `build/cdl/{cell}.cdl` leaves out the dummies that the deck drops (`tests/test_kit_views.py`). On commit e3aefd5 `make kit-lvs` matched the 17 catalogue cells that hold devices and, on the draws of seeds 41 and 59, the 12 and 24 drawn cells that hold devices. The bare rings differ, because the deck extracts no circuit from a cell without a device, and they are listed in `signoff/pending` (primitive reference, section Kit LVS deck) |
-| R13 | the nets that the benches start from lose their names after extraction | open | the PGA layout issue labels every inner net that a bench probes or starts from, with a test that holds the benches' net names against the labels of the built GDS |
-| R14 | `switch_length_doubled` stops testing the circuit once a layout exists | open | the PGA layout issue makes the fault's build remake the layout, so that LVS passes in the fault's copy and the gain-step row on the extracted netlist catches it |
+| R13 | the nets that the benches start from lose their names after extraction | closed | every net of the block carries a Metal2 text label with its schematic name; `tests/test_pga_layout.py` holds every `xdut.` net of `benches/pga/` against the labels of the built GDS, and the extracted netlist of the run on commit 18412a9 keeps the names |
+| R14 | `switch_length_doubled` stops testing the circuit once a layout exists | open | the fault's build remakes the layout, but the layout script refuses a bank of unequal units, so the fault is caught by that refusal and not by the gain-step row on the extracted netlist; listed in `signoff/pending` until `segment_bank` draws per-unit switches |
 | R15 | the THD row is judged with a fixed offset | open | the issue on the PGA after extraction reads the thd bench's offset from `sizing.json` through a generated include, with a test that holds the two equal |
 | R16 | the behavioural model has no transistor figure to be held to | open | the hand-over views issue prints each code's gain from the ac bench and the output common mode from the op bench, and the CACE datasheet issue writes one `.nodeset` include for each netlist and instance path |
 | R17 | the sign-off time of the PGA grows with every item | open | the PGA layout issue records each bench's time at each corner on each netlist on two cores, and the issue on the PGA after extraction times a corner on two cores before it is added |
