@@ -1,10 +1,9 @@
 from .. import devices, limits, tech
-from ..errors import ParameterError
 from ..geometry import Box, bounding_box, snap, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
-from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, bulk_label, minimum_gap, minimum_width, thick_oxide
+from .guard_ring import IMPLANT_MARGIN, around, check_options, bulk_label, minimum_gap, minimum_width, thick_oxide
 
 PORTS = ["da", "db", "ga", "gb", "sa", "sb", "b"]
 KINDS = {
@@ -30,15 +29,7 @@ def check(kind, w, l, fingers, ring, ring_width, ring_inner):
     limits.size("w", w, limits.device_minimum(pcell, "Wmin"))
     limits.size("l", l, limits.device_minimum(pcell, "Lmin"))
     limits.count("fingers", fingers, FINGERS)
-    if ring is not None:
-        limits.choice("ring", ring, RING_KINDS)
-    if ring_width is not None:
-        limits.size("ring_width", ring_width, minimum_width())
-    if ring_inner is not None:
-        if not isinstance(ring_inner, (tuple, list)) or len(ring_inner) != 2:
-            raise ParameterError("ring_inner", ring_inner, "must be (width, height) in um")
-        limits.size("ring_inner_width", ring_inner[0])
-        limits.size("ring_inner_height", ring_inner[1])
+    check_options(ring, ring_width, ring_inner, refuse_without_ring=False)
 
 
 def _gate_pad(drawer, placed):

@@ -6,7 +6,7 @@ from ..geometry import Box, bounding_box, snap, snap_up
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
-from .guard_ring import IMPLANT_MARGIN, KINDS as RING_KINDS, around, bulk_label, minimum_gap, minimum_width, thick_oxide
+from .guard_ring import IMPLANT_MARGIN, around, check_options, bulk_label, minimum_gap, minimum_width, thick_oxide
 
 KINDS = ("n", "p")
 RATIOS = (1, 2, 4)
@@ -34,19 +34,7 @@ def check(kind, w, l, ratio, diode, ring, ring_width, ring_inner):
     limits.count("ratio", ratio, RATIOS)
     if not isinstance(diode, bool):
         raise ParameterError("diode", diode, "must be True or False")
-    if ring is None:
-        for parameter, value in (("ring_width", ring_width), ("ring_inner", ring_inner)):
-            if value is not None:
-                raise ParameterError(parameter, value, "needs a ring")
-        return
-    limits.choice("ring", ring, RING_KINDS)
-    if ring_width is not None:
-        limits.size("ring_width", ring_width, minimum_width())
-    if ring_inner is not None:
-        if not isinstance(ring_inner, (tuple, list)) or len(ring_inner) != 2:
-            raise ParameterError("ring_inner", ring_inner, "must be (width, height) in um")
-        limits.size("ring_inner_width", ring_inner[0])
-        limits.size("ring_inner_height", ring_inner[1])
+    check_options(ring, ring_width, ring_inner)
 
 
 def order(ratio):

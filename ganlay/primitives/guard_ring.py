@@ -33,6 +33,23 @@ def check(kind, inner_width, inner_height, width):
     limits.size("ring_width", width, minimum_width())
 
 
+def check_options(ring, ring_width, ring_inner, refuse_without_ring=True):
+    """A primitive's ring options; where refuse_without_ring, a width or opening given with no ring is refused."""
+    if ring is None and refuse_without_ring:
+        for parameter, value in (("ring_width", ring_width), ("ring_inner", ring_inner)):
+            if value is not None:
+                raise ParameterError(parameter, value, "needs a ring")
+    if ring is not None:
+        limits.choice("ring", ring, KINDS)
+    if ring_width is not None:
+        limits.size("ring_width", ring_width, minimum_width())
+    if ring_inner is not None:
+        if not isinstance(ring_inner, (tuple, list)) or len(ring_inner) != 2:
+            raise ParameterError("ring_inner", ring_inner, "must be (width, height) in um")
+        limits.size("ring_inner_width", ring_inner[0])
+        limits.size("ring_inner_height", ring_inner[1])
+
+
 def draw(drawer, inner, kind, width, label):
     """Diffusion, contacts, implant or well and Metal1 of a closed ring whose opening is inner."""
     outer = inner.grown(width)

@@ -5,7 +5,7 @@ from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
 from .common_centroid_pair import DEVICE_GAP, KINDS, RAIL_SPACE, RAIL_WIDTH, TAP_HEIGHT, _bulk_to_ring, _gate_pad
-from .guard_ring import KINDS as RING_KINDS, around, bulk_label, minimum_gap, minimum_width, thick_oxide
+from .guard_ring import around, check_options, bulk_label, minimum_gap, minimum_width, thick_oxide
 
 LEAST_RAIL = 1.2
 TRACK_GAP = 0.3
@@ -27,20 +27,8 @@ def check(kind, w, l, fingers, bulk, ring, ring_width, ring_inner):
             raise ParameterError("fingers", finger, "each finger must be (drain, gate, source), three net names without spaces")
     if not _net_name(bulk):
         raise ParameterError("bulk", bulk, "must be a net name without spaces")
-    if ring is None:
-        for parameter, value in (("ring_width", ring_width), ("ring_inner", ring_inner)):
-            if value is not None:
-                raise ParameterError(parameter, value, "needs a ring")
-        return
-    limits.choice("ring", ring, RING_KINDS)
-    if ring_width is not None:
-        limits.size("ring_width", ring_width, minimum_width())
-    if ring_inner is not None:
-        if not isinstance(ring_inner, (tuple, list)) or len(ring_inner) != 2:
-            raise ParameterError("ring_inner", ring_inner, "must be (width, height) in um")
-        limits.size("ring_inner_width", ring_inner[0])
-        limits.size("ring_inner_height", ring_inner[1])
-    if bulk_label(kind, ring) == "ring":
+    check_options(ring, ring_width, ring_inner)
+    if ring is not None and bulk_label(kind, ring) == "ring":
         if bulk == "ring":
             raise ParameterError("bulk", bulk, "ring is the port of a ring on its own net")
         if any("ring" in finger for finger in fingers):
