@@ -2,8 +2,6 @@
 import heapq
 import math
 
-import klayout.db as db
-
 from . import tech
 from .geometry import Box, snap
 from .route import Drawer
@@ -29,10 +27,9 @@ def pad():
 class Access:
     """One way onto a terminal: Metal3 nodes it takes, and the Via2 (x, y) under it, or None for a pin node."""
 
-    def __init__(self, nodes, via, stub):
+    def __init__(self, nodes, via):
         self.nodes = nodes
         self.via = via
-        self.stub = stub  # Metal3 from the via to the grid row, as (x, y1, y2), or None
 
 
 class Terminal:
@@ -98,11 +95,11 @@ class Grid:
                 continue
             if columns is not None and i not in columns:
                 continue
-            found.append(Access([(i, j) for j in rows], (x, y), (x, y, self.y(rows[0]))))
+            found.append(Access([(i, j) for j in rows], (x, y)))
         return found
 
     def pin_access(self, i, j):
-        return [Access([(i, j)], None, None)]
+        return [Access([(i, j)], None)]
 
     def free(self, net, nodes):
         owner = self.owner[1]
@@ -113,7 +110,7 @@ class Grid:
             self.owner[1][self.index(i, j)] = net
         if access.via is not None:
             self.vias.setdefault(net, set()).add(access.via)
-            x, y, row = access.stub
+            x, y = access.via
             for i, j in access.nodes:
                 self.stubs.setdefault(net, []).append((x, y, self.y(j)))
 
@@ -253,10 +250,10 @@ class Grid:
         self.stubs[other] = [(snap(2 * centre - x), y1, y2) for x, y1, y2 in self.stubs.get(net, ())]
         return True
 
-    def draw(self, layout, cell, names):
-        """Wires, vias and via pads of every routed net into cell; names maps a net id to its name."""
+    def draw(self, layout, cell):
+        """Wires, vias and via pads of every routed net into cell."""
         drawer = Drawer(layout, cell)
-        half, square = WIRE / 2, pad()
+        square = pad()
         via = tech.rule("Vn_a") / 2
         for net, edges in self.edges.items():
             for (layer, i1, j1), (_, i2, j2) in edges:

@@ -117,7 +117,7 @@ def test_drawn_routes_keep_the_metal_spacing():
     found.route(2, [Terminal("c", found.rail_accesses(rails[2])), Terminal("d", found.rail_accesses(rails[3]))])
     layout = build.new_layout()
     cell = layout.create_cell("routes")
-    drawer = found.draw(layout, cell, {1: "a", 2: "b"})
+    drawer = found.draw(layout, cell)
     for box in rails:
         drawer.rect("Metal2.drawing", box)
     for metal in ("Metal2", "Metal3"):

@@ -69,6 +69,14 @@ def test_an_instance_missing_from_the_sizing_is_named(tmp_path):
         layout.Block(sizes).floorplan()
 
 
+@pytest.mark.parametrize("name", ["M1N", "MSB3", "RLN"])
+def test_a_device_of_the_pair_bank_or_loads_missing_from_the_sizing_is_named(tmp_path, name):
+    layout = module()
+    sizes = layout.read_sizing(sizing(tmp_path, lambda table: table.pop(name)))
+    with pytest.raises(layout.LayoutError, match=f"instance {name} of the floorplan is not in the sizing"):
+        layout.Block(sizes).floorplan()
+
+
 def test_a_finger_count_that_does_not_fill_its_places_is_named(tmp_path):
     layout = module()
     sizes = layout.read_sizing(sizing(tmp_path, lambda table: table["MI1P"].update(ng=16, w=32.0)))

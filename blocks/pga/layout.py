@@ -12,7 +12,7 @@ import klayout.db as db  # noqa: E402
 
 from ganlay import build, primitives, tech  # noqa: E402
 from ganlay.geometry import Box, snap  # noqa: E402
-from ganlay.grid_route import Grid, RouteError, Terminal  # noqa: E402
+from ganlay.grid_route import SPACE, Grid, RouteError, Terminal  # noqa: E402
 from ganlay.route import Drawer  # noqa: E402
 
 SIZING = HERE / "sizing.json"
@@ -78,14 +78,18 @@ def read_sizing(path=SIZING):
     return sizes
 
 
+def size_of(sizes, instance):
+    if instance not in sizes:
+        raise LayoutError(f"instance {instance} of the floorplan is not in the sizing")
+    return sizes[instance]
+
+
 def fingers(sizes, row, islands_placed):
     """Islands of a mos_row and their common finger W and L; an entry may name how many of its instance's fingers it takes."""
     islands, size = [], None
     for entry in row:
         instance, drain, gate, source = entry[:4]
-        if instance not in sizes:
-            raise LayoutError(f"instance {instance} of the floorplan is not in the sizing")
-        w, l, ng = sizes[instance]
+        w, l, ng = size_of(sizes, instance)
         count = entry[4] if len(entry) > 4 else ng
         finger = (snap(w / ng), l)
         if size is None:
@@ -108,22 +112,25 @@ class Block:
         self.islands = {}
         self.rows = []
 
+    def size(self, instance):
+        return size_of(self.sizes, instance)
+
     def mos(self, name, kind, row, bulk, ring=None):
         islands, (w, l) = fingers(self.sizes, row, self.islands)
         made = primitives.mos_row(self.layout, name, kind, w, l, islands, bulk=bulk, ring=ring)
         self.rows.append((made, {port: port for port in made.ports}))
 
     def pair(self):
-        w, l, ng = self.sizes["M1P"]
-        if self.sizes["M1N"] != (w, l, ng):
+        w, l, ng = self.size("M1P")
+        if self.size("M1N") != (w, l, ng):
             raise LayoutError("M1P and M1N differ in the sizing")
         made = primitives.common_centroid_pair(self.layout, "pga_input_pair", "n", snap(w / ng), l, ng)
         self.placed.update({"M1P", "M1N"})
         self.rows.append((made, dict(da="dp", db="dn", ga="inp", gb="inn", sa="sp", sb="sn", b="vss")))
 
     def bank(self):
-        units = [self.sizes[unit] for unit, _ in UNITS]
-        switches = [self.sizes[f"MS{side}{unit[2:]}"] for unit, _ in UNITS for side in "AB"]
+        units = [self.size(unit) for unit, _ in UNITS]
+        switches = [self.size(f"MS{side}{unit[2:]}") for unit, _ in UNITS for side in "AB"]
         if len(set(units)) != 1 or len(set(switches)) != 1:
             raise LayoutError("the bank's units or switches differ in the sizing")
         (res_w, res_l, _), (switch_w, switch_l, _) = units[0], switches[0]
@@ -136,9 +143,9 @@ class Block:
         self.rows.append((made, ports))
 
     def loads(self):
-        if self.sizes["RLP"] != self.sizes["RLN"]:
+        if self.size("RLP") != self.size("RLN"):
             raise LayoutError("RLP and RLN differ in the sizing")
-        w, l, _ = self.sizes["RLP"]
+        w, l, _ = self.size("RLP")
         made = primitives.resistor_string(self.layout, "pga_loads", "rhigh", w, l, 2)
         self.placed.update({"RLP", "RLN"})
         self.rows.append((made, dict(t0="outn", t1="vdd", t2="outp", b="vss")))
@@ -231,7 +238,7 @@ class Block:
         region.merge()
         for polygon in region.each():
             for piece in db.Region(polygon).decompose_convex():
-                grid.block(0, Box.of(piece.bbox().to_dtype(self.layout.dbu)), 0.25)
+                grid.block(0, Box.of(piece.bbox().to_dtype(self.layout.dbu)), SPACE)
 
     def route(self):
         nets = self.terminals()
@@ -255,10 +262,10 @@ class Block:
             pins[net] = (side, self.row_level(grid, "pga_loads"))
 
         ids = {name: number for number, name in enumerate(sorted(nets), start=1)}
+        columns = {net: {"left": left, "right": right}.get(SIDED.get(net)) for net in nets}
         terminals = {}
         for net, found in nets.items():
-            columns = {"left": left, "right": right}.get(SIDED.get(net))
-            listed = [Terminal(name, grid.rail_accesses(box, columns)) for name, box in found]
+            listed = [Terminal(name, grid.rail_accesses(box, columns[net])) for name, box in found]
             if net in pins:
                 listed.append(Terminal(f"pin {net}", grid.pin_access(*pins[net])))
             terminals[net] = listed
@@ -278,9 +285,8 @@ class Block:
         order = sorted((net for net in terminals if net not in done and len(terminals[net]) > 1),
                        key=lambda net: (net in ("vdd", "vss"), net not in SIDED, net))
         for net in order:
-            columns = {"left": left, "right": right}.get(SIDED.get(net))
-            grid.route(ids[net], terminals[net], columns)
-        grid.draw(self.layout, self.top, {number: name for name, number in ids.items()})
+            grid.route(ids[net], terminals[net], columns[net])
+        grid.draw(self.layout, self.top)
 
         # labels: every net on its first pin, and the ports on their edge pins
         for net, found in nets.items():
@@ -301,7 +307,6 @@ class Block:
             else:
                 box = Box(box.left, box.bottom, box.right + reach, box.top)
             self.drawer.pin("Metal3", box, net)
-        self.grid = grid
 
     def row_level(self, grid, name):
         for made, _, instance in self.instances:
