@@ -36,20 +36,22 @@ BIAS = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), 
         ("MIFN", "gn", "ibias", "vss", 2)]
 BIAS_LOWER = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), ("MB1", "pb", "ibias", "vss"),
               ("MIFN", "gn", "ibias", "vss", 2)]
-COMPENSATION = [("MCCP", "vss", "xp", "vss"), ("MCCN", "vss", "xn", "vss")]
+COMPENSATION = [("MPDXP", "xp", "pd", "vss"), ("MCCP", "vss", "xp", "vss"), ("MCK1P", "k1", "xp", "k1"),
+                ("MCK2P", "k2", "xp", "k2"), ("MCK2N", "k2", "xn", "k2"), ("MCK1N", "k1", "xn", "k1"),
+                ("MCCN", "vss", "xn", "vss"), ("MPDXN", "xn", "pd", "vss")]
 STACK = [("MD1", "vc", "vc", "vk")]
 LOGIC_P = [("MNP0A", "m0", "g0", "vdd"), ("MNP0B", "z0", "pd", "m0"), ("MBP0", "k0", "z0", "vdd"),
            ("MNP1A", "m1", "g1", "vdd"), ("MNP1B", "z1", "pd", "m1"), ("MBP1", "k1", "z1", "vdd"),
            ("MPDIP", "pdb", "pd", "vdd"), ("MPDPB", "pb", "pdb", "vdd"),
            ("MNP2A", "m2", "g2", "vdd"), ("MNP2B", "z2", "pd", "m2"), ("MBP2", "k2", "z2", "vdd")]
 LOGIC_N = [("MPDOP", "op", "pd", "vss"), ("MPDEP", "ep", "pd", "vss"), ("MPDSP", "sp", "pd", "vss"),
-           ("MPDGP", "gp", "pd", "vss"), ("MPDXP", "xp", "pd", "vss"),
+           ("MPDGP", "gp", "pd", "vss"),
            ("MNN0A", "z0", "g0", "vss"), ("MNN0B", "z0", "pd", "vss"), ("MBN0", "k0", "z0", "vss"),
            ("MNN1A", "z1", "g1", "vss"), ("MNN1B", "z1", "pd", "vss"), ("MBN1", "k1", "z1", "vss"),
            ("MPDIN", "pdb", "pd", "vss"), ("MPDB", "ibias", "pd", "vss"),
            ("MPDC", "vc", "pd", "vss"), ("MPDK", "vk", "pd", "vss"),
            ("MNN2A", "z2", "g2", "vss"), ("MNN2B", "z2", "pd", "vss"), ("MBN2", "k2", "z2", "vss"),
-           ("MPDXN", "xn", "pd", "vss"), ("MPDGN", "gn", "pd", "vss"), ("MPDSN", "sn", "pd", "vss"),
+           ("MPDGN", "gn", "pd", "vss"), ("MPDSN", "sn", "pd", "vss"),
            ("MPDEN", "en", "pd", "vss"), ("MPDON", "on", "pd", "vss")]
 
 # the bank's units left to right, by the gate that turns each on; RU0 is R0, on from vdd

@@ -106,8 +106,8 @@ C {lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 340 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 340 0 0 {name=MCP
 l=0.5u
-w=30u
-ng=3
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -154,8 +154,8 @@ C {lab_pin.sym} 1060 370 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 340 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 340 0 0 {name=MFP
 l=0.5u
-w=6u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -202,7 +202,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l59 sig_type=std_logic lab=op}
 C {lab_pin.sym} 20 520 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 260 520 0 0 {name=RLP
 w=2u
-l=7.72u
+l=7.73u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -212,9 +212,9 @@ m=1
 C {lab_pin.sym} 260 490 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 550 0 1 {name=l62 sig_type=std_logic lab=outn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=MCCP
-l=4.5u
-w=5u
-ng=1
+l=1u
+w=13.5u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -238,8 +238,8 @@ C {lab_pin.sym} 20 890 0 1 {name=l69 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 860 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 860 0 0 {name=MCN
 l=0.5u
-w=30u
-ng=3
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -286,8 +286,8 @@ C {lab_pin.sym} 1060 890 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 860 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 860 0 0 {name=MFN
 l=0.5u
-w=6u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -334,7 +334,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=l101 sig_type=std_logic lab=on}
 C {lab_pin.sym} 20 1040 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 260 1040 0 0 {name=RLN
 w=2u
-l=7.72u
+l=7.73u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -344,9 +344,9 @@ m=1
 C {lab_pin.sym} 260 1010 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1070 0 1 {name=l104 sig_type=std_logic lab=outp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1040 0 0 {name=MCCN
-l=4.5u
-w=5u
-ng=1
+l=1u
+w=13.5u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -927,8 +927,8 @@ C {lab_pin.sym} 1280 2780 0 0 {name=l282 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1320 2810 0 1 {name=l283 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 2780 0 1 {name=l284 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2780 0 0 {name=MPDXP
-l=0.45u
-w=0.3u
+l=1u
+w=4.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -939,8 +939,8 @@ C {lab_pin.sym} 1540 2780 0 0 {name=l286 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1580 2810 0 1 {name=l287 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 2780 0 1 {name=l288 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2780 0 0 {name=MPDXN
-l=0.45u
-w=0.3u
+l=1u
+w=4.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -1046,3 +1046,52 @@ C {lab_pin.sym} 1840 2930 0 1 {name=l321 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1800 2960 0 0 {name=l322 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1840 2990 0 1 {name=l323 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 2960 0 1 {name=l324 sig_type=std_logic lab=vss}
+T {compensation switched by the code: each capacitor is on while its k is low} 0 3060 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3160 0 0 {name=MCK1P
+l=1u
+w=9u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3130 0 1 {name=l325 sig_type=std_logic lab=k1}
+C {lab_pin.sym} -20 3160 0 0 {name=l326 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 20 3190 0 1 {name=l327 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 20 3160 0 1 {name=l328 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 3160 0 0 {name=MCK2P
+l=1u
+w=9u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 3130 0 1 {name=l329 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 240 3160 0 0 {name=l330 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 280 3190 0 1 {name=l331 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 280 3160 0 1 {name=l332 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3160 0 0 {name=MCK2N
+l=1u
+w=9u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 3130 0 1 {name=l333 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 500 3160 0 0 {name=l334 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 540 3190 0 1 {name=l335 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 540 3160 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 3160 0 0 {name=MCK1N
+l=1u
+w=9u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 3130 0 1 {name=l337 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 760 3160 0 0 {name=l338 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 800 3190 0 1 {name=l339 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 800 3160 0 1 {name=l340 sig_type=std_logic lab=vss}

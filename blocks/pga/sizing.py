@@ -49,11 +49,14 @@ LOAD_WIDTH = 2.0
 
 # analogue devices of one half: (w, l, ng) in um
 M1 = (32.0, 0.5, 4)
-CASCODE = (30.0, 0.5, 3)
+CASCODE = (20.0, 0.5, 2)
 MIRROR = (6.0, 0.5, 1)
 MIRROR_CASCODE = (40.0, 0.5, 4)
-FOLLOWER = (6.0, 0.5, 1)
-COMPENSATION = (5.0, 4.5, 1)
+FOLLOWER = (12.0, 0.5, 2)
+COMPENSATION = (13.5, 1.0, 3)
+# on at the lower codes only, where the loop crosses over highest, so every code keeps its phase margin
+SWITCHED_COMPENSATION = (9.0, 1.0, 2)
+PULL_DOWN_X = (4.5, 1.0, 1)
 STACK_TOP = (1.5, 0.5, 1)
 STACK_BOTTOM = (1.0, 4.0, 1)
 LOGIC_N = (0.3, 0.45, 1)
@@ -100,7 +103,8 @@ def instances(unit_length, switch_width, load_length):
             f"MI1{side}": (I1_UNITS * pw, pl, I1_UNITS), f"MC{side}": CASCODE, f"M1{side}": M1,
             f"MK{side}": MIRROR_CASCODE, f"M2{side}": MIRROR, f"M3{side}": MIRROR, f"ML{side}": MIRROR_CASCODE,
             f"MF{side}": FOLLOWER, f"MIF{side}": (FOLLOWER_UNITS * nw, nl, FOLLOWER_UNITS),
-            f"MCC{side}": COMPENSATION, f"RL{side}": (LOAD_WIDTH, load_length, 1),
+            f"MCC{side}": COMPENSATION, f"MCK1{side}": SWITCHED_COMPENSATION, f"MCK2{side}": SWITCHED_COMPENSATION,
+            f"RL{side}": (LOAD_WIDTH, load_length, 1),
         }
     for unit in range(8):
         table |= {f"MSA{unit}": (switch_width, SWITCH_LENGTH, 1), f"MSB{unit}": (switch_width, SWITCH_LENGTH, 1),
@@ -111,7 +115,7 @@ def instances(unit_length, switch_width, load_length):
     table |= {"MPDIP": LOGIC_P, "MPDIN": LOGIC_N, "MPDB": LOGIC_N, "MPDPB": LOGIC_P, "MPDC": LOGIC_N, "MPDK": LOGIC_N}
     for node in "XGSEO":
         for side in "PN":
-            table[f"MPD{node}{side}"] = LOGIC_N
+            table[f"MPD{node}{side}"] = PULL_DOWN_X if node == "X" else LOGIC_N
     return table
 
 
