@@ -1,4 +1,4 @@
-"""Distortion and settling figures of the PGA benches, from the files and log that an ngspice run leaves."""
+"""Distortion, settling and loop-stability figures of the PGA benches, from the files and log that an ngspice run leaves."""
 import math
 import os
 import re
@@ -23,6 +23,12 @@ class Settling:
     settled: bool  # the last tenth of the run lies inside both bands
     diff_db: float  # largest distance from the final differential value in the last tenth, dB
     cm_v: float  # largest distance from the final common mode in the last tenth, V
+
+
+@dataclass(frozen=True)
+class Margin:
+    degrees: float  # 180 plus the unwrapped phase of the loop gain at the crossing
+    frequency: float  # crossing of |T| = 1, Hz
 
 
 def is_power_of_two(count):
@@ -160,6 +166,71 @@ def check_start(diff, cm, start_diff, start_cm, tolerance):
     for name, value, start in zip(("differential output", "common mode"), values, wanted):
         if abs(value - start) > tolerance:
             raise MeasureError(f"the run starts with its {name} at {value:.6g} V, not at {start:.6g} V")
+
+
+# loop stability
+def loop_gain(returned, forward, probe, tolerance=1e-6):
+    """Return ratio T of a loop broken by a series voltage probe and a shunt current probe (Tian's method).
+
+    With the voltage probe on, returned is the voltage on the driving side of the break and forward that on the
+    driven side, which the probe holds at returned + 1. With the current probe on, 1 A flows into the driving side
+    and probe is the current through the voltage probe from the driven side to the driving side. T is positive
+    at low frequency for negative feedback, and equals the return ratio of a unilateral loop (Middlebrook's
+    (Tv Ti - 1) / (Tv + Ti + 2)).
+    """
+    returned, forward, probe = (np.asarray(column, complex) for column in (returned, forward, probe))
+    if not len(returned) == len(forward) == len(probe) or len(returned) == 0:
+        raise MeasureError("the probe records differ in length or are empty")
+    if not all(np.all(np.isfinite(column)) for column in (returned, forward, probe)):
+        raise MeasureError("a probe record holds a value that is not finite")
+    if np.max(np.abs(forward - returned - 1)) > tolerance:
+        raise MeasureError("the voltage probe does not hold the driven side 1 V above the driving side")
+    if np.any(forward == 0) or np.any(probe == 0):
+        raise MeasureError("a probe record holds a zero, so the loop is open at the probe")
+    voltage_ratio = -returned / forward
+    current_ratio = -(1 + probe) / probe
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("the injections give no loop gain")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def phase_margin(frequencies, gain, largest_step=90.0):
+    """Least phase margin over the crossings of |T| = 1 by the loop gain T, and the frequency of that crossing.
+
+    T is a return ratio, positive at low frequency for negative feedback, so its phase starts near 0 and the
+    margin is 180 degrees plus its phase at a crossing. The phase is unwrapped from the first frequency, where
+    |T| must exceed 1 and the phase lie within 90 degrees of 0, and the sweep must end with |T| below 1. Each
+    crossing is interpolated linearly in log |T| and phase against log frequency.
+    """
+    frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, complex)
+    if frequencies.ndim != 1 or len(frequencies) != len(gain) or len(frequencies) < 2:
+        raise MeasureError("the loop gain needs two frequencies or more, with a value at each")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gain))):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the frequencies are not positive and rising")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("the loop gain is zero at some frequency")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"|T| is {magnitude[0]:.4g} at the first frequency, so the sweep shows no crossing of 1")
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"|T| is still {magnitude[-1]:.4g} at the last frequency, so a crossing may lie beyond the sweep")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, which is not negative feedback")
+    if np.max(np.abs(np.diff(phase))) > largest_step:
+        raise MeasureError(f"the phase moves more than {largest_step:g} degrees between points, too far to unwrap")
+
+    level, scale = np.log(magnitude), np.log(frequencies)
+    margins = []
+    for index in np.flatnonzero((level[:-1] > 0) != (level[1:] > 0)):
+        share = level[index] / (level[index] - level[index + 1])
+        frequency = math.exp(scale[index] + share * (scale[index + 1] - scale[index]))
+        margins.append(Margin(float(180 + phase[index] + share * (phase[index + 1] - phase[index])), frequency))
+    return min(margins, key=lambda margin: margin.degrees)
 
 
 # signoff runs
