@@ -281,11 +281,15 @@ def second_order(margin, crossing):
 
 
 def test_second_order_model_of_sixty_degrees():
-    # wc / p2 = cot 60, zeta = 0.6124, overshoot 8.8 %
+    # p2 = sqrt(3) wc and wu = 2 wc / sqrt(3), so wn = sqrt(2) wc and zeta^2 = 3 / 8
     overshoot, peak = second_order(60.0, 1e8)
-    assert overshoot == pytest.approx(0.0881, abs=5e-4)
-    assert peak == pytest.approx(math.pi / (2 * math.pi * 1e8 * math.sqrt(math.tan(math.radians(60)) / math.sin(math.radians(60)))
-                                            * math.sqrt(1 - 0.6124 ** 2)), rel=1e-3)
+    assert overshoot == pytest.approx(math.exp(-math.pi * math.sqrt(0.6)), rel=1e-9)
+    assert peak == pytest.approx(math.pi / (math.sqrt(2) * 2 * math.pi * 1e8 * math.sqrt(5 / 8)), rel=1e-9)
+
+
+def test_second_order_model_needs_a_margin_below_ninety():
+    with pytest.raises(AssertionError, match="no peak"):
+        second_order(131.0, 1e8)
 
 
 def test_margin_predicts_the_closed_loop_step(tmp_path):
