@@ -179,7 +179,9 @@ def test_deck_probes_the_gate_piece():
     text = stability.deck("* header", "broken.spice", "xp__label3xt18")
     assert re.search(r"^Vprobe xdut\.xp_break xdut\.xp__label3xt18 ", text, re.M)
     assert re.search(r"^Iprobe 0 xdut\.xp__label3xt18 ", text, re.M)
-    assert not re.search(r"xdut\.xp\b", text)
+    assert re.search(r"^save xdut\.xp__label3xt18 xdut\.xp_break ", text, re.M)
+    assert re.findall(r"^(?!\.nodeset).*\bxdut\.xp\b.*$", text, re.M) == []
+    assert re.search(r"^\.nodeset v\(xdut\.xp\)=", text, re.M)
 
 
 @pytest.mark.parametrize("case, count", [("stability_two_followers.spice", 2), ("stability_no_follower.spice", 0)])

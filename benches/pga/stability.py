@@ -73,7 +73,8 @@ def deck(header, netlist, gate="xp"):
     """The bench as signoff would run it: its title, the corner's header, the broken cell and the rest of the deck."""
     title, body = DECK.read_text().split("\n", 1)
     # with wire resistance the gate hangs on its own piece of xp, and the probe must join that piece
-    body = re.sub(r"\bxdut\.xp\b", f"xdut.{gate}", body)
+    lines = [line if line.lower().startswith(".nodeset") else re.sub(r"\bxdut\.xp\b", f"xdut.{gate}", line) for line in body.split("\n")]
+    body = "\n".join(lines)
     return "\n".join([title, header.rstrip(), f".include {netlist}", body])
 
 
