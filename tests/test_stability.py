@@ -184,10 +184,16 @@ def test_deck_probes_the_gate_piece():
     assert re.search(r"^\.nodeset v\(xdut\.xp\)=", text, re.M)
 
 
-@pytest.mark.parametrize("case, count", [("stability_two_followers.spice", 2), ("stability_no_follower.spice", 0)])
-def test_break_needs_exactly_one_follower(case, count):
-    with pytest.raises(MeasureError, match=f"^{count} devices"):
-        stability.break_loop((CASES / case).read_text())
+def test_break_moves_every_finger_of_the_follower():
+    broken, names, gate = stability.break_loop((CASES / "stability_two_followers.spice").read_text())
+    assert names == "XMFP, XMFP2" and gate == "xp"
+    assert "XMFP vdd xp_break gp vss" in broken and "XMFP2 gp xp_break vdd vss" in broken
+    assert "XMFN vdd xn gn vss" in broken
+
+
+def test_break_needs_a_follower():
+    with pytest.raises(MeasureError, match="^0 devices"):
+        stability.break_loop((CASES / "stability_no_follower.spice").read_text())
 
 
 def test_break_refuses_a_netlist_with_the_break_net():
@@ -282,6 +288,28 @@ def second_order(margin, crossing):
     return math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), math.pi / ringing
 
 
+def half_rise(margin, crossing):
+    """Time at which the step of the same second-order model first reaches half its final value, by bisection."""
+    corner = 2 * math.pi * crossing
+    pole, unity = corner * math.tan(math.radians(margin)), corner / math.sin(math.radians(margin))
+    natural, damping = math.sqrt(unity * pole), math.sqrt(pole / unity) / 2
+    ringing = natural * math.sqrt(1 - damping ** 2)
+
+    def response(time):
+        return 1 - math.exp(-damping * natural * time) / math.sqrt(1 - damping ** 2) * math.sin(ringing * time + math.acos(damping))
+
+    low, high = 0.0, math.pi / ringing
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if response(middle) < 0.5 else (low, middle)
+    return (low + high) / 2
+
+
+def test_half_rise_scales_with_the_crossing():
+    assert half_rise(65.0, 2e8) == pytest.approx(half_rise(65.0, 1e8) / 2, rel=1e-6)
+    assert 0 < half_rise(65.0, 1e8) < second_order(65.0, 1e8)[1]
+
+
 def test_second_order_model_of_sixty_degrees():
     # p2 = sqrt(3) wc and wu = 2 wc / sqrt(3), so wn = sqrt(2) wc and zeta^2 = 3 / 8
     overshoot, peak = second_order(60.0, 1e8)
@@ -299,10 +327,13 @@ def test_margin_predicts_the_closed_loop_step(tmp_path):
 
     The step reaches sp through the forward path MFP, M2P and MKP, so sp follows T / (1 + T) of the loop that the
     bench breaks, and the model of second_order() built from the bench's margin and crossing at code 000 must give
-    its overshoot within 5 points and its first peak within 20 %. A factor of 2 in the crossing moves the peak time
-    by 2, and a phase read with the wrong sign gives a margin past 90 degrees and no peak. The run is at tt on the
-    schematic netlist, both for the bench and for the step, which lasts 20 ns so that the slow tail of the doublet at
-    the low pole has settled to within 1 % of the step.
+    its overshoot within 5 points and the time at which the step first reaches half its final value within 20 %. A
+    factor of 2 in the crossing moves that time by 2, and a phase read with the wrong sign gives a margin past 90
+    degrees and no peak. The time of the first peak is printed but not held, because above 60 degrees the peak is
+    flat and its place follows the poles beyond the second. The run is at tt on the
+    schematic netlist, both for the bench and for the step. The transient leaves its operating point with a start-up
+    glitch and a slow tail (the doublet at the low pole), so the step comes after 15 ns, once the drift is under 1 % of
+    the step, and the peak is searched only after it.
     """
     assert NETLIST.is_file(), f"{NETLIST} is not built (make netlist)"
     bench = tmp_path / "bench"
@@ -326,15 +357,21 @@ def test_margin_predicts_the_closed_loop_step(tmp_path):
     assert result.returncode == 0 and not re.search(r"^\s*(error|fatal)\b", result.stdout, re.I | re.M), result.stdout[-2000:]
     columns = measure.read_columns(step / "step.txt", ["time", "v(xdut.sp)"])
     times, voltage = columns["time"], columns["v(xdut.sp)"]
-    start = 2e-9
+    start = 15e-9
     before = voltage[times <= start][-1]
+    quiet = voltage[(times >= start - 1e-9) & (times <= start)]
     after = voltage[times >= times[-1] - 1e-9]
     change = float(np.mean(after)) - before
     assert np.ptp(after) < 0.01 * abs(change), "the step has not settled"
-    excursion = (voltage - before) / change
+    assert np.ptp(quiet) < 0.01 * abs(change), "the start of the run has not settled before the step"
+    later = times >= start
+    excursion = (voltage[later] - before) / change
     index = int(np.argmax(excursion))
-    simulated = excursion[index] - 1, times[index] - start
+    simulated = excursion[index] - 1, times[later][index] - start
+    rise = times[later][int(np.argmax(excursion >= 0.5))] - start
+    model_rise = half_rise(margin, crossing)
     print(f"code 000: pm {margin:.2f} deg, fc {crossing / 1e6:.1f} MHz; model overshoot {overshoot:.3f}, peak {peak * 1e9:.3f} ns; "
-          f"step overshoot {simulated[0]:.3f}, peak {simulated[1] * 1e9:.3f} ns")
+          f"step overshoot {simulated[0]:.3f}, peak {simulated[1] * 1e9:.3f} ns; half rise, model {model_rise * 1e9:.3f} ns, "
+          f"step {rise * 1e9:.3f} ns")
     assert simulated[0] == pytest.approx(overshoot, abs=0.05)
-    assert simulated[1] == pytest.approx(peak, rel=0.2)
+    assert rise == pytest.approx(model_rise, rel=0.2)

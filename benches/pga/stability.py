@@ -45,7 +45,7 @@ def logical_lines(text):
 
 
 def break_loop(text):
-    """The netlist with the gate of the p-half follower of cell pga moved to the net xp_break, the device's name and its former gate net."""
+    """The netlist with the gate of every finger of the p-half follower of cell pga moved to the net xp_break, the devices' names and the first one's former gate net."""
     lines = logical_lines(text)
     if any(BREAK in line.split() for line in lines):
         raise measure.MeasureError(f"the netlist already holds a net {BREAK}")
@@ -61,12 +61,16 @@ def break_loop(text):
             inside = False
         elif inside and is_follower(words):
             found.append(number)
-    if len(found) != 1:
-        names = ", ".join(lines[number].split()[0] for number in found) or "none"
-        raise measure.MeasureError(f"{len(found)} devices of {CELL} have drain vdd, gate xp and source gp ({names}), not exactly one")
-    words = lines[found[0]].split()
-    lines[found[0]] = " ".join(words[:2] + [BREAK] + words[3:])
-    return "\n".join(lines) + "\n", words[0], words[2]
+    if not found:
+        raise measure.MeasureError(f"0 devices of {CELL} have drain vdd, gate xp and source gp")
+
+    # an extraction gives one device for each finger; with wire resistance the probe joins the first one's piece
+    names, gate = [], lines[found[0]].split()[2]
+    for number in found:
+        words = lines[number].split()
+        names.append(words[0])
+        lines[number] = " ".join(words[:2] + [BREAK] + words[3:])
+    return "\n".join(lines) + "\n", ", ".join(names), gate
 
 
 def deck(header, netlist, gate="xp"):
@@ -121,7 +125,7 @@ def main():
         found = figures(folder)
     except measure.MeasureError as error:
         sys.exit(f"stability: {error}")
-    print(f"loop broken at the gate of {device}, formerly on {gate}")
+    print(f"loop broken at the gates of {device}, formerly on {gate}")
     for code, margin in found:
         print(f"code {code}")
         print(f"pm_deg = {margin.degrees:.3f}")
