@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ganlay import tech
+from ganlay import layout_check, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "blocks" / "pga" / "layout.py"
@@ -89,6 +89,58 @@ def test_a_finger_of_another_size_in_a_row_is_named(tmp_path):
     sizes = layout.read_sizing(sizing(tmp_path, lambda table: table["MP2"].update(l=3.0)))
     with pytest.raises(layout.LayoutError, match="MP2"):
         layout.Block(sizes).floorplan()
+
+
+@pytest.mark.parametrize("longer", ["MSA1", "MSB1"])
+def test_switches_of_one_unit_that_differ_are_named(tmp_path, longer):
+    layout = module()
+    sizes = layout.read_sizing(sizing(tmp_path, lambda table: table[longer].update(l=2 * table[longer]["l"])))
+    with pytest.raises(layout.LayoutError, match="MSA1 and MSB1 of RU1 differ in the sizing"):
+        layout.Block(sizes).floorplan()
+
+
+@pytest.mark.parametrize("unit", ["RU4", "RU7"])
+def test_bank_units_of_another_resistor_are_refused(tmp_path, unit):
+    layout = module()
+    sizes = layout.read_sizing(sizing(tmp_path, lambda table: table[unit].update(l=table[unit]["l"] + 1.0)))
+    with pytest.raises(layout.LayoutError, match="the bank's units differ in the sizing"):
+        layout.Block(sizes).floorplan()
+
+
+def test_a_bank_switch_of_two_fingers_is_refused(tmp_path):
+    def fingered(table):
+        for name in ("MSA2", "MSB2"):
+            table[name].update(ng=2)
+
+    layout = module()
+    with pytest.raises(layout.LayoutError, match="MSA2 and MSB2 of RU2 have ng=2"):
+        layout.Block(layout.read_sizing(sizing(tmp_path, fingered))).floorplan()
+
+
+def test_bank_units_of_two_bodies_are_refused(tmp_path):
+    def fingered(table):
+        for number in range(8):
+            table[f"RU{number}"].update(ng=2)
+
+    layout = module()
+    with pytest.raises(layout.LayoutError, match="the bank's units have ng=2"):
+        layout.Block(layout.read_sizing(sizing(tmp_path, fingered))).floorplan()
+
+
+def test_longer_switches_of_one_unit_are_drawn_in_its_place(tmp_path):
+    def doubled(table):
+        for name in ("MSA1", "MSB1"):
+            table[name].update(l=2 * table[name]["l"])
+
+    done, gds = run(tmp_path, sizing(tmp_path, doubled))
+    assert done.returncode == 0, done.stdout + done.stderr
+    table = json.loads(SIZING.read_text())["instances"]
+    lengths = [2 * table["MSA1"]["l"] if unit == "RU1" else table[f"MSA{unit[2:]}"]["l"] for unit, _ in module().UNITS]
+    row = [lengths[0], *lengths, lengths[-1]]
+    cell = layout_check.Cell(gds, "pga_bank")
+    rows = layout_check.rows_of(layout_check.mos_devices(cell))
+    assert [[round(device.l * cell.layout.dbu, 3) for device in found] for found in rows] == [row, row]
+    assert row.count(2 * table["MSA1"]["l"]) == 1
 
 
 def labels(path):

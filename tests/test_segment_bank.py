@@ -5,8 +5,9 @@ import klayout.db as db
 import pytest
 
 from ganlay import ParameterError, build, layout_check, tech
+from ganlay.geometry import Box
 from ganlay.primitives import segment_bank
-from ganlay.primitives.segment_bank import RAIL_SPACE, pack
+from ganlay.primitives.segment_bank import RAIL_SPACE, Measured, least_pitch, pack, spacing
 
 PGA = dict(res_w=2.0, res_l=6.38, switch_w=0.84, switch_l=0.45)
 PGA_GATES = ["k2", "k1", "k2", "k0", "vdd", "k2", "k1", "k2"]
@@ -109,6 +110,109 @@ def test_under_kit_minimum_is_refused(layout, parameter, value, minimum):
 
 def test_narrow_ring_is_refused(layout):
     refused(layout, "ring_width", "kit minimum is 0.3 um", **SMALL, gates=["ga", "gb"], ring_width=0.295)
+
+
+# switch sizes per unit
+def drawn_switches(layout, made, tmp_path):
+    """(W, L) of every switch gate, the lower row then the upper row, each left to right."""
+    gds = tmp_path / f"{made.name}.gds"
+    layout.write(str(gds))
+    cell = layout_check.Cell(gds, made.name)
+    rows = layout_check.rows_of(layout_check.mos_devices(cell))
+    return [[(round(device.w * cell.layout.dbu, 3), round(device.l * cell.layout.dbu, 3)) for device in row]
+            for row in rows]
+
+
+def netlisted_switches(made):
+    return [(float(words[6][2:-1]), float(words[7][2:-1])) for words in device_lines(made.spice)
+            if words[5] == "sg13_hv_nmos"]
+
+
+def switch_origins(layout, made):
+    found = {round(instance.dcplx_trans.disp.x, 3) for instance in made.cell.each_inst()
+             if layout.cell(instance.cell_index).name.startswith("nmosHV")}
+    return sorted(found)
+
+
+@pytest.mark.parametrize("lengths", [[0.45, 0.9], [0.9, 0.45]])
+def test_each_unit_is_drawn_and_netlisted_at_its_own_switch_length(layout, tmp_path, lengths):
+    made = segment_bank(layout, "bank", **{**SMALL, "switch_l": lengths}, gates=["ga", "gb"])
+    row = [(SMALL["switch_w"], length) for length in (lengths[0], *lengths, lengths[-1])]
+    assert drawn_switches(layout, made, tmp_path) == [row, row]
+    assert netlisted_switches(made) == [size for size in row for _ in range(2)]
+    assert len(layout.top_cells()) == 1, "the units measured for the pitch were left behind"
+
+
+@pytest.mark.parametrize("widths", [[0.48, 0.96], [0.96, 0.48]])
+def test_each_unit_is_drawn_and_netlisted_at_its_own_switch_width(layout, tmp_path, widths):
+    made = segment_bank(layout, "bank", **{**SMALL, "switch_w": widths}, gates=["ga", "gb"])
+    row = [(width, SMALL["switch_l"]) for width in (widths[0], *widths, widths[-1])]
+    assert drawn_switches(layout, made, tmp_path) == [row, row]
+    assert netlisted_switches(made) == [size for size in row for _ in range(2)]
+
+
+@pytest.mark.parametrize("sizes", [dict(switch_l=[0.45, 0.9, 0.45]), dict(switch_l=[0.9, 0.45, 0.45]),
+                                   dict(switch_w=[0.96, 0.48, 0.48])])
+def test_units_of_unequal_switches_are_wired_to_their_own_gate_p_and_n(layout, tmp_path, sizes):
+    gates = ["ga", "gb", "ga"]
+    made = segment_bank(layout, "bank", **{**SMALL, **sizes}, gates=gates)
+    gds = tmp_path / "bank.gds"
+    layout.write(str(gds))
+    cell = layout_check.Cell(gds, "bank")
+    nets = layout_check.Connectivity(cell)
+    lower, upper = layout_check.rows_of(layout_check.mos_devices(cell))
+    for row, end in ((lower, "p"), (upper, "n")):
+        assert len(row) == len(gates) + 2
+        for device, gate in zip(row[1:-1], gates):
+            assert nets.loose(device, gate) == ["left source/drain", "right source/drain"]
+            assert nets.loose(device, end) == ["gate", "right source/drain"]
+        for dummy in (row[0], row[-1]):
+            assert nets.loose(dummy, "b") == []
+
+
+@pytest.mark.parametrize("lengths", [[0.45, 0.9], [0.9, 0.45]])
+def test_the_longest_unit_sets_one_pitch_for_the_row(layout, lengths):
+    mixed = segment_bank(layout, "mixed", **{**SMALL, "switch_l": lengths}, gates=["ga", "gb"])
+    long = segment_bank(layout, "long", **{**SMALL, "switch_l": 0.9}, gates=["ga", "gb"])
+    short = segment_bank(layout, "short", **SMALL, gates=["ga", "gb"])
+    pitches = {}
+    for name, made in (("mixed", mixed), ("long", long), ("short", short)):
+        origins = switch_origins(layout, made)
+        assert len(origins) == 4
+        (pitches[name],) = {round(right - left, 3) for left, right in zip(origins, origins[1:])}
+    assert pitches["mixed"] == pitches["long"] > pitches["short"]
+
+
+def test_least_pitch_takes_the_wider_side_of_each_pair_in_both_orders():
+    space = spacing()["Metal1.drawing"]
+    narrow = Measured({"Metal1.drawing": Box(0.0, 0.0, 2.0, 1.0), "Activ.drawing": Box(0.0, 0.0, 1.0, 1.0)},
+                      0.0, 2.0, 1.0)
+    wide = Measured({"Metal1.drawing": Box(-0.5, 0.0, 3.0, 1.0)}, 0.0, 3.0, 1.0)
+    measured = {"narrow": narrow, "wide": wide}
+    assert least_pitch(["narrow", "wide"], measured) == pytest.approx(2.5 + space)
+    assert least_pitch(["wide", "narrow"], measured) == pytest.approx(3.0 + space)
+    assert least_pitch(["narrow", "narrow"], measured) == pytest.approx(max(2.0 + space, 1.0 + spacing()["Activ.drawing"]))
+
+
+@pytest.mark.parametrize("parameter", ["switch_w", "switch_l"])
+@pytest.mark.parametrize("count", [0, 1, 3])
+def test_a_switch_list_not_one_for_each_gate_is_refused(layout, parameter, count):
+    refused(layout, parameter, "a list of 2, one for each gate", **{**SMALL, parameter: [SMALL[parameter]] * count},
+            gates=["ga", "gb"])
+
+
+@pytest.mark.parametrize("parameter, sizes, words", [
+    ("switch_l", [0.45, 0.445], "kit minimum is 0.45 um (unit 2)"),
+    ("switch_l", [0.445, 0.45], "kit minimum is 0.45 um (unit 1)"),
+    ("switch_w", [0.48, 0.295], "kit minimum is 0.3 um (unit 2)"),
+    ("switch_l", [0.45, 0.452], "grid (unit 2)"),
+    ("switch_l", [0.45, -0.9], "greater than zero (unit 2)"),
+    ("switch_w", ["0.48", 0.48], "must be a number in um (unit 1)"),
+    ("switch_w", [0.48, None], "must be a number in um (unit 2)"),
+    ("switch_l", [0.45, True], "must be a number in um (unit 2)"),
+])
+def test_a_bad_size_in_a_switch_list_is_refused(layout, parameter, sizes, words):
+    refused(layout, parameter, words, **{**SMALL, parameter: sizes}, gates=["ga", "gb"])
 
 
 # rails

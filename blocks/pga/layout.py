@@ -128,14 +128,27 @@ class Block:
         self.placed.update({"M1P", "M1N"})
         self.rows.append((made, dict(da="dp", db="dn", ga="inp", gb="inn", sa="sp", sb="sn", b="vss")))
 
+    def switch(self, unit):
+        """The one (w, l) of both switches of a bank unit; each unit may have its own."""
+        number = unit[2:]
+        lower, upper = self.size(f"MSA{number}"), self.size(f"MSB{number}")
+        if lower != upper:
+            raise LayoutError(f"MSA{number} and MSB{number} of {unit} differ in the sizing")
+        w, l, ng = lower
+        if ng != 1:
+            raise LayoutError(f"MSA{number} and MSB{number} of {unit} have ng={ng}, a bank switch has one finger")
+        return w, l
+
     def bank(self):
         units = [self.size(unit) for unit, _ in UNITS]
-        switches = [self.size(f"MS{side}{unit[2:]}") for unit, _ in UNITS for side in "AB"]
-        if len(set(units)) != 1 or len(set(switches)) != 1:
-            raise LayoutError("the bank's units or switches differ in the sizing")
-        (res_w, res_l, _), (switch_w, switch_l, _) = units[0], switches[0]
-        made = primitives.segment_bank(self.layout, "pga_bank", res_w, res_l, switch_w, switch_l,
-                                       [gate for _, gate in UNITS])
+        if len(set(units)) != 1:
+            raise LayoutError("the bank's units differ in the sizing")
+        res_w, res_l, ng = units[0]
+        if ng != 1:
+            raise LayoutError(f"the bank's units have ng={ng}, a unit has one resistor body")
+        switches = [self.switch(unit) for unit, _ in UNITS]
+        made = primitives.segment_bank(self.layout, "pga_bank", res_w, res_l, [w for w, _ in switches],
+                                       [l for _, l in switches], [gate for _, gate in UNITS])
         self.placed.update(unit for unit, _ in UNITS)
         self.placed.update(f"MS{side}{unit[2:]}" for unit, _ in UNITS for side in "AB")
         ports = {port: port for port in made.ports}

@@ -1,16 +1,17 @@
+import dataclasses
 import re
 
 import klayout.db as db
 
 from .. import limits, tech
 from ..errors import ParameterError
-from ..geometry import Box, snap
+from ..geometry import Box, bounding_box, snap
 from ..netlist import Subcircuit
 from ..primitive import Primitive, generator
 from ..route import Drawer
 from .common_centroid_pair import _bulk_to_ring, _drop
 from .guard_ring import IMPLANT_MARGIN, around, minimum_width
-from .switch_resistor import check as check_segment, draw_segment, segment_devices
+from .switch_resistor import draw_segment, segment_devices
 
 RESERVED = ("p", "n", "b")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
@@ -57,12 +58,31 @@ def nets_of(gates):
     return list(seen.values())
 
 
+def per_unit(parameter, value, count, minimum):
+    """One switch size for each of count units, from a single size or a list of count sizes."""
+    if not isinstance(value, (list, tuple)):
+        limits.size(parameter, value, minimum)
+        return [value] * count
+    if len(value) != count:
+        raise ParameterError(parameter, value, f"must be one size or a list of {count}, one for each gate")
+    for index, entry in enumerate(value, start=1):
+        try:
+            limits.size(parameter, entry, minimum)
+        except ParameterError as error:
+            raise ParameterError(parameter, entry, f"{error.limit} (unit {index})") from None
+    return list(value)
+
+
 def check(res_w, res_l, switch_w, switch_l, gates, ring_width):
-    check_segment(res_w, res_l, switch_w, switch_l)
+    """The gate nets and the (switch_w, switch_l) of every unit."""
+    limits.size("res_w", res_w, limits.device_minimum("rhigh", "Wmin"))
+    limits.size("res_l", res_l, limits.device_minimum("rhigh", "Lmin"))
     nets = nets_of(gates)
+    widths = per_unit("switch_w", switch_w, len(gates), limits.device_minimum("nmosHV", "Wmin"))
+    lengths = per_unit("switch_l", switch_l, len(gates), limits.device_minimum("nmosHV", "Lmin"))
     if ring_width is not None:
         limits.size("ring_width", ring_width, minimum_width())
-    return nets
+    return nets, list(zip(widths, lengths))
 
 
 def extents(layout, cell):
@@ -75,6 +95,42 @@ def extents(layout, cell):
         if not region.is_empty():
             found[name] = Box.of(region.bbox().to_dtype(layout.dbu))
     return found
+
+
+@dataclasses.dataclass
+class Measured:
+    """A unit drawn at the origin: its extent on every spaced layer, gate drop pad included, the drop's x,
+    the right edge of its Metal1 and the top of its lower switch's Activ."""
+
+    extents: dict
+    drop: float
+    metal_right: float
+    active_top: float
+
+
+def measure(layout, res_w, res_l, switch_w, switch_l):
+    scratch = layout.create_cell("segment_bank_unit")
+    unit = draw_segment(Drawer(layout, scratch), res_w, res_l, switch_w, switch_l)
+    found = extents(layout, scratch)
+    active_top = bounding_box(unit.lower.boxes("Activ.drawing")).top
+    layout.delete_cell(scratch.cell_index())
+
+    pad_half = tech.rule("V1_a") / 2 + tech.rule("V1_c1")
+    drop = snap(unit.lower_outer.center[0] - pad_half - tech.rule("M1_e") - STUB_WIDTH / 2)
+    metal = found["Metal1.drawing"]
+    found["Metal1.drawing"] = metal.joined(Box(drop - pad_half, metal.bottom, drop + pad_half, metal.top))
+    return Measured(found, drop, metal.right, active_top)
+
+
+def least_pitch(row, measured):
+    """The least pitch at which every unit of the row clears its right neighbour on every layer."""
+    needed = 0.0
+    for left, right in zip(row, row[1:]):
+        left_extents, right_extents = measured[left].extents, measured[right].extents
+        for layer, space in spacing().items():
+            if layer in left_extents and layer in right_extents:
+                needed = max(needed, left_extents[layer].right - right_extents[layer].left + space)
+    return snap(needed + tech.grid() / 2)
 
 
 def pack(spans):
@@ -93,42 +149,42 @@ def pack(spans):
 
 @generator
 def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_width=None):
-    """A row of switch-resistor units between the rails p and n, one gate net per unit, in a p+ ring on b."""
-    nets = check(res_w, res_l, switch_w, switch_l, gates, ring_width)
+    """A row of switch-resistor units between the rails p and n, one gate net per unit, in a p+ ring on b.
+
+    switch_w and switch_l are one size for every unit or a list with one size for each gate; each
+    dummy copies its neighbour.
+    """
+    nets, switches = check(res_w, res_l, switch_w, switch_l, gates, ring_width)
     width = minimum_width() if ring_width is None else ring_width
     ports = ["p", "n", *nets, "b"]
     cell = layout.create_cell(name)
     drawer = Drawer(layout, cell)
 
-    # first unit, and the gate drop each unit carries left of its p column
-    first = draw_segment(drawer, res_w, res_l, switch_w, switch_l)
-    column = first.lower_outer
-    pad_half = tech.rule("V1_a") / 2 + tech.rule("V1_c1")
-    drop_x = snap(column.center[0] - pad_half - tech.rule("M1_e") - STUB_WIDTH / 2)
-
-    # pitch from the first unit's extent on every layer, its gate drop and via pad included
-    found = extents(layout, cell)
-    metal = found["Metal1.drawing"]
-    found["Metal1.drawing"] = metal.joined(Box(drop_x - pad_half, metal.bottom, drop_x + pad_half, metal.top))
-    pitch = snap(max(box.width + spacing()[layer] for layer, box in found.items()) + tech.grid() / 2)
-
-    # row: dummy, units, dummy
+    # one pitch for the row, from every pair of neighbours, gate drops and via pads included
     count = len(gates)
-    row = [first] + [draw_segment(drawer, res_w, res_l, switch_w, switch_l, index * pitch)
-                     for index in range(1, count + 2)]
+    sizes = [switches[0], *switches, switches[-1]]
+    measured = {size: measure(layout, res_w, res_l, *size) for size in dict.fromkeys(sizes)}
+    pitch = least_pitch(sizes, measured)
+    drops = [measured[size].drop + index * pitch for index, size in enumerate(sizes)]
+
+    # row: dummy, units, dummy; a narrower switch is raised to the others' Activ top, so that
+    # resistors and upper switches of unequal units still line up in rows
+    top = max(unit.active_top for unit in measured.values())
+    row = [draw_segment(drawer, res_w, res_l, *size, index * pitch, snap(top - measured[size].active_top))
+           for index, size in enumerate(sizes)]
     units = row[1:-1]
 
     # rails p and n beside the row, gate tracks under p
     row_bottom = min(unit.lower.bbox.bottom for unit in row)
     row_top = max(unit.upper.bbox.top for unit in row)
-    span_left = drop_x + pitch - GATE_LENGTH / 2
-    span_right = metal.right + count * pitch
+    span_left = drops[1] - GATE_LENGTH / 2
+    span_right = measured[sizes[-2]].metal_right + count * pitch
     rail_p = Box(span_left, row_bottom - RAIL_SPACE - END_WIDTH, span_right, row_bottom - RAIL_SPACE)
     rail_n = Box(span_left, row_top + RAIL_SPACE, span_right, row_top + RAIL_SPACE + END_WIDTH)
 
     spans = {}
     for index, gate in enumerate(gates, start=1):
-        x = drop_x + index * pitch
+        x = drops[index]
         left, right = spans.get(gate, (x - GATE_LENGTH / 2, x + GATE_LENGTH / 2))
         spans[gate] = (min(left, x - GATE_LENGTH / 2), max(right, x + GATE_LENGTH / 2))
     rails = {}
@@ -142,7 +198,7 @@ def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_wid
         lower, upper = unit.lower_outer, unit.upper_outer
         _drop(drawer, lower.center[0], lower.bottom, rail_p, lower.width)
         _drop(drawer, upper.center[0], upper.top, rail_n, upper.width)
-        x = drop_x + index * pitch
+        x = drops[index]
         jog = drawer.rect("Metal1.drawing", Box(x - STUB_WIDTH / 2, unit.lower_pad.top, unit.wire.right,
                                                 unit.lower_pad.top + STUB_WIDTH))
         _drop(drawer, x, jog.top, rails[gate], STUB_WIDTH)
@@ -182,8 +238,8 @@ def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_wid
     cell.transform(db.DTrans(db.DVector(-corner.left, -corner.bottom)))
 
     subcircuit = Subcircuit(name, ports)
-    segment_devices(subcircuit, "b", "b", "b", "b", res_w, res_l, switch_w, switch_l, "b", "b")
-    for index, gate in enumerate(gates, start=1):
-        segment_devices(subcircuit, "p", "n", gate, "b", res_w, res_l, switch_w, switch_l, f"lo{index}", f"hi{index}")
-    segment_devices(subcircuit, "b", "b", "b", "b", res_w, res_l, switch_w, switch_l, "b", "b")
+    segment_devices(subcircuit, "b", "b", "b", "b", res_w, res_l, *sizes[0], "b", "b")
+    for index, (gate, size) in enumerate(zip(gates, switches), start=1):
+        segment_devices(subcircuit, "p", "n", gate, "b", res_w, res_l, *size, f"lo{index}", f"hi{index}")
+    segment_devices(subcircuit, "b", "b", "b", "b", res_w, res_l, *sizes[-1], "b", "b")
     return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())

@@ -68,12 +68,12 @@ class Segment:
     wire: Box
 
 
-def draw_segment(drawer, res_w, res_l, switch_w, switch_l, x=0.0):
-    """The two switches, the resistor and their joins of one segment, with the lower switch's origin at (x, 0)."""
+def draw_segment(drawer, res_w, res_l, switch_w, switch_l, x=0.0, y=0.0):
+    """The two switches, the resistor and their joins of one segment, with the lower switch's origin at (x, y)."""
     layout, cell = drawer.layout, drawer.cell
 
     # switch at the p end
-    lower = devices.nmos_hv(layout, cell, switch_w, switch_l, x, 0)
+    lower = devices.nmos_hv(layout, cell, switch_w, switch_l, x, y)
     lower_pad = _gate_contact(drawer, lower, upward=True)
     lower_outer, lower_inner = _columns(lower)
     lower_top = lower.bbox.top
