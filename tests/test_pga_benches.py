@@ -119,13 +119,6 @@ def test_input_common_mode_is_the_sizing_one(bench):
     assert float(stated.group(1)) == pytest.approx(sizing()["vcm_in"], abs=1e-3)
 
 
-def test_thd_offset_is_the_sizing_three_sigma_rounded_up():
-    stated = re.search(r"^\.param voffset_mv = (\S+)$", (BENCHES / "thd.sp").read_text(), re.M)
-    assert stated, "thd.sp states no voffset_mv"
-    three_sigma = sizing()["offset_3sigma_mv"]
-    assert three_sigma <= float(stated.group(1)) <= three_sigma + 1
-
-
 # starting guess of the operating points
 def guesses(bench):
     return {name: float(value) for name, value in GUESS.findall((BENCHES / f"{bench}.sp").read_text())}

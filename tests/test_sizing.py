@@ -54,6 +54,58 @@ def test_json_holds_what_the_benches_need(result):
         assert len(entry["step_db"]) == 3
 
 
+# input offset of the thd bench
+def test_thd_bench_includes_the_sizing_offset():
+    deck = (ROOT / "benches" / "pga" / "thd.sp").read_text()
+    assert re.findall(r"^\.include \$ROOT/benches/pga/thd_offset\.inc$", deck, re.M)
+    assert not re.search(r"^\.param voffset_mv", deck, re.M)
+    assert sizing.check_offset_include() == pytest.approx(json.loads((BLOCK / "sizing.json").read_text())["offset_3sigma_mv"])
+    assert "sizing.py" in sizing.OFFSET_INCLUDE.read_text().splitlines()[0]
+
+
+def offset_files(folder, stated, wanted):
+    include, result = folder / "thd_offset.inc", folder / "sizing.json"
+    include.write_text(sizing.offset_include(stated))
+    result.write_text(json.dumps({"offset_3sigma_mv": wanted}))
+    return include, result
+
+
+@pytest.mark.parametrize("stated, wanted", [(7.889, 7.888), (7.888, 7.889), (3.944, 7.888)])
+def test_offset_include_off_the_sizing_fails(tmp_path, stated, wanted):
+    with pytest.raises(sizing.SizingError, match="states"):
+        sizing.check_offset_include(*offset_files(tmp_path, stated, wanted))
+
+
+def test_offset_include_equal_to_the_sizing_passes(tmp_path):
+    assert sizing.check_offset_include(*offset_files(tmp_path, 7.888, 7.888)) == 7.888
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "0 times"),
+    (".param voffset_mv = 7.888\n.param voffset_mv = 7.888\n", "2 times"),
+    (".param voffset_mv = seven\n", "not a number"),
+    (".param voffset_mv = -7.888\n", "not positive"),
+])
+def test_garbled_offset_include_fails(tmp_path, text, message):
+    include, result = offset_files(tmp_path, 7.888, 7.888)
+    include.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check_offset_include(include, result)
+
+
+def test_missing_offset_include_or_sizing_fails(tmp_path):
+    include, result = offset_files(tmp_path, 7.888, 7.888)
+    result.write_text("{")
+    with pytest.raises(sizing.SizingError, match="garbled"):
+        sizing.check_offset_include(include, result)
+    result.unlink()
+    with pytest.raises(sizing.SizingError, match="not found"):
+        sizing.check_offset_include(include, result)
+    result.write_text(json.dumps({"offset_3sigma_mv": 7.888}))
+    with pytest.raises(sizing.SizingError, match="offset include not found"):
+        sizing.check_offset_include(tmp_path / "none.inc", result)
+
+
 # attribute reading and writing
 def test_sizes_are_read_from_a_schematic():
     sizes = sizing.schematic_sizes((CASES / "sizing_two_devices.sch").read_text())

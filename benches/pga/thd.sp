@@ -1,12 +1,13 @@
 pga thd: harmonic distortion at 10 MHz for 0.2 Vpp differential output, with and without an input offset
 
 * Each code is run twice, once centred and once with voffset_mv across the
-* inputs, the three-sigma offset of the input pair. Before each transient an
-* ac point at fsig gives the gain, and the input amplitude is set from it.
+* inputs, the three-sigma offset of the input pair, which blocks/pga/sizing.py
+* writes into thd_offset.inc. Before each transient an ac point at fsig gives
+* the gain, and the input amplitude is set from it.
 * Sampling is coherent: periods_fft whole periods of points samples each,
 * after periods_settle periods, written out for the post script's FFT.
 .param vcm = 1.7
-.param voffset_mv = 7.9
+.include $ROOT/benches/pga/thd_offset.inc
 .param iref = 10u
 .param cload = 150f
 .csparam fsig = 10meg

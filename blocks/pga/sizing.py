@@ -17,6 +17,7 @@ from ganlay.errors import KitError, ParameterError  # noqa: E402
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
 SCHEMATIC = HERE / "pga.sch"
 RESULT = HERE / "sizing.json"
+OFFSET_INCLUDE = ROOT / "benches" / "pga" / "thd_offset.inc"
 
 GENERATED = "written by blocks/pga/sizing.py; change the script and run it again instead of editing"
 MARKER = "sizes written by blocks/pga/sizing.py"
@@ -86,6 +87,43 @@ def corners(path=LIMITS):
         if missing:
             raise SizingError(f"corner {corner.get('name', '?')} in {path} lacks {', '.join(sorted(missing))}")
     return found
+
+
+# input offset of the thd bench
+def offset_include(offset_mv):
+    return f"* {GENERATED}\n* three-sigma input offset of the M1 pair\n.param voffset_mv = {offset_mv:.3f}\n"
+
+
+def read_offset_include(path=OFFSET_INCLUDE):
+    """The voffset_mv that the thd bench includes, in mV."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"offset include not found: {path}")
+    found = re.findall(r"^\.param voffset_mv = (\S+)$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise SizingError(f"{path} states voffset_mv {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SizingError(f"{path}: voffset_mv is not a number: {found[0]!r}") from None
+    if not value > 0:
+        raise SizingError(f"{path}: voffset_mv is not positive: {value}")
+    return value
+
+
+def check_offset_include(path=OFFSET_INCLUDE, result=RESULT):
+    """Stops unless the include states the sizing's three-sigma offset to the micro-volt."""
+    result = Path(result)
+    if not result.is_file():
+        raise SizingError(f"sizing result not found: {result}")
+    try:
+        wanted = float(json.loads(result.read_text())["offset_3sigma_mv"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise SizingError(f"{result} is garbled: {type(error).__name__}: {error}") from None
+    stated = read_offset_include(path)
+    if round(stated, 3) != round(wanted, 3):
+        raise SizingError(f"{path} states {stated:.3f} mV, the sizing {wanted:.3f} mV")
+    return stated
 
 
 # instance table
@@ -477,6 +515,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
     parser.add_argument("--result", type=Path, default=RESULT)
+    parser.add_argument("--offset-include", type=Path, default=OFFSET_INCLUDE)
     arguments = parser.parse_args(argv)
 
     corner_list = corners()
@@ -496,6 +535,7 @@ def main(argv=None):
         "corners": report, "worst": summary,
     }
     arguments.result.write_text(json.dumps(result, indent=1, sort_keys=False) + "\n")
+    arguments.offset_include.write_text(offset_include(round(offset, 3)))
     schematic = Path(arguments.schematic)
     if not schematic.is_file():
         raise SizingError(f"schematic not found: {schematic}")
