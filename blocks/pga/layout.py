@@ -32,10 +32,10 @@ CASCODES = [("MLP", "outn", "vk", "op"), ("MKP", "sp", "vk", "ep"), ("MCP", "xp"
             ("MCN", "xn", "vc", "dn"), ("MKN", "sn", "vk", "en"), ("MLN", "outp", "vk", "on")]
 MIRRORS = [("MFP", "vdd", "xp", "gp"), ("M3P", "op", "gp", "vss"), ("M2P", "ep", "gp", "vss"),
            ("M2N", "en", "gn", "vss"), ("M3N", "on", "gn", "vss"), ("MFN", "vdd", "xn", "gn")]
-BIAS = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), ("MD2", "vk", "vk", "vss"),
-        ("MIFN", "gn", "ibias", "vss", 2)]
-BIAS_LOWER = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), ("MB1", "pb", "ibias", "vss"),
-              ("MIFN", "gn", "ibias", "vss", 2)]
+BIAS = [("MIFP", "gp", "ibias", "vss", 3), ("MB0", "ibias", "ibias", "vss", 1), ("MD2", "vk", "vk", "vss"),
+        ("MIFN", "gn", "ibias", "vss", 3)]
+BIAS_LOWER = [("MIFP", "gp", "ibias", "vss", 3), ("MB0", "ibias", "ibias", "vss", 1), ("MB1", "pb", "ibias", "vss"),
+              ("MIFN", "gn", "ibias", "vss", 3)]
 COMPENSATION = [("MPDXP", "xp", "pd", "vss"), ("MCCP", "vss", "xp", "vss"), ("MCK1P", "k1", "xp", "k1"),
                 ("MCK2P", "k2", "xp", "k2"), ("MCK2N", "k2", "xn", "k2"), ("MCK1N", "k1", "xn", "k1"),
                 ("MCCN", "vss", "xn", "vss"), ("MPDXN", "xn", "pd", "vss")]
@@ -44,15 +44,14 @@ LOGIC_P = [("MNP0A", "m0", "g0", "vdd"), ("MNP0B", "z0", "pd", "m0"), ("MBP0", "
            ("MNP1A", "m1", "g1", "vdd"), ("MNP1B", "z1", "pd", "m1"), ("MBP1", "k1", "z1", "vdd"),
            ("MPDIP", "pdb", "pd", "vdd"), ("MPDPB", "pb", "pdb", "vdd"),
            ("MNP2A", "m2", "g2", "vdd"), ("MNP2B", "z2", "pd", "m2"), ("MBP2", "k2", "z2", "vdd")]
-LOGIC_N = [("MPDOP", "op", "pd", "vss"), ("MPDEP", "ep", "pd", "vss"), ("MPDSP", "sp", "pd", "vss"),
-           ("MPDGP", "gp", "pd", "vss"),
-           ("MNN0A", "z0", "g0", "vss"), ("MNN0B", "z0", "pd", "vss"), ("MBN0", "k0", "z0", "vss"),
+PULL_DOWNS = [("MPDOP", "op", "pd", "vss"), ("MPDEP", "ep", "pd", "vss"), ("MPDGP", "gp", "pd", "vss"),
+              ("MPDSP", "sp", "pd", "vss"), ("MPDSN", "sn", "pd", "vss"), ("MPDGN", "gn", "pd", "vss"),
+              ("MPDEN", "en", "pd", "vss"), ("MPDON", "on", "pd", "vss")]
+LOGIC_N = [("MNN0A", "z0", "g0", "vss"), ("MNN0B", "z0", "pd", "vss"), ("MBN0", "k0", "z0", "vss"),
            ("MNN1A", "z1", "g1", "vss"), ("MNN1B", "z1", "pd", "vss"), ("MBN1", "k1", "z1", "vss"),
            ("MPDIN", "pdb", "pd", "vss"), ("MPDB", "ibias", "pd", "vss"),
            ("MPDC", "vc", "pd", "vss"), ("MPDK", "vk", "pd", "vss"),
-           ("MNN2A", "z2", "g2", "vss"), ("MNN2B", "z2", "pd", "vss"), ("MBN2", "k2", "z2", "vss"),
-           ("MPDGN", "gn", "pd", "vss"), ("MPDSN", "sn", "pd", "vss"),
-           ("MPDEN", "en", "pd", "vss"), ("MPDON", "on", "pd", "vss")]
+           ("MNN2A", "z2", "g2", "vss"), ("MNN2B", "z2", "pd", "vss"), ("MBN2", "k2", "z2", "vss")]
 
 # the bank's units left to right, by the gate that turns each on; RU0 is R0, on from vdd
 UNITS = [("RU4", "k2"), ("RU2", "k1"), ("RU5", "k2"), ("RU1", "k0"), ("RU0", "vdd"),
@@ -169,14 +168,15 @@ class Block:
         self.mos("pga_current_sources", "p", CURRENT_SOURCES, "vdd", ring="n")
         self.mos("pga_current_sources_lower", "p", CURRENT_SOURCES_LOWER, "vdd", ring="n")
         self.mos("pga_compensation", "n", COMPENSATION, "vss")
-        self.mos("pga_cascodes", "n", CASCODES, "vss")
-        self.pair()
-        self.bank()
         self.mos("pga_mirrors", "n", MIRRORS, "vss")
         self.mos("pga_bias", "n", BIAS, "vss")
         self.mos("pga_bias_lower", "n", BIAS_LOWER, "vss")
-        self.mos("pga_stack", "n", STACK, "vss")
+        self.mos("pga_pull_downs", "n", PULL_DOWNS, "vss")
         self.loads()
+        self.mos("pga_cascodes", "n", CASCODES, "vss")
+        self.pair()
+        self.bank()
+        self.mos("pga_stack", "n", STACK, "vss")
         self.mos("pga_logic_p", "p", LOGIC_P, "vdd")
         self.mos("pga_logic_n", "n", LOGIC_N, "vss")
         for instance, count in self.islands.items():

@@ -130,8 +130,8 @@ C {lab_pin.sym} 540 370 0 1 {name=l35 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 540 340 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 340 0 0 {name=MKP
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -154,8 +154,8 @@ C {lab_pin.sym} 1060 370 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 340 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 340 0 0 {name=MFP
 l=0.5u
-w=12u
-ng=2
+w=24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1320 370 0 1 {name=l47 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1320 340 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 340 0 0 {name=MIFP
 l=4u
-w=4u
-ng=4
+w=6u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -190,8 +190,8 @@ C {lab_pin.sym} 1840 370 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 340 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MLP
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -213,8 +213,8 @@ C {lab_pin.sym} 260 490 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 550 0 1 {name=l62 sig_type=std_logic lab=outn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=MCCP
 l=1u
-w=13.5u
-ng=3
+w=4.5u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -262,8 +262,8 @@ C {lab_pin.sym} 540 890 0 1 {name=l77 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 540 860 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 860 0 0 {name=MKN
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -286,8 +286,8 @@ C {lab_pin.sym} 1060 890 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 860 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 860 0 0 {name=MFN
 l=0.5u
-w=12u
-ng=2
+w=24u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -298,8 +298,8 @@ C {lab_pin.sym} 1320 890 0 1 {name=l89 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1320 860 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 860 0 0 {name=MIFN
 l=4u
-w=4u
-ng=4
+w=6u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -322,8 +322,8 @@ C {lab_pin.sym} 1840 890 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 860 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MLN
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -345,8 +345,8 @@ C {lab_pin.sym} 260 1010 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1070 0 1 {name=l104 sig_type=std_logic lab=outp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1040 0 0 {name=MCCN
 l=1u
-w=13.5u
-ng=3
+w=4.5u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -1049,8 +1049,8 @@ C {lab_pin.sym} 1840 2960 0 1 {name=l324 sig_type=std_logic lab=vss}
 T {compensation switched by the code: each capacitor is on while its k is low} 0 3060 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3160 0 0 {name=MCK1P
 l=1u
-w=9u
-ng=2
+w=13.5u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -1061,8 +1061,8 @@ C {lab_pin.sym} 20 3190 0 1 {name=l327 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 20 3160 0 1 {name=l328 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 3160 0 0 {name=MCK2P
 l=1u
-w=9u
-ng=2
+w=13.5u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -1073,8 +1073,8 @@ C {lab_pin.sym} 280 3190 0 1 {name=l331 sig_type=std_logic lab=k2}
 C {lab_pin.sym} 280 3160 0 1 {name=l332 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 3160 0 0 {name=MCK2N
 l=1u
-w=9u
-ng=2
+w=13.5u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -1085,8 +1085,8 @@ C {lab_pin.sym} 540 3190 0 1 {name=l335 sig_type=std_logic lab=k2}
 C {lab_pin.sym} 540 3160 0 1 {name=l336 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 3160 0 0 {name=MCK1N
 l=1u
-w=9u
-ng=2
+w=13.5u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

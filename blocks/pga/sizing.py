@@ -41,7 +41,7 @@ GAMMA = 2 / 3
 NMOS_UNIT = (1.0, 4.0)
 PMOS_UNIT = (2.0, 2.0)
 I1_UNITS = 14
-FOLLOWER_UNITS = 4
+FOLLOWER_UNITS = 6
 
 # the bank unit: rhigh W and switch L are chosen, rhigh L and switch W are sized below
 UNIT_WIDTH = 2.0
@@ -52,11 +52,11 @@ LOAD_WIDTH = 2.0
 M1 = (32.0, 0.5, 4)
 CASCODE = (20.0, 0.5, 2)
 MIRROR = (6.0, 0.5, 1)
-MIRROR_CASCODE = (40.0, 0.5, 4)
-FOLLOWER = (12.0, 0.5, 2)
-COMPENSATION = (13.5, 1.0, 3)
+MIRROR_CASCODE = (20.0, 0.5, 2)
+FOLLOWER = (24.0, 0.5, 4)
+COMPENSATION = (4.5, 1.0, 1)
 # on at the lower codes only, where the loop crosses over highest, so every code keeps its phase margin
-SWITCHED_COMPENSATION = (9.0, 1.0, 2)
+SWITCHED_COMPENSATION = (13.5, 1.0, 3)
 PULL_DOWN_X = (4.5, 1.0, 1)
 STACK_TOP = (1.5, 0.5, 1)
 STACK_BOTTOM = (1.0, 4.0, 1)
