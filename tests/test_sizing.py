@@ -236,6 +236,32 @@ def test_sizes_snap_to_the_grid():
     assert sizing.snap(6.3776) == 6.38
 
 
+# output pole with the extracted wiring
+def test_wiring_capacitance_of_a_net():
+    text = (CASES / "sizing_wiring.spice").read_text()
+    assert sizing.wiring_capacitance(text, "outp") == pytest.approx(4.0)
+    assert sizing.wiring_capacitance(text, "outn") == pytest.approx(3.5)
+
+
+def test_wiring_of_a_net_without_capacitors_fails():
+    with pytest.raises(sizing.SizingError, match="no capacitor"):
+        sizing.wiring_capacitance((CASES / "sizing_wiring.spice").read_text(), "vk")
+
+
+@pytest.mark.parametrize("line", ["Cw9 outp vss 1.2x", "Cw9 outp vss", "Cw9 outp vss fF"])
+def test_garbled_wiring_capacitor_fails(line):
+    text = (CASES / "sizing_wiring.spice").read_text().replace(".ends\n", line + "\n.ends\n", 2)
+    with pytest.raises(sizing.SizingError, match="capacitor"):
+        sizing.wiring_capacitance(text, "outp")
+
+
+def test_output_pole_by_hand():
+    # 5 kohm into the 150 fF load is 212.2 MHz, and 50 fF more, of wiring or devices, takes it to three quarters
+    assert sizing.output_pole_mhz(5000, 0, 0) == pytest.approx(212.2066, rel=1e-5)
+    assert sizing.output_pole_mhz(5000, 50, 0) == pytest.approx(212.2066 * 0.75, rel=1e-5)
+    assert sizing.output_pole_mhz(5000, 20, 30) == pytest.approx(212.2066 * 0.75, rel=1e-5)
+
+
 # hand figures against simulation of the xschem netlist
 def netlist(folder):
     if shutil.which("xschem") is None:
@@ -319,3 +345,33 @@ def test_hand_noise(corner, result, simulated):
 def test_hand_supply_current(corner, result, simulated):
     ratio = simulated[corner]["idd_ua"] / result["corners"][corner]["idd_ua"]
     assert abs(ratio - 1) <= CURRENT_TOLERANCE
+
+
+# hand output pole against the extracted layout
+@pytest.fixture(scope="module")
+def extracted():
+    """The netlist that signoff extracts from the built layout, written by signoff itself."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    if not (ROOT / "build" / "gds" / "pga.gds").is_file():
+        pytest.fail("build/gds/pga.gds is not built (make layout)")
+    done = subprocess.run(["signoff", "extract", "signoff/pga.toml", "pga"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=600)
+    path = ROOT / "build" / "extracted" / "pga.spice"
+    assert done.returncode == 0 and path.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+    return path
+
+
+def test_hand_output_pole_with_the_extracted_wiring_against_the_extracted_bandwidth(result, extracted):
+    text = extracted.read_text()
+    typical = result["corners"]["tt"]
+    wiring = [sizing.wiring_capacitance(text, net) for net in ("outp", "outn")]
+    pole = sizing.output_pole_mhz(typical["load_ohm"], max(wiring), typical["output_ff"])
+    corner = next(corner for corner in sizing.corners() if corner["name"] == "tt")
+    values = measure(corner, extracted, "000", [
+        "ac dec 20 1e4 2e9", "let gdb = db(v(outp)-v(outn))", "meas ac glow find gdb at=1e5", "let edge = glow - 3",
+        "meas ac bw when gdb=edge fall=1", "print glow bw"], {"glow": "", "bw": ""})
+    ratio = values["bw"] / 1e6 / pole
+    print(f"wiring {wiring[0]:.1f} and {wiring[1]:.1f} fF, hand pole {pole:.1f} MHz, extracted code 000 "
+          f"{values['bw'] / 1e6:.1f} MHz, ratio {ratio:.3f}")
+    assert 1 / RATIO_TOLERANCE <= ratio <= RATIO_TOLERANCE

@@ -126,6 +126,41 @@ def check_offset_include(path=OFFSET_INCLUDE, result=RESULT):
     return stated
 
 
+# output pole with the extracted wiring
+CAPACITANCE = re.compile(r"^(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(f|p|a)?$", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, None: 1.0}
+
+
+def wiring_capacitance(text, net, cell="pga"):
+    """Sum in fF of the capacitors of cell on net, to every other net, in an extracted netlist."""
+    inside, total, found = False, 0.0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "c" and net in words[1:3]:
+            if len(words) < 4:
+                raise SizingError(f"capacitor line without a value: {line!r}")
+            match = CAPACITANCE.match(words[3])
+            if not match:
+                raise SizingError(f"capacitor value not read: {line!r}")
+            total += float(match[1]) * SCALE[match[2] and match[2].lower()]
+            found += 1
+    if not found:
+        raise SizingError(f"no capacitor of {cell} on net {net}")
+    return total * 1e15
+
+
+def output_pole_mhz(load_ohm, wiring_ff, output_ff):
+    """The output pole of RL into the load, the hand's device capacitance at the output and the wiring."""
+    return 1 / (2 * math.pi * load_ohm * (CLOAD + (output_ff + wiring_ff) * 1e-15)) / 1e6
+
+
 # instance table
 def instances(unit_length, switch_width, load_length):
     """Every sized instance of pga.sch as name: (w, l, ng), in um."""
