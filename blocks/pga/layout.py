@@ -34,8 +34,8 @@ MIRRORS = [("MFP", "vdd", "xp", "gp"), ("M3P", "op", "gp", "vss"), ("M2P", "ep",
            ("M2N", "en", "gn", "vss"), ("M3N", "on", "gn", "vss"), ("MFN", "vdd", "xn", "gn")]
 BIAS = [("MIFP", "gp", "ibias", "vss", 3), ("MB0", "ibias", "ibias", "vss", 1), ("MD2", "vk", "vk", "vss"),
         ("MIFN", "gn", "ibias", "vss", 3)]
-BIAS_LOWER = [("MIFP", "gp", "ibias", "vss", 3), ("MB0", "ibias", "ibias", "vss", 1), ("MB1", "pb", "ibias", "vss"),
-              ("MIFN", "gn", "ibias", "vss", 3)]
+BIAS_LOWER = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), ("MB1", "pb", "ibias", "vss"),
+              ("MIFN", "gn", "ibias", "vss", 2)]
 COMPENSATION = [("MPDXP", "xp", "pd", "vss"), ("MCCP", "vss", "xp", "vss"), ("MCK1P", "k1", "xp", "k1"),
                 ("MCK2P", "k2", "xp", "k2"), ("MCK2N", "k2", "xn", "k2"), ("MCK1N", "k1", "xn", "k1"),
                 ("MCCN", "vss", "xn", "vss"), ("MPDXN", "xn", "pd", "vss")]

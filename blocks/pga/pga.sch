@@ -166,8 +166,8 @@ C {lab_pin.sym} 1320 370 0 1 {name=l47 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1320 340 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 340 0 0 {name=MIFP
 l=4u
-w=6u
-ng=6
+w=5u
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -298,8 +298,8 @@ C {lab_pin.sym} 1320 890 0 1 {name=l89 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1320 860 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 860 0 0 {name=MIFN
 l=4u
-w=6u
-ng=6
+w=5u
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -41,7 +41,7 @@ GAMMA = 2 / 3
 NMOS_UNIT = (1.0, 4.0)
 PMOS_UNIT = (2.0, 2.0)
 I1_UNITS = 14
-FOLLOWER_UNITS = 6
+FOLLOWER_UNITS = 5
 
 # the bank unit: rhigh W and switch L are chosen, rhigh L and switch W are sized below
 UNIT_WIDTH = 2.0
