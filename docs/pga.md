@@ -4,13 +4,21 @@ The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bi
 
 ## Design
 
-In each half the input follower M1 carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL. The MOS capacitor MCC on X sets the loop's phase margin. The differential gain is alpha RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S.
+In each half the input follower M1 carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL. The MOS capacitors on X set the loop's phase margin (section Loop stability). The differential gain is alpha RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S.
 
 The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 9.19 kohm, the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
 
 The input common mode is 1.7 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners, where the code-000 THD at fast_hot_low was -59.7 dB with a common mode of 2.0 V and -65.0 dB with 1.8 V in exploration runs of the design (scratch decks, not committed). The output common mode is `vdd` - I1 RL. The drop across RL is only about 0.39 V, so the PMOS currents IQ into the outputs of the reference design would sit in triode and are left out.
 
-Three devices go beyond the plan, each added to meet a row in the same exploration runs. Without MC the source impedance was 52 to 56 ohm, which compresses the top step. Without MK the 000 to 001 step read 5.78 dB. MF gives the headroom for MC.
+Three devices go beyond the plan, each added to meet a row in the same exploration runs. Without MC the source impedance was 52 to 56 ohm, which compresses the top step. Without MK the 000 to 001 step read 5.78 dB. MF gives the headroom for MC. The code-switched compensation capacitors MCK1 and MCK2 were added later to hold the loop's phase margin at every code (section Loop stability).
+
+## Loop stability
+
+X is the only high-impedance node of the local loop of each half (X, MF, gp, M2, MK, S, M1, MC, back to X), so the loop is a single integrator set by the capacitance at X, with further poles at gp, S, ep and dp. The crossover frequency sets the loop gain at 10 MHz, which suppresses the distortion of Zs, and the further poles set the phase margin. The bank's conductance at S lowers the loop gain at the higher codes, so with one fixed capacitor the loop crossed over about 1.4 times higher at code 000 than at code 111. A capacitor large enough for code 000 would then cost code 111, the code of the worst THD, about 30 % of its loop gain.
+
+The capacitance at X therefore follows the code. MCC (one 4.5/1 finger) is always on. MCK1 (three fingers) has its source and drain on `k1` and MCK2 (three fingers) on `k2`, with the gate on X. While its `k` net is at 0 V, the channel of such a device is inverted and it adds its full gate capacitance. While `k` is at `vdd`, X (about 1.9 V) lies below the channel's potential and only the overlap and depletion capacitance remain. Codes 000 and 001 see MCC, MCK1 and MCK2, code 011 sees MCC and MCK2, and code 111 sees MCC alone. Both halves hang their capacitors on the same `k` nets, so the coupling of the differential signal into them cancels. With `pd` asserted `k1` and `k2` are at `vdd` and X is pulled to 0 V.
+
+The follower MF (four 6/0.5 fingers on 30 uA from MIF) keeps the pole at gp high, and the cascodes MC and MK are two fingers of 10/0.5 each, which keeps the capacitance at dp and ep low. The margin is measured by the `stability` bench (section Benches) at every code and corner, and held to at least 60 degrees by the `phase_margin` row of `signoff/pga.toml`. That row is the project's own goal and is not part of the specification.
 
 ## Ports
 
@@ -38,7 +46,7 @@ Other codes are legal and give gains between these. No specification row applies
 
 ## Hand sizing
 
-`python3 blocks/pga/sizing.py` sizes the block and writes `blocks/pga/sizing.json` and the w, l and ng of the 86 named instances in `pga.sch`. Both files say that they are generated. It takes each device's small-signal data from a short ngspice operating point of that device alone at the corner, biased at its estimated voltages, and computes
+`python3 blocks/pga/sizing.py` sizes the block and writes `blocks/pga/sizing.json` and the w, l and ng of the 90 named instances in `pga.sch`. Both files say that they are generated. It takes each device's small-signal data from a short ngspice operating point of that device alone at the corner, biased at its estimated voltages, and computes
 
 - alpha = gm1 / (gm1 + gmb1 + gds1),
 - Zs = 1 / ((gm1 + gmb1)(1 + gm2 aF RX)), with aF the follower gain and RX the output resistance at X,
@@ -52,26 +60,26 @@ rhigh is taken at the corner's sheet resistance and temperature coefficient and 
 
 | corner | alpha | Zs (ohm) | unit (ohm) | share | gain 000 (dB) | steps (dB) | pole (MHz) | noise (nV/rtHz) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.828 | 2.17 | 9188 | 0.499 | 0.00 | 6.017 / 6.012 / 6.004 | 172.9 | 36.4 | 340.0 |
-| slow_hot | 0.818 | 4.00 | 12525 | 0.636 | -2.88 | 6.015 / 6.010 / 5.998 | 173.8 | 51.6 | 339.2 |
-| fast_cold | 0.833 | 1.77 | 7051 | 0.428 | 1.21 | 6.016 / 6.012 / 6.003 | 198.1 | 27.2 | 340.6 |
-| slow_mos_low_res | 0.818 | 4.00 | 10729 | 0.743 | -5.91 | 6.014 / 6.008 / 5.995 | 287.9 | 47.6 | 339.2 |
-| fast_mos_high_res | 0.833 | 1.77 | 9680 | 0.311 | 2.83 | 6.017 / 6.014 / 6.008 | 119.6 | 34.8 | 340.6 |
-| slow_cold | 0.829 | 2.11 | 10666 | 0.375 | 1.94 | 6.017 / 6.014 / 6.007 | 118.6 | 36.9 | 339.2 |
-| fast_hot_low | 0.821 | 3.82 | 9950 | 0.723 | -5.23 | 6.014 / 6.007 / 5.994 | 288.7 | 45.1 | 339.9 |
+| tt | 0.828 | 2.24 | 9188 | 0.499 | 0.00 | 6.016 / 6.012 / 6.004 | 180.1 | 36.4 | 350.1 |
+| slow_hot | 0.817 | 3.80 | 12525 | 0.636 | -2.88 | 6.015 / 6.010 / 6.000 | 181.4 | 51.7 | 349.3 |
+| fast_cold | 0.832 | 1.90 | 7051 | 0.428 | 1.20 | 6.016 / 6.011 / 6.002 | 205.9 | 27.2 | 350.6 |
+| slow_mos_low_res | 0.817 | 3.80 | 10729 | 0.743 | -5.91 | 6.014 / 6.008 / 5.996 | 300.2 | 47.6 | 349.3 |
+| fast_mos_high_res | 0.832 | 1.90 | 9680 | 0.311 | 2.82 | 6.017 / 6.014 / 6.007 | 124.4 | 34.8 | 350.6 |
+| slow_cold | 0.829 | 2.05 | 10666 | 0.375 | 1.95 | 6.017 / 6.014 / 6.007 | 123.9 | 36.9 | 349.3 |
+| fast_hot_low | 0.817 | 4.63 | 9950 | 0.723 | -5.26 | 6.013 / 6.004 / 5.988 | 300.7 | 45.3 | 349.9 |
 
-The table is `sizing.json` as committed on c7fed53. With identical units the 000 to 001 step has the largest sigma. The worst-corner hand sigmas of the three steps are 0.062, 0.044 and 0.031 dB, so three sigma plus the systematic error is 0.203, 0.145 and 0.101 dB against the budget of 0.35 dB. The least unit width that meets the budget is 1.25 um, and 2 um is drawn. The three-sigma input offset of the M1 pair is 7.89 mV, which the thd bench applies.
+The table is `sizing.json` as committed on 985fba4. With identical units the 000 to 001 step has the largest sigma. The worst-corner hand sigmas of the three steps are 0.062, 0.044 and 0.031 dB, so three sigma plus the systematic error is 0.202, 0.145 and 0.104 dB against the budget of 0.35 dB. The least unit width that meets the budget is 1.25 um, and 2 um is drawn. The three-sigma input offset of the M1 pair is 7.888 mV. The script writes it into `benches/pga/thd_offset.inc`, which the thd bench includes, and a test in `tests/test_sizing.py` holds the two equal, so a resized pair moves the offset that the THD row is judged with.
 
 The hand figures are held against ngspice on the xschem netlist in `tests/test_sizing.py`: the gain of each code within 2 dB, the pole against the simulated code-000 bandwidth and the noise within a factor of 1.5, and the supply current within 15 %, at tt and at slow_hot. Each of these tolerances fails a figure off by a factor of 2.
 
 | figure | tt hand | tt simulated | slow_hot hand | slow_hot simulated |
 |---|---|---|---|---|
-| gain 000, 001, 011, 111 (dB) | 0.00, 6.02, 12.03, 18.03 | 0.16, 6.16, 12.17, 18.17 | -2.88, 3.13, 9.14, 15.14 | -2.71, 3.28, 9.28, 15.27 |
-| output pole, bandwidth of code 000 (MHz) | 172.9 | 198.9 | 173.8 | 213.5 |
-| noise at 10 MHz, code 000 (nV/rtHz) | 36.4 | 43.6 | 51.6 | 61.9 |
-| supply current (uA) | 340.0 | 344.3 | 339.2 | 341.6 |
+| gain 000, 001, 011, 111 (dB) | 0.00, 6.02, 12.03, 18.03 | 0.23, 6.24, 12.24, 18.24 | -2.88, 3.14, 9.15, 15.15 | -2.61, 3.38, 9.37, 15.36 |
+| output pole, bandwidth of code 000 (MHz) | 180.1 | 162.5 | 181.4 | 153.7 |
+| noise at 10 MHz, code 000 (nV/rtHz) | 36.4 | 43.2 | 51.7 | 61.2 |
+| supply current (uA) | 350.1 | 354.8 | 349.3 | 352.2 |
 
-The simulated column comes from the decks of `tests/test_sizing.py` on 2026-12-23. The hand noise reads 14 to 17 % under simulation and the hand gains 0.13 to 0.17 dB under.
+The simulated column comes from the decks of `tests/test_sizing.py` on 985fba4. The hand noise reads 16 % under simulation, the hand gains 0.21 to 0.27 dB under, and the hand pole 11 to 18 % over the simulated bandwidth, because the switched compensation now lowers the loop's crossover at code 000 and with it the peaking that the earlier sizing showed.
 
 ## Benches
 
@@ -88,10 +96,13 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 | bench | figures | method |
 |---|---|---|
 | `ac` | `step_db` (3), `bw_mhz` (4) | AC from 1 kHz to 10 GHz at 50 points a decade. `step_db` is each code's 1 kHz gain less that of the code below it, and `bw_mhz` the first frequency 3 dB below the 1 kHz gain. |
-| `thd` | `thd_db` (8) | For each code an AC point at 10 MHz gives the gain, and the input is set for 0.2 Vpp at the differential output. A transient settles for 4 periods and records 4 more at 128 points a period, so the FFT has 512 points and harmonics 2 to 9 fall on bins 8 to 36. The four codes run centred and again with a differential DC input of 7.9 mV, the three-sigma offset of the input pair, and all eight values are held to one limit. |
+| `thd` | `thd_db` (8) | For each code an AC point at 10 MHz gives the gain, and the input is set for 0.2 Vpp at the differential output. A transient settles for 4 periods and records 4 more at 128 points a period, so the FFT has 512 points and harmonics 2 to 9 fall on bins 8 to 36. The four codes run centred and again with a differential DC input of `voffset_mv` (7.888 mV from `thd_offset.inc`), the three-sigma offset of the input pair, and all eight values are held to one limit. |
 | `op` | `idd_ua` (4), `ipd_na` (4) | Operating points with `pd` low and then high at each code. The supply current includes the reference. |
 | `noise` | `vn_nv` (1) | Noise analysis at 10 MHz, code 000, referred to the differential source. |
 | `wake` | `settle_ns` (4) | A 3 us transient from the powered-down state with `pd` falling at time zero and 10 mV of differential input. The final values are those of an operating point with `pd` low in the same run, and `settle_ns` is the last time at which the differential output is outside 0.2 dB, or the output common mode outside 10 mV, of them. |
+| `stability` | `pm_deg` (4), `fc_mhz` (4) | The loop of the p half broken at the gate of its follower MFP. Tian's method: a series AC voltage and a shunt AC current injected in turn at the break, two AC runs from 1 kHz to 10 GHz for each code, the return ratio T = (Tv Ti - 1) / (Tv + Ti + 2) from both. `pm_deg` is 180 degrees plus the phase of T where its magnitude crosses 1, the least over the crossings, and `fc_mhz` that frequency. |
+
+A plain deck cannot cut a net inside the block, so `stability` is a command bench. `benches/pga/stability.py` copies the netlist that `signoff` simulates, moves the gate of every device with drain `vdd`, gate `xp` and source `gp` to a new net `xp_break` (one device on the schematic, one for each finger after extraction) and runs `benches/pga/stability.sp` on the copy. It stops with an error when it finds no such device, when the netlist already holds `xp_break`, or when a run or a record fails. Only the p half is broken, with the n loop closed, so a difference between the halves in the layout is not measured, and the 2.1 fF of extracted coupling between `xp` and `gp` (layout of 985fba4) stays across the break. The reading of T and of the margin is in `ganlay/measure.py`, with tests on two-pole loops of known margin (45, 60 and 76 degrees within 0.5 degree, and 59.8 and 60.2 degrees on their own sides of 60). Once, at tt and code 000 on the schematic, `tests/test_stability.py` injects a 0.1 uA current step into `xp` with the loop closed and compares the response at `sp` with the two-pole model built from the bench's margin and crossover. The overshoot must agree within 5 points and the time to half the final value within 20 %, which a factor of 2 in the crossover or a phase read with the wrong sign fails. On 985fba4 the bench read 74.0 degrees at 286 MHz there. The model gives an overshoot of 0.1 % and 0.468 ns to half the final value, and the step 1.0 % and 0.412 ns. At this margin the overshoot is small in both and the time to half the final value carries the comparison.
 
 A figure that can't be computed is never printed as a number. The post scripts stop with an error when a data file or a line of the log is missing or garbled, and a code of the wake bench whose last tenth is not inside both bands prints `settle_ns = unsettled`, which `signoff` reads as no value. The op and wake post scripts also stop when the log shows that ngspice reached an operating point only by gmin stepping, source stepping or a transient operating point.
 
