@@ -55,7 +55,7 @@ def simulate(bench, cells, folder, text=None):
     body = re.sub(r"^\.end\s*\Z", "", body.rstrip(), flags=re.M)
     (folder / "run.sp").write_text("\n".join([f"* {bench} at tt", *header(), f".include {cells}", body, ".param vdd=3.3", ".end", ""]))
     result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True, timeout=1800, env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                            text=True, timeout=1800, env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "ROOT": str(ROOT)})
     (folder / "run.log").write_text(result.stdout)
     assert result.returncode == 0, result.stdout[-2000:]
     assert not re.search(r"^\s*(error|fatal)\b|timestep too small", result.stdout, re.I | re.M), result.stdout[-2000:]
@@ -204,7 +204,7 @@ def test_thd_floor_of_a_linear_block(tmp_path):
 def test_thd_offset_case_holds_the_offset(run):
     # code 111 has gain above one, so the output shift exceeds the input offset
     folder = run("thd")[0]
-    offset = float(re.search(r"^\.param voffset_mv = (\S+)$", (BENCHES / "thd.sp").read_text(), re.M).group(1)) / 1000
+    offset = float(re.search(r"^\.param voffset_mv = (\S+)$", (BENCHES / "thd_offset.inc").read_text(), re.M).group(1)) / 1000
     plain = measure.read_columns(folder / "thd_plain_4.txt", ["time", "v(outp)", "v(outn)"])
     shifted = measure.read_columns(folder / "thd_offset_4.txt", ["time", "v(outp)", "v(outn)"])
     shift = np.mean(shifted["v(outp)"] - shifted["v(outn)"]) - np.mean(plain["v(outp)"] - plain["v(outn)"])

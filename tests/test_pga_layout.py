@@ -158,11 +158,22 @@ def labels(path):
     return found
 
 
+# the stability bench makes this net itself, in its copy of the netlist
+MADE_BY_A_BENCH = {"xp_break"}
+
+
 def bench_nets():
     names = set()
     for deck in BENCHES.glob("*.sp"):
         names |= set(re.findall(r"xdut\.([a-z_][a-z0-9_]*)", deck.read_text(), re.IGNORECASE))
-    return {name.lower() for name in names}
+    return {name.lower() for name in names} - MADE_BY_A_BENCH
+
+
+def test_the_net_made_by_the_stability_bench_is_its_break():
+    spec = importlib.util.spec_from_file_location("stability", BENCHES / "stability.py")
+    stability = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stability)
+    assert MADE_BY_A_BENCH == {stability.BREAK}
 
 
 def test_the_benches_name_inner_nets():

@@ -22,7 +22,7 @@ pga wake: settling from the fall of pd, against the operating point with pd deas
 * therefore start from the hand sizing's estimates at tt when enabled, and
 * from the rails that pd ties them to when powered down.
 .param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
-.param guess_x = 1.895 guess_d = 1.238 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
+.param guess_x = 1.811 guess_d = 1.206 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
 .nodeset v(ibias)={enabled * guess_ibias} v(xdut.pb)={vdd - enabled * guess_pb}
 .nodeset v(xdut.vc)={enabled * guess_vc} v(xdut.vk)={enabled * guess_vk}
 .nodeset v(xdut.xp)={enabled * guess_x} v(xdut.xn)={enabled * guess_x}
