@@ -4,6 +4,7 @@ import re
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -13,16 +14,59 @@ from ganlay import measure  # noqa: E402
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
+class Group(NamedTuple):
+    name: str
+    heading: str
+    bench: str
+    figure: str
+    printed: int  # values the run prints under the figure
+    first: int
+    count: int
+    largest: bool  # the cell holds only the largest of its values
+    form: str
+
+
+# thd prints the four centred codes, then the four with the offset
+GROUPS = (
+    Group("steps", "steps (dB)", "ac", "step_db", 3, 0, 3, False, ".3f"),
+    Group("bandwidth", "bandwidth 000 / 001 / 011 / 111 (MHz)", "ac", "bw_mhz", 4, 0, 4, False, ".1f"),
+    Group("thd_centred", "THD centred (dB)", "thd", "thd_db", 8, 0, 4, False, ".2f"),
+    Group("thd_offset", "THD with the offset (dB)", "thd", "thd_db", 8, 4, 4, False, ".2f"),
+    Group("noise", "noise (nV/rtHz)", "noise", "vn_nv", 1, 0, 1, False, ".2f"),
+    Group("supply", "largest supply (uA)", "op", "idd_ua", 4, 0, 4, True, ".1f"),
+    Group("wake", "longest wake (ns)", "wake", "settle_ns", 4, 0, 4, True, ".1f"),
+    Group("phase_margin", "phase margin (deg)", "stability", "pm_deg", 4, 0, 4, False, ".2f"),
+)
+
+
 def binding_rows(limits):
     rows = tomllib.loads(Path(limits).read_text())["spec"]
     return [row for row in rows if not row.get("stretch") and not row.get("samples")]
 
 
-def echoed(folder, name):
-    """every value printed under name by the deck and its post script; None for a word that is not a number"""
+def configuration(path):
+    """the binding rows that the configuration adds to the locked ones, and the names of its command benches"""
+    text = tomllib.loads(Path(path).read_text())
+    rows = [row for row in text.get("spec", []) if not row.get("stretch") and not row.get("samples")]
+    return rows, {bench["name"] for bench in text.get("bench", []) if "command" in bench}
+
+
+def printed(folder, command=False):
+    """what a run printed its figures into: the deck's log and its post script's, or a command's output"""
+    if command:
+        path = folder / "command.log"
+        if not path.is_file():
+            raise measure.MeasureError(f"command output not found: {path}")
+        return path.read_text(errors="replace")
     text = measure.run_log(folder)
     if (folder / "post.log").is_file():
         text += (folder / "post.log").read_text(errors="replace")
+    return text
+
+
+def echoed(folder, name, command=False):
+    """every value printed under name by the run; None for a word that is not a number"""
+    text = printed(folder, command)
     found = []
     for key, word in ECHO.findall(text):
         if key == name:
@@ -33,17 +77,17 @@ def echoed(folder, name):
     return found
 
 
-def figures(out, row, corner):
+def figures(out, row, corner, commands=()):
     """the values of a row at a corner, and the first fallback note of the run that gave them"""
     bench, name = row["figure"].split(".")
     folder = Path(out) / "spec" / bench / corner
     if not (folder / "run.log").is_file():
         return None, ""
-    fell_back = ""
-    if bench in ("op", "wake"):
-        fell_back = next(iter(measure.fallbacks(measure.run_log(folder))), "").strip()
+
+    # a command's own ngspice log is run.log too, so every bench is searched for a fallback
+    fell_back = next(iter(measure.fallbacks(measure.run_log(folder))), "").strip()
     try:
-        values = echoed(folder, name)
+        values = echoed(folder, name, bench in commands)
     except measure.MeasureError:
         return None, fell_back
     return values or None, fell_back
@@ -89,17 +133,67 @@ def drive_table(out):
             f"{max(drive['gate_drop_mv']):.2g}"]) + " |")
 
 
+def code_cell(folder, group, command):
+    """the text of a group at a corner, and what kept it from being read ("" when nothing did)"""
+    try:
+        values = echoed(folder, group.figure, command)
+    except measure.MeasureError:
+        return "no value", "no value"
+    if len(values) != group.printed:
+        return "no value", f"{len(values)} values of {group.figure}, not {group.printed}"
+
+    values = values[group.first:group.first + group.count]
+    unread = any(value is None or math.isnan(value) for value in values)
+    if group.largest:
+        return ("unreadable", "unreadable") if unread else (format(max(values), group.form), "")
+    text = " / ".join("unsettled" if value is None else format(value, group.form) for value in values)
+    return text, "unreadable" if unread else ""
+
+
+def codes_table(out, commands):
+    """every group of figures at every corner of a folder, code by code"""
+    spec = Path(out) / "spec"
+    corners = sorted({path.name for path in spec.glob("*/*") if path.is_dir()})
+    if not corners:
+        print("miss: every corner: no run in the folder")
+        return 1
+    print("| corner | " + " | ".join(group.heading for group in GROUPS) + " |")
+    print("|---" * (len(GROUPS) + 1) + "|")
+    gaps = []
+    for corner in corners:
+        cells = []
+        for group in GROUPS:
+            text, gap = code_cell(spec / group.bench / corner, group, group.bench in commands)
+            cells.append(text)
+            if gap:
+                gaps.append((corner, group.name, gap))
+        print(f"| {corner} | " + " | ".join(cells) + " |")
+
+    print()
+    if not gaps:
+        print("no gap")
+    for corner, name, what in gaps:
+        print(f"miss: {corner} {name}: {what}")
+    return 1 if gaps else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="table of the PGA crossing study from a signoff sim folder")
     parser.add_argument("out", help="the --out folder of signoff sim")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "pga.limits.toml"))
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "pga.toml"),
+                        help="configuration whose own binding rows and command benches are added")
     parser.add_argument("--drive", action="store_true", help="compare the ac and ac_drive benches instead")
+    parser.add_argument("--codes", action="store_true", help="every figure of every code at each corner instead")
     arguments = parser.parse_args()
     if arguments.drive:
         drive_table(arguments.out)
         return
+    added, commands = configuration(arguments.config)
+    if arguments.codes:
+        return codes_table(arguments.out, commands)
 
-    rows = binding_rows(arguments.limits)
+    rows = binding_rows(arguments.limits) + added
     corners = sorted({path.name for path in (Path(arguments.out) / "spec").glob("*/*") if path.is_dir()})
     if not corners:
         print("miss: every corner: no run in the folder")
@@ -110,7 +204,7 @@ def main():
     for corner in corners:
         cells = []
         for row in rows:
-            values, fell_back = figures(arguments.out, row, corner)
+            values, fell_back = figures(arguments.out, row, corner, commands)
             if values is None:
                 cells.append("no value")
                 misses.append((corner, row["name"], "no value", None))

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
+CONFIG = ROOT / "signoff" / "pga.toml"
 MISS = re.compile(r"^miss: (\S+) (\S+): (.*?)(?:, margin (\S+))?$", re.M)
 
 loader = importlib.util.spec_from_file_location("pga_study", ROOT / "scripts" / "pga_study.py")
@@ -18,21 +19,42 @@ loader.loader.exec_module(study)
 
 def run(out, monkeypatch, capsys):
     """the printed table and its misses, keyed by corner and row"""
-    monkeypatch.setattr(sys, "argv", ["pga_study.py", str(out), "--limits", str(LIMITS)])
+    monkeypatch.setattr(sys, "argv", ["pga_study.py", str(out), "--limits", str(LIMITS), "--config", str(CONFIG)])
     study.main()
     text = capsys.readouterr().out
     misses = {(corner, name): (what, float(span) if span else None) for corner, name, what, span in MISS.findall(text)}
     return text, misses
 
 
+def codes(out, monkeypatch, capsys):
+    """the cells of the --codes table by corner, its exit status and its gaps"""
+    monkeypatch.setattr(sys, "argv", ["pga_study.py", str(out), "--codes", "--config", str(CONFIG)])
+    status = study.main()
+    text = capsys.readouterr().out
+    cells = {}
+    for line in text.splitlines()[2:]:
+        if not line.startswith("| "):
+            break
+        words = [word.strip() for word in line.strip("|").split("|")]
+        cells[words[0]] = dict(zip((group.name for group in study.GROUPS), words[1:]))
+    gaps = {(corner, name): what for corner, name, what, _ in MISS.findall(text)}
+    return cells, status, gaps
+
+
 def row(name):
-    return next(row for row in study.binding_rows(LIMITS) if row["name"] == name)
+    return next(row for row in study.binding_rows(LIMITS) + study.configuration(CONFIG)[0] if row["name"] == name)
 
 
 # binding rows
 def test_binding_rows_leave_out_stretch_and_samples():
     names = [row["name"] for row in study.binding_rows(LIMITS)]
     assert names == ["gain_step", "bandwidth", "thd", "supply_current", "noise", "wake"]
+
+
+def test_configuration_adds_the_phase_margin_row_and_its_command_bench():
+    rows, commands = study.configuration(CONFIG)
+    assert [(row["name"], row["figure"], row["min"]) for row in rows] == [("phase_margin", "stability.pm_deg", 60)]
+    assert commands == {"stability"}
 
 
 # limits, just inside and just past
@@ -52,6 +74,7 @@ def test_values_just_past_every_limit_miss(monkeypatch, capsys):
         ("past_high", "supply_current"): ("worst 400.1", -0.1),
         ("past_high", "noise"): ("worst 80.01", -0.01),
         ("past_high", "wake"): ("worst 1000.1", -0.1),
+        ("past_low", "phase_margin"): ("worst 59.99", -0.01),
     }
     assert set(misses) == set(expected)
     for key, (what, span) in expected.items():
@@ -68,6 +91,8 @@ def test_values_just_past_every_limit_miss(monkeypatch, capsys):
     ("step_low_last", "gain_step", "worst 5.45", -0.05),
     ("idd_high_first", "supply_current", "worst 401.0", -1.0),
     ("idd_high_last", "supply_current", "worst 401.0", -1.0),
+    ("pm_low_first", "phase_margin", "worst 59.9", -0.1),
+    ("pm_low_last", "phase_margin", "worst 59.9", -0.1),
 ])
 def test_worst_code_misses_in_either_order(monkeypatch, capsys, corner, name, what, span):
     _, misses = run(CASES / "study_order", monkeypatch, capsys)
@@ -105,6 +130,8 @@ def test_band_picks_the_nearer_edge_in_either_order(values, worst, span):
     ("gmin", "supply_current", "Note: Starting dynamic gmin stepping"),
     ("gmin", "wake", "no value"),
     ("unsettled", "wake", "worst unreadable"),
+    ("no_command_log", "phase_margin", "no value"),
+    ("gmin", "phase_margin", "Note: Starting dynamic gmin stepping"),
 ])
 def test_missing_or_garbled_input_misses(monkeypatch, capsys, corner, name, what):
     _, misses = run(CASES / "study_garbled", monkeypatch, capsys)
@@ -137,3 +164,60 @@ def test_wake_with_one_record_of_four_misses(monkeypatch, capsys):
 def test_wake_without_wake_up_misses(monkeypatch, capsys):
     _, misses = run(CASES / "study_wake", monkeypatch, capsys)
     assert ("no_wake_up", "wake") in misses
+
+
+# stability figures come from the command's output, never from its ngspice log
+def test_margin_just_past_60_degrees_misses_and_just_inside_passes(monkeypatch, capsys):
+    text, misses = run(CASES / "study_edges", monkeypatch, capsys)
+    assert misses["past_low", "phase_margin"] == ("worst 59.99", pytest.approx(-0.01, abs=1e-6))
+    assert ("inside", "phase_margin") not in misses
+    assert "| 60.01 / 75 / 70 / 65 |" in text
+
+
+def test_missing_command_log_is_no_value_and_not_skipped(monkeypatch, capsys):
+    text, misses = run(CASES / "study_garbled", monkeypatch, capsys)
+    assert misses["no_command_log", "phase_margin"] == ("no value", None)
+    line = next(line for line in text.splitlines() if line.startswith("| no_command_log |"))
+    assert line.endswith("| no value |")
+
+
+# one row of every code at each corner
+def test_codes_row_holds_every_figure(monkeypatch, capsys):
+    cells, _, gaps = codes(CASES / "study_codes", monkeypatch, capsys)
+    assert cells["full"] == {
+        "steps": "6.010 / 5.990 / 6.020",
+        "bandwidth": "190.0 / 150.0 / 140.0 / 120.0",
+        "thd_centred": "-70.00 / -71.00 / -72.00 / -73.00",
+        "thd_offset": "-69.00 / -68.00 / -67.00 / -61.00",
+        "noise": "45.50",
+        "supply": "356.2",
+        "wake": "187.1",
+        "phase_margin": "70.50 / 75.25 / 76.00 / 61.50",
+    }
+    assert not [key for key in gaps if key[0] == "full"]
+
+
+@pytest.mark.parametrize("corner", ["largest_first", "largest_last"])
+def test_codes_picks_the_largest_supply_and_wake_in_either_order(monkeypatch, capsys, corner):
+    cells, _, _ = codes(CASES / "study_codes", monkeypatch, capsys)
+    assert cells[corner]["supply"] == "401.0"
+    assert cells[corner]["wake"] == "990.0"
+
+
+@pytest.mark.parametrize("corner, name, cell, gap", [
+    ("no_command_log", "phase_margin", "no value", "no value"),
+    ("short_thd", "thd_centred", "no value", "7 values of thd_db, not 8"),
+    ("short_thd", "thd_offset", "no value", "7 values of thd_db, not 8"),
+    ("unsettled", "wake", "unreadable", "unreadable"),
+])
+def test_codes_missing_or_garbled_input_is_a_gap(monkeypatch, capsys, corner, name, cell, gap):
+    cells, status, gaps = codes(CASES / "study_codes", monkeypatch, capsys)
+    assert cells[corner][name] == cell
+    assert gaps[corner, name] == gap
+    assert status == 1
+
+
+def test_codes_of_an_empty_folder_is_not_a_pass(tmp_path, monkeypatch, capsys):
+    (tmp_path / "spec").mkdir()
+    _, status, _ = codes(tmp_path, monkeypatch, capsys)
+    assert status == 1
