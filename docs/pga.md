@@ -133,49 +133,42 @@ Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.083 dB. Agai
 
 ## Study
 
-The study is run outside CI from its own configuration, `signoff/pga-study.toml`. It includes the locked specification unchanged and adds 20 corners and the `ac_drive` bench. The figures below come from `signoff sim signoff/pga-study.toml BENCH --corner ... --schematic --samples 0`, on the schematic, on commit 2f38e8b (2026-12-23). `python3 scripts/pga_study.py OUT` tabulates such a run folder against the binding rows, and `--drive` sets the two ac benches side by side. A `signoff run signoff/pga-study.toml --only spec` on the same tree met every binding row on the schematic at all 27 corners and over the 30 Monte Carlo samples. Its verdict is FAIL only because the layout is not drawn and the study has no pending list.
-
-### Gain-code drive
-
-The `ac_drive` bench (`benches/pga/study/ac_drive.sp`) is the ac bench with `g0` to `g2` driven from a fixed 3.0 V source. With code 111 set it also prints how far each switch gate sits below `vdd`. It was run at the 14 corners of the study configuration that have `vdd` at 3.6 V: fast_cold, fast_mos_high_res, the eight sf and fs crossings at 3.6 V, and ss and ff at 125 C with both resistor corners. At each of them every step and bandwidth equals that of the ac bench with the pins at `vdd` to the six digits that the decks print. The switch gates sit at most 1.3 uV below `vdd` (ff_high_hot_bcs).
-
-| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) |
-|---|---|---|
-| fast_cold | 6.009 / 6.008 / 6.001 | 231 / 215 / 188 / 148 |
-| fast_mos_high_res | 6.007 / 6.009 / 6.005 | 127 / 125 / 121 / 112 |
-| ss_high_hot_wcs | 5.998 / 6.002 / 5.997 | 211 / 185 / 155 / 118 |
-| ff_high_hot_bcs | 6.004 / 6.001 / 5.989 | 338 / 264 / 192 / 125 |
-
-To check that the bench can see the hazard, the output inverters of the three buffers were replaced once, in an edited copy of the netlist, with controlled sources that put each pin's own voltage on its switch gates. At ss_high_hot_wcs with the pins at 3.0 V the 000 to 001 step then read 5.39 dB, below the 5.5 dB limit, and the upper steps 5.68 and 5.83 dB.
+The study is run outside CI from its own configuration, `signoff/pga-study.toml`. It includes the locked specification unchanged, holds the same `phase_margin` row as `signoff/pga.toml`, and adds 20 corners and the `ac_drive` bench. Like the sign-off, it simulates the netlist that Magic extracts from the layout with `parasitics = "c"`. The figures below come from `signoff sim signoff/pga-study.toml BENCH --corner C --samples 0 --out FOLDER`, one run for each bench and corner on the extracted layout of commit 985fba4 (2026-12-23), 132 runs in 9 min 24 s on three cores. `python3 scripts/pga_study.py OUT` tabulates such a folder against the binding rows and the `phase_margin` row, `--codes` gives every code, and `--drive` sets the two ac benches side by side. The seven locked corners were not run in the study, and no Monte Carlo sample was. An earlier run of the study on the schematic of the first sizing (commit 2f38e8b, before the switched compensation) met every binding row at all 27 corners.
 
 ### Crossings
 
-The crossings are MOS sf and fs at 3.0 and 3.6 V and at -40 and 125 C, with rhigh and the capacitors together at bcs or at wcs, which gives 16 corners. A corner is named by process, supply, temperature and resistor corner (`sf_low_cold_wcs` is sf, 3.0 V, -40 C, wcs). Every bench ran once at each.
+The crossings are MOS sf and fs at 3.0 and 3.6 V and at -40 and 125 C, with rhigh and the capacitors together at bcs or at wcs, which gives 16 corners. A corner is named by process, supply, temperature and resistor corner (`sf_low_cold_wcs` is sf, 3.0 V, -40 C, wcs). ss and ff at 3.6 V and 125 C, with both resistor corners, complete the 20, because the worst THD lies at the high supply and 125 C. Every bench ran once at each.
 
-| corner | steps (dB) | least bandwidth (MHz) | worst THD (dB) | supply (uA) | noise (nV/rtHz) | longest settling (ns) |
-|---|---|---|---|---|---|---|
-| sf_low_cold_bcs | 6.000 to 6.007 | 151.3 | -69.0 | 343.1 | 35.7 | 184 |
-| sf_low_cold_wcs | 6.004 to 6.008 | 111.4 | -77.7 | 342.9 | 45.3 | 197 |
-| sf_low_hot_bcs | 5.991 to 6.000 | 142.5 | -63.7 | 342.3 | 55.1 | 176 |
-| sf_low_hot_wcs | 5.994 to 6.001 | 124.2 | -71.3 | 342.2 | 61.2 | 192 |
-| sf_high_cold_bcs | 6.002 to 6.008 | 148.3 | -68.1 | 346.7 | 33.2 | 184 |
-| sf_high_cold_wcs | 6.006 to 6.009 | 111.5 | -77.0 | 346.2 | 42.9 | 197 |
-| sf_high_hot_bcs | 5.994 to 6.003 | 129.1 | -61.9 | 345.4 | 47.4 | 175 |
-| sf_high_hot_wcs | 5.997 to 6.003 | 117.8 | -69.8 | 345.1 | 53.8 | 191 |
-| fs_low_cold_bcs | 6.000 to 6.008 | 151.3 | -68.7 | 343.2 | 34.9 | 179 |
-| fs_low_cold_wcs | 6.004 to 6.008 | 111.6 | -77.5 | 343.1 | 44.6 | 192 |
-| fs_low_hot_bcs | 5.991 to 6.003 | 140.1 | -63.1 | 342.5 | 53.2 | 165 |
-| fs_low_hot_wcs | 5.995 to 6.003 | 123.1 | -70.7 | 342.4 | 59.4 | 180 |
-| fs_high_cold_bcs | 6.002 to 6.009 | 148.2 | -67.8 | 346.9 | 32.5 | 179 |
-| fs_high_cold_wcs | 6.006 to 6.009 | 111.7 | -76.8 | 346.4 | 42.2 | 192 |
-| fs_high_hot_bcs | 5.992 to 6.004 | 126.8 | -61.3 | 345.5 | 45.8 | 164 |
-| fs_high_hot_wcs | 5.996 to 6.004 | 116.7 | -69.2 | 345.2 | 52.4 | 178 |
+| corner | steps (dB) | least bandwidth (MHz) | worst THD (dB) | supply (uA) | noise (nV/rtHz) | longest settling (ns) | least phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| sf_low_cold_bcs | 5.999 to 6.005 | 146.5 | -70.0 | 353.5 | 35.0 | 207 | 66.8 (000) |
+| sf_low_cold_wcs | 6.001 to 6.006 | 107.8 | -80.8 | 353.3 | 44.4 | 220 | 63.5 (111) |
+| sf_low_hot_bcs | 5.988 to 5.997 | 135.7 | -63.6 | 352.9 | 54.2 | 201 | 69.0 (000) |
+| sf_low_hot_wcs | 5.990 to 5.997 | 119.0 | -72.2 | 352.8 | 60.1 | 215 | 68.3 (000) |
+| sf_high_cold_bcs | 6.001 to 6.006 | 144.1 | -68.9 | 357.2 | 32.6 | 208 | 67.1 (000) |
+| sf_high_cold_wcs | 6.002 to 6.007 | 108.0 | -79.9 | 356.7 | 42.1 | 221 | 63.9 (111) |
+| sf_high_hot_bcs | 5.990 to 5.998 | 123.5 | -61.8 | 356.1 | 46.6 | 204 | 69.8 (000) |
+| sf_high_hot_wcs | 5.993 to 5.999 | 113.2 | -70.4 | 355.7 | 52.9 | 217 | 68.9 (000) |
+| fs_low_cold_bcs | 5.999 to 6.006 | 147.5 | -69.7 | 353.6 | 34.4 | 202 | 67.2 (000) |
+| fs_low_cold_wcs | 6.003 to 6.006 | 108.3 | -80.3 | 353.4 | 43.8 | 215 | 63.4 (111) |
+| fs_low_hot_bcs | 5.986 to 5.997 | 134.3 | -62.9 | 353.0 | 52.5 | 193 | 69.7 (000) |
+| fs_low_hot_wcs | 5.990 to 5.998 | 118.5 | -71.4 | 352.8 | 58.5 | 204 | 68.9 (000) |
+| fs_high_cold_bcs | 6.000 to 6.007 | 145.1 | -68.6 | 357.3 | 32.0 | 203 | 67.5 (000) |
+| fs_high_cold_wcs | 6.004 to 6.007 | 108.5 | -79.4 | 356.8 | 41.5 | 216 | 63.9 (111) |
+| fs_high_hot_bcs | 5.985 to 5.999 | 122.2 | -61.1 | 356.1 | 45.2 | 195 | 70.5 (000) |
+| fs_high_hot_wcs | 5.990 to 5.999 | 112.7 | -69.7 | 355.8 | 51.6 | 206 | 69.6 (000) |
+| ss_high_hot_bcs | 5.990 to 5.997 | 122.5 | -62.0 | 355.6 | 47.2 | 211 | 69.6 (000) |
+| ss_high_hot_wcs | 5.990 to 5.997 | 112.3 | -70.6 | 355.2 | 53.4 | 224 | 68.7 (000) |
+| ff_high_hot_bcs | 5.978 to 5.998 | 122.3 | -60.6 | 356.6 | 44.7 | 187 | 70.7 (000) |
+| ff_high_hot_wcs | 5.984 to 5.997 | 113.0 | -69.0 | 356.3 | 51.2 | 198 | 69.7 (000) |
 
-No crossing misses a binding row, and every operating point of the op and wake benches converged by plain Newton iteration. The worst figures are a step of 5.991 dB (0.49 dB margin), 111.4 MHz (39 %), -61.3 dB of THD at fs_high_hot_bcs (1.3 dB, code 111 with the offset applied), 346.9 uA (13 %), 61.2 nV/rtHz (23 %) and 197 ns of settling. The THD stretch row (-72 dB) is missed at 12 crossings, every one except the four cold ones at wcs, and the noise stretch row (51 nV/rtHz) at six. The power-down current is at most 3.9 nA.
+No corner misses a binding row or the phase-margin row, and every operating point converged by plain Newton iteration. The worst figures are a step of 5.978 dB (0.48 dB margin), 107.8 MHz (35 %), -60.6 dB of THD at ff_high_hot_bcs (0.6 dB, code 111 with the offset applied), 357.3 uA (11 %), 60.1 nV/rtHz (25 %), 224 ns of settling and a phase margin of 63.4 degrees (code 111, fs_low_cold_wcs). ff_high_hot_bcs is the corner kept in `signoff/pga.toml` as `fast_hot_high`, so CI holds the worst THD of the study. The worst THD of every corner is that of code 111 with the offset. The THD stretch row (-72 dB) is missed at 15 corners and the noise stretch row (51 nV/rtHz) at 8. The power-down current is at most 8.0 nA.
 
-### High supply at 125 C
+### Gain-code drive
 
-The worst THD crossing lies at 3.6 V and 125 C, where neither the locked corners nor the crossings place ss or ff. Every bench was therefore also run at ss and ff at 3.6 V and 125 C, bcs and wcs. ff_high_hot_bcs gave -60.97 dB of THD at code 111 with the offset (0.97 dB margin), the worst THD of any corner run on the schematic, against -62.8 dB at fast_hot_low. That corner is kept in `signoff/pga.toml` as `fast_hot_high`, so that CI holds every row to it, and the extracted layout will be too. The other rows hold there with margins like those of the crossings (steps 5.989 to 6.004 dB, at least 116.1 MHz, at most 346.1 uA, 54.4 nV/rtHz and 196 ns).
+The `ac_drive` bench (`benches/pga/study/ac_drive.sp`) is the ac bench with `g0` to `g2` driven from a fixed 3.0 V source. With code 111 set it also prints how far each switch gate sits below `vdd`. In the run above it ran at the 12 study corners with `vdd` at 3.6 V. Every step and bandwidth equals that of the ac bench with the pins at `vdd` within 1e-5 dB and 0.01 MHz, and the switch gates sit at most 1.4 uV below `vdd` (ff_high_hot_bcs and ff_high_hot_wcs).
+
+To check that the bench can see the hazard, the output inverters of the three buffers were replaced once, in an edited copy of the schematic netlist of the first sizing, with controlled sources that put each pin's own voltage on its switch gates. At ss_high_hot_wcs with the pins at 3.0 V the 000 to 001 step then read 5.39 dB, below the 5.5 dB limit, and the upper steps 5.68 and 5.83 dB.
 
 ## Layout
 
