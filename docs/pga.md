@@ -116,20 +116,20 @@ The wake transient starts from the operating point with `pd` asserted and the re
 
 ## Schematic results
 
-`signoff run signoff/pga.toml` on commit e98a517 (2026-12-23), on the schematic, gave the figures below. Every binding row was met on the schematic at the seven locked corners and at `fast_hot_high` (ff, 3.6 V, 125 C, bcs), which the study below added. The run ended SIGNOFF OPEN because every row also needs the layout, which is not drawn. The supply and wake columns give the largest value over the four codes.
+`signoff sim signoff/pga.toml ac thd op noise wake stability --schematic -j 3` on commit 985fba4 (2026-12-23) gave the figures below on the schematic at the eight corners of `signoff/pga.toml`, tabulated by `python3 scripts/pga_study.py --codes`. Every binding row and the phase-margin row was met. The supply and wake columns give the largest value over the four codes.
 
-| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with offset (dB) | noise (nV/rtHz) | supply (uA) | wake (ns) |
-|---|---|---|---|---|---|---|---|
-| tt | 6.006 / 6.007 / 6.001 | 199 / 185 / 164 / 133 | -82.5 / -85.0 / -82.9 / -79.7 | -81.8 / -83.4 / -78.5 / -70.6 | 43.6 | 344.3 | 189 |
-| slow_hot | 5.994 / 5.999 / 5.992 | 213 / 188 / 159 / 124 | -78.4 / -83.1 / -81.2 / -78.1 | -77.9 / -82.1 / -78.4 / -71.5 | 61.9 | 341.6 | 198 |
-| fast_cold | 6.009 / 6.008 / 6.001 | 231 / 215 / 188 / 148 | -82.5 / -83.5 / -81.2 / -77.9 | -81.7 / -81.6 / -75.9 / -67.7 | 32.3 | 347.5 | 175 |
-| slow_mos_low_res | 5.996 / 5.998 / 5.989 | 358 / 283 / 211 / 143 | -68.7 / -73.6 / -71.7 / -68.4 | -68.5 / -73.1 / -70.1 / -63.9 | 55.9 | 341.7 | 182 |
-| fast_mos_high_res | 6.007 / 6.009 / 6.005 | 127 / 125 / 121 / 112 | -89.2 / -93.0 / -91.3 / -88.4 | -87.9 / -90.4 / -84.8 / -76.8 | 42.0 | 347.0 | 188 |
-| slow_cold | 6.004 / 6.007 / 6.003 | 126 / 124 / 120 / 111 | -86.6 / -92.6 / -91.5 / -88.6 | -85.3 / -90.1 / -85.7 / -77.8 | 45.5 | 342.2 | 200 |
-| fast_hot_low | 6.003 / 6.001 / 5.990 | 350 / 278 / 206 / 139 | -64.4 / -71.8 / -71.0 / -67.8 | -64.1 / -71.1 / -69.1 / -62.8 | 52.5 | 343.1 | 157 |
-| fast_hot_high | 6.004 / 6.001 / 5.989 | 338 / 264 / 192 / 125 | -70.1 / -72.8 / -70.6 / -67.1 | -69.7 / -72.0 / -68.1 / -61.0 | 45.3 | 346.1 | 156 |
+| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.002 / 6.004 / 5.999 | 162.5 / 148.8 / 150.0 / 151.5 | -81.54 / -81.69 / -81.79 / -81.86 | -80.98 / -80.08 / -77.27 / -72.62 | 43.24 | 354.8 | 140.9 | 73.96 / 77.87 / 74.50 / 68.74 |
+| slow_hot | 5.986 / 5.994 / 5.990 | 153.7 / 138.5 / 140.4 / 141.7 | -80.51 / -79.89 / -79.90 / -79.84 | -80.19 / -79.00 / -77.05 / -73.10 | 61.19 | 352.2 | 149.1 | 74.24 / 77.94 / 74.44 / 69.61 |
+| fast_cold | 6.007 / 6.006 / 5.998 | 188.1 / 170.8 / 171.1 / 172.6 | -79.79 / -80.19 / -80.26 / -80.36 | -79.07 / -78.17 / -74.84 / -69.90 | 32.10 | 357.9 | 138.2 | 73.45 / 77.65 / 74.85 / 68.51 |
+| slow_mos_low_res | 5.989 / 5.995 / 5.987 | 205.3 / 173.1 / 172.7 / 171.2 | -70.01 / -70.58 / -70.43 / -70.15 | -69.85 / -70.09 / -68.74 / -65.50 | 55.26 | 352.3 | 148.9 | 74.85 / 79.02 / 76.41 / 72.63 |
+| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 122.0 / 118.0 / 119.3 / 121.0 | -86.39 / -89.64 / -90.36 / -90.89 | -85.16 / -87.00 / -83.79 / -78.97 | 41.74 | 357.4 | 152.0 | 72.12 / 75.45 / 70.60 / 61.69 |
+| slow_cold | 6.000 / 6.005 / 6.002 | 121.0 / 117.0 / 118.3 / 119.6 | -87.22 / -89.78 / -90.40 / -90.81 | -86.14 / -87.45 / -84.61 / -79.92 | 45.01 | 352.6 | 169.8 | 71.61 / 74.93 / 70.23 / 62.87 |
+| fast_hot_low | 5.997 / 5.995 / 5.981 | 203.6 / 170.8 / 170.0 / 169.1 | -62.26 / -68.51 / -69.61 / -69.41 | -61.98 / -67.88 / -67.73 / -64.41 | 52.28 | 353.5 | 152.8 | 75.75 / 79.97 / 77.39 / 73.02 |
+| fast_hot_high | 5.998 / 5.995 / 5.978 | 198.7 / 163.5 / 159.3 / 156.0 | -66.87 / -69.22 / -69.28 / -68.82 | -66.56 / -68.44 / -66.80 / -62.67 | 45.04 | 356.6 | 158.2 | 76.48 / 80.99 / 79.44 / 75.86 |
 
-Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.083 dB. Against the binding limits the worst figures are a step of 5.889 dB (0.39 dB margin), 111 MHz of bandwidth (39 %), -61.0 dB of THD (0.97 dB, with the offset applied, at fast_hot_high code 111), 347.5 uA of supply current (13 %), 61.9 nV/rtHz of noise (23 %) and a wake time of 200 ns. The power-down current was at most 8.8 nA (fast_hot_high). The stretch rows for THD (-72 dB) and noise (51 nV/rtHz) are missed. The planted fault `switch_length_doubled` (both S1 switches at twice their length in the sizing) was caught by the gain-step row on the schematic in the same run.
+Over 30 Monte Carlo samples at tt the steps lay between 5.886 and 6.081 dB (sigma 0.044, 0.039 and 0.032 dB for the three steps). The worst figures are a step of 5.886 dB, 117.0 MHz, -62.0 dB of THD (fast_hot_low, code 000, with the offset), 357.9 uA, 61.2 nV/rtHz, 170 ns of wake and a phase margin of 61.7 degrees (fast_mos_high_res, code 111).
 
 ## Study
 
@@ -181,40 +181,74 @@ The picture is rendered from the GDS by `scripts/render_layout.py`. The block is
 | row | cell | devices |
 |---|---|---|
 | current sources | two `mos_row` PMOS rows, each in its own n-well ring | MI1P and MI1N (7 fingers of each per row), MP0 in the upper row and MP2 in the lower |
-| compensation | `mos_row` | MCCP, MCCN |
+| compensation | `mos_row` of 4.5/1 fingers | MPDXP, MCCP, MCK1P, MCK2P, then their mirror images MCK2N, MCK1N, MCCN, MPDXN |
+| mirrors | `mos_row` of 6/0.5 fingers | MFP, M3P, M2P, M2N, M3N, MFN |
+| bias | two `mos_row` rows of 1/4 fingers | MIFP and MIFN (3 and 2 fingers of each), MB0, MD2, MB1 |
+| pull-downs | `mos_row` | the pull-downs of `op`, `ep`, `gp`, `sp` and their mirror images |
+| loads | `resistor_string`, two segments and end dummies | RLP (`outn`), RLN (`outp`), joined at `vdd` |
 | cascodes | `mos_row` of 10/0.5 fingers | MLP, MKP, MCP, then their mirror images MCN, MKN, MLN |
 | input pair | `common_centroid_pair`, sources apart | M1P (sa = `sp`), M1N (sb = `sn`) |
 | bank | `segment_bank` in a p+ ring | eight units, a dummy unit at each end, gates k2 k1 k2 k0 vdd k2 k1 k2 |
-| mirrors | `mos_row` | MFP, M3P, M2P, M2N, M3N, MFN |
-| bias | two `mos_row` rows of 1/4 fingers | MIFP and MIFN (2 fingers each per row), MB0, MD2, MB1 |
 | stack | `mos_row` | MD1 |
-| loads | `resistor_string`, two segments and end dummies | RLP (`outn`), RLN (`outp`), joined at `vdd` |
-| logic | a PMOS and an NMOS `mos_row` | the NOR gates and buffers, the `pd` inverter and every pull-down |
+| logic | a PMOS and an NMOS `mos_row` | the NOR gates and buffers, the `pd` inverter and the pull-downs of the bias nets |
 
-Every row carries a dummy at each end, and `make check-layout` holds the rows and rings of the block against `blocks/pga/checks.py` as it holds the catalogue. The pull-downs of the signal nets sit in mirror order at the two ends of the NMOS logic row.
+Every row carries a dummy at each end, and `make check-layout` holds the rows and rings of the block against `blocks/pga/checks.py` as it holds the catalogue. The rows of the local loop (compensation, mirrors with the follower, its bias, the pull-downs of the loop's nodes, the loads and the cascodes) sit together above the input pair, so `xp`, `gp`, `ep`, `op` and the outputs do not cross the pair and the bank. The bank draws each unit's switches at that unit's own size from the sizing, so a sizing whose units differ is drawn as it stands.
 
 The cells are joined by a maze router (`ganlay/grid_route.py`) on a 0.5 um grid of Metal2 and Metal3 above the cells' own Metal1 and Metal2, reaching each Metal2 rail through Via2. The grid is a mirror image about the axis. `xp`/`xn`, `gp`/`gn`, `ep`/`en`, `op`/`on` and `outn`/`outp` are routed on the left half and copied as mirror images to the right. `sp`, `dp` and `inp` are kept to the left half and their partners to the right, because the pair's and the bank's rails are not mirror images. The code and `pd` nets are routed afterwards. The ports are Metal3 pins on the block's edges (`vdd` at the top, the supply, code, `pd` and `ibias` pins at the bottom, the inputs and outputs on the sides), and every net carries a Metal2 text label with its schematic name, so the extracted netlist keeps the names that the benches probe.
 
-The block measures 66.3 x 167.3 um, 11,090 um2, which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the eleven rows stacked on one axis.
+The block measures 66.3 x 174.8 um, 11,587 um2, which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the thirteen rows stacked on one axis.
 
 ### After extraction
 
-`signoff run signoff/pga.toml` on commit 18412a9 (2026-12-23) passed DRC and LVS on `pga`, extracted 530 fF of wiring capacitance, and ended SIGNOFF PASS for the configuration. The planted fault `segment_shorted` (a Metal1 strap over one unit's rhigh body) was caught by LVS. The extraction is Magic's with `parasitics = "c"`, so no wire resistance is simulated. On the `"rc"` extraction the operating points of the benches did not converge by Newton or gmin stepping at tt, even with a nodeset on every piece of the guessed nets, and each run fell back to source stepping or a transient operating point of one to ten minutes. One `signoff sim signoff/pga.toml ac --corner tt --samples 0` on that extraction, on the layout of the same floorplan before the merge, read steps of 5.83 to 5.95 dB and 115 to 203 MHz. Both items are listed in `signoff/pending`.
+`signoff run signoff/pga.toml` on commit 9ac5089 (2026-12-23) passed DRC and LVS on `pga`, extracted 547 fF of wiring capacitance, met all nine rows (the seven binding rows, the Monte Carlo row and `phase_margin`) at the eight corners and over the 30 samples, caught both planted faults, and ended SIGNOFF PASS for the configuration. It took 1 min 22 s on eight cores. `switch_length_doubled` (both S1 switches at twice their length in the sizing) is now drawn as it stands, passes LVS in its copy, and is caught by the gain-step row on the extracted netlist, with steps down to 3.63 dB (run of the bank change, `signoff run signoff/pga.toml --only faults`). `segment_shorted` (a Metal1 strap over one unit's rhigh body) is caught by LVS. The extraction is Magic's with `parasitics = "c"`, so no wire resistance is simulated (below).
 
-The worst figure of each binding row, on the schematic (run of the Schematic results section) and on the extracted netlist (the run above), over the eight corners of `signoff/pga.toml` and the 30 samples:
+The figures of that run, tabulated by `python3 scripts/pga_study.py --codes build/signoff/pga`:
 
-| row | limit | schematic | extracted | where (extracted) |
-|---|---|---|---|---|
-| gain step, every corner | 5.5 to 6.5 dB | 5.989 dB | 5.989 dB | slow_mos_low_res |
-| gain step, 30 samples | 5.5 to 6.5 dB | 5.889 dB | 5.877 dB | tt, sample 16 |
-| bandwidth | at least 80 MHz | 111 MHz | 99.2 MHz | slow_cold |
-| THD | at most -60 dB | -61.0 dB | -60.3 dB | fast_hot_high |
-| supply current | at most 400 uA | 347.5 uA | 347.5 uA | fast_cold |
-| noise | at most 80 nV/rtHz | 61.9 nV/rtHz | 61.5 nV/rtHz | slow_hot |
-| wake | at most 1000 ns | 200 ns | 243 ns | slow_hot |
+| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.002 / 6.004 / 5.999 | 160.8 / 140.1 / 135.7 / 128.6 | -79.63 / -79.32 / -79.10 / -78.36 | -80.29 / -80.34 / -77.77 / -71.78 | 42.88 | 354.8 | 212.8 | 67.86 / 72.12 / 70.76 / 70.01 |
+| slow_hot | 5.986 / 5.994 / 5.990 | 156.3 / 130.5 / 126.0 / 118.0 | -78.25 / -77.52 / -77.33 / -76.35 | -79.11 / -78.46 / -76.87 / -72.40 | 60.74 | 352.2 | 221.9 | 68.16 / 72.00 / 70.61 / 70.37 |
+| fast_cold | 6.007 / 6.006 / 5.999 | 185.0 / 161.0 / 155.0 / 146.3 | -78.53 / -78.44 / -78.13 / -77.47 | -78.50 / -78.28 / -74.76 / -68.54 | 31.80 | 357.9 | 197.8 | 67.51 / 72.25 / 71.29 / 70.27 |
+| slow_mos_low_res | 5.989 / 5.994 / 5.987 | 207.9 / 161.2 / 150.5 / 134.5 | -69.17 / -69.05 / -68.54 / -67.52 | -69.35 / -69.12 / -67.52 / -63.75 | 54.87 | 352.3 | 208.3 | 68.83 / 73.19 / 72.67 / 73.55 |
+| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 118.1 / 111.2 / 110.5 / 109.0 | -84.50 / -85.83 / -86.01 / -85.69 | -84.55 / -88.19 / -86.03 / -79.04 | 41.36 | 357.4 | 210.7 | 65.90 / 69.63 / 66.69 / 63.31 |
+| slow_cold | 6.000 / 6.005 / 6.002 | 117.9 / 110.2 / 109.1 / 107.2 | -83.75 / -84.44 / -84.62 / -83.94 | -84.11 / -87.35 / -87.71 / -81.05 | 44.59 | 352.6 | 225.4 | 65.38 / 68.95 / 66.26 / 63.94 |
+| fast_hot_low | 5.997 / 5.995 / 5.981 | 202.9 / 159.6 / 149.4 / 134.6 | -62.01 / -67.38 / -67.88 / -66.99 | -61.85 / -67.06 / -66.36 / -62.41 | 51.91 | 353.5 | 185.0 | 69.80 / 74.36 / 73.77 / 74.10 |
+| fast_hot_high | 5.998 / 5.995 / 5.978 | 194.0 / 151.4 / 138.5 / 122.3 | -66.21 / -67.90 / -67.53 / -66.40 | -66.05 / -67.44 / -65.45 / -60.60 | 44.71 | 356.6 | 187.1 | 70.72 / 75.73 / 76.08 / 77.28 |
 
-The wiring capacitance takes about 11 % of the least bandwidth and 0.7 dB of the THD margin, which is 0.3 dB after extraction. The planted fault `switch_length_doubled` is caught in the same run by the layout script, which refuses a bank whose units differ, and not by the gain-step row on the extracted netlist, because `segment_bank` draws every unit from one switch size. That is listed in `signoff/pending`.
+Over the 30 Monte Carlo samples at tt the steps lay between 5.919 and 6.119 dB, with a sigma of 0.052, 0.036 and 0.021 dB for the 000 to 001, 001 to 011 and 011 to 111 steps, against the hand sizing's 0.062, 0.044 and 0.031 dB at its worst corner.
+
+The worst figure of each binding row, on the schematic (Schematic results) and on the extracted netlist (the run above), against the specification's limit and against the project's own design target for the extracted block:
+
+| row | limit | target | schematic | extracted | where (extracted) | margin to the limit | target |
+|---|---|---|---|---|---|---|---|
+| gain step, every corner | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.978 dB | 5.978 dB | fast_hot_high, 011 to 111 | 0.48 dB | met |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.886 dB | 5.919 dB | tt | 0.38 dB | met |
+| bandwidth | at least 80 MHz | at least 100 MHz | 117.0 MHz | 107.2 MHz | slow_cold, code 111 | 34 % | met |
+| THD with the offset | at most -60 dB | at most -66 dB | -62.0 dB | -60.6 dB | fast_hot_high, code 111 | 0.6 dB | missed |
+| supply current | at most 400 uA | at most 360 uA | 357.9 uA | 357.9 uA | fast_cold | 11 % | met |
+| noise | at most 80 nV/rtHz | at most 65 nV/rtHz | 61.2 nV/rtHz | 60.7 nV/rtHz | slow_hot | 24 % | met |
+| wake | at most 1000 ns | at most 500 ns | 170 ns | 225 ns | slow_cold | 775 ns | met |
+| phase margin (project goal) | at least 60 degrees | | 61.7 degrees | 63.3 degrees | fast_mos_high_res, code 111 | 3.3 degrees | |
+
+The phase margin after extraction is higher at code 111 than on the schematic, because the wiring at `xp` (44 fF) adds to the fixed compensation, and lower at code 000 (65.4 against 71.6 degrees at slow_cold), where the wiring at `gp`, `sp` and `ep` adds phase at the further poles. The power-down current was at most 8.0 nA.
+
+### THD target
+
+The THD target of -66 dB is missed by 5.4 dB. The worst THD is that of code 111 with the offset applied at the fast, hot, low-resistance corners. The output swing modulates M2's current by x = vout / (I1 RL), which is 21 % at fast_hot_high, where the drop across RL is only 0.24 V. The loop suppresses the resulting change of Zs by its gain at 10 MHz, 23 to 25 dB at the hot corners, where the crossover is about 200 MHz. The third harmonic goes with (Zs / R) x squared, and with the offset the second harmonic goes with (Zs / R) x times the offset's share of the current, which dominates (code 111 reads -66.4 dB centred and -60.6 dB with the offset). Four attempts were recorded, each judged at fast_hot_high, code 111, with the offset, on the extracted netlist.
+
+| attempt | change | THD (dB) | what it cost |
+|---|---|---|---|
+| 1 (8d285fa) | compensation switched by the code, so code 111 keeps a small capacitor while codes 000 to 011 keep their margin; follower doubled | -60.4 | the phase margin on the schematic rose from 46 to above 60 degrees at the same THD |
+| 2 (exploration) | loop rows moved together above the input pair | -59.4 | `gp`, `ep` and the outputs lost 4 to 8 fF of wiring, `xp` kept 44 fF |
+| 3 (exploration) | fixed compensation cut to one finger, the switched ones raised to three, follower bias raised by half | -60.9 | 366 uA, past the supply target |
+| 4 (exploration) | input pair of 48 um, so the applied offset falls to 6.4 mV | -62.8 | phase margin down by about 5 degrees, past the goal, and code 000 at fast_hot_low 1 dB worse |
+
+The kept design (985fba4) reads -60.6 dB. The exploration runs were scratch decks on copies of the extracted netlists of signoff's runs, with devices added to or removed from the copy, and are not committed. Reaching -66 dB needs the loop gain at 10 MHz about 1.9 times higher, which puts the crossover near 400 MHz at the hot corners and 600 MHz at the cold ones, past the point where the poles at `gp`, S, `ep` and `dp` leave 60 degrees, or I1 RL about 1.9 times higher. RL is held by the bandwidth (107 MHz at slow_cold against the 100 MHz target), and 1.9 times I1 in MI1 and M3 would add about 250 uA, past the 400 uA limit. The target is therefore out of reach in this topology within the supply limit and the phase-margin goal. The figure stands in the THD stretch row, which is missed.
+
+### Wire resistance
+
+On the `"rc"` extraction the operating points of codes 000, 001 and 011 fail Newton iteration and gmin stepping and fall back to a transient operating point. A bank unit whose switches are off has no DC path and is held only by leakage, and the extracted head resistances of its rhigh body split it into four nodes that Newton cannot settle. A nodeset on those nodes does not help. In a copy of the `"rc"` netlist of the layout of e35897e, a pull-down from each switched unit to `vss`, gated by the unit's NOR output, made every bench converge by plain Newton iteration at tt, slow_hot and fast_hot_high, except two operating points of the thd bench at slow_hot (codes 011 and 111), which needed gmin stepping. There the wire resistance cost the top step most (5.79 dB at fast_hot_high against 5.98 dB with `"c"`), and every other figure moved by less than 0.6 dB, 6 MHz, 1 nV/rtHz, 2 uA and 4 ns. Each thd and wake run took 7 to 8 minutes on `"rc"`, against under 45 s on `"c"`, so `signoff/pga.toml` extracts with `"c"`. The pull-downs are not in the schematic, and the row stays in `signoff/pending`.
 
 ## Open items
 
-The LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet, the crossing study has not been rerun on the extracted netlist, and the block is not yet simulated with wire resistance. Each is listed in `signoff/pending`.
+The LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet, the benches are not run in CI with wire resistance, and the symbol is not yet exercised by a bench. Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above) and the area stretch row is missed.
