@@ -206,3 +206,14 @@ def test_a_label_missing_from_the_layout_is_found(tmp_path):
     edited = tmp_path / "pga.gds"
     layout.write(str(edited))
     assert "vk" in bench_nets() - labels(edited)
+
+
+def test_every_row_of_the_built_layout_is_held_by_the_block_catalogue():
+    assert BUILT.is_file(), "build/gds/pga.gds is not built (make layout)"
+    layout = db.Layout()
+    layout.read(str(BUILT))
+    placed = {layout.cell(index).name for index in layout.cell("pga").each_child_cell()}
+    spec = importlib.util.spec_from_file_location("pga_checks", ROOT / "blocks" / "pga" / "checks.py")
+    checks = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(checks)
+    assert placed == {entry.name for entry in checks.CATALOG}
