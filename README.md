@@ -7,7 +7,7 @@ ganlay is a Python library of analog layout primitives for the 3.3 V devices of 
 On a fresh machine two commands do all of the set-up and checking:
 
 ```sh
-make        # builds every catalogue layout and the PGA netlist into build/ and signs them off
+make        # builds every catalogue layout, the PGA netlist and the PGA layout into build/ and signs them off
 make test   # the same, then the pytest suites
 ```
 
@@ -51,4 +51,4 @@ A parameter outside the kit's or the generator's limits raises `ganlay.Parameter
 
 ## The PGA
 
-The PGA's hand sizing, schematic, symbol and benches are in `blocks/pga/` and `benches/pga/`, and `signoff/pga.toml` holds it to the specification on the schematic until its layout is drawn. `docs/pga.md` describes the design and its results.
+The PGA's hand sizing, schematic, symbol, layout script and benches are in `blocks/pga/` and `benches/pga/`. `make layout` draws it, and `signoff/pga.toml` holds the netlist that Magic extracts from the layout to the specification at eight corners and over 30 Monte Carlo samples, and to a phase margin of at least 60 degrees in its local loops. The crossing study runs outside CI from `signoff/pga-study.toml`. `docs/pga.md` describes the design and its results.
