@@ -16,9 +16,9 @@ Three devices go beyond the plan, each added to meet a row in the same explorati
 
 X is the only high-impedance node of the local loop of each half (X, MF, gp, M2, MK, S, M1, MC, back to X), so the loop is a single integrator set by the capacitance at X, with further poles at gp, S, ep and dp. The crossover frequency sets the loop gain at 10 MHz, which suppresses the distortion of Zs, and the further poles set the phase margin. The bank's conductance at S lowers the loop gain at the higher codes, so with one fixed capacitor the loop crossed over about 1.4 times higher at code 000 than at code 111. A capacitor large enough for code 000 would then cost code 111, the code of the worst THD, about 30 % of its loop gain.
 
-The capacitance at X therefore follows the code. MCC (one 4.5/1 finger) is always on. MCK1 (three fingers) has its source and drain on `k1` and MCK2 (three fingers) on `k2`, with the gate on X. While its `k` net is at 0 V, the channel of such a device is inverted and it adds its full gate capacitance. While `k` is at `vdd`, X (about 1.9 V) lies below the channel's potential and only the overlap and depletion capacitance remain. Codes 000 and 001 see MCC, MCK1 and MCK2, code 011 sees MCC and MCK2, and code 111 sees MCC alone. Both halves hang their capacitors on the same `k` nets, so the coupling of the differential signal into them cancels. With `pd` asserted `k1` and `k2` are at `vdd` and X is pulled to 0 V.
+The capacitance at X therefore follows the code. MCC (one 4.5/1 finger) is always on. MCK1 (three fingers) has its source and drain on `k1` and MCK2 (three fingers) on `k2`, with the gate on X. While its `k` net is at 0 V, the channel of such a device is inverted and it adds its full gate capacitance. While `k` is at `vdd`, X (about 1.8 V) lies below the channel's potential and only the overlap and depletion capacitance remain. Codes 000 and 001 see MCC, MCK1 and MCK2, code 011 sees MCC and MCK2, and code 111 sees MCC alone. Both halves hang their capacitors on the same `k` nets, so the coupling of the differential signal into them cancels. With `pd` asserted `k1` and `k2` are at `vdd` and X is pulled to 0 V.
 
-The follower MF (four 6/0.5 fingers on 30 uA from MIF) keeps the pole at gp high, and the cascodes MC and MK are two fingers of 10/0.5 each, which keeps the capacitance at dp and ep low. The margin is measured by the `stability` bench (section Benches) at every code and corner, and held to at least 60 degrees by the `phase_margin` row of `signoff/pga.toml`. That row is the project's own goal and is not part of the specification.
+The follower MF (four 6/0.5 fingers on 25 uA from MIF) keeps the pole at gp high, and the cascodes MC, MK and ML are two fingers of 10/0.5 each, which keeps the capacitance at dp and ep low. The margin is measured by the `stability` bench (section Benches) at every code and corner, and held to at least 60 degrees by the `phase_margin` row of `signoff/pga.toml`. That row is the project's own goal and is not part of the specification.
 
 ## Ports
 
