@@ -127,6 +127,26 @@ def test_bank_units_of_two_bodies_are_refused(tmp_path):
         layout.Block(layout.read_sizing(sizing(tmp_path, fingered))).floorplan()
 
 
+@pytest.mark.parametrize("name", ["MHU1", "MHU7"])
+def test_bank_pull_downs_of_unequal_sizes_are_refused(tmp_path, name):
+    def widened(table):
+        table[name].update(w=2 * table[name]["w"])
+
+    layout = module()
+    with pytest.raises(layout.LayoutError, match="the bank's pull-downs .* differ in the sizing"):
+        layout.Block(layout.read_sizing(sizing(tmp_path, widened))).floorplan()
+
+
+def test_bank_pull_downs_of_two_fingers_are_refused(tmp_path):
+    def fingered(table):
+        for number in range(1, 8):
+            table[f"MHU{number}"].update(ng=2)
+
+    layout = module()
+    with pytest.raises(layout.LayoutError, match="the bank's pull-downs have ng=2"):
+        layout.Block(layout.read_sizing(sizing(tmp_path, fingered))).floorplan()
+
+
 def test_longer_switches_of_one_unit_are_drawn_in_its_place(tmp_path):
     def doubled(table):
         for name in ("MSA1", "MSB1"):
@@ -138,9 +158,10 @@ def test_longer_switches_of_one_unit_are_drawn_in_its_place(tmp_path):
     lengths = [2 * table["MSA1"]["l"] if unit == "RU1" else table[f"MSA{unit[2:]}"]["l"] for unit, _ in module().UNITS]
     row = [lengths[0], *lengths, lengths[-1]]
     cell = layout_check.Cell(gds, "pga_bank")
-    rows = layout_check.rows_of(layout_check.mos_devices(cell))
+    holds, *rows = layout_check.rows_of(layout_check.mos_devices(cell))
     assert [[round(device.l * cell.layout.dbu, 3) for device in found] for found in rows] == [row, row]
     assert row.count(2 * table["MSA1"]["l"]) == 1
+    assert [round(device.l * cell.layout.dbu, 3) for device in holds] == [table["MHU1"]["l"]] * 9
 
 
 def labels(path):

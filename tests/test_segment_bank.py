@@ -1,4 +1,5 @@
 import dataclasses
+import hashlib
 import shutil
 
 import klayout.db as db
@@ -296,3 +297,96 @@ def test_layout_check_fails_on_a_stated_row_too_many(catalogue, built):
     entry = catalogue.entry("sb_small")
     stated = dataclasses.replace(entry, dummies=entry.dummies + (catalogue.Row("nmos", 4),))
     assert layout_check.check(stated, built["sb_small"]) == ["nmos: 2 rows found, 3 stated"]
+
+
+# pull-downs
+HELD = dict(**SMALL, gates=["ga", "gb", "ga"], holds=["za", None, "zb"])
+
+# the catalogue banks as drawn before pull-downs were added, every layer merged, labels included
+DRAWN = {
+    "sb_small": "6c0dbb4ccc31adeee5a77f9e0844536b6499743e306c6224e98925b5637473e9",
+    "sb_medium": "7bfe318db10e092ed7dd4fef4d207e755ac6327c476fb06787c9fd748d237e69",
+    "sb_large": "2d14ffb86abb3ea1958ee0c066630834d783ed6c9d1d583f4ff299b0b3ce38dc",
+}
+
+
+def drawing(gds, name):
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    digest = hashlib.sha256()
+    for info in sorted(layout.layer_infos(), key=lambda info: (info.layer, info.datatype)):
+        index = layout.find_layer(info)
+        region = db.Region(cell.begin_shapes_rec(index))
+        region.merge()
+        texts = sorted(f"{text.string}@{text.x},{text.y}" for text in db.Texts(cell.begin_shapes_rec(index)).each())
+        if region.is_empty() and not texts:
+            continue
+        polygons = sorted(str(polygon) for polygon in region.each())
+        digest.update(f"{info.layer}/{info.datatype} {' '.join(polygons)} {' '.join(texts)};".encode())
+    return digest.hexdigest()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_a_bank_without_holds_is_drawn_as_before(built, name):
+    assert drawing(built[name], name) == DRAWN[name]
+
+
+def test_hold_nets_follow_the_gates_as_ports(layout):
+    made = segment_bank(layout, "bank", **HELD)
+    assert made.ports == ["p", "n", "ga", "gb", "za", "zb", "b"]
+    assert made.spice.startswith(".subckt bank p n ga gb za zb b\n")
+
+
+def test_netlist_holds_a_pull_down_for_each_held_unit_between_two_dummies(layout):
+    lines = device_lines(segment_bank(layout, "bank", **HELD).spice)
+    assert len(lines) == 3 * 5 + 4
+    holds = [words[1:6] for words in lines[-4:]]
+    assert holds == [["b", "b", "b", "b", "sg13_hv_nmos"], ["lo1", "za", "b", "b", "sg13_hv_nmos"],
+                     ["lo3", "zb", "b", "b", "sg13_hv_nmos"], ["b", "b", "b", "b", "sg13_hv_nmos"]]
+    assert {tuple(words[6:8]) for words in lines[-4:]} == {("w=0.3u", "l=0.45u")}
+
+
+def probe(nets, device, terminal):
+    (conductor, region), = [(conductor, region) for name, conductor, region in device.terminals if name == terminal]
+    return nets.extractor.probe_net(nets.layers[conductor], region.bbox().center()).cluster_id
+
+
+def test_each_pull_down_holds_its_own_unit_to_b(layout, tmp_path):
+    segment_bank(layout, "bank", **HELD)
+    gds = tmp_path / "bank.gds"
+    layout.write(str(gds))
+    cell = layout_check.Cell(gds, "bank")
+    nets = layout_check.Connectivity(cell)
+    holds, lower, upper = layout_check.rows_of(layout_check.mos_devices(cell))
+    assert [len(row) for row in (holds, lower, upper)] == [4, 5, 5]
+    for device, net, unit in zip(holds[1:-1], ["za", "zb"], (lower[1], lower[3])):
+        assert nets.loose(device, net) == ["left source/drain", "right source/drain"]
+        assert nets.loose(device, "b") == ["gate", "right source/drain"]
+        assert probe(nets, device, "right source/drain") == probe(nets, unit, "right source/drain")
+    assert probe(nets, holds[1], "right source/drain") != probe(nets, holds[2], "right source/drain")
+    for dummy in (holds[0], holds[-1]):
+        assert nets.loose(dummy, "b") == []
+    assert sorted(pins(layout, layout.cell("bank"))) == ["b", "ga", "gb", "n", "p", "za", "zb"]
+
+
+@pytest.mark.parametrize("holds", [["za"], ["za", None], ["za", None, "zb", None], "zab", ("za",) * 4])
+def test_a_hold_list_not_one_for_each_unit_is_refused(layout, holds):
+    refused(layout, "holds", "must list 3 entries", **{**HELD, "holds": holds})
+
+
+@pytest.mark.parametrize("name, words", [
+    ("ga", "which the bank uses already"), ("b", "which the bank uses already"), ("lo2", "which the bank uses already"),
+    ("z-a", "letters, digits and _"), (3, "letters, digits and _"), ("ZA", "in case alone"),
+])
+def test_a_bad_hold_net_is_refused(layout, name, words):
+    refused(layout, "holds", words, **{**HELD, "holds": ["za", None, name]})
+
+
+def test_a_hold_list_of_none_alone_is_refused(layout):
+    refused(layout, "holds", "names no hold net", **{**HELD, "holds": [None, None, None]})
+
+
+@pytest.mark.parametrize("parameter, value, minimum", [("hold_w", 0.295, "0.3"), ("hold_l", 0.445, "0.45")])
+def test_a_pull_down_under_kit_minimum_is_refused(layout, parameter, value, minimum):
+    refused(layout, parameter, f"kit minimum is {minimum} um", **HELD, **{parameter: value})

@@ -56,6 +56,8 @@ LOGIC_N = [("MNN0A", "z0", "g0", "vss"), ("MNN0B", "z0", "pd", "vss"), ("MBN0", 
 # the bank's units left to right, by the gate that turns each on; RU0 is R0, on from vdd
 UNITS = [("RU4", "k2"), ("RU2", "k1"), ("RU5", "k2"), ("RU1", "k0"), ("RU0", "vdd"),
          ("RU6", "k2"), ("RU3", "k1"), ("RU7", "k2")]
+# each switched unit is held at vss by a pull-down on while its NOR output is high
+HOLDS = {"k0": "z0", "k1": "z1", "k2": "z2"}
 
 # nets routed as mirror images, the left one first
 MIRRORED = [("xp", "xn"), ("gp", "gn"), ("ep", "en"), ("op", "on"), ("outn", "outp")]
@@ -148,9 +150,18 @@ class Block:
         if ng != 1:
             raise LayoutError(f"the bank's units have ng={ng}, a unit has one resistor body")
         switches = [self.switch(unit) for unit, _ in UNITS]
+        held = [f"MHU{unit[2:]}" for unit, gate in UNITS if gate in HOLDS]
+        holds = {self.size(name) for name in held}
+        if len(holds) != 1:
+            raise LayoutError(f"the bank's pull-downs {', '.join(held)} differ in the sizing")
+        hold_w, hold_l, ng = holds.pop()
+        if ng != 1:
+            raise LayoutError(f"the bank's pull-downs have ng={ng}, a pull-down has one finger")
         made = primitives.segment_bank(self.layout, "pga_bank", res_w, res_l, [w for w, _ in switches],
-                                       [l for _, l in switches], [gate for _, gate in UNITS])
+                                       [l for _, l in switches], [gate for _, gate in UNITS],
+                                       holds=[HOLDS.get(gate) for _, gate in UNITS], hold_w=hold_w, hold_l=hold_l)
         self.placed.update(unit for unit, _ in UNITS)
+        self.placed.update(held)
         self.placed.update(f"MS{side}{unit[2:]}" for unit, _ in UNITS for side in "AB")
         ports = {port: port for port in made.ports}
         ports.update(p="sp", n="sn", b="vss")

@@ -1095,3 +1095,88 @@ C {lab_pin.sym} 800 3130 0 1 {name=l337 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 760 3160 0 0 {name=l338 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 800 3190 0 1 {name=l339 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 800 3160 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {bank units held at vss while switched off: each pull-down is on while its z is high} 0 3300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3400 0 0 {name=MHU1
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3370 0 1 {name=l341 sig_type=std_logic lab=hi1}
+C {lab_pin.sym} -20 3400 0 0 {name=l342 sig_type=std_logic lab=z0}
+C {lab_pin.sym} 20 3430 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3400 0 1 {name=l344 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 3400 0 0 {name=MHU2
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 3370 0 1 {name=l345 sig_type=std_logic lab=hi2}
+C {lab_pin.sym} 240 3400 0 0 {name=l346 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 280 3430 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 3400 0 1 {name=l348 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3400 0 0 {name=MHU3
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 3370 0 1 {name=l349 sig_type=std_logic lab=hi3}
+C {lab_pin.sym} 500 3400 0 0 {name=l350 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 540 3430 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3400 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 3400 0 0 {name=MHU4
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 3370 0 1 {name=l353 sig_type=std_logic lab=hi4}
+C {lab_pin.sym} 760 3400 0 0 {name=l354 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 800 3430 0 1 {name=l355 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 3400 0 1 {name=l356 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3400 0 0 {name=MHU5
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 3370 0 1 {name=l357 sig_type=std_logic lab=hi5}
+C {lab_pin.sym} 1020 3400 0 0 {name=l358 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1060 3430 0 1 {name=l359 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 3400 0 1 {name=l360 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 3400 0 0 {name=MHU6
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 3370 0 1 {name=l361 sig_type=std_logic lab=hi6}
+C {lab_pin.sym} 1280 3400 0 0 {name=l362 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1320 3430 0 1 {name=l363 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 3400 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3400 0 0 {name=MHU7
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 3370 0 1 {name=l365 sig_type=std_logic lab=hi7}
+C {lab_pin.sym} 1540 3400 0 0 {name=l366 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1580 3430 0 1 {name=l367 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 3400 0 1 {name=l368 sig_type=std_logic lab=vss}

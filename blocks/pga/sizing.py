@@ -189,6 +189,8 @@ def instances(unit_length, switch_width, load_length):
     for node in "XGSEO":
         for side in "PN":
             table[f"MPD{node}{side}"] = PULL_DOWN_X if node == "X" else LOGIC_N
+    for unit in range(1, 8):
+        table[f"MHU{unit}"] = LOGIC_N
     return table
 
 

@@ -3,7 +3,7 @@ import re
 
 import klayout.db as db
 
-from .. import limits, tech
+from .. import devices, limits, tech
 from ..errors import ParameterError
 from ..geometry import Box, bounding_box, snap
 from ..netlist import Subcircuit
@@ -11,7 +11,7 @@ from ..primitive import Primitive, generator
 from ..route import Drawer
 from .common_centroid_pair import _bulk_to_ring, _drop
 from .guard_ring import IMPLANT_MARGIN, around, minimum_width
-from .switch_resistor import draw_segment, segment_devices
+from .switch_resistor import _columns, _gate_contact, draw_segment, segment_devices
 
 RESERVED = ("p", "n", "b")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
@@ -58,6 +58,29 @@ def nets_of(gates):
     return list(seen.values())
 
 
+def hold_nets(holds, gates):
+    """The distinct hold gate nets in order of first appearance, from one net or None for each unit."""
+    if holds is None:
+        return []
+    if not isinstance(holds, (list, tuple)) or len(holds) != len(gates):
+        raise ParameterError("holds", holds, f"must list {len(gates)} entries, a gate net or None for each unit")
+    taken = {name.lower() for name in RESERVED} | internal(len(gates)) | {gate.lower() for gate in gates}
+    seen = {}
+    for hold in holds:
+        if hold is None:
+            continue
+        if not isinstance(hold, str) or not NAME.match(hold):
+            raise ParameterError("holds", hold, "a hold net must be a name of letters, digits and _, or None")
+        if hold.lower() in taken:
+            raise ParameterError("holds", hold, f"a hold net can't be named {hold}, which the bank uses already")
+        other = seen.setdefault(hold.lower(), hold)
+        if other != hold:
+            raise ParameterError("holds", hold, f"differs from the hold net {other} in case alone")
+    if not seen:
+        raise ParameterError("holds", holds, "names no hold net; leave holds out for a bank without pull-downs")
+    return list(seen.values())
+
+
 def per_unit(parameter, value, count, minimum):
     """One switch size for each of count units, from a single size or a list of count sizes."""
     if not isinstance(value, (list, tuple)):
@@ -73,8 +96,8 @@ def per_unit(parameter, value, count, minimum):
     return list(value)
 
 
-def check(res_w, res_l, switch_w, switch_l, gates, ring_width):
-    """The gate nets and the (switch_w, switch_l) of every unit."""
+def check(res_w, res_l, switch_w, switch_l, gates, ring_width, holds=None, hold_w=None, hold_l=None):
+    """The gate nets, the (switch_w, switch_l) of every unit and the hold nets."""
     limits.size("res_w", res_w, limits.device_minimum("rhigh", "Wmin"))
     limits.size("res_l", res_l, limits.device_minimum("rhigh", "Lmin"))
     nets = nets_of(gates)
@@ -82,7 +105,11 @@ def check(res_w, res_l, switch_w, switch_l, gates, ring_width):
     lengths = per_unit("switch_l", switch_l, len(gates), limits.device_minimum("nmosHV", "Lmin"))
     if ring_width is not None:
         limits.size("ring_width", ring_width, minimum_width())
-    return nets, list(zip(widths, lengths))
+    held = hold_nets(holds, gates)
+    if held:
+        limits.size("hold_w", hold_w, limits.device_minimum("nmosHV", "Wmin"))
+        limits.size("hold_l", hold_l, limits.device_minimum("nmosHV", "Lmin"))
+    return nets, list(zip(widths, lengths)), held
 
 
 def extents(layout, cell):
@@ -122,6 +149,26 @@ def measure(layout, res_w, res_l, switch_w, switch_l):
     return Measured(found, drop, metal.right, active_top)
 
 
+@dataclasses.dataclass
+class Hold:
+    """A pull-down drawn at the origin: its top, its drain column and its extent on every spaced layer."""
+
+    top: float
+    drain: Box
+    extents: dict
+
+
+def measure_hold(layout, hold_w, hold_l):
+    scratch = layout.create_cell("segment_bank_hold")
+    placed = devices.nmos_hv(layout, scratch, hold_w, hold_l)
+    _gate_contact(Drawer(layout, scratch), placed, upward=False)
+    found = extents(layout, scratch)
+    top = placed.bbox.top
+    _, drain = _columns(placed)
+    layout.delete_cell(scratch.cell_index())
+    return Hold(top, drain, found)
+
+
 def least_pitch(row, measured):
     """The least pitch at which every unit of the row clears its right neighbour on every layer."""
     needed = 0.0
@@ -148,15 +195,18 @@ def pack(spans):
 
 
 @generator
-def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_width=None):
+def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_width=None, holds=None,
+                 hold_w=0.3, hold_l=0.45):
     """A row of switch-resistor units between the rails p and n, one gate net per unit, in a p+ ring on b.
 
     switch_w and switch_l are one size for every unit or a list with one size for each gate; each
-    dummy copies its neighbour.
+    dummy copies its neighbour. holds, one gate net or None for each unit, adds a hold_w/hold_l
+    pull-down from the node between the unit's p switch and its resistor to b, in a row of its own
+    below the gate tracks with a dummy at each end.
     """
-    nets, switches = check(res_w, res_l, switch_w, switch_l, gates, ring_width)
+    nets, switches, held = check(res_w, res_l, switch_w, switch_l, gates, ring_width, holds, hold_w, hold_l)
     width = minimum_width() if ring_width is None else ring_width
-    ports = ["p", "n", *nets, "b"]
+    ports = ["p", "n", *nets, *held, "b"]
     cell = layout.create_cell(name)
     drawer = Drawer(layout, cell)
 
@@ -165,6 +215,10 @@ def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_wid
     sizes = [switches[0], *switches, switches[-1]]
     measured = {size: measure(layout, res_w, res_l, *size) for size in dict.fromkeys(sizes)}
     pitch = least_pitch(sizes, measured)
+    if held:
+        hold = measure_hold(layout, hold_w, hold_l)
+        pitch = max(pitch, snap(max(box.width + spacing()[layer] for layer, box in hold.extents.items())
+                                + tech.grid() / 2))
     drops = [measured[size].drop + index * pitch for index, size in enumerate(sizes)]
 
     # row: dummy, units, dummy; a narrower switch is raised to the others' Activ top, so that
@@ -203,6 +257,41 @@ def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_wid
                                                 unit.lower_pad.top + STUB_WIDTH))
         _drop(drawer, x, jog.top, rails[gate], STUB_WIDTH)
 
+    # pull-downs under the gate tracks, each drain under its unit's p-side node, dummies at both ends
+    if held:
+        lowest = min(rail.bottom for rail in rails.values())
+        y = snap(lowest - RAIL_SPACE - hold.top)
+        pull_downs = []
+        for index, (unit, net) in enumerate(zip(row, [None, *holds, None])):
+            if net is None and 0 < index < count + 1:
+                continue
+            x = snap(unit.lower_inner.center[0] - hold.drain.center[0])
+            placed = devices.nmos_hv(layout, cell, hold_w, hold_l, x, y)
+            pad = _gate_contact(drawer, placed, upward=False)
+            source, drain = _columns(placed)
+            pull_downs.append((index, net, source, drain, pad))
+
+        hold_spans = {}
+        for _, net, _, _, pad in pull_downs:
+            if net is not None:
+                x, _ = pad.center
+                left, right = hold_spans.get(net, (x - GATE_LENGTH / 2, x + GATE_LENGTH / 2))
+                hold_spans[net] = (min(left, x - GATE_LENGTH / 2), max(right, x + GATE_LENGTH / 2))
+        hold_top = min(pad.bottom for *_, pad in pull_downs) - RAIL_SPACE
+        for number, track in enumerate(pack(hold_spans)):
+            top = hold_top - number * (TRACK_WIDTH + RAIL_SPACE)
+            for net, (left, right) in track.items():
+                rails[net] = Box(left, top - TRACK_WIDTH, right, top)
+
+        for index, net, source, drain, pad in pull_downs:
+            if net is None:
+                joined = min(source.bottom, drain.bottom) + 0.1
+                drawer.rect("Metal1.drawing", Box(source.left, pad.bottom, drain.right, joined))
+                continue
+            inner = row[index].lower_inner
+            drawer.rect("Metal1.drawing", Box(drain.left, drain.top - 0.1, drain.right, inner.bottom + 0.1))
+            _drop(drawer, pad.center[0], pad.bottom, rails[net], pad.width)
+
     # dummies: both columns of each switch joined over its gate pad
     for dummy in (row[0], row[-1]):
         lower, upper = dummy.lower_outer, dummy.upper_outer
@@ -215,7 +304,7 @@ def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_wid
     # pins; the bulk rail's track above n is held in the ring's contents
     drawer.pin("Metal2", rail_p, "p")
     drawer.pin("Metal2", rail_n, "n")
-    for net in nets:
+    for net in [*nets, *held]:
         drawer.pin("Metal2", rails[net], net)
     contents = Box.of(cell.dbbox())
     bulk = Box(contents.left, rail_n.top + RAIL_SPACE, contents.right, rail_n.top + RAIL_SPACE + TRACK_WIDTH)
@@ -233,6 +322,14 @@ def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_wid
     head = row[-1].low_head
     drawer.rect("Metal1.drawing", Box(head.left, head.bottom, right_centre, head.top))
 
+    # pull-down sources down to the ring, clear of the gate drops
+    if held:
+        bottom_centre = outer.bottom + width / 2
+        clear = tech.rule("V1_a") / 2 + tech.rule("V1_c1") + tech.rule("M1_e")
+        for _, net, source, _, pad in pull_downs:
+            right = source.right if net is None else min(source.right, snap(pad.center[0] - clear))
+            drawer.rect("Metal1.drawing", Box(right - source.width, bottom_centre, right, source.top))
+
     # origin at the lower left corner of the cell
     corner = cell.dbbox()
     cell.transform(db.DTrans(db.DVector(-corner.left, -corner.bottom)))
@@ -242,4 +339,10 @@ def segment_bank(layout, name, res_w, res_l, switch_w, switch_l, gates, ring_wid
     for index, (gate, size) in enumerate(zip(gates, switches), start=1):
         segment_devices(subcircuit, "p", "n", gate, "b", res_w, res_l, *size, f"lo{index}", f"hi{index}")
     segment_devices(subcircuit, "b", "b", "b", "b", res_w, res_l, *sizes[-1], "b", "b")
+    if held:
+        subcircuit.mos("sg13_hv_nmos", "b", "b", "b", "b", hold_w, hold_l)
+        for index, hold in enumerate(holds, start=1):
+            if hold is not None:
+                subcircuit.mos("sg13_hv_nmos", f"lo{index}", hold, "b", "b", hold_w, hold_l)
+        subcircuit.mos("sg13_hv_nmos", "b", "b", "b", "b", hold_w, hold_l)
     return Primitive(cell, subcircuit.text(), ports, subcircuit.cdl())
