@@ -6,7 +6,7 @@ The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bi
 
 In each half the input follower M1 carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL. The MOS capacitors on X set the loop's phase margin (section Loop stability). The differential gain is alpha RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S.
 
-The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 9.19 kohm, the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
+The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 9.19 kohm, the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each switched unit also has a pull-down MHU (0.3/0.45) from its node between MSA and RU to `vss`, gated by the NOR output `z` of its code bit, so a unit whose switches are off is held at `vss` rather than floating on leakage. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
 
 The input common mode is 1.7 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners, where the code-000 THD at fast_hot_low was -59.7 dB with a common mode of 2.0 V and -65.0 dB with 1.8 V in exploration runs of the design (scratch decks, not committed). The output common mode is `vdd` - I1 RL. The drop across RL is only about 0.39 V, so the PMOS currents IQ into the outputs of the reference design would sit in triode and are left out.
 
@@ -46,7 +46,7 @@ Other codes are legal and give gains between these. No specification row applies
 
 ## Hand sizing
 
-`python3 blocks/pga/sizing.py` sizes the block and writes `blocks/pga/sizing.json` and the w, l and ng of the 90 named instances in `pga.sch`. Both files say that they are generated. It takes each device's small-signal data from a short ngspice operating point of that device alone at the corner, biased at its estimated voltages, and computes
+`python3 blocks/pga/sizing.py` sizes the block and writes `blocks/pga/sizing.json` and the w, l and ng of the 97 named instances in `pga.sch`. Both files say that they are generated. It takes each device's small-signal data from a short ngspice operating point of that device alone at the corner, biased at its estimated voltages, and computes
 
 - alpha = gm1 / (gm1 + gmb1 + gds1),
 - Zs = 1 / ((gm1 + gmb1)(1 + gm2 aF RX)), with aF the follower gain and RX the output resistance at X,
@@ -102,7 +102,7 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 | `wake` | `settle_ns` (4) | A 3 us transient from the powered-down state with `pd` falling at time zero and 10 mV of differential input. The final values are those of an operating point with `pd` low in the same run, and `settle_ns` is the last time at which the differential output is outside 0.2 dB, or the output common mode outside 10 mV, of them. |
 | `stability` | `pm_deg` (4), `fc_mhz` (4) | The loop of the p half broken at the gate of its follower MFP. Tian's method: a series AC voltage and a shunt AC current injected in turn at the break, two AC runs from 1 kHz to 10 GHz for each code, the loop gain from both by Middlebrook's double-injection formula T = (Tv Ti - 1) / (Tv + Ti + 2). `pm_deg` is 180 degrees plus the phase of T where its magnitude crosses 1, the least over the crossings, and `fc_mhz` that frequency. |
 
-A plain deck cannot cut a net inside the block, so `stability` is a command bench. `benches/pga/stability.py` copies the netlist that `signoff` simulates, moves the gate of every device with drain `vdd`, gate `xp` and source `gp` to a new net `xp_break` (one device on the schematic, one for each finger after extraction) and runs `benches/pga/stability.sp` on the copy. It stops with an error when it finds no such device, when the netlist already holds `xp_break`, or when a run or a record fails. Only the p half is broken, with the n loop closed, so a difference between the halves in the layout is not measured, and the 2.1 fF of extracted coupling between `xp` and `gp` (layout of 985fba4) stays across the break. The reading of T and of the margin is in `ganlay/measure.py`, with tests on two-pole loops of known margin (45, 60 and 76 degrees within 0.5 degree, and 59.8 and 60.2 degrees on their own sides of 60). Once, at tt and code 000 on the schematic, `tests/test_stability.py` injects a 0.1 uA current step into `xp` with the loop closed and compares the response at `sp` with the two-pole model built from the bench's margin and crossover. The overshoot must agree within 5 points and the time to half the final value within 20 %, which a factor of 2 in the crossover or a phase read with the wrong sign fails. On 985fba4 the bench read 74.0 degrees at 286 MHz there. The model gives an overshoot of 0.1 % and 0.468 ns to half the final value, and the step 1.0 % and 0.412 ns. At this margin the overshoot is small in both and the time to half the final value carries the comparison.
+A plain deck cannot cut a net inside the block, so `stability` is a command bench. `benches/pga/stability.py` copies the netlist that `signoff` simulates, moves the gate of every device with drain `vdd`, gate `xp` and source `gp` to a new net `xp_break` (one device on the schematic, one for each finger after extraction) and runs `benches/pga/stability.sp` on the copy. It stops with an error when it finds no such device, when the netlist already holds `xp_break`, or when a run or a record fails. Only the p half is broken, with the n loop closed, so a difference between the halves in the layout is not measured, and the 2.1 fF of extracted coupling between `xp` and `gp` (layout of a53ba7e) stays across the break. The reading of T and of the margin is in `ganlay/measure.py`, with tests on two-pole loops of known margin (45, 60 and 76 degrees within 0.5 degree, and 59.8 and 60.2 degrees on their own sides of 60). Once, at tt and code 000 on the schematic, `tests/test_stability.py` injects a 0.1 uA current step into `xp` with the loop closed and compares the response at `sp` with the two-pole model built from the bench's margin and crossover. The overshoot must agree within 5 points and the time to half the final value within 20 %, which a factor of 2 in the crossover or a phase read with the wrong sign fails. On 985fba4 the bench read 74.0 degrees at 286 MHz there. The model gives an overshoot of 0.1 % and 0.468 ns to half the final value, and the step 1.0 % and 0.412 ns. At this margin the overshoot is small in both and the time to half the final value carries the comparison.
 
 A figure that can't be computed is never printed as a number. The post scripts stop with an error when a data file or a line of the log is missing or garbled, and a code of the wake bench whose last tenth is not inside both bands prints `settle_ns = unsettled`, which `signoff` reads as no value. The op and wake post scripts also stop when the log shows that ngspice reached an operating point only by gmin stepping, source stepping or a transient operating point.
 
@@ -116,24 +116,24 @@ The wake transient starts from the operating point with `pd` asserted and the re
 
 ## Schematic results
 
-`signoff sim signoff/pga.toml ac thd op noise wake stability --schematic -j 3` on commit 985fba4 (2026-12-23) gave the figures below on the schematic at the eight corners of `signoff/pga.toml`, tabulated by `python3 scripts/pga_study.py --codes`. Every binding row and the phase-margin row was met. The supply and wake columns give the largest value over the four codes.
+`signoff sim signoff/pga.toml ac thd op noise wake stability --schematic -j 2` on commit a53ba7e (2026-12-23) gave the figures below on the schematic at the eight corners of `signoff/pga.toml`, tabulated by `python3 scripts/pga_study.py --codes`. Every binding row and the phase-margin row was met. The supply and wake columns give the largest value over the four codes.
 
 | corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.002 / 6.004 / 5.999 | 162.5 / 148.8 / 150.0 / 151.5 | -81.54 / -81.69 / -81.79 / -81.86 | -80.98 / -80.08 / -77.27 / -72.62 | 43.24 | 354.8 | 140.9 | 73.96 / 77.87 / 74.50 / 68.74 |
-| slow_hot | 5.986 / 5.994 / 5.990 | 153.7 / 138.5 / 140.4 / 141.7 | -80.51 / -79.89 / -79.90 / -79.84 | -80.19 / -79.00 / -77.05 / -73.10 | 61.19 | 352.2 | 149.1 | 74.24 / 77.94 / 74.44 / 69.61 |
-| fast_cold | 6.007 / 6.006 / 5.998 | 188.1 / 170.8 / 171.1 / 172.6 | -79.79 / -80.19 / -80.26 / -80.36 | -79.07 / -78.17 / -74.84 / -69.90 | 32.10 | 357.9 | 138.2 | 73.45 / 77.65 / 74.85 / 68.51 |
-| slow_mos_low_res | 5.989 / 5.995 / 5.987 | 205.3 / 173.1 / 172.7 / 171.2 | -70.01 / -70.58 / -70.43 / -70.15 | -69.85 / -70.09 / -68.74 / -65.50 | 55.26 | 352.3 | 148.9 | 74.85 / 79.02 / 76.41 / 72.63 |
-| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 122.0 / 118.0 / 119.3 / 121.0 | -86.39 / -89.64 / -90.36 / -90.89 | -85.16 / -87.00 / -83.79 / -78.97 | 41.74 | 357.4 | 152.0 | 72.12 / 75.45 / 70.60 / 61.69 |
-| slow_cold | 6.000 / 6.005 / 6.002 | 121.0 / 117.0 / 118.3 / 119.6 | -87.22 / -89.78 / -90.40 / -90.81 | -86.14 / -87.45 / -84.61 / -79.92 | 45.01 | 352.6 | 169.8 | 71.61 / 74.93 / 70.23 / 62.87 |
-| fast_hot_low | 5.997 / 5.995 / 5.981 | 203.6 / 170.8 / 170.0 / 169.1 | -62.26 / -68.51 / -69.61 / -69.41 | -61.98 / -67.88 / -67.73 / -64.41 | 52.28 | 353.5 | 152.8 | 75.75 / 79.97 / 77.39 / 73.02 |
-| fast_hot_high | 5.998 / 5.995 / 5.978 | 198.7 / 163.5 / 159.3 / 156.0 | -66.87 / -69.22 / -69.28 / -68.82 | -66.56 / -68.44 / -66.80 / -62.67 | 45.04 | 356.6 | 158.2 | 76.48 / 80.99 / 79.44 / 75.86 |
+| tt | 6.002 / 6.004 / 5.999 | 162.5 / 148.8 / 150.0 / 151.5 | -81.54 / -81.69 / -81.79 / -81.86 | -80.98 / -80.08 / -77.26 / -72.62 | 43.24 | 354.8 | 140.9 | 73.93 / 77.83 / 74.44 / 68.64 |
+| slow_hot | 5.986 / 5.994 / 5.990 | 153.8 / 138.5 / 140.4 / 141.8 | -80.51 / -79.89 / -79.90 / -79.84 | -80.19 / -78.99 / -77.04 / -73.10 | 61.20 | 352.2 | 149.1 | 74.20 / 77.90 / 74.39 / 69.53 |
+| fast_cold | 6.007 / 6.006 / 5.998 | 188.4 / 171.0 / 171.3 / 172.9 | -79.79 / -80.19 / -80.26 / -80.36 | -79.07 / -78.17 / -74.84 / -69.90 | 32.10 | 357.9 | 138.2 | 73.30 / 77.50 / 74.68 / 68.29 |
+| slow_mos_low_res | 5.989 / 5.994 / 5.987 | 205.4 / 173.1 / 172.7 / 171.3 | -70.01 / -70.58 / -70.43 / -70.15 | -69.85 / -70.09 / -68.73 / -65.50 | 55.27 | 352.3 | 148.9 | 74.81 / 78.98 / 76.36 / 72.55 |
+| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 122.1 / 118.0 / 119.4 / 121.1 | -86.39 / -89.64 / -90.36 / -90.89 | -85.16 / -86.99 / -83.79 / -78.97 | 41.74 | 357.4 | 152.0 | 71.96 / 75.29 / 70.41 / 61.45 |
+| slow_cold | 6.000 / 6.005 / 6.002 | 121.0 / 117.0 / 118.3 / 119.6 | -87.22 / -89.78 / -90.40 / -90.81 | -86.14 / -87.44 / -84.60 / -79.92 | 45.01 | 352.6 | 169.8 | 71.58 / 74.89 / 70.16 / 62.75 |
+| fast_hot_low | 5.997 / 5.995 / 5.981 | 203.5 / 170.8 / 169.9 / 169.1 | -62.26 / -68.51 / -69.61 / -69.41 | -61.98 / -67.88 / -67.73 / -64.41 | 52.28 | 353.5 | 152.1 | 75.73 / 79.95 / 77.36 / 72.96 |
+| fast_hot_high | 5.998 / 5.995 / 5.978 | 198.7 / 163.4 / 159.3 / 156.0 | -66.87 / -69.22 / -69.28 / -68.82 | -66.56 / -68.44 / -66.80 / -62.67 | 45.04 | 356.6 | 157.5 | 76.47 / 80.98 / 79.42 / 75.80 |
 
-Over 30 Monte Carlo samples at tt the steps lay between 5.886 and 6.081 dB (sigma 0.044, 0.039 and 0.032 dB for the three steps). The worst figures are a step of 5.886 dB, 117.0 MHz, -62.0 dB of THD (fast_hot_low, code 000, with the offset), 357.9 uA, 61.2 nV/rtHz, 170 ns of wake and a phase margin of 61.7 degrees (fast_mos_high_res, code 111).
+Over 30 Monte Carlo samples at tt the steps lay between 5.886 and 6.081 dB (sigma 0.044, 0.039 and 0.032 dB for the three steps). The worst figures are a step of 5.886 dB, 117.0 MHz, -62.0 dB of THD (fast_hot_low, code 000, with the offset), 357.9 uA, 61.2 nV/rtHz, 170 ns of wake and a phase margin of 61.5 degrees (fast_mos_high_res, code 111).
 
 ## Study
 
-The study is run outside CI from its own configuration, `signoff/pga-study.toml`. It includes the locked specification unchanged, holds the same `phase_margin` row as `signoff/pga.toml`, and adds 20 corners and the `ac_drive` bench. Like the sign-off, it simulates the netlist that Magic extracts from the layout with `parasitics = "c"`. The figures below come from `signoff sim signoff/pga-study.toml BENCH --corner C --samples 0 --out FOLDER`, one run for each bench and corner on the extracted layout of commit 985fba4 (2026-12-23), 132 runs in 9 min 24 s on three cores. `python3 scripts/pga_study.py OUT` tabulates such a folder against the binding rows and the `phase_margin` row, `--codes` gives every code, and `--drive` sets the two ac benches side by side. The seven locked corners were not run in the study, and no Monte Carlo sample was. An earlier run of the study on the schematic of the first sizing (commit 2f38e8b, before the switched compensation) met every binding row at all 27 corners.
+The study is run outside CI from its own configuration, `signoff/pga-study.toml`. It includes the locked specification unchanged, holds the same `phase_margin` row as `signoff/pga.toml`, and adds 20 corners and the `ac_drive` bench. Like the sign-off, it simulates the netlist that Magic extracts from the layout with `parasitics = "c"`. The figures below come from `signoff sim signoff/pga-study.toml BENCH --corner C --samples 0 --out FOLDER`, one run for each bench and corner on the extracted layout of commit a53ba7e (2026-12-23), 132 runs in 12 min 18 s on three cores. A first run on the layout of 985fba4, before the pull-downs of the bank units, gave the same verdict, with -60.6 dB as its worst THD. `python3 scripts/pga_study.py OUT` tabulates such a folder against the binding rows and the `phase_margin` row, `--codes` gives every code, and `--drive` sets the two ac benches side by side. The seven locked corners were not run in the study, and no Monte Carlo sample was. An earlier run of the study on the schematic of the first sizing (commit 2f38e8b, before the switched compensation) met every binding row at all 27 corners.
 
 ### Crossings
 
@@ -141,28 +141,28 @@ The crossings are MOS sf and fs at 3.0 and 3.6 V and at -40 and 125 C, with rhig
 
 | corner | steps (dB) | least bandwidth (MHz) | worst THD (dB) | supply (uA) | noise (nV/rtHz) | longest settling (ns) | least phase margin (deg) |
 |---|---|---|---|---|---|---|---|
-| sf_low_cold_bcs | 5.999 to 6.005 | 146.5 | -70.0 | 353.5 | 35.0 | 207 | 66.8 (000) |
-| sf_low_cold_wcs | 6.001 to 6.006 | 107.8 | -80.8 | 353.3 | 44.4 | 220 | 63.5 (111) |
-| sf_low_hot_bcs | 5.988 to 5.997 | 135.7 | -63.6 | 352.9 | 54.2 | 201 | 69.0 (000) |
-| sf_low_hot_wcs | 5.990 to 5.997 | 119.0 | -72.2 | 352.8 | 60.1 | 215 | 68.3 (000) |
-| sf_high_cold_bcs | 6.001 to 6.006 | 144.1 | -68.9 | 357.2 | 32.6 | 208 | 67.1 (000) |
-| sf_high_cold_wcs | 6.002 to 6.007 | 108.0 | -79.9 | 356.7 | 42.1 | 221 | 63.9 (111) |
-| sf_high_hot_bcs | 5.990 to 5.998 | 123.5 | -61.8 | 356.1 | 46.6 | 204 | 69.8 (000) |
-| sf_high_hot_wcs | 5.993 to 5.999 | 113.2 | -70.4 | 355.7 | 52.9 | 217 | 68.9 (000) |
-| fs_low_cold_bcs | 5.999 to 6.006 | 147.5 | -69.7 | 353.6 | 34.4 | 202 | 67.2 (000) |
-| fs_low_cold_wcs | 6.003 to 6.006 | 108.3 | -80.3 | 353.4 | 43.8 | 215 | 63.4 (111) |
-| fs_low_hot_bcs | 5.986 to 5.997 | 134.3 | -62.9 | 353.0 | 52.5 | 193 | 69.7 (000) |
-| fs_low_hot_wcs | 5.990 to 5.998 | 118.5 | -71.4 | 352.8 | 58.5 | 204 | 68.9 (000) |
-| fs_high_cold_bcs | 6.000 to 6.007 | 145.1 | -68.6 | 357.3 | 32.0 | 203 | 67.5 (000) |
-| fs_high_cold_wcs | 6.004 to 6.007 | 108.5 | -79.4 | 356.8 | 41.5 | 216 | 63.9 (111) |
-| fs_high_hot_bcs | 5.985 to 5.999 | 122.2 | -61.1 | 356.1 | 45.2 | 195 | 70.5 (000) |
-| fs_high_hot_wcs | 5.990 to 5.999 | 112.7 | -69.7 | 355.8 | 51.6 | 206 | 69.6 (000) |
-| ss_high_hot_bcs | 5.990 to 5.997 | 122.5 | -62.0 | 355.6 | 47.2 | 211 | 69.6 (000) |
-| ss_high_hot_wcs | 5.990 to 5.997 | 112.3 | -70.6 | 355.2 | 53.4 | 224 | 68.7 (000) |
-| ff_high_hot_bcs | 5.978 to 5.998 | 122.3 | -60.6 | 356.6 | 44.7 | 187 | 70.7 (000) |
-| ff_high_hot_wcs | 5.984 to 5.997 | 113.0 | -69.0 | 356.3 | 51.2 | 198 | 69.7 (000) |
+| sf_low_cold_bcs | 5.999 to 6.005 | 146.2 | -68.1 | 353.5 | 35.0 | 186 | 66.8 (000) |
+| sf_low_cold_wcs | 6.001 to 6.006 | 107.5 | -76.3 | 353.3 | 44.4 | 200 | 63.1 (111) |
+| sf_low_hot_bcs | 5.988 to 5.997 | 135.5 | -62.8 | 352.9 | 54.2 | 180 | 69.0 (000) |
+| sf_low_hot_wcs | 5.990 to 5.997 | 118.7 | -70.3 | 352.8 | 60.1 | 179 | 68.4 (000) |
+| sf_high_cold_bcs | 6.001 to 6.006 | 143.8 | -67.0 | 357.2 | 32.6 | 186 | 67.1 (000) |
+| sf_high_cold_wcs | 6.002 to 6.007 | 107.7 | -75.5 | 356.7 | 42.1 | 199 | 63.4 (111) |
+| sf_high_hot_bcs | 5.990 to 5.998 | 123.3 | -61.0 | 356.1 | 46.6 | 181 | 69.9 (000) |
+| sf_high_hot_wcs | 5.993 to 5.999 | 112.9 | -68.6 | 355.7 | 52.9 | 181 | 69.0 (000) |
+| fs_low_cold_bcs | 5.999 to 6.006 | 147.2 | -68.1 | 353.6 | 34.4 | 178 | 67.2 (000) |
+| fs_low_cold_wcs | 6.003 to 6.006 | 108.0 | -76.6 | 353.4 | 43.8 | 191 | 63.0 (111) |
+| fs_low_hot_bcs | 5.986 to 5.997 | 134.2 | -62.4 | 353.0 | 52.5 | 180 | 69.7 (000) |
+| fs_low_hot_wcs | 5.990 to 5.998 | 118.3 | -70.1 | 352.8 | 58.5 | 184 | 69.0 (000) |
+| fs_high_cold_bcs | 6.000 to 6.007 | 144.7 | -67.0 | 357.3 | 32.0 | 177 | 67.6 (000) |
+| fs_high_cold_wcs | 6.004 to 6.007 | 108.1 | -75.7 | 356.8 | 41.5 | 190 | 63.4 (111) |
+| fs_high_hot_bcs | 5.985 to 5.999 | 122.0 | -60.5 | 356.1 | 45.2 | 174 | 70.5 (000) |
+| fs_high_hot_wcs | 5.990 to 5.999 | 112.5 | -68.3 | 355.8 | 51.6 | 179 | 69.6 (000) |
+| ss_high_hot_bcs | 5.990 to 5.997 | 122.4 | -61.1 | 355.6 | 47.2 | 188 | 69.7 (000) |
+| ss_high_hot_wcs | 5.990 to 5.997 | 112.1 | -68.7 | 355.2 | 53.4 | 187 | 68.9 (000) |
+| ff_high_hot_bcs | 5.978 to 5.998 | 122.0 | -60.3 | 356.6 | 44.7 | 178 | 70.8 (000) |
+| ff_high_hot_wcs | 5.984 to 5.997 | 112.7 | -68.3 | 356.3 | 51.2 | 184 | 69.8 (000) |
 
-No corner misses a binding row or the phase-margin row, and every operating point converged by plain Newton iteration. The worst figures are a step of 5.978 dB (0.48 dB margin), 107.8 MHz (35 %), -60.6 dB of THD at ff_high_hot_bcs (0.6 dB, code 111 with the offset applied), 357.3 uA (11 %), 60.1 nV/rtHz (25 %), 224 ns of settling and a phase margin of 63.4 degrees (code 111, fs_low_cold_wcs). ff_high_hot_bcs is the corner kept in `signoff/pga.toml` as `fast_hot_high`, so CI holds the worst THD of the study. The worst THD of every corner is that of code 111 with the offset. The THD stretch row (-72 dB) is missed at 15 corners and the noise stretch row (51 nV/rtHz) at 8. The power-down current is at most 8.0 nA.
+No corner misses a binding row or the phase-margin row, and every operating point converged by plain Newton iteration. The worst figures are a step of 5.978 dB (0.48 dB margin), 107.5 MHz (34 %), -60.3 dB of THD at ff_high_hot_bcs (0.3 dB, code 111 with the offset applied), 357.3 uA (11 %), 60.1 nV/rtHz (25 %), 200 ns of settling and a phase margin of 63.0 degrees (code 111, fs_low_cold_wcs). ff_high_hot_bcs is the corner kept in `signoff/pga.toml` as `fast_hot_high`, so CI holds the worst THD of the study. The worst THD of every corner is that of code 111 with the offset. The THD stretch row (-72 dB) is missed at 16 of the 20 corners and the noise stretch row (51 nV/rtHz) at 8. The power-down current is at most 8.0 nA.
 
 ### Gain-code drive
 
@@ -188,7 +188,7 @@ The picture is rendered from the GDS by `scripts/render_layout.py`. The block is
 | loads | `resistor_string`, two segments and end dummies | RLP (`outn`), RLN (`outp`), joined at `vdd` |
 | cascodes | `mos_row` of 10/0.5 fingers | MLP, MKP, MCP, then their mirror images MCN, MKN, MLN |
 | input pair | `common_centroid_pair`, sources apart | M1P (sa = `sp`), M1N (sb = `sn`) |
-| bank | `segment_bank` in a p+ ring | eight units, a dummy unit at each end, gates k2 k1 k2 k0 vdd k2 k1 k2 |
+| bank | `segment_bank` in a p+ ring | eight units, a dummy unit at each end, gates k2 k1 k2 k0 vdd k2 k1 k2, and below them a row of the seven pull-downs MHU with a dummy at each end |
 | stack | `mos_row` | MD1 |
 | logic | a PMOS and an NMOS `mos_row` | the NOR gates and buffers, the `pd` inverter and the pull-downs of the bias nets |
 
@@ -196,45 +196,45 @@ Every row carries a dummy at each end, and `make check-layout` holds the rows an
 
 The cells are joined by a maze router (`ganlay/grid_route.py`) on a 0.5 um grid of Metal2 and Metal3 above the cells' own Metal1 and Metal2, reaching each Metal2 rail through Via2. The grid is a mirror image about the axis. `xp`/`xn`, `gp`/`gn`, `ep`/`en`, `op`/`on` and `outn`/`outp` are routed on the left half and copied as mirror images to the right. `sp`, `dp` and `inp` are kept to the left half and their partners to the right, because the pair's and the bank's rails are not mirror images. The code and `pd` nets are routed afterwards. The ports are Metal3 pins on the block's edges (`vdd` at the top, the supply, code, `pd` and `ibias` pins at the bottom, the inputs and outputs on the sides), and every net carries a Metal2 text label with its schematic name, so the extracted netlist keeps the names that the benches probe.
 
-The block measures 66.3 x 174.8 um, 11,587 um2, which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the thirteen rows stacked on one axis.
+The block measures 66.3 x 178.3 um, 11,819 um2, which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the thirteen rows stacked on one axis.
 
 ### After extraction
 
-`signoff run signoff/pga.toml` on commit 9ac5089 (2026-12-23) passed DRC and LVS on `pga`, extracted 547 fF of wiring capacitance, met all nine rows (the seven binding rows, the Monte Carlo row and `phase_margin`) at the eight corners and over the 30 samples, caught both planted faults, and ended SIGNOFF PASS for the configuration. It took 1 min 22 s on eight cores. `switch_length_doubled` (both S1 switches at twice their length in the sizing) is now drawn as it stands, passes LVS in its copy, and is caught by the gain-step row on the extracted netlist, with steps down to 3.63 dB (run of the bank change, `signoff run signoff/pga.toml --only faults`). `segment_shorted` (a Metal1 strap over one unit's rhigh body) is caught by LVS. The extraction is Magic's with `parasitics = "c"`, so no wire resistance is simulated (below).
+`signoff run signoff/pga.toml -j 4` on commit a53ba7e (2026-12-23) passed DRC and LVS on `pga`, extracted 570 fF of wiring capacitance, met all nine rows (the seven binding rows, the Monte Carlo row and `phase_margin`) at the eight corners and over the 30 samples, caught both planted faults, and ended SIGNOFF PASS for the configuration. It took 3 min 46 s on four cores. `switch_length_doubled` (both S1 switches at twice their length in the sizing) is now drawn as it stands, passes LVS in its copy, and is caught by the gain-step row on the extracted netlist, with steps down to 3.63 dB (run of the bank change, `signoff run signoff/pga.toml --only faults`). `segment_shorted` (a Metal1 strap over one unit's rhigh body) is caught by LVS. The extraction is Magic's with `parasitics = "c"`, so no wire resistance is simulated (below).
 
 The figures of that run, tabulated by `python3 scripts/pga_study.py --codes build/signoff/pga`:
 
 | corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.002 / 6.004 / 5.999 | 160.8 / 140.1 / 135.7 / 128.6 | -79.63 / -79.32 / -79.10 / -78.36 | -80.29 / -80.34 / -77.77 / -71.78 | 42.88 | 354.8 | 212.8 | 67.86 / 72.12 / 70.76 / 70.01 |
-| slow_hot | 5.986 / 5.994 / 5.990 | 156.3 / 130.5 / 126.0 / 118.0 | -78.25 / -77.52 / -77.33 / -76.35 | -79.11 / -78.46 / -76.87 / -72.40 | 60.74 | 352.2 | 221.9 | 68.16 / 72.00 / 70.61 / 70.37 |
-| fast_cold | 6.007 / 6.006 / 5.999 | 185.0 / 161.0 / 155.0 / 146.3 | -78.53 / -78.44 / -78.13 / -77.47 | -78.50 / -78.28 / -74.76 / -68.54 | 31.80 | 357.9 | 197.8 | 67.51 / 72.25 / 71.29 / 70.27 |
-| slow_mos_low_res | 5.989 / 5.994 / 5.987 | 207.9 / 161.2 / 150.5 / 134.5 | -69.17 / -69.05 / -68.54 / -67.52 | -69.35 / -69.12 / -67.52 / -63.75 | 54.87 | 352.3 | 208.3 | 68.83 / 73.19 / 72.67 / 73.55 |
-| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 118.1 / 111.2 / 110.5 / 109.0 | -84.50 / -85.83 / -86.01 / -85.69 | -84.55 / -88.19 / -86.03 / -79.04 | 41.36 | 357.4 | 210.7 | 65.90 / 69.63 / 66.69 / 63.31 |
-| slow_cold | 6.000 / 6.005 / 6.002 | 117.9 / 110.2 / 109.1 / 107.2 | -83.75 / -84.44 / -84.62 / -83.94 | -84.11 / -87.35 / -87.71 / -81.05 | 44.59 | 352.6 | 225.4 | 65.38 / 68.95 / 66.26 / 63.94 |
-| fast_hot_low | 5.997 / 5.995 / 5.981 | 202.9 / 159.6 / 149.4 / 134.6 | -62.01 / -67.38 / -67.88 / -66.99 | -61.85 / -67.06 / -66.36 / -62.41 | 51.91 | 353.5 | 185.0 | 69.80 / 74.36 / 73.77 / 74.10 |
-| fast_hot_high | 5.998 / 5.995 / 5.978 | 194.0 / 151.4 / 138.5 / 122.3 | -66.21 / -67.90 / -67.53 / -66.40 | -66.05 / -67.44 / -65.45 / -60.60 | 44.71 | 356.6 | 187.1 | 70.72 / 75.73 / 76.08 / 77.28 |
+| tt | 6.002 / 6.004 / 5.999 | 160.5 / 139.9 / 135.5 / 128.3 | -79.89 / -79.83 / -79.49 / -78.84 | -79.35 / -78.36 / -74.89 / -69.63 | 42.88 | 354.8 | 180.6 | 67.98 / 72.21 / 70.81 / 69.72 |
+| slow_hot | 5.986 / 5.994 / 5.990 | 156.1 / 130.4 / 125.8 / 117.8 | -77.94 / -77.77 / -77.46 / -76.81 | -78.17 / -77.54 / -74.92 / -70.46 | 60.74 | 352.2 | 185.8 | 68.31 / 72.12 / 70.72 / 70.23 |
+| fast_cold | 6.007 / 6.006 / 5.999 | 184.7 / 160.8 / 154.7 / 146.0 | -78.64 / -78.76 / -78.44 / -77.75 | -77.86 / -76.78 / -72.90 / -67.22 | 31.80 | 357.9 | 169.3 | 67.58 / 72.29 / 71.27 / 69.75 |
+| slow_mos_low_res | 5.989 / 5.994 / 5.987 | 207.8 / 161.3 / 150.4 / 134.3 | -68.99 / -69.00 / -68.44 / -67.49 | -69.03 / -68.76 / -66.81 / -62.91 | 54.87 | 352.3 | 186.3 | 68.91 / 73.22 / 72.71 / 73.37 |
+| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 117.7 / 110.9 / 110.2 / 108.7 | -85.12 / -87.71 / -87.99 / -87.72 | -83.65 / -85.18 / -81.52 / -76.10 | 41.36 | 357.4 | 181.7 | 66.03 / 69.71 / 66.69 / 62.80 |
+| slow_cold | 6.000 / 6.005 / 6.002 | 117.5 / 109.9 / 108.8 / 106.8 | -85.08 / -86.79 / -86.75 / -86.58 | -83.41 / -84.20 / -80.99 / -76.22 | 44.59 | 352.6 | 206.1 | 65.53 / 69.05 / 66.30 / 63.56 |
+| fast_hot_low | 5.997 / 5.995 / 5.981 | 202.8 / 159.7 / 149.3 / 134.3 | -61.93 / -67.27 / -67.79 / -66.92 | -61.83 / -67.03 / -66.32 / -62.25 | 51.91 | 353.5 | 181.0 | 69.85 / 74.37 / 73.79 / 73.89 |
+| fast_hot_high | 5.998 / 5.995 / 5.978 | 194.1 / 151.4 / 138.5 / 122.0 | -66.09 / -67.81 / -67.47 / -66.35 | -65.99 / -67.38 / -65.24 / -60.28 | 44.71 | 356.6 | 178.0 | 70.76 / 75.73 / 76.08 / 77.06 |
 
-Over the 30 Monte Carlo samples at tt the steps lay between 5.919 and 6.119 dB, with a sigma of 0.052, 0.036 and 0.021 dB for the 000 to 001, 001 to 011 and 011 to 111 steps, against the hand sizing's 0.062, 0.044 and 0.031 dB at its worst corner.
+Over the 30 Monte Carlo samples at tt the steps lay between 5.925 and 6.071 dB, with a sigma of 0.044, 0.033 and 0.027 dB for the 000 to 001, 001 to 011 and 011 to 111 steps, against the hand sizing's 0.062, 0.044 and 0.031 dB at its worst corner.
 
 The worst figure of each binding row, on the schematic (Schematic results) and on the extracted netlist (the run above), against the specification's limit and against the project's own design target for the extracted block:
 
 | row | limit | target | schematic | extracted | where (extracted) | margin to the limit | target |
 |---|---|---|---|---|---|---|---|
 | gain step, every corner | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.978 dB | 5.978 dB | fast_hot_high, 011 to 111 | 0.48 dB | met |
-| gain step, 30 samples | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.886 dB | 5.919 dB | tt | 0.38 dB | met |
-| bandwidth | at least 80 MHz | at least 100 MHz | 117.0 MHz | 107.2 MHz | slow_cold, code 111 | 34 % | met |
-| THD with the offset | at most -60 dB | at most -66 dB | -62.0 dB | -60.6 dB | fast_hot_high, code 111 | 0.6 dB | missed |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.886 dB | 5.925 dB | tt | 0.42 dB | met |
+| bandwidth | at least 80 MHz | at least 100 MHz | 117.0 MHz | 106.8 MHz | slow_cold, code 111 | 34 % | met |
+| THD with the offset | at most -60 dB | at most -66 dB | -62.0 dB | -60.3 dB | fast_hot_high, code 111 | 0.3 dB | missed |
 | supply current | at most 400 uA | at most 360 uA | 357.9 uA | 357.9 uA | fast_cold | 11 % | met |
 | noise | at most 80 nV/rtHz | at most 65 nV/rtHz | 61.2 nV/rtHz | 60.7 nV/rtHz | slow_hot | 24 % | met |
-| wake | at most 1000 ns | at most 500 ns | 170 ns | 225 ns | slow_cold | 775 ns | met |
-| phase margin (project goal) | at least 60 degrees | | 61.7 degrees | 63.3 degrees | fast_mos_high_res, code 111 | 3.3 degrees | |
+| wake | at most 1000 ns | at most 500 ns | 170 ns | 206 ns | slow_cold | 794 ns | met |
+| phase margin (project goal) | at least 60 degrees | | 61.5 degrees | 62.8 degrees | fast_mos_high_res, code 111 | 2.8 degrees | |
 
-The phase margin after extraction is higher at code 111 than on the schematic, because the wiring at `xp` (44 fF) adds to the fixed compensation, and lower at code 000 (65.4 against 71.6 degrees at slow_cold), where the wiring at `gp`, `sp` and `ep` adds phase at the further poles. The power-down current was at most 8.0 nA.
+The phase margin after extraction is higher at code 111 than on the schematic, because the wiring at `xp` (44 fF) adds to the fixed compensation, and lower at code 000 (65.5 against 71.6 degrees at slow_cold), where the wiring at `gp`, `sp` and `ep` adds phase at the further poles. The power-down current was at most 8.0 nA.
 
 ### THD target
 
-The THD target of -66 dB is missed by 5.4 dB. The worst THD is that of code 111 with the offset applied at the fast, hot, low-resistance corners. The output swing modulates M2's current by x = vout / (I1 RL), which is 21 % at fast_hot_high, where the drop across RL is only 0.24 V. The loop suppresses the resulting change of Zs by its gain at 10 MHz, 23 to 25 dB at the hot corners, where the crossover is about 200 MHz. The third harmonic goes with (Zs / R) x squared, and with the offset the second harmonic goes with (Zs / R) x times the offset's share of the current, which dominates (code 111 reads -66.4 dB centred and -60.6 dB with the offset). Four attempts were recorded, each judged at fast_hot_high, code 111, with the offset, on the extracted netlist.
+The THD target of -66 dB is missed by 5.7 dB. The worst THD is that of code 111 with the offset applied at the fast, hot, low-resistance corners. The output swing modulates M2's current by x = vout / (I1 RL), which is 21 % at fast_hot_high, where the drop across RL is only 0.24 V. The loop suppresses the resulting change of Zs by its gain at 10 MHz, 23 to 25 dB at the hot corners, where the crossover is about 200 MHz. The third harmonic goes with (Zs / R) x squared, and with the offset the second harmonic goes with (Zs / R) x times the offset's share of the current, which dominates (code 111 reads -66.4 dB centred and -60.3 dB with the offset). Four attempts were recorded, each judged at fast_hot_high, code 111, with the offset, on the extracted netlist.
 
 | attempt | change | THD (dB) | what it cost |
 |---|---|---|---|
@@ -243,12 +243,12 @@ The THD target of -66 dB is missed by 5.4 dB. The worst THD is that of code 111 
 | 3 (exploration) | fixed compensation cut to one finger, the switched ones raised to three, follower bias raised by half | -60.9 | 366 uA, past the supply target |
 | 4 (exploration) | input pair of 48 um, so the applied offset falls to 6.4 mV | -62.8 | phase margin down by about 5 degrees, past the goal, and code 000 at fast_hot_low 1 dB worse |
 
-The kept design (985fba4) reads -60.6 dB. The exploration runs were scratch decks on copies of the extracted netlists of signoff's runs, with devices added to or removed from the copy, and are not committed. Reaching -66 dB needs the loop gain at 10 MHz about 1.9 times higher, which puts the crossover near 400 MHz at the hot corners and 600 MHz at the cold ones, past the point where the poles at `gp`, S, `ep` and `dp` leave 60 degrees, or I1 RL about 1.9 times higher. RL is held by the bandwidth (107 MHz at slow_cold against the 100 MHz target), and 1.9 times I1 in MI1 and M3 would add about 250 uA, past the 400 uA limit. The target is therefore out of reach in this topology within the supply limit and the phase-margin goal. The figure stands in the THD stretch row, which is missed.
+The kept design reads -60.6 dB (985fba4) and, with the pull-downs of the bank units, -60.3 dB (a53ba7e), where the rerouted layout adds 2.5 fF at `gn` and 1.9 fF at `dn`. The exploration runs were scratch decks on copies of the extracted netlists of signoff's runs, with devices added to or removed from the copy, and are not committed. Reaching -66 dB needs the loop gain at 10 MHz about 1.9 times higher, which puts the crossover near 400 MHz at the hot corners and 600 MHz at the cold ones, past the point where the poles at `gp`, S, `ep` and `dp` leave 60 degrees, or I1 RL about 1.9 times higher. RL is held by the bandwidth (107 MHz at slow_cold against the 100 MHz target), and 1.9 times I1 in MI1 and M3 would add about 250 uA, past the 400 uA limit. The target is therefore out of reach in this topology within the supply limit and the phase-margin goal. The figure stands in the THD stretch row, which is missed.
 
 ### Wire resistance
 
-On the `"rc"` extraction the operating points of codes 000, 001 and 011 fail Newton iteration and gmin stepping and fall back to a transient operating point. A bank unit whose switches are off has no DC path and is held only by leakage, and the extracted head resistances of its rhigh body split it into four nodes that Newton cannot settle. A nodeset on those nodes does not help. In a copy of the `"rc"` netlist of the layout of e35897e, a pull-down from each switched unit to `vss`, gated by the unit's NOR output, made every bench converge by plain Newton iteration at tt, slow_hot and fast_hot_high, except two operating points of the thd bench at slow_hot (codes 011 and 111), which needed gmin stepping. There the wire resistance cost the top step most (5.79 dB at fast_hot_high against 5.98 dB with `"c"`), and every other figure moved by less than 0.6 dB, 6 MHz, 1 nV/rtHz, 2 uA and 4 ns. Each thd and wake run took 7 to 8 minutes on `"rc"`, against under 45 s on `"c"`, so `signoff/pga.toml` extracts with `"c"`. The pull-downs are not in the schematic, and the row stays in `signoff/pending`.
+Before the pull-downs MHU were added, the operating points of codes 000, 001 and 011 failed Newton iteration and gmin stepping on the `"rc"` extraction and fell back to a transient operating point. A bank unit whose switches are off had no DC path and was held only by leakage, and the extracted head resistances of its rhigh body split it into four nodes that Newton could not settle. A nodeset on those nodes did not help. With the pull-downs (commit a53ba7e), `signoff sim` with `parasitics = "rc"` in a scratch copy of `signoff/pga.toml` converged every operating point of the op bench at tt by plain Newton iteration (18.5 s), the ac bench at tt without a fallback (38 s, steps 5.83 to 5.96 dB against 6.00 with `"c"`), and the thd bench at fast_hot_high without a fallback (-60.6 dB worst, in 10 min). Before the mend, on the layout of e35897e with the pull-downs added to a copy of its extracted netlist, the wire resistance cost the top step most (5.79 dB at fast_hot_high against 5.98 dB with `"c"`), and every other figure moved by less than 0.6 dB, 6 MHz, 1 nV/rtHz, 2 uA and 4 ns at tt, slow_hot and fast_hot_high. Each thd and wake run takes 7 to 10 minutes on `"rc"`, against under 45 s on `"c"`, so `signoff/pga.toml` extracts with `"c"` to stay within the time of CI, and the other benches and corners have not been run on `"rc"` with the mend. The row stays in `signoff/pending`.
 
 ## Open items
 
-The LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet, the benches are not run in CI with wire resistance, and the symbol is not yet exercised by a bench. Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above) and the area stretch row is missed.
+The LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet, the benches are not run with wire resistance in CI, and the symbol is not yet exercised by a bench. Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above) and the area stretch row is missed.

@@ -38,7 +38,7 @@ The switch width is chosen so that the two switches together take half of the se
 
 ## Segment bank
 
-`segment_bank` draws the PGA's degeneration bank, a row of switch-resistor segments (units) drawn by the same code as `switch_resistor`, with a dummy unit at each end of the row and one closed p+ ring around the whole cell. Every active unit joins the Metal2 rail `p` below the row with its p end and the rail `n` above the row with its n end, so the units lie in parallel between `p` and `n` and each is switched by its own gate net. The switch width and length may be one size for every unit or a list with one size for each gate, and each dummy copies its neighbour. The units are placed left to right in the order of `gates` at one pitch, the largest distance, over every pair of neighbours and every spaced layer, from the left unit's right edge to the right unit's left edge plus that layer's spacing rule. For a row of equal units this is the widest extent of a unit on any layer plus that layer's spacing rule. Units with narrower switches are raised so that the lower switches of every unit share one row. At the PGA's sizes the pitch is 3.54 um, set by Metal1, and at res_w = 1.0 um with 0.48 um switches it is 2.545 um.
+`segment_bank` draws the PGA's degeneration bank, a row of switch-resistor segments (units) drawn by the same code as `switch_resistor`, with a dummy unit at each end of the row and one closed p+ ring around the whole cell. Every active unit joins the Metal2 rail `p` below the row with its p end and the rail `n` above the row with its n end, so the units lie in parallel between `p` and `n` and each is switched by its own gate net. The switch width and length may be one size for every unit or a list with one size for each gate, and each dummy copies its neighbour. The units are placed left to right in the order of `gates` at one pitch, the largest distance, over every pair of neighbours and every spaced layer, from the left unit's right edge to the right unit's left edge plus that layer's spacing rule. For a row of equal units this is the widest extent of a unit on any layer plus that layer's spacing rule. Units with narrower switches are raised so that the lower switches of every unit share one row. With `holds`, a list of one gate net or None for each unit, the bank also draws a row of NMOS pull-downs (`hold_w` by `hold_l`, 0.3/0.45 by default) below the gate tracks, with a dummy at each end tied to `b`. Each pull-down joins its unit's node between the p-side switch and the resistor to the ring, and its gate net becomes a port of the cell. No catalogue cell uses the option, and without it the drawing is unchanged. At the PGA's sizes the pitch is 3.54 um, set by Metal1, and at res_w = 1.0 um with 0.48 um switches it is 2.545 um.
 
 | port | function |
 |---|---|

@@ -4,14 +4,14 @@ Each finding of the design review of the plan is listed with the test or run tha
 
 | id | finding | state | closed by |
 |---|---|---|---|
-| R1 | gain step judged only at tt | closed | the rows `gain_step` (every corner) and `gain_step_mismatch` (30 samples at tt) of `signoff/pga.toml` are met on the schematic (5.978 dB worst corner, 5.886 dB worst sample, run of 985fba4) and on the extracted layout (5.978 dB and 5.919 dB, `signoff run signoff/pga.toml` on 9ac5089), and the study met the gain step at its 20 corners on the extracted layout (5.978 dB, `docs/pga.md`, Study) |
-| R2 | wake figure could pass an unsettled output | closed | the `wake` bench takes its final values from an operating point with `pd` low in the same deck, runs 3 us from the powered-down state (its first sample is checked against the power-down operating point), prints no figure unless the last tenth lies in both bands, and refuses a gmin or source-stepping fallback, and `pd` pulls every internal node to a rail. The wake row is met on the schematic (170 ns worst, run of 985fba4) and on the extracted layout at every corner (225 ns worst, run of 9ac5089) and at the 20 study corners (224 ns) |
+| R1 | gain step judged only at tt | closed | the rows `gain_step` (every corner) and `gain_step_mismatch` (30 samples at tt) of `signoff/pga.toml` are met on the schematic (5.978 dB worst corner, 5.886 dB worst sample, run of 985fba4) and on the extracted layout (5.978 dB and 5.925 dB, `signoff run signoff/pga.toml` on a53ba7e), and the study met the gain step at its 20 corners on the extracted layout (5.978 dB, `docs/pga.md`, Study) |
+| R2 | wake figure could pass an unsettled output | closed | the `wake` bench takes its final values from an operating point with `pd` low in the same deck, runs 3 us from the powered-down state (its first sample is checked against the power-down operating point), prints no figure unless the last tenth lies in both bands, and refuses a gmin or source-stepping fallback, and `pd` pulls every internal node to a rail. The wake row is met on the schematic (170 ns worst, run of 985fba4) and on the extracted layout at every corner (206 ns worst, run of a53ba7e) and at the 20 study corners (224 ns) |
 | R3 | gain-code drive level set the step | closed on the schematic | each code pin drives a NOR with `pd` and an inverter supplied from `vdd` in `blocks/pga/pga.sch`. The study ran the `ac_drive` bench with the pins at 3.0 V and `vdd` at 3.6 V at 14 corners, and every step and bandwidth equalled that with the pins at `vdd` (switch gates at most 1.3 uV below `vdd`). With the buffers bypassed in an edited copy of the netlist the 000 to 001 step read 5.39 dB, so the bench sees the hazard (`docs/pga.md`, Study) |
 | R4 | crossings run with a bench that sees no miss | closed on the schematic | `slow_cold` and `fast_hot_low` are locked corners run in CI. Every bench ran once at the 16 sf and fs crossings and at ss and ff at 3.6 V and 125 C (`signoff/pga-study.toml`), with no binding row missed. The worst THD corner of the study is kept in `signoff/pga.toml` as `fast_hot_high` (`docs/pga.md`, Study) |
 | R5 | missing dummy or open ring could pass | closed | ring part: `tests/test_layout_check.py` (a closed ring passes, each side deleted fails, a missing ring fails, a device outside the ring fails, a missing and a garbled GDS fail) and the planted fault `guard_ring_side_deleted`, caught in `signoff run signoff/primitives.toml`. Dummy part: `tests/test_layout_dummies.py` (the left and the right dummy removed fail for a MOS and a resistor row, a dummy of another W or L fails, fingers that differ fail in both orders, a dummy not tied to its rail fails, a missing and a garbled GDS fail). `make check-layout` passes on every catalogue cell, and the pairs, mirrors and strings state their dummy rows |
-| R6 | bank mismatch not sized | closed | `blocks/pga/sizing.py` sets the unit area from the kit's mismatch data so that three sigma plus the systematic error of each step stays within 0.35 dB (0.202 dB worst, least unit width 1.25 um, 2 um drawn), and `gain_step_mismatch` is met over 30 samples on the schematic (5.886 to 6.081 dB) and on the extracted layout (5.919 to 6.119 dB, sigma 0.052 dB at the 000 to 001 step, run of 9ac5089) |
+| R6 | bank mismatch not sized | closed | `blocks/pga/sizing.py` sets the unit area from the kit's mismatch data so that three sigma plus the systematic error of each step stays within 0.35 dB (0.202 dB worst, least unit width 1.25 um, 2 um drawn), and `gain_step_mismatch` is met over 30 samples on the schematic (5.886 to 6.081 dB) and on the extracted layout (5.925 to 6.071 dB, sigma 0.044 dB at the 000 to 001 step, run of a53ba7e) |
 | R7 | a ringed primitive had two substrate ports | closed | a p+ ring around a switch-resistor segment is labelled `b` and adds no port (`tests/test_ports.py`), and `sr_medium_pring` passes LVS in `signoff run signoff/primitives.toml`; the n-well ring of `sr_medium_nring` is on its own net and keeps the port `ring` |
-| R8 | primitives did not fit the PGA | closed | the pair keeps `sa` and `sb` apart and the mirror has the gate port `g` when its diode connection is off (`tests/test_pair.py`, `tests/test_mirror.py`, and LVS of `cc_*` and `cm_large` in `signoff run signoff/primitives.toml`). The PGA layout is built from `mos_row`, `common_centroid_pair`, `segment_bank` and `resistor_string`, and passes DRC and LVS in `signoff run signoff/pga.toml` on 9ac5089 |
+| R8 | primitives did not fit the PGA | closed | the pair keeps `sa` and `sb` apart and the mirror has the gate port `g` when its diode connection is off (`tests/test_pair.py`, `tests/test_mirror.py`, and LVS of `cc_*` and `cm_large` in `signoff run signoff/primitives.toml`). The PGA layout is built from `mos_row`, `common_centroid_pair`, `segment_bank` and `resistor_string`, and passes DRC and LVS in `signoff run signoff/pga.toml` on a53ba7e |
 | R9 | CACE grid did not fit a 2-core session | open | the CACE datasheet run in one chunk for each MOS corner, each chunk committed as it finishes |
 | R10 | sizing gave only bandwidth a corner margin | closed on the schematic | `blocks/pga/sizing.py` evaluates noise, supply current, bandwidth and gain at all seven locked corners and sizes to the worst, and `tests/test_sizing.py` holds the hand gain, pole, noise and supply current against simulation at `tt` and `slow_hot` within tolerances that catch a factor of 2 |
 | R11 | the primitives configuration had no specification row | closed | the `segment` bench of `signoff/primitives.toml` with its resistance and switch-share rows at every corner, derived in the primitive reference, and `tests/test_segment.py`, which holds the tt figure against the hand calculation from the kit's sheet resistance |
@@ -32,7 +32,7 @@ The findings R12 to R17 came from a reading of the specification, the PGA design
 |---|---|---|---|
 | R12 | the primitives matched in netgen but not in the kit's KLayout LVS deck | closed for every cell with a device | substrate and well ties are drawn from plain layers with no `sub!` or `well` text, no ThickGateOx lies over an rhigh or rppd body, and `build/cdl/{cell}.cdl` leaves out the dummies that the deck drops (`tests/test_kit_views.py`). On commit e3aefd5 `make kit-lvs` matched the 17 catalogue cells that hold devices and, on the draws of seeds 41 and 59, the 12 and 24 drawn cells that hold devices. The bare rings differ, because the deck extracts no circuit from a cell without a device, and they are listed in `signoff/pending` (primitive reference, section Kit LVS deck) |
 | R13 | the nets that the benches start from lose their names after extraction | closed | every net of the block carries a Metal2 text label with its schematic name; `tests/test_pga_layout.py` holds every `xdut.` net of `benches/pga/` against the labels of the built GDS, and the extracted netlist of the run on commit 18412a9 keeps the names |
-| R14 | `switch_length_doubled` stops testing the circuit once a layout exists | closed | `segment_bank` draws each unit's switches at the unit's own size, the fault's build remakes the sizing, the netlist and the layout, LVS passes in its copy, and the gain-step row on the extracted netlist catches it (steps down to 3.63 dB, `signoff run signoff/pga.toml --only faults` of the bank change, and caught again in the run of 9ac5089) |
+| R14 | `switch_length_doubled` stops testing the circuit once a layout exists | closed | `segment_bank` draws each unit's switches at the unit's own size, the fault's build remakes the sizing, the netlist and the layout, LVS passes in its copy, and the gain-step row on the extracted netlist catches it (steps down to 3.63 dB, `signoff run signoff/pga.toml --only faults` of the bank change, and caught again in the run of a53ba7e) |
 | R15 | the THD row is judged with a fixed offset | closed | `blocks/pga/sizing.py` writes the three-sigma offset of the M1 pair into `benches/pga/thd_offset.inc`, which the thd bench includes, and `tests/test_sizing.py` holds the include equal to `sizing.json` (an include 1 uV off in either direction fails, as do a missing or garbled include or sizing) |
 | R16 | the behavioural model has no transistor figure to be held to | open | the hand-over views issue prints each code's gain from the ac bench and the output common mode from the op bench, and the CACE datasheet issue writes one `.nodeset` include for each netlist and instance path |
 | R17 | the sign-off time of the PGA grows with every item | open | the closure after extraction added the `stability` bench and no corner. On a clean clone with two cores (`taskset -c 0,1`, commit e29c2cd) the spec group of `signoff run signoff/pga.toml` took 342 s for six benches at eight corners and 30 samples on the extracted netlist, and the whole `.ci/run` 9 min 6 s. In the study on the extracted layout one corner of all six benches took about 82 s of one core at the medians (thd 27 s and wake 37 s). The row stays open until the CACE grid and the views have their times recorded |
