@@ -41,21 +41,27 @@ def internal(count):
     return {f"lo{index}" for index in range(1, count + 1)} | {f"hi{index}" for index in range(1, count + 1)}
 
 
+def distinct(parameter, names, taken, kind, use="uses itself"):
+    """The distinct net names in order of first appearance, None entries left out; a reserved name or a case clash raises."""
+    seen = {}
+    for name in names:
+        if name is None:
+            continue
+        if not isinstance(name, str) or not NAME.match(name):
+            raise ParameterError(parameter, name, f"a {kind} net must be a name of letters, digits and _")
+        if name.lower() in taken:
+            raise ParameterError(parameter, name, f"a {kind} net can't be named {name}, which the bank {use}")
+        other = seen.setdefault(name.lower(), name)
+        if other != name:
+            raise ParameterError(parameter, name, f"differs from the {kind} net {other} in case alone")
+    return list(seen.values())
+
+
 def nets_of(gates):
     """The distinct gate nets in order of first appearance."""
-    if not isinstance(gates, (list, tuple)) or len(gates) < LEAST_UNITS:
+    if not isinstance(gates, (list, tuple)) or len(gates) < LEAST_UNITS or None in gates:
         raise ParameterError("gates", gates, f"must list at least {LEAST_UNITS} gate nets, one for each unit")
-    taken = {name.lower() for name in RESERVED} | internal(len(gates))
-    seen = {}
-    for gate in gates:
-        if not isinstance(gate, str) or not NAME.match(gate):
-            raise ParameterError("gates", gate, "a gate net must be a name of letters, digits and _")
-        if gate.lower() in taken:
-            raise ParameterError("gates", gate, f"a gate net can't be named {gate}, which the bank uses itself")
-        other = seen.setdefault(gate.lower(), gate)
-        if other != gate:
-            raise ParameterError("gates", gate, f"differs from the gate net {other} in case alone")
-    return list(seen.values())
+    return distinct("gates", gates, {name.lower() for name in RESERVED} | internal(len(gates)), "gate")
 
 
 def hold_nets(holds, gates):
@@ -65,20 +71,10 @@ def hold_nets(holds, gates):
     if not isinstance(holds, (list, tuple)) or len(holds) != len(gates):
         raise ParameterError("holds", holds, f"must list {len(gates)} entries, a gate net or None for each unit")
     taken = {name.lower() for name in RESERVED} | internal(len(gates)) | {gate.lower() for gate in gates}
-    seen = {}
-    for hold in holds:
-        if hold is None:
-            continue
-        if not isinstance(hold, str) or not NAME.match(hold):
-            raise ParameterError("holds", hold, "a hold net must be a name of letters, digits and _, or None")
-        if hold.lower() in taken:
-            raise ParameterError("holds", hold, f"a hold net can't be named {hold}, which the bank uses already")
-        other = seen.setdefault(hold.lower(), hold)
-        if other != hold:
-            raise ParameterError("holds", hold, f"differs from the hold net {other} in case alone")
-    if not seen:
+    found = distinct("holds", holds, taken, "hold", "uses already")
+    if not found:
         raise ParameterError("holds", holds, "names no hold net; leave holds out for a bank without pull-downs")
-    return list(seen.values())
+    return found
 
 
 def per_unit(parameter, value, count, minimum):
