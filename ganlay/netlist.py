@@ -1,3 +1,19 @@
+def cell_lines(lines, cell):
+    """(index, words) of every line with words inside the .subckt named cell, its own .subckt and .ends lines left out."""
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            yield index, words
+
+
 def value(microns):
     return f"{microns:.4f}".rstrip("0").rstrip(".") + "u"
 

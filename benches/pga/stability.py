@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ganlay import measure  # noqa: E402
+from ganlay import measure, netlist  # noqa: E402
 
 DECK = ROOT / "benches" / "pga" / "stability.sp"
 CELL = "pga"
@@ -49,18 +49,7 @@ def break_loop(text):
     lines = logical_lines(text)
     if any(BREAK in line.split() for line in lines):
         raise measure.MeasureError(f"the netlist already holds a net {BREAK}")
-    inside, found = False, []
-    for number, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CELL
-        elif keyword == ".ends":
-            inside = False
-        elif inside and is_follower(words):
-            found.append(number)
+    found = [number for number, words in netlist.cell_lines(lines, CELL) if is_follower(words)]
     if not found:
         raise measure.MeasureError(f"0 devices of {CELL} have drain vdd, gate xp and source gp")
 
@@ -73,13 +62,13 @@ def break_loop(text):
     return "\n".join(lines) + "\n", ", ".join(names), gate
 
 
-def deck(header, netlist, gate="xp"):
+def deck(header, included, gate="xp"):
     """The bench as signoff would run it: its title, the corner's header, the broken cell and the rest of the deck."""
     title, body = DECK.read_text().split("\n", 1)
     # with wire resistance the gate hangs on its own piece of xp, and the probe must join that piece
     lines = [line if line.lower().startswith(".nodeset") else re.sub(r"\bxdut\.xp\b", f"xdut.{gate}", line) for line in body.split("\n")]
     body = "\n".join(lines)
-    return "\n".join([title, header.rstrip(), f".include {netlist}", body])
+    return "\n".join([title, header.rstrip(), f".include {included}", body])
 
 
 def simulate(folder):

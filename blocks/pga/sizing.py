@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ganlay import hand, mismatch  # noqa: E402
+from ganlay import hand, mismatch, netlist  # noqa: E402
 from ganlay.errors import KitError, ParameterError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
@@ -133,17 +133,11 @@ SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, None: 1.0}
 
 def wiring_capacitance(text, net, cell="pga"):
     """Sum in fF of the capacitors of cell on net, to every other net, in an extracted netlist."""
-    inside, total, found = False, 0.0, 0
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] == "c" and net in words[1:3]:
+    total, found = 0.0, 0
+    lines = text.splitlines()
+    for index, words in netlist.cell_lines(lines, cell):
+        if words[0][0].lower() == "c" and net in words[1:3]:
+            line = lines[index]
             if len(words) < 4:
                 raise SizingError(f"capacitor line without a value: {line!r}")
             match = CAPACITANCE.match(words[3])
