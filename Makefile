@@ -6,7 +6,7 @@ BUILD := build
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cells netlist layout check-layout signoff test draw kit-lvs clean
+.PHONY: all cells netlist layout check-layout signoff test draw kit-lvs datasheet clean
 
 all: signoff
 
@@ -53,6 +53,17 @@ draw:
 # the kit's KLayout LVS deck on every catalogue cell, or on a draw with BUILD=build/draw; a record, never run by CI
 kit-lvs:
 	PYTHON=$(PYTHON) sh scripts/kit_lvs.sh $(BUILD)
+
+# the cace grid and the monte carlo samples on both netlists, outside CI; every chunk rewrites its table in
+# blocks/pga/cace/results, and the grid datasheet is written from all of them
+JOBS ?= 2
+CHUNKS ?= tt ss ff sf fs mismatch
+NETLISTS ?= schematic extracted
+datasheet: netlist layout
+	signoff extract signoff/pga.toml pga
+	for netlist in $(NETLISTS); do for chunk in $(CHUNKS); do \
+		$(PYTHON) scripts/cace_grid.py --netlist $$netlist --chunk $$chunk --jobs $(JOBS) || exit 1; done; done
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf $(BUILD)

@@ -28,22 +28,27 @@ def count(word, what):
     return int(value)
 
 
-def figures(folder):
-    """thd_db of every record that the deck announced, centred codes first."""
-    records = {match[1]: match.groups()[1:] for match in RECORD.finditer(measure.run_log(folder))}
+def records(folder):
+    """Name, input amplitude, samples and periods of every record that the deck announced, centred codes first."""
+    announced = {match[1]: match.groups()[1:] for match in RECORD.finditer(measure.run_log(folder))}
     wanted = [f"thd_{case}_{index}.txt" for case in CASES for index in range(1, len(CODES) + 1)]
-    if sorted(records) != sorted(wanted):
-        raise measure.MeasureError(f"the log announces {', '.join(sorted(records)) or 'no record'}, not {', '.join(wanted)}")
+    if sorted(announced) != sorted(wanted):
+        raise measure.MeasureError(f"the log announces {', '.join(sorted(announced)) or 'no record'}, not {', '.join(wanted)}")
     found = []
     for name in wanted:
-        frequency, periods, points, amplitude = records[name]
+        frequency, periods, points, amplitude = announced[name]
         frequency = number(frequency, f"the frequency of {name}")
         periods, points = count(periods, f"the periods of {name}"), count(points, f"the points of {name}")
         amplitude = number(amplitude, f"the input amplitude of {name}")
         columns = measure.read_columns(folder / name, ["time", "v(outp)", "v(outn)"])
         record = measure.coherent_record(columns["time"], columns["v(outp)"] - columns["v(outn)"], frequency, periods, points)
-        found.append((name, amplitude, measure.thd_db(record, periods)))
+        found.append((name, amplitude, record, periods))
     return found
+
+
+def figures(folder):
+    """thd_db of every record that the deck announced, centred codes first."""
+    return [(name, amplitude, measure.thd_db(record, periods)) for name, amplitude, record, periods in records(folder)]
 
 
 def main():
