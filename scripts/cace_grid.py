@@ -201,6 +201,11 @@ def main(argv=None):
     if arguments.chunk != "point":
         arguments.results.mkdir(parents=True, exist_ok=True)
         (arguments.results / f"{arguments.netlist}-{arguments.chunk}.csv").write_text(text)
+        summary = work / "documentation" / f"pga_{SOURCES[arguments.netlist]}.md"
+        if summary.is_file():
+            (arguments.results / f"{arguments.netlist}-{arguments.chunk}.md").write_text(
+                f"<!-- written by cace for chunk {arguments.chunk} of the {arguments.netlist} netlist; copied by scripts/cace_grid.py -->\n"
+                + summary.read_text())
     failed = sum(1 for row in rows if row[9] != "ok")
     print(f"cace exited {code}; {len(rows)} figures, {failed} without a value; table {work / 'results.csv'}")
 
