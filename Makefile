@@ -6,7 +6,7 @@ BUILD := build
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cells netlist layout check-layout signoff test draw kit-lvs clean
+.PHONY: all cells netlist layout check-layout signoff test draw kit-lvs datasheet clean
 
 all: signoff
 
@@ -53,6 +53,10 @@ draw:
 # the kit's KLayout LVS deck on every catalogue cell, or on a draw with BUILD=build/draw; a record, never run by CI
 kit-lvs:
 	PYTHON=$(PYTHON) sh scripts/kit_lvs.sh $(BUILD)
+
+# the grid datasheet docs/pga-grid.md and its plots from the CACE results in blocks/pga/cace/results; never run by CI
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf $(BUILD)
