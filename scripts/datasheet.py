@@ -694,7 +694,7 @@ def provenance(every):
     lines += ["| netlist | made | netlist lines of its chunks |", "|---|---|---|"]
     for netlist, chunks in every.items():
         texts = sorted({text for found in notes(chunks.values(), "netlist").values() for text in found})
-        lines.append(f"| {netlist} | {sources[netlist]} | {'; '.join(f'`{text}`' for text in texts) or 'none'} |")
+        lines.append(f"| {netlist} | {sources[netlist]} | {'; '.join(f'`{text}`' for text in texts) or 'no netlist line'} |")
     commands = sorted({text for found in notes(present, "command").values() for text in found})
     if commands:
         lines += ["", "The chunks were run by the following CACE commands:", ""]
@@ -771,12 +771,12 @@ def document(results=RESULTS, limits_path=LIMITS, config=CONFIG, out=DOCUMENT, f
         "positive when the limit is met. A run that gave no value counts as a miss of every row of its figure."]
     for limit in rows:
         if limit.samples:
-            lines.append(f"The {limit.name} row is judged on each of {limit.samples} Monte Carlo samples.")
+            lines[-1] += f" The {limit.name} row is judged on each of {limit.samples} Monte Carlo samples."
         if limit.own:
-            lines.append(f"The {limit.name} row is the project's own goal, not a row of the specification.")
+            lines[-1] += f" The {limit.name} row is the project's own goal, not a row of the specification."
         if not simulated(limit):
-            lines.append(f"The {limit.name} row ({limit.bench}.{limit.figure}) is not a figure of a simulation "
-                         "and is left out of these tables.")
+            lines[-1] += (f" The {limit.name} row ({limit.bench}.{limit.figure}) is not a figure of a simulation"
+                          " and is left out of these tables.")
     lines.append("")
     open_rows = {}
     for netlist, chunks in every.items():
