@@ -25,6 +25,7 @@ The flow needs the following on the machine, with the kit `ihp-sg13g2` under `$P
 | xschem | writes the PGA netlist from `blocks/pga/pga.sch` with the kit's xschemrc (`make netlist`) |
 | ngspice, Magic, Netgen | run by `signoff`, and ngspice by the tests and the PGA's hand sizing |
 | Python 3.11 or newer with NumPy and pytest | the PGA benches' FFT and settling search, and the tests |
+| CACE 2.13 (with PyYAML and matplotlib, all in the test extras) | the PGA's characterisation over the specification's whole corner grid (`make datasheet`), and one test condition at tt in CI |
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints at its end. Every Python package that the project needs is served by PyPI, so none is replaced by a stand-in.
 
@@ -51,4 +52,4 @@ A parameter outside the kit's or the generator's limits raises `ganlay.Parameter
 
 ## The PGA
 
-The PGA's hand sizing, schematic, symbol, layout script and benches are in `blocks/pga/` and `benches/pga/`. `make layout` draws it, and `signoff/pga.toml` holds the netlist that Magic extracts from the layout to the specification at eight corners and over 30 Monte Carlo samples, and to a phase margin of at least 60 degrees in its local loops. The crossing study runs outside CI from `signoff/pga-study.toml`. `docs/pga.md` describes the design and its results.
+The PGA's hand sizing, schematic, symbol, layout script and benches are in `blocks/pga/` and `benches/pga/`. `make layout` draws it, and `signoff/pga.toml` holds the netlist that Magic extracts from the layout to the specification at eight corners and over 30 Monte Carlo samples, and to a phase margin of at least 60 degrees in its local loops. The crossing study runs outside CI from `signoff/pga-study.toml`. `make datasheet JOBS=n`, with a Python that has the test extras (`PYTHON=.venv/bin/python`), runs the CACE datasheet `blocks/pga/cace/pga.yaml` over the specification's grid of 135 conditions and 30 Monte Carlo samples on the schematic and on the extracted netlist, outside CI, one chunk for each MOS corner, and writes `docs/pga-grid.md` from the tables in `blocks/pga/cace/results/`. Its testbenches are xschem schematics that instantiate the block through its symbol, written from the sign-off decks by `scripts/cace_benches.py`. `docs/pga.md` describes the design and its results.
