@@ -184,6 +184,22 @@ def test_deck_probes_the_gate_piece():
     assert re.search(r"^\.nodeset v\(xdut\.xp\)=", text, re.M)
 
 
+def test_control_text_for_a_gate():
+    text = stability.CONTROL.read_text()
+    assert stability.control() == stability.control("xp") == text
+    assert re.search(r"^Vprobe xdut\.xp_break xdut\.xp ", text, re.M) and re.search(r"^\.control$", text, re.M)
+    moved = stability.control("xp__label3xt18")
+    assert moved == re.sub(r"\bxdut\.xp\b", "xdut.xp__label3xt18", text) and moved != text
+
+
+def test_deck_inlines_its_includes():
+    text = stability.deck("* header", "broken.spice", "xp__label3xt18")
+    assert stability.control("xp__label3xt18").rstrip("\n") in text
+    assert not re.search(r"^\.include \$ROOT", text, re.M | re.I)
+    assert re.findall(r"^\.include .*$", text, re.M) == [".include broken.spice"]
+    assert len(re.findall(r"^\.control$", text, re.M)) == 1 and len(re.findall(r"^\.endc$", text, re.M)) == 1
+
+
 def test_break_moves_every_finger_of_the_follower():
     broken, names, gate = stability.break_loop((CASES / "stability_two_followers.spice").read_text())
     assert names == "XMFP, XMFP2" and gate == "xp"
@@ -349,10 +365,10 @@ def test_margin_predicts_the_closed_loop_step(tmp_path):
 
     step = tmp_path / "step"
     step.mkdir()
-    sources = (ROOT / "benches" / "pga" / "stability.sp").read_text().split("\n", 1)[1].split("* loop probe")[0]
+    # the bench's deck up to its probe and control text, with the header and the netlist
+    sources = stability.deck((bench / "header.spice").read_text(), str(NETLIST)).split("\n", 1)[1].split(stability.control().rstrip("\n"))[0]
     title = "pga stability step: code 000, loop closed"
-    (step / "run.sp").write_text("\n".join([title, (bench / "header.spice").read_text(), f".include {NETLIST}", sources,
-                                            (CASES / "stability_step.sp").read_text()]))
+    (step / "run.sp").write_text("\n".join([title, sources, (CASES / "stability_step.sp").read_text()]))
     result = kit_run(step, ["ngspice", "-b", "run.sp"])
     assert result.returncode == 0 and not re.search(r"^\s*(error|fatal)\b", result.stdout, re.I | re.M), result.stdout[-2000:]
     columns = measure.read_columns(step / "step.txt", ["time", "v(xdut.sp)"])

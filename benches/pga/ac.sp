@@ -40,28 +40,6 @@ Coutp outp 0 {cload}
 Coutn outn 0 {cload}
 
 * codes 000, 001, 011 and 111 in turn
-.control
-save outp outn
-set g0 = ( 0 1 1 1 )
-set g1 = ( 0 0 1 1 )
-set g2 = ( 0 0 0 1 )
-foreach code 1 2 3 4
-  alter eg0 gain = $g0[$code]
-  alter eg1 gain = $g1[$code]
-  alter eg2 gain = $g2[$code]
-  ac dec 50 1k 10g
-  let gain_db = db(v(outp) - v(outn))
-  meas ac gain_low find gain_db at=1k
-  let corner_db = gain_low - 3
-  meas ac bw when gain_db = $&corner_db fall=1
-  let bw_mhz = bw / 1e6
-  echo "bw_mhz = $&bw_mhz"
-  if $code > 1
-    let step_db = gain_low - $previous
-    echo "step_db = $&step_db"
-  end
-  set previous = $&gain_low
-end
-.endc
+.include $ROOT/benches/pga/control/ac.inc
 
 .end

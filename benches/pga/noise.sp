@@ -39,11 +39,6 @@ Xdut vdd 0 inp inn outp outn g0 g1 g2 pd ibias pga
 Coutp outp 0 {cload}
 Coutn outn 0 {cload}
 
-.control
-noise v(outp, outn) vdiff lin 1 10meg 10meg
-setplot noise1
-let vn_nv = inoise_spectrum * 1e9
-echo "vn_nv = $&vn_nv"
-.endc
+.include $ROOT/benches/pga/control/noise.inc
 
 .end

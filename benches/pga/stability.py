@@ -10,11 +10,13 @@ sys.path.insert(0, str(ROOT))
 from ganlay import measure, netlist  # noqa: E402
 
 DECK = ROOT / "benches" / "pga" / "stability.sp"
+CONTROL = ROOT / "benches" / "pga" / "control" / "stability.inc"
 CELL = "pga"
 BREAK = "xp_break"
 CODES = ("000", "001", "011", "111")
 RECORD = re.compile(r"^loop record (\S+)\s*$", re.M)
 FAILURE = re.compile(r"^\s*(error|fatal)\b.*$|^.*timestep too small.*$", re.I | re.M)
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
 COLUMNS = ["frequency", "return_re", "return_im", "forward_re", "forward_im", "probe_re", "probe_im"]
 
 
@@ -62,13 +64,32 @@ def break_loop(text):
     return "\n".join(lines) + "\n", ", ".join(names), gate
 
 
-def deck(header, included, gate="xp"):
-    """The bench as signoff would run it: its title, the corner's header, the broken cell and the rest of the deck."""
-    title, body = DECK.read_text().split("\n", 1)
+def probe_gate(text, gate):
+    """The text with the net xdut.xp renamed to xdut.GATE outside its .nodeset lines."""
     # with wire resistance the gate hangs on its own piece of xp, and the probe must join that piece
-    lines = [line if line.lower().startswith(".nodeset") else re.sub(r"\bxdut\.xp\b", f"xdut.{gate}", line) for line in body.split("\n")]
-    body = "\n".join(lines)
-    return "\n".join([title, header.rstrip(), f".include {included}", body])
+    lines = [line if line.lower().startswith(".nodeset") else re.sub(r"\bxdut\.xp\b", f"xdut.{gate}", line) for line in text.split("\n")]
+    return "\n".join(lines)
+
+
+def control(gate="xp"):
+    """The probe and control text of control/stability.inc for the follower gate on net GATE of xdut."""
+    return probe_gate(CONTROL.read_text(), gate)
+
+
+def deck(header, included, gate="xp"):
+    """The bench as signoff would run it: its title, the corner's header, the broken cell and the rest of the deck, with its $ROOT includes inlined."""
+    title, body = DECK.read_text().split("\n", 1)
+    parts = []
+    for line in body.split("\n"):
+        match = INCLUDE.match(line)
+        if not match:
+            parts.append(probe_gate(line, gate))
+            continue
+        path = ROOT / match.group(1)
+        if not path.is_file():
+            raise measure.MeasureError(f"{DECK.name} includes {path}, which is not a file")
+        parts.append((control(gate) if path.resolve() == CONTROL.resolve() else probe_gate(path.read_text(), gate)).rstrip("\n"))
+    return "\n".join([title, header.rstrip(), f".include {included}", *parts])
 
 
 def simulate(folder):

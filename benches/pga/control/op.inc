@@ -1,0 +1,20 @@
+.control
+set g0 = ( 0 1 1 1 )
+set g1 = ( 0 0 1 1 )
+set g2 = ( 0 0 0 1 )
+foreach code 1 2 3 4
+  alterparam code0 = $g0[$code]
+  alterparam code1 = $g1[$code]
+  alterparam code2 = $g2[$code]
+  alterparam enabled = 1
+  reset
+  op
+  let idd_ua = -i(vdd) * 1e6
+  echo "idd_ua = $&idd_ua"
+  alterparam enabled = 0
+  reset
+  op
+  let ipd_na = -i(vdd) * 1e9
+  echo "ipd_na = $&ipd_na"
+end
+.endc
