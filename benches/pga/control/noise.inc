@@ -1,3 +1,4 @@
+* pga noise bench: control text; ngspice skips the first line of an include when it looks for .control
 .control
 noise v(outp, outn) vdiff lin 1 10meg 10meg
 setplot noise1

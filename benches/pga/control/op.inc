@@ -1,3 +1,4 @@
+* pga op bench: control text; ngspice skips the first line of an include when it looks for .control
 .control
 set g0 = ( 0 1 1 1 )
 set g1 = ( 0 0 1 1 )

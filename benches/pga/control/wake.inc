@@ -1,3 +1,4 @@
+* pga wake bench: control text; ngspice skips the first line of an include when it looks for .control
 .control
 save outp outn
 set g0 = ( 0 1 1 1 )
