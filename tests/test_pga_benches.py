@@ -22,6 +22,9 @@ PORTS = "vdd 0 inp inn outp outn g0 g1 g2 pd ibias"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 NODESET = re.compile(r"^\.nodeset .*$", re.M)
 GUESS = re.compile(r"\bguess_(\w+) = (\S+)")
+GUESS_INCLUDE = BENCHES / "nodeset_xdut.inc"
+GUESS_LINE = re.compile(r"^\.include \$ROOT/benches/pga/nodeset_xdut\.inc\n", re.M)
+DECKS = ["ac", "thd", "op", "noise", "wake", "stability"]
 
 
 def header():
@@ -119,19 +122,43 @@ def test_input_common_mode_is_the_sizing_one(bench):
     assert float(stated.group(1)) == pytest.approx(sizing()["vcm_in"], abs=1e-3)
 
 
-# starting guess of the operating points
-def guesses(bench):
-    return {name: float(value) for name, value in GUESS.findall((BENCHES / f"{bench}.sp").read_text())}
+# control text and starting guess of the operating points
+def without_guess(bench):
+    """The deck's text without the include of its starting guesses."""
+    text, count = GUESS_LINE.subn("", (BENCHES / f"{bench}.sp").read_text())
+    assert count == 1, bench
+    return text
 
 
-@pytest.mark.parametrize("bench", ["ac", "thd", "noise", "wake"])
-def test_every_bench_starts_from_the_op_guess(bench):
-    op, other = ((BENCHES / f"{name}.sp").read_text() for name in ("op", bench))
-    assert len(NODESET.findall(op)) == 7 and NODESET.findall(op) == NODESET.findall(other)
-    assert guesses("op") == guesses(bench) and len(guesses("op")) == 9
+@pytest.mark.parametrize("bench", DECKS)
+def test_deck_includes_its_control_and_the_guesses(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    wanted = [f"$ROOT/benches/pga/control/{bench}.inc", "$ROOT/benches/pga/nodeset_xdut.inc"]
+    wanted += ["$ROOT/benches/pga/thd_offset.inc"] if bench == "thd" else []
+    assert sorted(re.findall(r"^\.include (.*)$", text, re.M | re.I)) == sorted(wanted)
+    assert not re.search(r"^\s*\.(control|endc|nodeset)\b", text, re.M | re.I) and not GUESS.search(text)
+    control = (BENCHES / "control" / f"{bench}.inc").read_text()
+    # ngspice skips an include's first line when it looks for .control, and then strips each $word of the block as a comment
+    assert not control.lower().startswith(".control")
+    assert re.findall(r"^\.(control|endc)$", control, re.M) == ["control", "endc"] and control.endswith(".endc\n")
+    assert not re.search(r"^\s*\.(include|nodeset|end)\s*$", control, re.M | re.I)
 
 
-def test_guess_is_the_sizing_estimate_at_tt():
+def guesses():
+    return {name: float(value) for name, value in GUESS.findall(GUESS_INCLUDE.read_text())}
+
+
+def test_guess_include_sets_every_main_net():
+    text = GUESS_INCLUDE.read_text()
+    assert len(NODESET.findall(text)) == 7 and len(guesses()) == 9
+    nets = re.findall(r"v\((\S+?)\)=", text)
+    assert nets[0] == "ibias" and nets[-2:] == ["outp", "outn"]
+    assert all(net.startswith("xdut.") for net in nets[1:-2]) and len(nets) == 14
+
+
+@pytest.fixture(scope="module")
+def estimate():
+    """The sizing module, and the guesses that the sizing's characterisation at tt gives, worked out here."""
     sys.path.insert(0, str(ROOT / "blocks" / "pga"))
     import sizing as hand_sizing
 
@@ -142,12 +169,22 @@ def test_guess_is_the_sizing_estimate_at_tt():
     data = hand_sizing.characterise(typical, table, load)
     expected = {"ibias": data["vnb"], "pb": typical["vdd"] - data["vpb"], "vc": data["vc"], "vk": data["vk"], "x": data["x"],
                 "d": data["d1"], "s": data["vs"], "g": data["vg2"], "load": hand_sizing.I1_UNITS * hand_sizing.UNIT * load}
-    assert guesses("op") == pytest.approx(expected, abs=2e-3)
+    return hand_sizing, expected, hand_sizing.guesses(typical, data, load)
+
+
+def test_guess_is_the_sizing_estimate_at_tt(estimate):
+    assert guesses() == pytest.approx(estimate[1], abs=2e-3)
+
+
+def test_committed_guess_include_is_the_generated_one(estimate):
+    hand_sizing, expected, generated = estimate
+    assert generated == expected
+    assert GUESS_INCLUDE.read_text() == hand_sizing.nodeset_include(expected, "xdut")
 
 
 def test_op_without_its_starting_guess_falls_back_and_prints_no_figure(tmp_path):
     assert NETLIST.is_file(), "the PGA netlist is not built (make netlist)"
-    log = simulate("op", NETLIST, tmp_path, NODESET.sub("", (BENCHES / "op.sp").read_text()))
+    log = simulate("op", NETLIST, tmp_path, without_guess("op"))
     assert any("gmin stepping" in note for note in measure.fallbacks(log)), log[-2000:]
     result = post("op", tmp_path)
     assert result.returncode != 0 and "gmin stepping" in result.stderr
@@ -194,7 +231,7 @@ def test_thd_output_is_a_fifth_of_a_volt_peak_to_peak(run):
 
 def test_thd_floor_of_a_linear_block(tmp_path):
     # the linear stand-in has none of the nets that the nodesets name
-    simulate("thd", CASES / "measure_linear_pga.spice", tmp_path, NODESET.sub("", (BENCHES / "thd.sp").read_text()))
+    simulate("thd", CASES / "measure_linear_pga.spice", tmp_path, without_guess("thd"))
     result = post("thd", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout)["thd_db"]
