@@ -200,6 +200,14 @@ def test_deck_inlines_its_includes():
     assert len(re.findall(r"^\.control$", text, re.M)) == 1 and len(re.findall(r"^\.endc$", text, re.M)) == 1
 
 
+def test_deck_with_a_missing_include_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "stability.sp"
+    deck.write_text("pga stability: title\n.include $ROOT/benches/pga/none.inc\n.end\n")
+    monkeypatch.setattr(stability, "DECK", deck)
+    with pytest.raises(MeasureError, match="none.inc, which is not a file"):
+        stability.deck("* header", "broken.spice")
+
+
 def test_break_moves_every_finger_of_the_follower():
     broken, names, gate = stability.break_loop((CASES / "stability_two_followers.spice").read_text())
     assert names == "XMFP, XMFP2" and gate == "xp"
