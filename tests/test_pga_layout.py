@@ -183,10 +183,16 @@ def labels(path):
 MADE_BY_A_BENCH = {"xp_break"}
 
 
+def inlined(deck):
+    """The deck's text with each file that it includes from $ROOT in place of the include line."""
+    return re.sub(r"^\.include \$ROOT/(\S+)\s*$", lambda match: (ROOT / match.group(1)).read_text(), deck.read_text(),
+                  flags=re.IGNORECASE | re.MULTILINE)
+
+
 def bench_nets():
     names = set()
     for deck in BENCHES.glob("*.sp"):
-        names |= set(re.findall(r"xdut\.([a-z_][a-z0-9_]*)", deck.read_text(), re.IGNORECASE))
+        names |= set(re.findall(r"xdut\.([a-z_][a-z0-9_]*)", inlined(deck), re.IGNORECASE))
     return {name.lower() for name in names} - MADE_BY_A_BENCH
 
 
