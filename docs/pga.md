@@ -83,7 +83,7 @@ The simulated column comes from the decks of `tests/test_sizing.py` on 985fba4. 
 
 ## Benches
 
-The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corner. Each deck instantiates the block once as `Xdut`, steps through the codes 000, 001, 011 and 111 with `alter`, and prints one value for each code under the figure's name. The thd, op and wake benches have a `post` script that reads the run's log and data files and uses `ganlay/measure.py`.
+The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corner. Each deck instantiates the block once as `Xdut`, steps through the codes 000, 001, 011 and 111 with `alter`, and prints one value for each code under the figure's name. The thd, op and wake benches have a `post` script that reads the run's log and data files and uses `ganlay/measure.py`. The `.control` block of each deck, which holds the measurement, is in `benches/pga/control/BENCH.inc`, which the deck includes where the block stood, so that a second runner (the CACE testbench) can include the same text. Each of these files begins with a label line, because ngspice skips the first line of an include when it looks for `.control` and then strips every `$word` of the block as a comment.
 
 | pin | drive |
 |---|---|
@@ -102,7 +102,7 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 | `wake` | `settle_ns` (4) | A 3 us transient from the powered-down state with `pd` falling at time zero and 10 mV of differential input. The final values are those of an operating point with `pd` low in the same run, and `settle_ns` is the last time at which the differential output is outside 0.2 dB, or the output common mode outside 10 mV, of them. |
 | `stability` | `pm_deg` (4), `fc_mhz` (4) | The loop of the p half broken at the gate of its follower MFP. Tian's method: a series AC voltage and a shunt AC current injected in turn at the break, two AC runs from 1 kHz to 10 GHz for each code, the loop gain from both by Middlebrook's double-injection formula T = (Tv Ti - 1) / (Tv + Ti + 2). `pm_deg` is 180 degrees plus the phase of T where its magnitude crosses 1, the least over the crossings, and `fc_mhz` that frequency. |
 
-A plain deck cannot cut a net inside the block, so `stability` is a command bench. `benches/pga/stability.py` copies the netlist that `signoff` simulates, moves the gate of every device with drain `vdd`, gate `xp` and source `gp` to a new net `xp_break` (one device on the schematic, one for each finger after extraction) and runs `benches/pga/stability.sp` on the copy. It stops with an error when it finds no such device, when the netlist already holds `xp_break`, or when a run or a record fails. Only the p half is broken, with the n loop closed, so a difference between the halves in the layout is not measured, and the 2.1 fF of extracted coupling between `xp` and `gp` (layout of a53ba7e) stays across the break. The reading of T and of the margin is in `ganlay/measure.py`, with tests on two-pole loops of known margin (45, 60 and 76 degrees within 0.5 degree, and 59.8 and 60.2 degrees on their own sides of 60). Once, at tt and code 000 on the schematic, `tests/test_stability.py` injects a 0.1 uA current step into `xp` with the loop closed and compares the response at `sp` with the two-pole model built from the bench's margin and crossover. The overshoot must agree within 5 points and the time to half the final value within 20 %, which a factor of 2 in the crossover or a phase read with the wrong sign fails. On 985fba4 the bench read 74.0 degrees at 286 MHz there. The model gives an overshoot of 0.1 % and 0.468 ns to half the final value, and the step 1.0 % and 0.412 ns. At this margin the overshoot is small in both and the time to half the final value carries the comparison.
+A plain deck cannot cut a net inside the block, so `stability` is a command bench. `benches/pga/stability.py` copies the netlist that `signoff` simulates, moves the gate of every device with drain `vdd`, gate `xp` and source `gp` to a new net `xp_break` (one device on the schematic, one for each finger after extraction) and runs `benches/pga/stability.sp` on the copy, with the deck's includes written into it. The probe elements stand with the control block in `control/stability.inc`, and with wire resistance the probe joins the gate's own piece of `xp`; `control(gate)` in `stability.py` gives that text for a gate net, `xp` on the schematic. It stops with an error when it finds no such device, when the netlist already holds `xp_break`, or when a run or a record fails. Only the p half is broken, with the n loop closed, so a difference between the halves in the layout is not measured, and the 2.1 fF of extracted coupling between `xp` and `gp` (layout of a53ba7e) stays across the break. The reading of T and of the margin is in `ganlay/measure.py`, with tests on two-pole loops of known margin (45, 60 and 76 degrees within 0.5 degree, and 59.8 and 60.2 degrees on their own sides of 60). Once, at tt and code 000 on the schematic, `tests/test_stability.py` injects a 0.1 uA current step into `xp` with the loop closed and compares the response at `sp` with the two-pole model built from the bench's margin and crossover. The overshoot must agree within 5 points and the time to half the final value within 20 %, which a factor of 2 in the crossover or a phase read with the wrong sign fails. On 985fba4 the bench read 74.0 degrees at 286 MHz there. The model gives an overshoot of 0.1 % and 0.468 ns to half the final value, and the step 1.0 % and 0.412 ns. At this margin the overshoot is small in both and the time to half the final value carries the comparison.
 
 A figure that can't be computed is never printed as a number. The post scripts stop with an error when a data file or a line of the log is missing or garbled, and a code of the wake bench whose last tenth is not inside both bands prints `settle_ns = unsettled`, which `signoff` reads as no value. The op and wake post scripts also stop when the log shows that ngspice reached an operating point only by gmin stepping, source stepping or a transient operating point.
 
@@ -110,7 +110,7 @@ The FFT was compared once with ngspice's `fourier` on the same waveform and with
 
 ## Operating points
 
-From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, and when `pd` is asserted they are the rails that `pd` ties each net to. A test holds the estimates to the sizing's within 2 mV. With them every operating point of the five benches converged by plain Newton iteration at all seven corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
+From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore includes `benches/pga/nodeset_xdut.inc`, which sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, rounded to 1 mV, and when `pd` is asserted they are the rails that `pd` ties each net to. The file is generated: `python3 blocks/pga/sizing.py --nodeset-only` reads the committed `sizing.json`, characterises tt alone and writes it, `--instance NAME` and `--nodeset-include PATH` write it for the block at another instance path, and the full sizing writes it too. Tests hold the committed file to what the script writes and the estimates to the sizing's within 2 mV. The generated file moved two of the earlier hand-typed guesses by 1 mV (s from 0.78 to 0.779 V, load from 0.388 to 0.389 V). With it (commit e89ef4a) `signoff sim` reran the six benches at tt and thd and wake at fast_hot_high, each on the extracted layout and on the schematic, without a fallback. Only `settle_ns` at fast_hot_high on the extracted layout moved, by 0.01 ns at three codes (178.03 to 178.02 ns the worst), and with the earlier guesses written into the file, that run of thd and wake left every record unchanged. The other corners and the samples were not rerun. With them every operating point of the five benches converged by plain Newton iteration at all seven corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
 
 The wake transient starts from the operating point with `pd` asserted and the reference off. The post script checks that the first sample lies within 1 mV of that operating point's differential output and common mode (0 V and `vdd`) before it searches for the settling time.
 
