@@ -261,7 +261,10 @@ def test_one_cace_condition_matches_signoff_at_tt(tmp_path):
         assert row["status"] == "ok", row
         measured.setdefault((row["bench"], row["figure"]), []).append(float(row["value"]))
     for name, bench, figure, tolerance in MATCHED:
+        # signoff lists a row's equal values once, so each side must find every value of the other
         expected, found = reference[name], measured[(bench, figure)]
-        assert len(found) == len(expected), (name, found, expected)
-        for value, wanted in zip(found, expected):
-            assert math.isclose(value, wanted, abs_tol=tolerance), (name, found, expected)
+        assert len(found) == len(figures.ITEMS[bench][figure]), (name, found)
+        if len(found) == len(expected):
+            assert all(math.isclose(value, wanted, abs_tol=tolerance) for value, wanted in zip(found, expected)), (name, found, expected)
+        for first, second in ((found, expected), (expected, found)):
+            assert all(any(math.isclose(value, other, abs_tol=tolerance) for other in second) for value in first), (name, found, expected)

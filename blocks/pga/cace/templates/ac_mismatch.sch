@@ -83,38 +83,8 @@ C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PD
 .param iref = 10u
 .param cload = 150f
 .param enabled = 1
-.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
-.param guess_x = 1.811 guess_d = 1.206 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
-.nodeset v(ibias)=\{enabled * guess_ibias\} v(xdut.pb)=\{vdd - enabled * guess_pb\}
-.nodeset v(xdut.vc)=\{enabled * guess_vc\} v(xdut.vk)=\{enabled * guess_vk\}
-.nodeset v(xdut.xp)=\{enabled * guess_x\} v(xdut.xn)=\{enabled * guess_x\}
-.nodeset v(xdut.dp)=\{enabled * guess_d\} v(xdut.dn)=\{enabled * guess_d\}
-.nodeset v(xdut.sp)=\{enabled * guess_s\} v(xdut.sn)=\{enabled * guess_s\}
-.nodeset v(xdut.gp)=\{enabled * guess_g\} v(xdut.gn)=\{enabled * guess_g\}
-.nodeset v(outp)=\{vdd - enabled * guess_load\} v(outn)=\{vdd - enabled * guess_load\}
-.control
-save outp outn
-set g0 = ( 0 1 1 1 )
-set g1 = ( 0 0 1 1 )
-set g2 = ( 0 0 0 1 )
-foreach code 1 2 3 4
-  alter eg0 gain = $g0[$code]
-  alter eg1 gain = $g1[$code]
-  alter eg2 gain = $g2[$code]
-  ac dec 50 1k 10g
-  let gain_db = db(v(outp) - v(outn))
-  meas ac gain_low find gain_db at=1k
-  let corner_db = gain_low - 3
-  meas ac bw when gain_db = $&corner_db fall=1
-  let bw_mhz = bw / 1e6
-  echo \\"bw_mhz = $&bw_mhz\\"
-  if $code > 1
-    let step_db = gain_low - $previous
-    echo \\"step_db = $&step_db\\"
-  end
-  set previous = $&gain_low
-end
-.endc
+.include CACE\{root\}/benches/pga/nodeset_xdut.inc
+.include CACE\{root\}/benches/pga/control/ac.inc
 .control
 shell touch CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

@@ -84,35 +84,8 @@ C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PD
 .param cload = 150f
 .param enabled = 1
 .param code0 = 0 code1 = 0 code2 = 0
-.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
-.param guess_x = 1.811 guess_d = 1.206 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
-.nodeset v(ibias)=\{enabled * guess_ibias\} v(xdut.pb)=\{vdd - enabled * guess_pb\}
-.nodeset v(xdut.vc)=\{enabled * guess_vc\} v(xdut.vk)=\{enabled * guess_vk\}
-.nodeset v(xdut.xp)=\{enabled * guess_x\} v(xdut.xn)=\{enabled * guess_x\}
-.nodeset v(xdut.dp)=\{enabled * guess_d\} v(xdut.dn)=\{enabled * guess_d\}
-.nodeset v(xdut.sp)=\{enabled * guess_s\} v(xdut.sn)=\{enabled * guess_s\}
-.nodeset v(xdut.gp)=\{enabled * guess_g\} v(xdut.gn)=\{enabled * guess_g\}
-.nodeset v(outp)=\{vdd - enabled * guess_load\} v(outn)=\{vdd - enabled * guess_load\}
-.control
-set g0 = ( 0 1 1 1 )
-set g1 = ( 0 0 1 1 )
-set g2 = ( 0 0 0 1 )
-foreach code 1 2 3 4
-  alterparam code0 = $g0[$code]
-  alterparam code1 = $g1[$code]
-  alterparam code2 = $g2[$code]
-  alterparam enabled = 1
-  reset
-  op
-  let idd_ua = -i(vdd) * 1e6
-  echo \\"idd_ua = $&idd_ua\\"
-  alterparam enabled = 0
-  reset
-  op
-  let ipd_na = -i(vdd) * 1e9
-  echo \\"ipd_na = $&ipd_na\\"
-end
-.endc
+.include CACE\{root\}/benches/pga/nodeset_xdut.inc
+.include CACE\{root\}/benches/pga/control/op.inc
 .control
 shell touch CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

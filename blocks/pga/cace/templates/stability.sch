@@ -71,12 +71,6 @@ C {lab_pin.sym} 2880 30 0 0 {name=l49 sig_type=std_logic lab=0}
 C {capa.sym} 3120 0 0 0 {name=Coutn value=\{cload\}}
 C {lab_pin.sym} 3120 -30 0 0 {name=l50 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3120 30 0 0 {name=l51 sig_type=std_logic lab=0}
-C {vsource.sym} 3360 0 0 0 {name=Vprobe value="dc 0 ac 0"}
-C {lab_pin.sym} 3360 -30 0 0 {name=l52 sig_type=std_logic lab=xdut.xp_break}
-C {lab_pin.sym} 3360 30 0 0 {name=l53 sig_type=std_logic lab=xdut.xp}
-C {isource.sym} 3600 0 0 0 {name=Iprobe value="dc 0 ac 0"}
-C {lab_pin.sym} 3600 -30 0 0 {name=l54 sig_type=std_logic lab=0}
-C {lab_pin.sym} 3600 30 0 0 {name=l55 sig_type=std_logic lab=xdut.xp}
 C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerMOSlv.lib mos_CACE\{mos\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerMOShv.lib mos_CACE\{mos\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerRES.lib res_CACE\{res\}
@@ -89,43 +83,8 @@ C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PD
 .param iref = 10u
 .param cload = 150f
 .param enabled = 1
-.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
-.param guess_x = 1.811 guess_d = 1.206 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
-.nodeset v(ibias)=\{enabled * guess_ibias\} v(xdut.pb)=\{vdd - enabled * guess_pb\}
-.nodeset v(xdut.vc)=\{enabled * guess_vc\} v(xdut.vk)=\{enabled * guess_vk\}
-.nodeset v(xdut.xp)=\{enabled * guess_x\} v(xdut.xn)=\{enabled * guess_x\}
-.nodeset v(xdut.dp)=\{enabled * guess_d\} v(xdut.dn)=\{enabled * guess_d\}
-.nodeset v(xdut.sp)=\{enabled * guess_s\} v(xdut.sn)=\{enabled * guess_s\}
-.nodeset v(xdut.gp)=\{enabled * guess_g\} v(xdut.gn)=\{enabled * guess_g\}
-.nodeset v(outp)=\{vdd - enabled * guess_load\} v(outn)=\{vdd - enabled * guess_load\}
-.control
-save xdut.xp xdut.xp_break vprobe#branch
-set g0 = ( 0 1 1 1 )
-set g1 = ( 0 0 1 1 )
-set g2 = ( 0 0 0 1 )
-set wr_singlescale
-set wr_vecnames
-foreach code 1 2 3 4
-  alter eg0 gain = $g0[$code]
-  alter eg1 gain = $g1[$code]
-  alter eg2 gain = $g2[$code]
-  alter vprobe acmag = 1
-  alter iprobe acmag = 0
-  ac dec 50 1k 10g
-  set voltage_run = $curplot
-  alter vprobe acmag = 0
-  alter iprobe acmag = 1
-  ac dec 50 1k 10g
-  let return_re = real(\{$voltage_run\}.v(xdut.xp))
-  let return_im = imag(\{$voltage_run\}.v(xdut.xp))
-  let forward_re = real(\{$voltage_run\}.v(xdut.xp_break))
-  let forward_im = imag(\{$voltage_run\}.v(xdut.xp_break))
-  let probe_re = real(i(vprobe))
-  let probe_im = imag(i(vprobe))
-  wrdata stability_\{$code\}.txt return_re return_im forward_re forward_im probe_re probe_im
-  echo \\"loop record stability_\{$code\}.txt\\"
-end
-.endc
+.include CACE\{root\}/benches/pga/nodeset_xdut.inc
+.include CACE\{root\}/benches/pga/control/stability.inc
 .control
 shell touch CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

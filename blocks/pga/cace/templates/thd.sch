@@ -91,47 +91,8 @@ C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PD
 .csparam points = 128
 .option reltol = 1e-4
 .param enabled = 1
-.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
-.param guess_x = 1.811 guess_d = 1.206 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
-.nodeset v(ibias)=\{enabled * guess_ibias\} v(xdut.pb)=\{vdd - enabled * guess_pb\}
-.nodeset v(xdut.vc)=\{enabled * guess_vc\} v(xdut.vk)=\{enabled * guess_vk\}
-.nodeset v(xdut.xp)=\{enabled * guess_x\} v(xdut.xn)=\{enabled * guess_x\}
-.nodeset v(xdut.dp)=\{enabled * guess_d\} v(xdut.dn)=\{enabled * guess_d\}
-.nodeset v(xdut.sp)=\{enabled * guess_s\} v(xdut.sn)=\{enabled * guess_s\}
-.nodeset v(xdut.gp)=\{enabled * guess_g\} v(xdut.gn)=\{enabled * guess_g\}
-.nodeset v(outp)=\{vdd - enabled * guess_load\} v(outn)=\{vdd - enabled * guess_load\}
-.control
-save outp outn
-set g0 = ( 0 1 1 1 )
-set g1 = ( 0 0 1 1 )
-set g2 = ( 0 0 0 1 )
-set wr_singlescale
-set wr_vecnames
-let period = 1 / fsig
-let tstep = period / points
-let tstart = periods_settle * period
-let tstop = (periods_settle + periods_fft) * period
-set cases = ( plain offset )
-set shifts = ( 0 $&offset )
-foreach index 1 2
-  set case = $cases[$index]
-  foreach code 1 2 3 4
-    alter eg0 gain = $g0[$code]
-    alter eg1 gain = $g1[$code]
-    alter eg2 gain = $g2[$code]
-    alter vdiff dc = $shifts[$index]
-    ac lin 1 $&fsig $&fsig
-    let gain = mag(v(outp) - v(outn))
-    let amplitude = vout_peak / gain
-    set amplitude = $&amplitude
-    alter @vdiff[sin] = [ $shifts[$index] $amplitude $&fsig ]
-    tran $&tstep $&tstop $&tstart $&tstep
-    linearize
-    wrdata thd_\{$case\}_\{$code\}.txt v(outp) v(outn)
-    echo \\"fft thd_\{$case\}_\{$code\}.txt frequency $&fsig periods $&periods_fft points $&points input $amplitude\\"
-  end
-end
-.endc
+.include CACE\{root\}/benches/pga/nodeset_xdut.inc
+.include CACE\{root\}/benches/pga/control/thd.inc
 .control
 shell touch CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

@@ -86,48 +86,8 @@ C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PD
 .param code0 = 0 code1 = 0 code2 = 0
 .csparam tstop = 3u
 .csparam tmax = 1n
-.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
-.param guess_x = 1.811 guess_d = 1.206 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
-.nodeset v(ibias)=\{enabled * guess_ibias\} v(xdut.pb)=\{vdd - enabled * guess_pb\}
-.nodeset v(xdut.vc)=\{enabled * guess_vc\} v(xdut.vk)=\{enabled * guess_vk\}
-.nodeset v(xdut.xp)=\{enabled * guess_x\} v(xdut.xn)=\{enabled * guess_x\}
-.nodeset v(xdut.dp)=\{enabled * guess_d\} v(xdut.dn)=\{enabled * guess_d\}
-.nodeset v(xdut.sp)=\{enabled * guess_s\} v(xdut.sn)=\{enabled * guess_s\}
-.nodeset v(xdut.gp)=\{enabled * guess_g\} v(xdut.gn)=\{enabled * guess_g\}
-.nodeset v(outp)=\{vdd - enabled * guess_load\} v(outn)=\{vdd - enabled * guess_load\}
-.control
-save outp outn
-set g0 = ( 0 1 1 1 )
-set g1 = ( 0 0 1 1 )
-set g2 = ( 0 0 0 1 )
-set wr_singlescale
-set wr_vecnames
-foreach code 1 2 3 4
-  alterparam code0 = $g0[$code]
-  alterparam code1 = $g1[$code]
-  alterparam code2 = $g2[$code]
-
-  alterparam enabled = 1
-  reset
-  op
-  let final_diff = v(outp) - v(outn)
-  let final_cm = (v(outp) + v(outn)) / 2
-  set final_diff = $&final_diff
-  set final_cm = $&final_cm
-
-  alterparam enabled = 0
-  reset
-  op
-  let down_diff = v(outp) - v(outn)
-  let down_cm = (v(outp) + v(outn)) / 2
-  set down_diff = $&down_diff
-  set down_cm = $&down_cm
-
-  tran $&tmax $&tstop 0 $&tmax
-  wrdata wake_\{$code\}.txt v(outp) v(outn)
-  echo \\"settle wake_\{$code\}.txt final_diff $final_diff final_cm $final_cm down_diff $down_diff down_cm $down_cm\\"
-end
-.endc
+.include CACE\{root\}/benches/pga/nodeset_xdut.inc
+.include CACE\{root\}/benches/pga/control/wake.inc
 .control
 shell touch CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
