@@ -11,15 +11,7 @@ pga ac_drive: gain step and bandwidth of every code with g0 to g2 driven from vl
 * From zero volts, plain Newton iteration fails on these PSP devices (even on
 * a lone diode fed 10 uA) and ngspice falls back to gmin stepping. The main nets
 * therefore start from the hand sizing's estimates at tt.
-.param guess_ibias = 1.251 guess_pb = 1.236 guess_vc = 2.237 guess_vk = 1.251
-.param guess_x = 1.811 guess_d = 1.206 guess_s = 0.78 guess_g = 0.93 guess_load = 0.388
-.nodeset v(ibias)={enabled * guess_ibias} v(xdut.pb)={vdd - enabled * guess_pb}
-.nodeset v(xdut.vc)={enabled * guess_vc} v(xdut.vk)={enabled * guess_vk}
-.nodeset v(xdut.xp)={enabled * guess_x} v(xdut.xn)={enabled * guess_x}
-.nodeset v(xdut.dp)={enabled * guess_d} v(xdut.dn)={enabled * guess_d}
-.nodeset v(xdut.sp)={enabled * guess_s} v(xdut.sn)={enabled * guess_s}
-.nodeset v(xdut.gp)={enabled * guess_g} v(xdut.gn)={enabled * guess_g}
-.nodeset v(outp)={vdd - enabled * guess_load} v(outn)={vdd - enabled * guess_load}
+.include $ROOT/benches/pga/nodeset_xdut.inc
 
 * supply, input and reference
 Vdd vdd 0 {vdd}
