@@ -268,3 +268,27 @@ def test_one_cace_condition_matches_signoff_at_tt(tmp_path):
             assert all(math.isclose(value, wanted, abs_tol=tolerance) for value, wanted in zip(found, expected)), (name, found, expected)
         for first, second in ((found, expected), (expected, found)):
             assert all(any(math.isclose(value, other, abs_tol=tolerance) for other in second) for value in first), (name, found, expected)
+
+
+def test_extracted_netlist_missing_or_older_than_the_layout_fails(tmp_path, monkeypatch):
+    layout, netlist = tmp_path / "pga.gds", tmp_path / "pga.spice"
+    layout.write_text("gds")
+    monkeypatch.setattr(cace_grid, "LAYOUT", layout)
+    monkeypatch.setattr(cace_grid, "EXTRACTED", netlist)
+    with pytest.raises(cace_grid.GridError, match="missing"):
+        cace_grid.place_netlists("extracted", tmp_path / "work")
+    netlist.write_text("* pga\n")
+    os.utime(netlist, (1, 1))
+    with pytest.raises(cace_grid.GridError, match="older"):
+        cace_grid.place_netlists("extracted", tmp_path / "work")
+
+
+
+def test_netlist_with_one_device_changed_differs(tmp_path):
+    first = ROOT / "tests" / "cases" / "stability_extracted.spice"
+    copy = tmp_path / "copy.spice"
+    copy.write_text("* another comment\n" + first.read_text() + "\n")
+    assert cace_grid.same_devices(first, copy)
+    changed = tmp_path / "changed.spice"
+    changed.write_text(re.sub(r"w=(\S+)", r"w=9\1", first.read_text(), count=1))
+    assert not cace_grid.same_devices(first, changed)

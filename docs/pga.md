@@ -110,7 +110,9 @@ The FFT was compared once with ngspice's `fourier` on the same waveform and with
 
 ## Operating points
 
-From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore includes `benches/pga/nodeset_xdut.inc`, which sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, rounded to 1 mV, and when `pd` is asserted they are the rails that `pd` ties each net to. The file is generated: `python3 blocks/pga/sizing.py --nodeset-only` reads the committed `sizing.json`, characterises tt alone and writes it, `--instance NAME` and `--nodeset-include PATH` write it for the block at another instance path, and the full sizing writes it too. Tests hold the committed file to what the script writes and the estimates to the sizing's within 2 mV. The generated file moved two of the earlier hand-typed guesses by 1 mV (s from 0.78 to 0.779 V, load from 0.388 to 0.389 V). With it (commit e89ef4a) `signoff sim` reran the six benches at tt and thd and wake at fast_hot_high, each on the extracted layout and on the schematic, without a fallback. Only `settle_ns` at fast_hot_high on the extracted layout moved, by 0.01 ns at three codes (178.03 to 178.02 ns the worst), and with the earlier guesses written into the file, that run of thd and wake left every record unchanged. The other corners and the samples were not rerun. With them every operating point of the five benches converged by plain Newton iteration at all seven corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
+From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore includes `benches/pga/nodeset_xdut.inc`, which sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, rounded to 1 mV, and when `pd` is asserted they are the rails that `pd` ties each net to. The file is generated: `python3 blocks/pga/sizing.py --nodeset-only` reads the committed `sizing.json`, characterises tt alone and writes it, `--instance NAME` and `--nodeset-include PATH` write it for the block at another instance path, and the full sizing writes it too. Tests hold the committed file to what the script writes and the estimates to the sizing's within 2 mV. The generated file moved two of the earlier hand-typed guesses by 1 mV (s from 0.78 to 0.779 V, load from 0.388 to 0.389 V). With it (commit e89ef4a) `signoff sim` reran the six benches at tt and thd and wake at fast_hot_high, each on the extracted layout and on the schematic, without a fallback. Only `settle_ns` at fast_hot_high on the extracted layout moved, by 0.01 ns at three codes (178.03 to 178.02 ns the worst), and with the earlier guesses written into the file, that run of thd and wake left every record unchanged. The other corners and the samples were not rerun then. With the guesses every operating point of the five benches converged by plain Newton iteration at all seven locked corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
+
+The include also raises ngspice's limit of Newton iterations for an operating point (`itl1`) from 100 to 400. The CACE grid on the extracted layout of c2695c7 found that at tt, 3.0 V and -40 C every bench's operating point fell back to dynamic gmin stepping, at each of the three resistor corners, while every other condition of that chunk converged. From the guesses, plain Newton iteration needs 183 iterations there (`rusage totiter` on the op deck at code 000 and typ), so the default limit stopped it short, and a limit of 150 still fell back. With the limit at 400, `signoff sim` of all six benches at tt, 3.0 V and -40 C with each resistor corner (a scratch configuration with the three corners, on the include of commit 7f03277) converged by plain Newton iteration and met every binding row and the phase-margin row. The condition with typ resistors is now the corner `typical_low_cold` of `signoff/pga.toml`. A run that converged within 100 iterations takes the same iterations under the higher limit, so its figures do not move.
 
 The wake transient starts from the operating point with `pd` asserted and the reference off. The post script checks that the first sample lies within 1 mV of that operating point's differential output and common mode (0 V and `vdd`) before it searches for the settling time.
 
