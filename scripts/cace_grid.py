@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches" / "pga"))
 
 import figures  # noqa: E402
 import stability  # noqa: E402
+from ganlay import tech  # noqa: E402
 
 DATASHEET = ROOT / "blocks" / "pga" / "cace" / "pga.yaml"
 RESULTS = ROOT / "blocks" / "pga" / "cace" / "results"
@@ -103,7 +104,7 @@ def run_cace(sheet_path, netlist, jobs, work, parameters):
     command = [str(program) if program.is_file() else "cace", str(sheet_path), "--source", SOURCES[netlist], "--jobs", str(jobs), "--parallel-parameters", str(len(parameters)),
                "--no-progress-bar", "--nofail", "--run-path", str(work / "runs"), "--no-plot", "--parameter", *parameters]
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    environment = os.environ | {"PDK": tech.KIT, "OMP_NUM_THREADS": "1", "PDK_ROOT": str(tech.kit_root().parent)}
     with open(work / "cace.log", "w") as log:
         result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, env=environment)
     return command, result.returncode
@@ -193,7 +194,7 @@ def main(argv=None):
         if arguments.netlist == "schematic" and not same_devices(work / "netlist" / "schematic" / "pga.spice", SCHEMATIC):
             raise GridError(f"cace's schematic netlist differs from {SCHEMATIC}")
         rows = collect(work, sheet, arguments.chunk == "mismatch")
-    except (GridError, figures.measure.MeasureError, OSError, yaml.YAMLError) as error:
+    except (GridError, figures.measure.MeasureError, tech.KitError, OSError, yaml.YAMLError) as error:
         sys.exit(f"cace_grid: {error}")
 
     text = table(rows, arguments.netlist, ["make", "datasheet"] if arguments.chunk != "point" else command)

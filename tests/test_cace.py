@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches" / "pga"))
 
+from ganlay import tech  # noqa: E402
+
 import cace_benches  # noqa: E402
 import cace_grid  # noqa: E402
 import figures  # noqa: E402
@@ -23,7 +25,7 @@ import figures  # noqa: E402
 TEMPLATES = ROOT / "blocks" / "pga" / "cace" / "templates"
 DATASHEET = ROOT / "blocks" / "pga" / "cace" / "pga.yaml"
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
-XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+XSCHEMRC = tech.kit_root() / "libs.tech" / "xschem" / "xschemrc"
 ELEMENT = re.compile(r"^[VIEGCX]\S*\s", re.I)
 
 
