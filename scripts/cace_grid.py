@@ -101,7 +101,9 @@ def same_devices(first, second):
 def run_cace(sheet_path, netlist, jobs, work, parameters):
     # the cace of the python that runs this script, so a virtual environment needs no activation
     program = Path(sys.executable).parent / "cace"
-    command = [str(program) if program.is_file() else "cace", str(sheet_path), "--source", SOURCES[netlist], "--jobs", str(jobs), "--parallel-parameters", str(len(parameters)),
+    # cace swaps sys.stdout around each parameter's script, so two parameters collecting at once can leave it
+    # swapped; one chunk of the grid then ran for minutes in a growing loop of console output, hence one at a time
+    command = [str(program) if program.is_file() else "cace", str(sheet_path), "--source", SOURCES[netlist], "--jobs", str(jobs), "--parallel-parameters", "1",
                "--no-progress-bar", "--nofail", "--run-path", str(work / "runs"), "--no-plot", "--parameter", *parameters]
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = os.environ | {"PDK": tech.KIT, "OMP_NUM_THREADS": "1", "PDK_ROOT": str(tech.kit_root().parent)}
