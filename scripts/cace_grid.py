@@ -101,8 +101,8 @@ def same_devices(first, second):
 def run_cace(sheet_path, netlist, jobs, work, parameters):
     # the cace of the python that runs this script, so a virtual environment needs no activation
     program = Path(sys.executable).parent / "cace"
-    # cace swaps sys.stdout around each parameter's script, so two parameters collecting at once can leave it
-    # swapped; one chunk of the grid then ran for minutes in a growing loop of console output, hence one at a time
+    # one parameter at a time: cace swaps sys.stdout around each parameter's script, which is not safe across its
+    # threads, and one chunk run with six parameters at once stalled while collecting, at 3.7 GB and with its log garbled
     command = [str(program) if program.is_file() else "cace", str(sheet_path), "--source", SOURCES[netlist], "--jobs", str(jobs), "--parallel-parameters", "1",
                "--no-progress-bar", "--nofail", "--run-path", str(work / "runs"), "--no-plot", "--parameter", *parameters]
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
