@@ -120,8 +120,6 @@ def expected_runs(sheet):
         for condition in parameter.get("conditions", {}).values():
             if "enumerate" in condition:
                 count *= len(condition["enumerate"])
-            elif condition.get("step") == "linear":
-                count *= int(condition["maximum"]) - int(condition["minimum"]) + 1
         counts[name] = count
     return counts
 
@@ -146,7 +144,7 @@ def collect(work, sheet, seeded):
                 bench = name.removesuffix("_mismatch")
                 entries = [[figure, item, None, "cace left no figures (see cace.log)", ""]
                            for figure, items in figures.ITEMS[bench].items() for item in items]
-            seed = int(conditions["seed"]) if seeded else 0
+            seed = int(float(conditions["seed"])) if seeded else 0
             for figure, item, value, status, detail in entries:
                 rows.append([bench, figure, item, conditions["mos"], conditions["res"], f"{float(conditions['vdd']):.1f}",
                              f"{float(conditions['temperature']):g}", seed, "" if value is None else f"{value:.6g}", status, detail])
