@@ -167,9 +167,11 @@ def estimate():
     table = {name: (size["w"], size["l"], size["ng"]) for name, size in result["instances"].items()}
     load = result["corners"]["tt"]["load_ohm"]
     data = hand_sizing.characterise(typical, table, load)
+    sources = [entry["vs"] for entry in result["corners"].values()]
     expected = {"ibias": data["vnb"], "pb": typical["vdd"] - data["vpb"], "vc": data["vc"], "vk": data["vk"], "x": data["x"],
-                "d": data["d1"], "s": data["vs"], "g": data["vg2"], "load": hand_sizing.I1_UNITS * hand_sizing.UNIT * load}
-    return hand_sizing, expected, hand_sizing.guesses(typical, data, load)
+                "d": data["d1"], "s": sum(sources) / 7, "g": data["vg2"], "load": hand_sizing.I1_UNITS * hand_sizing.UNIT * load}
+    assert len(sources) == 7
+    return hand_sizing, expected, hand_sizing.guesses(typical, data, load, sources)
 
 
 def test_guess_is_the_sizing_estimate_at_tt(estimate):
