@@ -110,9 +110,11 @@ The FFT was compared once with ngspice's `fourier` on the same waveform and with
 
 ## Operating points
 
-From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore includes `benches/pga/nodeset_xdut.inc`, which sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, rounded to 1 mV, and when `pd` is asserted they are the rails that `pd` ties each net to. The file is generated: `python3 blocks/pga/sizing.py --nodeset-only` reads the committed `sizing.json`, characterises tt alone and writes it, `--instance NAME` and `--nodeset-include PATH` write it for the block at another instance path, and the full sizing writes it too. Tests hold the committed file to what the script writes and the estimates to the sizing's within 2 mV. The generated file moved two of the earlier hand-typed guesses by 1 mV (s from 0.78 to 0.779 V, load from 0.388 to 0.389 V). With it (commit e89ef4a) `signoff sim` reran the six benches at tt and thd and wake at fast_hot_high, each on the extracted layout and on the schematic, without a fallback. Only `settle_ns` at fast_hot_high on the extracted layout moved, by 0.01 ns at three codes (178.03 to 178.02 ns the worst), and with the earlier guesses written into the file, that run of thd and wake left every record unchanged. The other corners and the samples were not rerun then. With the guesses every operating point of the five benches converged by plain Newton iteration at all seven locked corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
+From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore includes `benches/pga/nodeset_xdut.inc`, which sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, rounded to 1 mV, except at the source nodes sp and sn, and when `pd` is asserted they are the rails that `pd` ties each net to. The source node moves most over the corners (0.71 to 0.86 V in the hand sizing), and its guess is the mean of the hand estimates at the seven locked corners, 0.786 V. The file is generated: `python3 blocks/pga/sizing.py --nodeset-only` reads the committed `sizing.json`, characterises tt alone and writes it, `--instance NAME` and `--nodeset-include PATH` write it for the block at another instance path, and the full sizing writes it too. Tests hold the committed file to what the script writes and the estimates to the sizing's within 2 mV. The generated file moved two of the earlier hand-typed guesses by 1 mV (s from 0.78 to 0.779 V, load from 0.388 to 0.389 V). With it (commit e89ef4a) `signoff sim` reran the six benches at tt and thd and wake at fast_hot_high, each on the extracted layout and on the schematic, without a fallback. Only `settle_ns` at fast_hot_high on the extracted layout moved, by 0.01 ns at three codes (178.03 to 178.02 ns the worst), and with the earlier guesses written into the file, that run of thd and wake left every record unchanged. The other corners and the samples were not rerun then. With the guesses every operating point of the five benches converged by plain Newton iteration at all seven locked corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
 
-The include also raises ngspice's limit of Newton iterations for an operating point (`itl1`) from 100 to 400. The CACE grid on the extracted layout of c2695c7 found that at tt, 3.0 V and -40 C every bench's operating point fell back to dynamic gmin stepping, at each of the three resistor corners, while every other condition of that chunk converged. From the guesses, plain Newton iteration needs 183 iterations there (`rusage totiter` on the op deck at code 000 and typ), so the default limit stopped it short, and a limit of 150 still fell back. With the limit at 400, `signoff sim` of all six benches at tt, 3.0 V and -40 C with each resistor corner (a scratch configuration with the three corners, on the include of commit 7f03277) converged by plain Newton iteration and met every binding row and the phase-margin row. The condition with typ resistors is now the corner `typical_low_cold` of `signoff/pga.toml`. A run that converged within 100 iterations takes the same iterations under the higher limit, so its figures do not move.
+The guesses were mended twice after the CACE grid. From the tt estimate of the source node (0.779 V), plain Newton iteration on the schematic at fs, wcs, 3.6 V and -40 C did not converge in 3000 iterations and ngspice fell back to gmin stepping, although the operating point there lies only 11 mV above that guess. Convergence from these guesses is erratic rather than graded. The op deck from source guesses of 0.770, 0.775, 0.785, 0.786, 0.790, 0.795, 0.800 and 0.810 V converged at that condition, and only 0.779 and 0.780 V failed. With 0.775, 0.786, 0.790 and 0.800 V the op deck converged by plain Newton iteration at all 120 extreme conditions of both netlists (the five MOS corners, the three resistor corners, 3.0 and 3.6 V, -40 and 125 C, a scratch sweep on 7320fc5), where 0.779 V failed at the one condition above and a deck with no guess at the source node failed at four. The mean of the corners' estimates was taken because it does not favour one corner, and the whole grid was run again with it.
+
+The include also raises ngspice's limit of Newton iterations for an operating point (`itl1`) from 100 to 400. The CACE grid on the extracted layout of c2695c7 found that at tt, 3.0 V and -40 C every bench's operating point fell back to dynamic gmin stepping, at each of the three resistor corners, while every other condition of that chunk converged. From the guesses, plain Newton iteration needs 183 iterations there (`rusage totiter` on the op deck at code 000 and typ, with the source guess at 0.779 V and again at 0.786 V), so the default limit stopped it short, and a limit of 150 still fell back. With the limit at 400, `signoff sim` of all six benches at tt, 3.0 V and -40 C with each resistor corner (a scratch configuration with the three corners, on the include of commit 7f03277) converged by plain Newton iteration and met every binding row and the phase-margin row. The condition with typ resistors is now the corner `typical_low_cold` of `signoff/pga.toml`. A run that converged within 100 iterations takes the same iterations under the higher limit, so its figures do not move.
 
 The wake transient starts from the operating point with `pd` asserted and the reference off. The post script checks that the first sample lies within 1 mV of that operating point's differential output and common mode (0 V and `vdd`) before it searches for the settling time.
 
@@ -250,6 +252,22 @@ The kept design reads -60.6 dB (985fba4) and, with the pull-downs of the bank un
 ### Wire resistance
 
 Before the pull-downs MHU were added, the operating points of codes 000, 001 and 011 failed Newton iteration and gmin stepping on the `"rc"` extraction and fell back to a transient operating point. A bank unit whose switches are off had no DC path and was held only by leakage, and the extracted head resistances of its rhigh body split it into four nodes that Newton could not settle. A nodeset on those nodes did not help. With the pull-downs (commit a53ba7e), `signoff sim` with `parasitics = "rc"` in a scratch copy of `signoff/pga.toml` converged every operating point of the op bench at tt by plain Newton iteration (18.5 s), the ac bench at tt without a fallback (38 s, steps 5.83 to 5.96 dB against 6.00 with `"c"`), and the thd bench at fast_hot_high without a fallback (-60.6 dB worst, in 10 min). Before the mend, on the layout of e35897e with the pull-downs added to a copy of its extracted netlist, the wire resistance cost the top step most (5.79 dB at fast_hot_high against 5.98 dB with `"c"`), and every other figure moved by less than 0.6 dB, 6 MHz, 1 nV/rtHz, 2 uA and 4 ns at tt, slow_hot and fast_hot_high. Each thd and wake run takes 7 to 10 minutes on `"rc"`, against under 45 s on `"c"`, so `signoff/pga.toml` extracts with `"c"` to stay within the time of CI, and the other benches and corners have not been run on `"rc"` with the mend. The row stays in `signoff/pending`.
+
+## Characterisation over the grid
+
+The block is characterised outside CI over the specification's whole grid with CACE 2.13: MOS corners tt, ss, ff, sf and fs from `cornerMOShv.lib`, rhigh corners typ, bcs and wcs from `cornerRES.lib` with the capacitors at the same corner, supplies of 3.0, 3.3 and 3.6 V and temperatures of -40, 27 and 125 C. That is 135 conditions, each run with the six benches, on the schematic and on the extracted netlist, and 30 Monte Carlo samples of device mismatch at tt, typ, 3.3 V and 27 C on each netlist. The figures are tabulated in `docs/pga-grid.md`, which also names the commit of every chunk.
+
+The CACE datasheet is `blocks/pga/cace/pga.yaml`, with one parameter for each bench and one for the Monte Carlo samples. Its testbenches in `blocks/pga/cace/templates/` are xschem schematics that instantiate the block through `blocks/pga/pga.sym`. `scripts/cace_benches.py` writes them from the sign-off decks: each source and load of a deck becomes a symbol with its nets labelled, and the deck's parameters and includes go into a code block after the corner's model sections, so the testbench includes the same `benches/pga/control/BENCH.inc` and `benches/pga/nodeset_xdut.inc` as the deck. The instance is named `Xdut`, as in the decks, so the one nodeset include serves both. The Monte Carlo testbench is the ac testbench with the `_mismatch` sections of the MOS, resistor and capacitor libraries and the seed of the sample (1 to 30, as `signoff` numbers its samples). A test netlists every testbench with xschem and holds its element lines to those of its deck.
+
+Each run's figures are read by `benches/pga/figures.py` from the run's log and data files, with the same code as the sign-off post scripts (`thd.records`, `wake.figures`, `stability.figures` and the `name = value` lines). Every bench refuses a run whose log shows a gmin or source-stepping fallback or an ngspice error, and such a run gives no value, never a figure. `blocks/pga/cace/scripts/post.py` is CACE's script for each run: it writes the rows into `figures.json` in the run's folder and hands CACE the values in base units, because CACE shows a value in the unit of its specification.
+
+`scripts/cace_grid.py` runs one chunk: one MOS corner (27 conditions for each bench), the Monte Carlo samples, or the single condition at tt. It writes a copy of the datasheet with absolute paths and the chunk's conditions, runs `cace --source schematic` or `--source pex` on it, and writes the chunk's figures to `blocks/pga/cace/results/NETLIST-CHUNK.csv`, with CACE's own summary of the chunk beside it. For the extracted netlist it places the netlist that `signoff extract signoff/pga.toml pga` writes as CACE's pex netlist, newer than the layout, so CACE extracts nothing of its own. For the schematic it checks that CACE's xschem netlist equals `build/pga/pga.spice`. The stability bench simulates a copy of the netlist with the loop broken by `benches/pga/stability.py`. CACE runs one parameter at a time, because one chunk run with all six at once stalled while collecting its results (the runner's comment gives what was seen). `make datasheet` runs every chunk and then `scripts/datasheet.py`, which writes `docs/pga-grid.md` and its plots from the results tables.
+
+In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted netlist and `signoff sim` of the same benches at tt, and holds every figure of both within 0.005 dB for the steps, 0.5 MHz, 0.05 dB of THD, 0.5 uA, 0.001 nA, 0.05 nV/rtHz, 2 ns and 0.1 degree, which a swapped edge or a factor of 2 fails. On 7320fc5 the two gave the same figures.
+
+### Grid results
+
+RESULTS_PLACEHOLDER
 
 ## Open items
 
