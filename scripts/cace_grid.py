@@ -153,7 +153,9 @@ def collect(work, sheet, seeded):
 
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    # the tables that earlier chunks of the same run rewrote do not count as a change of the sources
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", f":!{RESULTS.relative_to(ROOT)}"],
+                           cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "") if result.returncode == 0 else "unknown"
 
 
