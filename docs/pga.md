@@ -263,12 +263,27 @@ Each run's figures are read by `benches/pga/figures.py` from the run's log and d
 
 `scripts/cace_grid.py` runs one chunk: one MOS corner (27 conditions for each bench), the Monte Carlo samples, or the single condition at tt. It writes a copy of the datasheet with absolute paths and the chunk's conditions, runs `cace --source schematic` or `--source pex` on it, and writes the chunk's figures to `blocks/pga/cace/results/NETLIST-CHUNK.csv`, with CACE's own summary of the chunk beside it. For the extracted netlist it places the netlist that `signoff extract signoff/pga.toml pga` writes as CACE's pex netlist, newer than the layout, so CACE extracts nothing of its own. For the schematic it checks that CACE's xschem netlist equals `build/pga/pga.spice`. The stability bench simulates a copy of the netlist with the loop broken by `benches/pga/stability.py`. CACE runs one parameter at a time, because one chunk run with all six at once stalled while collecting its results (the runner's comment gives what was seen). `make datasheet` runs every chunk and then `scripts/datasheet.py`, which writes `docs/pga-grid.md` and its plots from the results tables.
 
-In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted netlist and `signoff sim` of the same benches at tt, and holds every figure of both within 0.005 dB for the steps, 0.5 MHz, 0.05 dB of THD, 0.5 uA, 0.001 nA, 0.05 nV/rtHz, 2 ns and 0.1 degree, which a swapped edge or a factor of 2 fails. On 7320fc5 the two gave the same figures.
+In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted netlist and `signoff sim` of the same benches at tt, and holds every figure of both within 0.005 dB for the steps, 0.5 MHz, 0.05 dB of THD, 0.5 uA, 0.001 nA, 0.05 nV/rtHz, 2 ns and 0.1 degree, which a swapped edge or a factor of 2 fails. The test passed in the `.ci/run` of a clean clone of 7320fc5. At tt on the extracted netlist the CACE run printed the same figures as `signoff sim` to every digit shown (for example -69.633 dB of THD and 180.62 ns of wake, commit d78881d).
 
 ### Grid results
 
-RESULTS_PLACEHOLDER
+The grid was run with `make datasheet` (as `scripts/cace_grid.py` for each chunk with seven jobs, on eight cores) on commit 91032f6 (2026-12-24), 1,620 runs of the grid and 60 Monte Carlo runs in about 40 minutes. Eleven of the twelve tables say "91032f6 with uncommitted changes": the runner rewrote the tables of earlier chunks in its own checkout, and `git status` there listed nothing but those tables. The runner no longer counts them (34b75e6). Every run of both netlists converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met at all 135 conditions and in all 30 samples. The worst figure of each row, from `docs/pga-grid.md`:
+
+| row | limit | schematic | extracted | where (extracted) |
+|---|---|---|---|---|
+| gain step, grid | 5.5 to 6.5 dB | 5.978 dB | 5.978 dB | ff, bcs, 3.6 V, 125 C, 011 to 111 |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.886 dB | 5.924 dB | seed 3, 001 to 011 |
+| bandwidth | at least 80 MHz | 117.0 MHz | 106.8 MHz | ss, wcs, 3.3 V, -40 C, code 111 |
+| THD | at most -60 dB | -61.98 dB | -60.28 dB | ff, bcs, 3.6 V, 125 C, code 111 with the offset |
+| supply current | at most 400 uA | 357.9 uA | 357.9 uA | ff, bcs, 3.6 V, -40 C |
+| noise | at most 80 nV/rtHz | 61.19 nV/rtHz | 60.73 nV/rtHz | ss, wcs, 3.0 V, 125 C |
+| wake | at most 1000 ns | 172.7 ns | 206.1 ns | ss, wcs, 3.0 V, -40 C |
+| phase margin (project goal) | at least 60 degrees | 61.45 degrees | 62.43 degrees | ff, wcs, 3.0 V, -40 C, code 111 |
+
+On the extracted netlist the worst step, THD, supply current, noise and wake of the grid lie at corners of `signoff/pga.toml`. The least bandwidth lies at ss, wcs, 3.3 V and -40 C (106.77 MHz), 0.09 MHz below that of `slow_cold` at 3.0 V (106.85 MHz), and the least phase margin at ff, wcs, 3.0 V and -40 C, a crossing that no corner of CI holds (62.43 degrees, against 62.80 degrees at `fast_mos_high_res`). The Monte Carlo samples on the extracted netlist give the same steps as the 30 samples of `signoff` (5.925 to 6.071 dB), since the testbench takes the same sections and seeds. The stretch rows of THD (-72 dB) and noise (51 nV/rtHz) are missed at 248 of 1,080 THD values and 29 of 135 noise values on the extracted netlist, and are listed in `signoff/pending`.
+
+Before the mends of the operating points (Operating points), the grid on the extracted layout of c2695c7 gave no figure at tt, 3.0 V and -40 C (every bench fell back to gmin stepping, at each resistor corner), and the grid on the schematic of 7320fc5 none at fs, wcs, 3.6 V and -40 C. Those tables were replaced by the run above.
 
 ## Open items
 
-The LEF, the datasheet, the CACE grid and the Verilog-A model are not built yet, the benches are not run with wire resistance in CI, and the symbol is not yet exercised by a bench. Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above) and the area stretch row is missed.
+The LEF, the user datasheet and the Verilog-A model are not built yet, and the benches are not run with wire resistance in CI. Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above), and the stretch rows of THD, noise and area are missed and listed.

@@ -12,7 +12,7 @@ Each finding of the design review of the plan is listed with the test or run tha
 | R6 | bank mismatch not sized | closed | `blocks/pga/sizing.py` sets the unit area from the kit's mismatch data so that three sigma plus the systematic error of each step stays within 0.35 dB (0.202 dB worst, least unit width 1.25 um, 2 um drawn), and `gain_step_mismatch` is met over 30 samples on the schematic (5.886 to 6.081 dB) and on the extracted layout (5.925 to 6.071 dB, sigma 0.044 dB at the 000 to 001 step, run of a53ba7e) |
 | R7 | a ringed primitive had two substrate ports | closed | a p+ ring around a switch-resistor segment is labelled `b` and adds no port (`tests/test_ports.py`), and `sr_medium_pring` passes LVS in `signoff run signoff/primitives.toml`; the n-well ring of `sr_medium_nring` is on its own net and keeps the port `ring` |
 | R8 | primitives did not fit the PGA | closed | the pair keeps `sa` and `sb` apart and the mirror has the gate port `g` when its diode connection is off (`tests/test_pair.py`, `tests/test_mirror.py`, and LVS of `cc_*` and `cm_large` in `signoff run signoff/primitives.toml`). The PGA layout is built from `mos_row`, `common_centroid_pair`, `segment_bank` and `resistor_string`, and passes DRC and LVS in `signoff run signoff/pga.toml` on a53ba7e |
-| R9 | CACE grid did not fit a 2-core session | open | the CACE datasheet run in one chunk for each MOS corner, each chunk committed as it finishes |
+| R9 | CACE grid did not fit a 2-core session | closed | `make datasheet` runs `scripts/cace_grid.py` for one chunk at a time (one MOS corner of 27 conditions, or the 30 Monte Carlo samples at tt) and each chunk writes its own table in `blocks/pga/cace/results/`. The grid on 91032f6 was committed chunk by chunk as each finished (about 2.5 to 5 minutes a chunk with seven jobs on eight cores; `tests/test_cace.py` runs the tt condition in CI) |
 | R10 | sizing gave only bandwidth a corner margin | closed on the schematic | `blocks/pga/sizing.py` evaluates noise, supply current, bandwidth and gain at all seven locked corners and sizes to the worst, and `tests/test_sizing.py` holds the hand gain, pole, noise and supply current against simulation at `tt` and `slow_hot` within tolerances that catch a factor of 2 |
 | R11 | the primitives configuration had no specification row | closed | the `segment` bench of `signoff/primitives.toml` with its resistance and switch-share rows at every corner, derived in the primitive reference, and `tests/test_segment.py`, which holds the tt figure against the hand calculation from the kit's sheet resistance |
 
