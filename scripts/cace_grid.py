@@ -125,7 +125,7 @@ def expected_runs(sheet):
 
 
 def collect(work, sheet, seeded):
-    """Rows of the results table from every run folder of the chunk; a run that left no figures fails the chunk."""
+    """Rows of the results table from every run folder of the chunk; a run that left no figures gives rows with no value, and a missing run folder fails the chunk."""
     runs = sorted((work / "runs").glob("*/parameters"))
     if len(runs) != 1:
         raise GridError(f"{len(runs)} cace runs in {work / 'runs'}, not 1")
