@@ -35,4 +35,4 @@ The findings R12 to R17 came from a reading of the specification, the PGA design
 | R14 | `switch_length_doubled` stops testing the circuit once a layout exists | closed | `segment_bank` draws each unit's switches at the unit's own size, the fault's build remakes the sizing, the netlist and the layout, LVS passes in its copy, and the gain-step row on the extracted netlist catches it (steps down to 3.63 dB, `signoff run signoff/pga.toml --only faults` of the bank change, and caught again in the run of a53ba7e) |
 | R15 | the THD row is judged with a fixed offset | closed | `blocks/pga/sizing.py` writes the three-sigma offset of the M1 pair into `benches/pga/thd_offset.inc`, which the thd bench includes, and `tests/test_sizing.py` holds the include equal to `sizing.json` (an include 1 uV off in either direction fails, as do a missing or garbled include or sizing) |
 | R16 | the behavioural model has no transistor figure to be held to | open | the guesses are one include generated for an instance path, `benches/pga/nodeset_xdut.inc` (`blocks/pga/sizing.py --nodeset-only --instance NAME`), which the sign-off decks and the CACE testbenches, whose instance is also `Xdut`, include on the schematic and the extracted netlist alike, with tests of the generator and of the committed file. Open: the model's empty include, and each code's gain from the ac bench and the output common mode from the op bench, both of the hand-over views |
-| R17 | the sign-off time of the PGA grows with every item | open | the closure after extraction added the `stability` bench and no corner. On a clean clone with two cores (`taskset -c 0,1`) the spec group of `signoff run signoff/pga.toml` took 342 s for six benches at eight corners and 30 samples on the extracted netlist, and the whole `.ci/run` 9 min 6 s (commit e29c2cd). With the pull-downs of the bank units (commit 21ad007) these were 454 s and 12 min 18 s. In the study on the extracted layout one corner of all six benches took about 82 s of one core at the medians (thd 27 s and wake 37 s). The row stays open until the CACE grid and the views have their times recorded |
+| R17 | the sign-off time of the PGA grows with every item | open | the closure after extraction added the `stability` bench and no corner. On a clean clone with two cores (`taskset -c 0,1`) the spec group of `signoff run signoff/pga.toml` took 342 s for six benches at eight corners and 30 samples on the extracted netlist, and the whole `.ci/run` 9 min 6 s (commit e29c2cd). With the pull-downs of the bank units (commit 21ad007) these were 454 s and 12 min 18 s. In the study on the extracted layout one corner of all six benches took about 82 s of one core at the medians (thd 27 s and wake 37 s). The row stays open until the CACE grid and the views have their times recorded With the corner `typical_low_cold` added (nine corners), the `.ci/run` of a clean clone of 19eca65 with an empty HOME, CI=true and two cores (`taskset -c 0,1`) passed in 546 s, with the spec group of `signoff run signoff/pga.toml` in 269 s and pytest in 176 s, the CACE test at tt included |
