@@ -267,7 +267,7 @@ In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted 
 
 ### Grid results
 
-The grid was run with `make datasheet` (as `scripts/cace_grid.py` for each chunk with seven jobs, on eight cores) on commit 91032f6 (2026-12-24), 1,620 runs of the grid and 60 Monte Carlo runs in about 40 minutes. Eleven of the twelve tables say "91032f6 with uncommitted changes": the runner rewrote the tables of earlier chunks in its own checkout, and `git status` there listed nothing but those tables. The runner no longer counts them (34b75e6). Every run of both netlists converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met at all 135 conditions and in all 30 samples. The worst figure of each row, from `docs/pga-grid.md`:
+The grid was run on commit 91032f6 (2026-12-24) by a shell loop that called `scripts/cace_grid.py` for each chunk, as `make datasheet` does, but with seven jobs on eight cores and run folders outside the checkout: 1,620 runs of the grid and 60 Monte Carlo runs in about 40 minutes. `scripts/datasheet.py` then wrote `docs/pga-grid.md`. The make target itself was not run end to end. Eleven of the twelve tables say "91032f6 with uncommitted changes": the runner rewrote the tables of earlier chunks in its own checkout, and `git status` there listed nothing but those tables. The runner no longer counts them (34b75e6). Every run of both netlists converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met at all 135 conditions and in all 30 samples. The worst figure of each row, from `docs/pga-grid.md`:
 
 | row | limit | schematic | extracted | where (extracted) |
 |---|---|---|---|---|
