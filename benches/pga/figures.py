@@ -12,9 +12,8 @@ import thd  # noqa: E402
 import wake  # noqa: E402
 from ganlay import measure  # noqa: E402
 
-CODES = ("000", "001", "011", "111")
+CODES = stability.CODES
 STEPS = ("000-001", "001-011", "011-111")
-FAILURE = re.compile(r"^\s*(error|fatal)\b.*$|^.*timestep too small.*$", re.I | re.M)
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # figures and items of each bench, in the order the deck prints them
@@ -60,7 +59,7 @@ def read(bench, folder):
     """Rows of every figure of one run; raises MeasureError where the run can give none."""
     folder = Path(folder)
     log = measure.run_log(folder)
-    if failure := FAILURE.search(log):
+    if failure := stability.FAILURE.search(log):
         raise measure.MeasureError(f"ngspice: {failure.group(0).strip()}")
     if notes := measure.fallbacks(log):
         raise measure.MeasureError(f"fallback: {notes[0]}")
