@@ -15,14 +15,22 @@ all: signoff model
 cells:
 	$(KLAYOUT) -zz -r scripts/build_catalog.py -rd out=$(BUILD)
 
-# the pga schematic as a subcircuit in the symbol's port order
-netlist: $(BUILD)/pga/pga.spice
+# the pga schematic as a subcircuit in the symbol's port order, and its LVS netlist view
+netlist: $(BUILD)/pga/pga.spice $(BUILD)/cdl/pga.cdl
 
 $(BUILD)/pga/pga.spice: blocks/pga/pga.sch blocks/pga/pga.sym
 	mkdir -p $(BUILD)/pga $(HOME)/.xschem
 	PDK=ihp-sg13g2 $(XSCHEM) -n -s -q --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 		--tcl "set top_is_subckt 1" -o $(BUILD)/pga -N pga.spice blocks/pga/pga.sch
 	grep -q '^\.subckt pga vdd vss inp inn outp outn g0 g1 g2 pd ibias$$' $@
+
+# xschem writes the kit's devices as subcircuit calls (XM, XR), which the kit's LVS deck reads as M and R
+$(BUILD)/cdl/pga.cdl: $(BUILD)/pga/pga.spice
+	mkdir -p $(BUILD)/cdl
+	{ echo "* written by make from xschem's netlist of blocks/pga/pga.sch, for the kit's KLayout LVS"; \
+		sed -e '/^\*\*/d' -e 's/^X\([MR]\)/\1/' $<; } >$@.part
+	! grep -q '^X' $@.part
+	mv $@.part $@
 
 # the pga from its primitives, with every size read from blocks/pga/sizing.json
 layout: $(BUILD)/gds/pga.gds

@@ -1,3 +1,7 @@
+import os
+import subprocess
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -103,3 +107,49 @@ def test_no_resistor_body_under_thick_oxide_at_least_sizes(ring):
     check_oxide(layout, segment.cell, "segment")
     string = resistor_string(layout, "string", model="rppd", w=0.5, l=0.5, segments=2, ring=ring)
     check_oxide(layout, string.cell, "string")
+
+
+# the pga's view, made by the Makefile from xschem's netlist
+ROOT = Path(__file__).resolve().parent.parent
+XSCHEM_NETLIST = "* written by xschem\n.subckt pga vdd vss a\nXM1 a a vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n" \
+    "XR1 vdd a vss rhigh w=1u l=4u m=1 b=0\n.ends\n"
+
+
+def make_cdl(build, netlist):
+    if netlist is not None:
+        (build / "pga").mkdir(parents=True)
+        (build / "pga" / "pga.spice").write_text(netlist)
+        # newer than the schematic, so make takes it as built
+        os.utime(build / "pga" / "pga.spice", (4e9, 4e9))
+    return subprocess.run(["make", "-C", str(ROOT), f"BUILD={build}", f"{build}/cdl/pga.cdl"],
+                          capture_output=True, text=True)
+
+
+def test_pga_cdl_writes_the_kit_devices_as_devices(tmp_path):
+    done = make_cdl(tmp_path, XSCHEM_NETLIST)
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "cdl" / "pga.cdl").read_text()
+    assert device_lines(text, "MRX") == [["M1", "a", "a", "vss", "vss", "sg13_hv_nmos", "w=1u", "l=1u", "ng=1", "m=1"],
+                                         ["R1", "vdd", "a", "vss", "rhigh", "w=1u", "l=4u", "m=1", "b=0"]]
+    assert ".subckt pga vdd vss a" in text.splitlines()
+
+
+def test_pga_cdl_with_a_subcircuit_call_left_fails(tmp_path):
+    done = make_cdl(tmp_path, XSCHEM_NETLIST.replace(".ends", "XU1 a vss inverter\n.ends"))
+    assert done.returncode != 0
+    assert not (tmp_path / "cdl" / "pga.cdl").exists()
+
+
+def test_pga_cdl_without_the_netlist_fails(tmp_path):
+    (tmp_path / "pga").mkdir()
+    done = subprocess.run(["make", "-C", str(ROOT), f"BUILD={tmp_path}", f"{tmp_path}/cdl/pga.cdl", "XSCHEM=false"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not (tmp_path / "cdl" / "pga.cdl").exists()
+
+
+def test_built_pga_cdl_holds_every_device_of_the_schematic():
+    netlist, view = ROOT / "build" / "pga" / "pga.spice", ROOT / "build" / "cdl" / "pga.cdl"
+    assert netlist.is_file() and view.is_file(), "the pga netlist is not built (make netlist)"
+    called = [line[1:] for line in netlist.read_text().splitlines() if line.startswith("X")]
+    assert called and [line for line in view.read_text().splitlines() if line[:1] in "MR"] == called

@@ -235,6 +235,40 @@ def test_a_label_missing_from_the_layout_is_found(tmp_path):
     assert "vk" in bench_nets() - labels(edited)
 
 
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def child_texts(path):
+    """Texts on a metal layer in any cell below the top, as (cell, text)."""
+    layout = db.Layout()
+    layout.read(str(path))
+    numbers = {tech.layer(f"{metal}.drawing")[0] for metal in METALS}
+    top = layout.cell("pga")
+    found = []
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for index in layout.layer_indexes():
+            if layout.get_info(index).layer in numbers:
+                found += [(cell.name, shape.text_string) for shape in cell.shapes(index).each(db.Shapes.STexts)]
+    return found
+
+
+def test_no_primitive_in_the_built_layout_carries_a_text_of_its_own():
+    assert BUILT.is_file(), "build/gds/pga.gds is not built (make layout)"
+    assert child_texts(BUILT) == []
+
+
+def test_a_text_left_in_a_primitive_is_found(tmp_path):
+    layout = db.Layout()
+    layout.read(str(BUILT))
+    cell = layout.cell("pga_loads")
+    cell.shapes(layout.layer(*tech.layer("Metal1.pin"))).insert(db.DText("b", db.DTrans(db.DVector(0, 0))))
+    edited = tmp_path / "pga.gds"
+    layout.write(str(edited))
+    assert child_texts(edited) == [("pga_loads", "b")]
+
+
 def test_every_row_of_the_built_layout_is_held_by_the_block_catalogue():
     assert BUILT.is_file(), "build/gds/pga.gds is not built (make layout)"
     layout = db.Layout()

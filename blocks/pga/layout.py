@@ -334,6 +334,17 @@ class Block:
                 box = Box(box.left, box.bottom, box.right + reach, box.top)
             self.drawer.pin("Metal3", box, net)
 
+    def unlabel(self):
+        """Every text of the placed primitives removed, so that each net is named by the top cell's label alone."""
+        # the kit's deck joins a child's port text with the top cell's label (b|vss), and fails its port check
+        for cell in self.layout.each_cell():
+            if cell.cell_index() == self.top.cell_index() or cell.is_proxy():
+                continue
+            for index in self.layout.layer_indexes():
+                texts = list(cell.shapes(index).each(db.Shapes.STexts))
+                for shape in texts:
+                    cell.shapes(index).erase(shape)
+
     def row_level(self, grid, name):
         for made, _, instance in self.instances:
             if made.name == name:
@@ -350,6 +361,7 @@ def make(sizing=SIZING):
         block.route()
     except RouteError as error:
         raise LayoutError(f"routing failed: {error}") from None
+    block.unlabel()
     return block
 
 
