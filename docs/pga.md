@@ -198,7 +198,7 @@ The picture is rendered from the GDS by `scripts/render_layout.py`. The block is
 
 Every row carries a dummy at each end, and `make check-layout` holds the rows and rings of the block against `blocks/pga/checks.py` as it holds the catalogue. The rows of the local loop (compensation, mirrors with the follower, its bias, the pull-downs of the loop's nodes, the loads and the cascodes) sit together above the input pair, so `xp`, `gp`, `ep`, `op` and the outputs do not cross the pair and the bank. The bank draws each unit's switches at that unit's own size from the sizing, so a sizing whose units differ is drawn as it stands.
 
-The cells are joined by a maze router (`ganlay/grid_route.py`) on a 0.5 um grid of Metal2 and Metal3 above the cells' own Metal1 and Metal2, reaching each Metal2 rail through Via2. The grid is a mirror image about the axis. `xp`/`xn`, `gp`/`gn`, `ep`/`en`, `op`/`on` and `outn`/`outp` are routed on the left half and copied as mirror images to the right. `sp`, `dp` and `inp` are kept to the left half and their partners to the right, because the pair's and the bank's rails are not mirror images. The code and `pd` nets are routed afterwards. The ports are Metal3 pins on the block's edges (`vdd` at the top, the supply, code, `pd` and `ibias` pins at the bottom, the inputs and outputs on the sides), and every net carries a Metal2 text label with its schematic name, so the extracted netlist keeps the names that the benches probe.
+The cells are joined by a maze router (`ganlay/grid_route.py`) on a 0.5 um grid of Metal2 and Metal3 above the cells' own Metal1 and Metal2, reaching each Metal2 rail through Via2. The grid is a mirror image about the axis. `xp`/`xn`, `gp`/`gn`, `ep`/`en`, `op`/`on` and `outn`/`outp` are routed on the left half and copied as mirror images to the right. `sp`, `dp` and `inp` are kept to the left half and their partners to the right, because the pair's and the bank's rails are not mirror images. The code and `pd` nets are routed afterwards. The ports are Metal3 pins on the block's edges (`vdd` at the top, the supply, code, `pd` and `ibias` pins at the bottom, the inputs and outputs on the sides), and every net carries a Metal2 text label with its schematic name, so the extracted netlist keeps the names that the benches probe. After routing, the script removes every text from the placed primitive cells, leaving the kit's device cells as drawn. A flat extraction would otherwise join a primitive's port text with the top cell's label (`b|vss`, `ga|inp`), and no port of the extracted top circuit would carry its schematic name alone. The catalogue cells keep their texts, because each is signed off alone.
 
 The block measures 66.3 x 178.3 um, 11,819 um2, which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the thirteen rows stacked on one axis.
 
@@ -211,6 +211,17 @@ The LEF view `views/pga.lef` is the abstract that a floorplan places. `make lef`
 | `inp`, `outn` | INPUT, OUTPUT | SIGNAL | left |
 | `inn`, `outp` | INPUT, OUTPUT | SIGNAL | right |
 | `g0`, `g1`, `g2`, `pd`, `ibias` | INPUT | SIGNAL | bottom |
+
+### Kit LVS deck
+
+`make netlist` also writes `build/cdl/pga.cdl`, the LVS netlist view, from xschem's netlist. The kit's devices, which xschem writes as subcircuit calls (`XM`, `XR`), become `M` and `R` lines, and the rule fails if any other subcircuit call is left. `make kit-lvs` therefore runs the kit's KLayout LVS deck on `pga` with the catalogue. On commit aef9d54 the deck gave:
+
+| mode | command line | outcome |
+|---|---|---|
+| default (flat) | `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/pga.gds --netlist=build/cdl/pga.cdl --topcell=pga --run_dir=RUN` | Comparison mode: PASS (netlists match) |
+| deep | the same with `--run_mode=deep` | Comparison mode: FAIL (netlists do not match) |
+
+In the default mode the cross-reference matches every device and net. The six inner nets of the bank that carry no label (`hi4` to `hi7`, `lo2` and `lo3`) are matched with warnings, because the deck resolves their symmetry by itself. In deep mode the deck leaves eight layout devices with no partner, and `vdd` and `vss` then differ. They are dummies of `pga_bank`, `pga_loads`, `pga_stack`, `pga_compensation`, `pga_bias_lower`, `pga_logic_p` and `pga_current_sources_lower`, with every terminal on `vss` (six) or `vdd` (two) once the cells are flattened. In the deck's rule files, the devices whose terminals all lie on one net are purged before `align` flattens the cells that the schematic lacks, and inside these cells a dummy's terminals are still on separate nets, joined only in the top cell. A flattened copy of the same GDS matched in deep mode, which points to the hierarchy as the cause. The mismatch is listed as `ganlay:kit-lvs:pga_deep` in `signoff/pending`. The whole `make kit-lvs` on that commit matched 27 of 30 cells, every one but the three bare guard rings that are already listed.
 
 ### After extraction
 
@@ -319,4 +330,4 @@ On the point run of 728d2f7, the model and the extracted netlist through the sam
 
 ## Open items
 
-The benches are not run with wire resistance in CI, and the behavioural model follows neither the corners nor the offset's second harmonic (Behavioural model). Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above), and the stretch rows of THD, noise and area are missed and listed.
+The benches are not run with wire resistance in CI, and the behavioural model follows neither the corners nor the offset's second harmonic (Behavioural model). The kit's KLayout LVS deck matches the block in its default mode but not in deep mode (Kit LVS deck). Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above), and the stretch rows of THD, noise and area are missed and listed.

@@ -34,5 +34,19 @@ The findings R12 to R17 came from a reading of the specification, the PGA design
 | R13 | the nets that the benches start from lose their names after extraction | closed | every net of the block carries a Metal2 text label with its schematic name; `tests/test_pga_layout.py` holds every `xdut.` net of `benches/pga/` against the labels of the built GDS, and the extracted netlist of the run on commit 18412a9 keeps the names |
 | R14 | `switch_length_doubled` stops testing the circuit once a layout exists | closed | `segment_bank` draws each unit's switches at the unit's own size, the fault's build remakes the sizing, the netlist and the layout, LVS passes in its copy, and the gain-step row on the extracted netlist catches it (steps down to 3.63 dB, `signoff run signoff/pga.toml --only faults` of the bank change, and caught again in the run of a53ba7e) |
 | R15 | the THD row is judged with a fixed offset | closed | `blocks/pga/sizing.py` writes the three-sigma offset of the M1 pair into `benches/pga/thd_offset.inc`, which the thd bench includes, and `tests/test_sizing.py` holds the include equal to `sizing.json` (an include 1 uV off in either direction fails, as do a missing or garbled include or sizing) |
-| R16 | the behavioural model has no transistor figure to be held to | open | the guesses are one include generated for an instance path, `benches/pga/nodeset_xdut.inc` (`blocks/pga/sizing.py --nodeset-only --instance NAME`), which the sign-off decks and the CACE testbenches, whose instance is also `Xdut`, include on the schematic and the extracted netlist alike, with tests of the generator and of the committed file. Open: the model's empty include, and each code's gain from the ac bench and the output common mode from the op bench, both of the hand-over views |
-| R17 | the sign-off time of the PGA grows with every item | open | the closure after extraction added the `stability` bench and no corner. On a clean clone with two cores (`taskset -c 0,1`) the spec group of `signoff run signoff/pga.toml` took 342 s for six benches at eight corners and 30 samples on the extracted netlist, and the whole `.ci/run` 9 min 6 s (commit e29c2cd). With the pull-downs of the bank units (commit 21ad007) these were 454 s and 12 min 18 s. In the study on the extracted layout one corner of all six benches took about 82 s of one core at the medians (thd 27 s and wake 37 s). The row stays open until the CACE grid and the views have their times recorded With the corner `typical_low_cold` added (nine corners), the `.ci/run` of a clean clone of 19eca65 with an empty HOME, CI=true and two cores (`taskset -c 0,1`) passed in 546 s, with the spec group of `signoff run signoff/pga.toml` in 269 s and pytest in 176 s, the CACE test at tt included |
+| R16 | the behavioural model has no transistor figure to be held to | closed | the guesses are one include generated for an instance path, `benches/pga/nodeset_xdut.inc` (`blocks/pga/sizing.py --nodeset-only --instance NAME`), which the sign-off decks and the CACE testbenches, whose instance is also `Xdut`, include on the schematic and the extracted netlist alike, with tests of the generator and of the committed file. The model runs the same decks with the empty `benches/pga/nodeset_model.inc`, the ac bench prints each code's gain and the op bench the output common mode, and `tests/test_model.py` holds the model to these figures of the extracted netlist at tt (PGA reference, Behavioural model) |
+| R17 | the sign-off time of the PGA grows with every item | open | the closure after extraction added the `stability` bench and no corner. On a clean clone with two cores (`taskset -c 0,1`) the spec group of `signoff run signoff/pga.toml` took 342 s for six benches at eight corners and 30 samples on the extracted netlist, and the whole `.ci/run` 9 min 6 s (commit e29c2cd). With the pull-downs of the bank units (commit 21ad007) these were 454 s and 12 min 18 s. In the study on the extracted layout one corner of all six benches took about 82 s of one core at the medians (thd 27 s and wake 37 s). The row stays open until the CACE grid and the views have their times recorded. With the corner `typical_low_cold` added (nine corners), the `.ci/run` of a clean clone of 19eca65 with an empty HOME, CI=true and two cores (`taskset -c 0,1`) passed in 546 s, with the spec group of `signoff run signoff/pga.toml` in 269 s and pytest in 176 s, the CACE test at tt included |
+
+## Revision B
+
+The findings R18 to R24 came from a reading of the specification and the plan's Revision B before its work items were handed out, with two runs made at the same review (R18 and R19).
+
+| id | finding | state | closed by |
+|---|---|---|---|
+| R18 | the PGA fails the kit's KLayout LVS deck in its default mode | closed | `blocks/pga/layout.py` removes every text from the placed primitive cells after routing and keeps the top cell's labels, and `make netlist` writes `build/cdl/pga.cdl`. On aef9d54 the deck's default mode reported "Comparison mode: PASS (netlists match)" on `pga` (PGA reference, Kit LVS deck). `tests/test_pga_layout.py` fails on a text left in a primitive of the built layout, and `tests/test_kit_views.py` holds the CDL view to xschem's netlist. Deep mode still differs on eight dummies, listed as `ganlay:kit-lvs:pga_deep` |
+| R19 | one grid condition falls back from Newton iteration | RESULT_R19 |
+| R20 | top-cell labels on inner nets were expected to fail the deck's strict port check | closed | the default-mode run of R18 kept all 36 top-cell labels, inner nets such as `sp` included, and matched, so the finding does not hold |
+| R21 | a floorplan judged on "c" can lose the top step on "rc" | open | to be built by the compact floorplan: each floorplan is also judged by the ac bench on "rc" at `tt` with its samples and at `fast_hot_high`, and none is kept whose least step falls below the present layout's |
+| R22 | a shorter wake run undoes R2 | open | to be built by the wire-resistance sign-off: the wake bench keeps at least 3 us, the final values from an operating point and the last tenth in both bands, and saves time by step control alone |
+| R23 | the THD bench comparison was looser than the THD margin | open | to be built by the wire-resistance sign-off: a one-sided comparison of the revised thd bench with the present one, at most 0.1 dB better and 0.3 dB worse, at `fast_hot_high` (code 111, with the offset) and at `tt` |
+| R24 | the bench comparison on "rc" cannot run within the pytest budget | open | to be built by the wire-resistance sign-off: the CI test compares the decks on "c", and the "rc" comparison is run once outside CI and recorded |
