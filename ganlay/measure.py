@@ -247,3 +247,11 @@ def run_log(folder):
     if not path.is_file():
         raise MeasureError(f"ngspice log not found: {path}")
     return path.read_text(errors="replace")
+
+
+def newton_log(folder):
+    """The run's ngspice log, refused where an operating point fell back from plain Newton iteration."""
+    log = run_log(folder)
+    if notes := fallbacks(log):
+        raise MeasureError(f"ngspice fell back from plain Newton iteration: {notes[0]}")
+    return log

@@ -77,6 +77,11 @@ def echoed(folder, name, command=False):
     return found
 
 
+def fell_back(*folders):
+    """the first fallback note of the runs' logs, "" when every one converged by plain Newton iteration"""
+    return next((note for folder in folders for note in measure.fallbacks(measure.run_log(folder))), "")
+
+
 def figures(out, row, corner, commands=()):
     """the values of a row at a corner, and the first fallback note of the run that gave them"""
     bench, name = row["figure"].split(".")
@@ -85,12 +90,12 @@ def figures(out, row, corner, commands=()):
         return None, ""
 
     # a command's own ngspice log is run.log too, so every bench is searched for a fallback
-    fell_back = next(iter(measure.fallbacks(measure.run_log(folder))), "").strip()
+    note = fell_back(folder)
     try:
         values = echoed(folder, name, bench in commands)
     except measure.MeasureError:
-        return None, fell_back
-    return values or None, fell_back
+        return None, note
+    return values or None, note
 
 
 def margin(row, values):
@@ -117,10 +122,18 @@ def drive_table(out):
     """the ac bench beside ac_drive at every corner that ran both"""
     spec = Path(out) / "spec"
     corners = sorted({path.name for path in (spec / "ac_drive").glob("*") if path.is_dir()})
+    if not corners:
+        print("miss: every corner: no drive run in the folder")
+        return 1
     print("| corner | steps, pins at vdd (dB) | steps, pins at 3.0 V (dB) | bandwidth, pins at vdd (MHz) "
           "| bandwidth, pins at 3.0 V (MHz) | largest change (dB, MHz) | switch gates below vdd (mV) |")
     print("|---" * 7 + "|")
+    misses = []
     for corner in corners:
+        if note := fell_back(spec / "ac" / corner, spec / "ac_drive" / corner):
+            print(f"| {corner} |" + " fallback |" * 6)
+            misses.append((corner, note))
+            continue
         plain = {name: echoed(spec / "ac" / corner, name) for name in ("step_db", "bw_mhz")}
         drive = {name: echoed(spec / "ac_drive" / corner, name) for name in ("step_db", "bw_mhz", "gate_drop_mv")}
         change = [max(abs(a - b) for a, b in zip(plain[name], drive[name])) for name in ("step_db", "bw_mhz")]
@@ -132,13 +145,23 @@ def drive_table(out):
             f"{change[0]:.2g}, {change[1]:.2g}",
             f"{max(drive['gate_drop_mv']):.2g}"]) + " |")
 
+    print()
+    if not misses:
+        print("no miss")
+    for corner, note in misses:
+        print(f"miss: {corner} drive: {note}")
+    return 1 if misses else 0
+
 
 def code_cell(folder, group, command):
     """the text of a group at a corner, and what kept it from being read ("" when nothing did)"""
     try:
+        note = fell_back(folder)
         values = echoed(folder, group.figure, command)
     except measure.MeasureError:
         return "no value", "no value"
+    if note:
+        return "fallback", note
     if len(values) != group.printed:
         return "no value", f"{len(values)} values of {group.figure}, not {group.printed}"
 
@@ -187,8 +210,7 @@ def main():
     parser.add_argument("--codes", action="store_true", help="every figure of every code at each corner instead")
     arguments = parser.parse_args()
     if arguments.drive:
-        drive_table(arguments.out)
-        return
+        return drive_table(arguments.out)
     added, commands = configuration(arguments.config)
     if arguments.codes:
         return codes_table(arguments.out, commands)
@@ -204,15 +226,16 @@ def main():
     for corner in corners:
         cells = []
         for row in rows:
-            values, fell_back = figures(arguments.out, row, corner, commands)
+            values, note = figures(arguments.out, row, corner, commands)
             if values is None:
                 cells.append("no value")
                 misses.append((corner, row["name"], "no value", None))
                 continue
+            if note:
+                cells.append("fallback")
+                misses.append((corner, row["name"], note, None))
+                continue
             text = " / ".join("unsettled" if value is None else f"{value:.4g}" for value in values)
-            if fell_back:
-                text += " (fallback)"
-                misses.append((corner, row["name"], fell_back, margin(row, values)))
             span = margin(row, values)
             if span is None or span < 0:
                 misses.append((corner, row["name"], f"worst {worst(row, values)}", span))

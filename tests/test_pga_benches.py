@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,11 @@ GUESS = re.compile(r"\bguess_(\w+) = (\S+)")
 GUESS_INCLUDE = BENCHES / "nodeset_xdut.inc"
 GUESS_LINE = re.compile(r"^\.include \$ROOT/benches/pga/nodeset_xdut\.inc\n", re.M)
 DECKS = ["ac", "thd", "op", "noise", "wake", "stability"]
+CONFIG = ROOT / "signoff" / "pga.toml"
+PLANTED = "Note: Starting dynamic gmin stepping\n"
+
+sys.path.insert(0, str(BENCHES))
+import stability  # noqa: E402
 
 
 def header():
@@ -45,9 +51,21 @@ def figures(text):
     return found
 
 
-def post(bench, folder):
-    return subprocess.run([sys.executable, str(BENCHES / f"{bench}.py")], cwd=ROOT, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"})
+def configured(path=CONFIG):
+    return {bench["name"]: bench for bench in tomllib.loads(path.read_text())["bench"]}
+
+
+def post_script(bench):
+    """The script that signoff/pga.toml runs after each run of the bench's deck."""
+    words = configured()[bench]["post"].split()
+    assert words[0] == "python3" and len(words) == 2, words
+    return ROOT / words[1]
+
+
+def post(bench, folder, environment=None):
+    if environment is None:
+        environment = os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
+    return subprocess.run([sys.executable, str(post_script(bench))], cwd=ROOT, capture_output=True, text=True, timeout=120, env=environment)
 
 
 def simulate(bench, cells, folder, text=None):
@@ -65,6 +83,19 @@ def simulate(bench, cells, folder, text=None):
     return result.stdout
 
 
+def command(folder):
+    """Runs the stability command at tt on the schematic netlist in folder, as signoff runs it, and returns what it printed."""
+    assert NETLIST.is_file(), "the PGA netlist is not built (make netlist)"
+    (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    (folder / "header.spice").write_text("\n".join(["* tt", *header(), ""]))
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder),
+                                "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(NETLIST)}
+    result = subprocess.run([sys.executable, str(BENCHES / "stability.py")], cwd=ROOT, capture_output=True, text=True, timeout=1800,
+                            env=environment)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     """Runs a bench on the schematic netlist, or on the stand-in until that exists, once, and keeps its folder."""
@@ -74,7 +105,7 @@ def run(tmp_path_factory):
     def simulated(bench):
         if bench not in done:
             folder = tmp_path_factory.mktemp(bench)
-            done[bench] = folder, simulate(bench, cells, folder)
+            done[bench] = folder, command(folder) if bench == "stability" else simulate(bench, cells, folder)
         return done[bench]
 
     return simulated
@@ -96,6 +127,26 @@ def copy(run, tmp_path):
 
 def numbers(values, count):
     return len(values) == count and all(math.isfinite(value) for value in values)
+
+
+def plant_fallback(folder):
+    """Puts a gmin stepping note ahead of the last operating point of the run's log."""
+    path = folder / "run.log"
+    head, solver, tail = path.read_text().rpartition("Using SPARSE 1.3 as Direct Linear Solver\n")
+    assert solver, f"{path} names no solver"
+    path.write_text(head + solver + PLANTED + tail)
+
+
+def command_figures(folder, monkeypatch, capsys):
+    """The exit message and output of the stability command on a folder that it has already run."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(stability, "simulate", lambda folder: ("XMFP", "xp"))
+    try:
+        stability.main()
+        message = None
+    except SystemExit as stop:
+        message = str(stop.code)
+    return message, capsys.readouterr().out
 
 
 # decks
@@ -360,19 +411,56 @@ def test_wake_with_an_unsettled_tail_prints_no_figure_for_it(copy):
     assert not numbers(figures(result.stdout)["settle_ns"], 4)
 
 
-@pytest.mark.parametrize("bench", ["op", "wake"])
+# fallbacks from plain Newton iteration
+def test_every_deck_has_a_post_that_refuses_a_fallback():
+    for path in (CONFIG, ROOT / "signoff" / "pga-study.toml"):
+        for name, bench in configured(path).items():
+            assert "command" in bench or bench.get("post", "").startswith("python3 benches/pga/"), f"{path.name}: {name}"
+
+
+@pytest.mark.parametrize("bench", ["ac", "thd", "op", "noise", "wake"])
 def test_fallback_to_gmin_stepping_fails(copy, bench):
     folder = copy(bench)
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace("Using SPARSE 1.3 as Direct Linear Solver\n",
-                                           "Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gmin stepping\n", 1))
+    plant_fallback(folder)
     result = post(bench, folder)
     assert result.returncode != 0 and "gmin stepping" in result.stderr
+    assert not FIGURE.search(result.stdout) and "converged" not in result.stdout
 
 
-@pytest.mark.parametrize("bench", ["op", "thd", "wake"])
+def test_stability_fallback_to_gmin_stepping_fails(copy, monkeypatch, capsys):
+    folder = copy("stability")
+    plant_fallback(folder)
+    with pytest.raises(measure.MeasureError, match="gmin stepping"):
+        stability.figures(folder)
+    message, printed = command_figures(folder, monkeypatch, capsys)
+    assert message and "gmin stepping" in message
+    assert not FIGURE.search(printed)
+
+
+@pytest.mark.parametrize("bench", ["ac", "noise"])
+def test_newton_post_passes_a_run_without_fallback(run, bench):
+    result = post(bench, run(bench)[0])
+    assert result.returncode == 0 and "plain Newton iteration" in result.stdout, result.stdout + result.stderr
+
+
+def test_stability_prints_every_code(run, monkeypatch, capsys):
+    folder, printed = run("stability")
+    assert not measure.fallbacks((folder / "run.log").read_text())
+    assert numbers(figures(printed).get("pm_deg", []), 4), printed
+    message, again = command_figures(folder, monkeypatch, capsys)
+    assert message is None and figures(again) == figures(printed)
+
+
+@pytest.mark.parametrize("bench", ["ac", "op", "noise", "thd", "wake"])
 def test_post_without_its_run_fails(bench, tmp_path):
-    assert post(bench, tmp_path).returncode != 0
-    result = subprocess.run([sys.executable, str(BENCHES / f"{bench}.py")], cwd=ROOT, capture_output=True, text=True, timeout=120,
-                            env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
+    result = post(bench, tmp_path)
+    assert result.returncode != 0 and "not found" in result.stderr
+    result = post(bench, tmp_path, {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+def test_stability_without_its_log_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        stability.figures(tmp_path)
+    message, printed = command_figures(tmp_path, monkeypatch, capsys)
+    assert message and "not found" in message and not FIGURE.search(printed)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
 CONFIG = ROOT / "signoff" / "pga.toml"
+GMIN = "Note: Starting dynamic gmin stepping"
 MISS = re.compile(r"^miss: (\S+) (\S+): (.*?)(?:, margin (\S+))?$", re.M)
 
 loader = importlib.util.spec_from_file_location("pga_study", ROOT / "scripts" / "pga_study.py")
@@ -131,11 +132,23 @@ def test_band_picks_the_nearer_edge_in_either_order(values, worst, span):
     ("gmin", "wake", "no value"),
     ("unsettled", "wake", "worst unreadable"),
     ("no_command_log", "phase_margin", "no value"),
-    ("gmin", "phase_margin", "Note: Starting dynamic gmin stepping"),
+    ("gmin", "phase_margin", GMIN),
+    ("gmin", "gain_step", GMIN),
+    ("gmin", "bandwidth", GMIN),
+    ("gmin", "thd", GMIN),
+    ("gmin", "noise", GMIN),
 ])
 def test_missing_or_garbled_input_misses(monkeypatch, capsys, corner, name, what):
     _, misses = run(CASES / "study_garbled", monkeypatch, capsys)
     assert misses[corner, name][0] == what
+
+
+# the thd case holds the figures that its post printed before it checked the log, so the study must refuse them itself
+def test_fallback_prints_no_figure(monkeypatch, capsys):
+    text, misses = run(CASES / "study_garbled", monkeypatch, capsys)
+    line = next(line for line in text.splitlines() if line.startswith("| gmin |"))
+    assert {cell.strip() for cell in line.strip("|").split("|")[1:]} == {"fallback", "no value"}
+    assert all(span is None for (corner, _), (_, span) in misses.items() if corner == "gmin")
 
 
 def test_nan_value_misses(monkeypatch, capsys):
@@ -217,7 +230,48 @@ def test_codes_missing_or_garbled_input_is_a_gap(monkeypatch, capsys, corner, na
     assert status == 1
 
 
+def test_codes_refuse_a_fallback_in_every_group(monkeypatch, capsys):
+    cells, status, gaps = codes(CASES / "study_codes", monkeypatch, capsys)
+    assert cells["gmin"] == {group.name: "fallback" for group in study.GROUPS}
+    assert {name: what for (corner, name), what in gaps.items() if corner == "gmin"} == {group.name: GMIN for group in study.GROUPS}
+    assert status == 1
+
+
 def test_codes_of_an_empty_folder_is_not_a_pass(tmp_path, monkeypatch, capsys):
     (tmp_path / "spec").mkdir()
     _, status, _ = codes(tmp_path, monkeypatch, capsys)
+    assert status == 1
+
+
+# the drive table beside the ac bench
+def drive(out, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["pga_study.py", str(out), "--drive"])
+    status = study.main()
+    return status, capsys.readouterr().out
+
+
+def test_drive_table_refuses_a_fallback(monkeypatch, capsys):
+    status, text = drive(CASES / "study_drive", monkeypatch, capsys)
+    assert status == 1
+    assert "| gmin | fallback | fallback | fallback | fallback | fallback | fallback |" in text
+    assert MISS.findall(text) == [("gmin", "drive", GMIN, "")]
+
+
+def test_drive_table_of_clean_runs_passes(tmp_path, monkeypatch, capsys):
+    shutil.copytree(CASES / "study_drive", tmp_path / "out", ignore=shutil.ignore_patterns("gmin"))
+    status, text = drive(tmp_path / "out", monkeypatch, capsys)
+    assert status == 0 and "no miss" in text
+    assert "| clean | 6.0100 / 5.9900 / 6.0200 | 6.0110 / 5.9900 / 6.0200 |" in text
+
+
+def test_drive_table_without_a_log_fails(tmp_path, monkeypatch, capsys):
+    shutil.copytree(CASES / "study_drive", tmp_path / "out", ignore=shutil.ignore_patterns("gmin"))
+    (tmp_path / "out" / "spec" / "ac" / "clean" / "run.log").unlink()
+    with pytest.raises(study.measure.MeasureError, match="not found"):
+        drive(tmp_path / "out", monkeypatch, capsys)
+
+
+def test_drive_table_of_an_empty_folder_is_not_a_pass(tmp_path, monkeypatch, capsys):
+    (tmp_path / "spec").mkdir()
+    status, _ = drive(tmp_path, monkeypatch, capsys)
     assert status == 1

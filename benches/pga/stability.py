@@ -113,7 +113,7 @@ def simulate(folder):
 
 def figures(folder):
     """Phase margin and crossover of every code, from the records that the deck announced."""
-    records = RECORD.findall(measure.run_log(folder))
+    records = RECORD.findall(measure.newton_log(folder))
     wanted = [f"stability_{index}.txt" for index in range(1, len(CODES) + 1)]
     if records != wanted:
         raise measure.MeasureError(f"the log announces {', '.join(records) or 'no record'}, not {', '.join(wanted)}")

@@ -30,7 +30,7 @@ def count(word, what):
 
 def records(folder):
     """Name, input amplitude, samples and periods of every record that the deck announced, centred codes first."""
-    announced = {match[1]: match.groups()[1:] for match in RECORD.finditer(measure.run_log(folder))}
+    announced = {match[1]: match.groups()[1:] for match in RECORD.finditer(measure.newton_log(folder))}
     wanted = [f"thd_{case}_{index}.txt" for case in CASES for index in range(1, len(CODES) + 1)]
     if sorted(announced) != sorted(wanted):
         raise measure.MeasureError(f"the log announces {', '.join(sorted(announced)) or 'no record'}, not {', '.join(wanted)}")

@@ -22,9 +22,7 @@ def number(word, what):
 
 def figures(folder):
     """The start and settling of every record that the deck announced, in code order."""
-    log = measure.run_log(folder)
-    if notes := measure.fallbacks(log):
-        raise measure.MeasureError(f"ngspice fell back from plain Newton iteration: {notes[0]}")
+    log = measure.newton_log(folder)
     records = {match[1]: match.groups()[1:] for match in RECORD.finditer(log)}
     wanted = [f"wake_{index}.txt" for index in range(1, len(CODES) + 1)]
     if sorted(records) != sorted(wanted):
