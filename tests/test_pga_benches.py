@@ -413,9 +413,10 @@ def test_wake_with_an_unsettled_tail_prints_no_figure_for_it(copy):
 
 # fallbacks from plain Newton iteration
 def test_every_deck_has_a_post_that_refuses_a_fallback():
+    checked = {f"python3 benches/pga/{name}.py" for name in ("newton", "thd", "wake")}
     for path in (CONFIG, ROOT / "signoff" / "pga-study.toml"):
         for name, bench in configured(path).items():
-            assert "command" in bench or bench.get("post", "").startswith("python3 benches/pga/"), f"{path.name}: {name}"
+            assert bench.get("command") == "python3 benches/pga/stability.py" or bench.get("post") in checked, f"{path.name}: {name}"
 
 
 @pytest.mark.parametrize("bench", ["ac", "thd", "op", "noise", "wake"])
