@@ -83,7 +83,7 @@ The simulated column comes from the decks of `tests/test_sizing.py` on 985fba4. 
 
 ## Benches
 
-The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corner. Each deck instantiates the block once as `Xdut`, steps through the codes 000, 001, 011 and 111 with `alter`, and prints one value for each code under the figure's name. The thd, op and wake benches have a `post` script that reads the run's log and data files and uses `ganlay/measure.py`. The `.control` block of each deck, which holds the measurement, is in `benches/pga/control/BENCH.inc`, which the deck includes where the block stood, so that a second runner (the CACE testbench) can include the same text. Each of these files begins with a label line, because ngspice skips the first line of an include when it looks for `.control` and then strips every `$word` of the block as a comment.
+The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corner. Each deck instantiates the block once as `Xdut`, steps through the codes 000, 001, 011 and 111 with `alter`, and prints one value for each code under the figure's name. Every deck has a `post` script that reads the run's log with `ganlay/measure.py`. The ac, op and noise decks print their own figures, and their post (`benches/pga/newton.py`) only checks the log. The thd and wake posts also read the data files and print the figures. The `.control` block of each deck, which holds the measurement, is in `benches/pga/control/BENCH.inc`, which the deck includes where the block stood, so that a second runner (the CACE testbench) can include the same text. Each of these files begins with a label line, because ngspice skips the first line of an include when it looks for `.control` and then strips every `$word` of the block as a comment.
 
 | pin | drive |
 |---|---|
@@ -104,7 +104,7 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 
 A plain deck cannot cut a net inside the block, so `stability` is a command bench. `benches/pga/stability.py` copies the netlist that `signoff` simulates, moves the gate of every device with drain `vdd`, gate `xp` and source `gp` to a new net `xp_break` (one device on the schematic, one for each finger after extraction) and runs `benches/pga/stability.sp` on the copy, with the deck's includes written into it. The probe elements stand with the control block in `control/stability.inc`, and with wire resistance the probe joins the gate's own piece of `xp`; `control(gate)` in `stability.py` gives that text for a gate net, `xp` on the schematic. It stops with an error when it finds no such device, when the netlist already holds `xp_break`, or when a run or a record fails. Only the p half is broken, with the n loop closed, so a difference between the halves in the layout is not measured, and the 2.1 fF of extracted coupling between `xp` and `gp` (layout of a53ba7e) stays across the break. The reading of T and of the margin is in `ganlay/measure.py`, with tests on two-pole loops of known margin (45, 60 and 76 degrees within 0.5 degree, and 59.8 and 60.2 degrees on their own sides of 60). Once, at tt and code 000 on the schematic, `tests/test_stability.py` injects a 0.1 uA current step into `xp` with the loop closed and compares the response at `sp` with the two-pole model built from the bench's margin and crossover. The overshoot must agree within 5 points and the time to half the final value within 20 %, which a factor of 2 in the crossover or a phase read with the wrong sign fails. On 985fba4 the bench read 74.0 degrees at 286 MHz there. The model gives an overshoot of 0.1 % and 0.468 ns to half the final value, and the step 1.0 % and 0.412 ns. At this margin the overshoot is small in both and the time to half the final value carries the comparison.
 
-A figure that can't be computed is never printed as a number. The post scripts stop with an error when a data file or a line of the log is missing or garbled, and a code of the wake bench whose last tenth is not inside both bands prints `settle_ns = unsettled`, which `signoff` reads as no value. The op and wake post scripts also stop when the log shows that ngspice reached an operating point only by gmin stepping, source stepping or a transient operating point.
+A figure that can't be computed is never printed as a number. The post scripts stop with an error when a data file or a line of the log is missing or garbled, and a code of the wake bench whose last tenth is not inside both bands prints `settle_ns = unsettled`, which `signoff` reads as no value. Every bench also refuses a run whose log shows that ngspice reached an operating point only by gmin stepping, source stepping or a transient operating point (`measure.newton_log`). The post then exits with an error, so `signoff` fails the run whatever the deck printed, and the stability command exits with an error in place of its figures. The study's tables (`scripts/pga_study.py`, with `--codes` and `--drive` too) show such a run as `fallback` with no value and list it as a miss. Each bench's test plants a gmin stepping note in a real run at tt and holds the post to an error.
 
 The FFT was compared once with ngspice's `fourier` on the same waveform and with a cubic of known harmonics (-45.88 dB calculated from its coefficients), within 0.02 dB (`tests/test_measure.py`), and a linear block in place of the PGA reads below -120 dB. The settling search is tested on hand-made waveforms of known settling time.
 
@@ -114,7 +114,7 @@ From zero volts, plain Newton iteration fails on the kit's PSP devices, even on 
 
 The guesses were mended twice after the CACE grid. From the tt estimate of the source node (0.779 V), plain Newton iteration on the schematic at fs, wcs, 3.6 V and -40 C did not converge in 3000 iterations and ngspice fell back to gmin stepping, although the operating point there lies only 11 mV above that guess. Convergence from these guesses is erratic rather than graded. The op deck from source guesses of 0.770, 0.775, 0.785, 0.786, 0.790, 0.795, 0.800 and 0.810 V converged at that condition, and only 0.779 and 0.780 V failed. With 0.775, 0.786, 0.790 and 0.800 V the op deck converged by plain Newton iteration at all 120 extreme conditions of both netlists (the five MOS corners, the three resistor corners, 3.0 and 3.6 V, -40 and 125 C, a scratch sweep on 7320fc5), where 0.779 V failed at the one condition above and a deck with no guess at the source node failed at four. The mean of the corners' estimates was taken because it does not favour one corner, and the whole grid was run again with it.
 
-The include also raises ngspice's limit of Newton iterations for an operating point (`itl1`) from 100 to 400. The CACE grid on the extracted layout of c2695c7 found that at tt, 3.0 V and -40 C every bench's operating point fell back to dynamic gmin stepping, at each of the three resistor corners, while every other condition of that chunk converged. From the guesses, plain Newton iteration needs 183 iterations there (`rusage totiter` on the op deck at code 000 and typ, with the source guess at 0.779 V and again at 0.786 V), so the default limit stopped it short, and a limit of 150 still fell back. With the limit at 400, `signoff sim` of all six benches at tt, 3.0 V and -40 C with each resistor corner (a scratch configuration with the three corners, on the include of commit 7f03277) converged by plain Newton iteration and met every binding row and the phase-margin row. The condition with typ resistors is now the corner `typical_low_cold` of `signoff/pga.toml`. A run that converged within 100 iterations takes the same iterations under the higher limit, so its figures do not move.
+The include also raises ngspice's limit of Newton iterations for an operating point (`itl1`) from 100 to 400. The CACE grid on the extracted layout of c2695c7 found that at tt, 3.0 V and -40 C every bench's operating point fell back to dynamic gmin stepping, at each of the three resistor corners, while every other condition of that chunk converged. From the guesses, plain Newton iteration needs 183 iterations there (`rusage totiter` on the op deck at code 000 and typ, with the source guess at 0.779 V and again at 0.786 V), so the default limit stopped it short, and a limit of 150 still fell back. With the limit at 400, `signoff sim` of all six benches at tt, 3.0 V and -40 C with each resistor corner (a scratch configuration with the three corners, on the include of commit 7f03277) converged by plain Newton iteration and met every binding row and the phase-margin row. The condition with typ resistors is now the corner `typical_low_cold` of `signoff/pga.toml`. A run that converged within 100 iterations takes the same iterations under the higher limit, so its figures do not move. With every bench refusing a fallback (commit 4429902), `signoff sim` of the six benches on the extracted layout at `typical_low_cold`, `fast_hot_high` and `tt` converged by plain Newton iteration, and every post passed. At `typical_low_cold` the steps were 6.001 to 6.006 dB and the worst other figures 126.2 MHz, -72.8 dB of THD (code 111 with the offset), 353.4 uA, 39.4 nV/rtHz, 189.7 ns of settling and a phase margin of 65.7 degrees (code 111).
 
 The wake transient starts from the operating point with `pd` asserted and the reference off. The post script checks that the first sample lies within 1 mV of that operating point's differential output and common mode (0 V and `vdd`) before it searches for the settling time.
 

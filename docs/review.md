@@ -44,7 +44,7 @@ The findings R18 to R24 came from a reading of the specification and the plan's 
 | id | finding | state | closed by |
 |---|---|---|---|
 | R18 | the PGA fails the kit's KLayout LVS deck in its default mode | closed | `blocks/pga/layout.py` removes every text from the placed primitive cells after routing and keeps the top cell's labels, and `make netlist` writes `build/cdl/pga.cdl`. On aef9d54 the deck's default mode reported "Comparison mode: PASS (netlists match)" on `pga` (PGA reference, Kit LVS deck). `tests/test_pga_layout.py` fails on a text left in a primitive of the built layout, and `tests/test_kit_views.py` holds the CDL view to xschem's netlist. Deep mode still differs on eight dummies, listed as `ganlay:kit-lvs:pga_deep` |
-| R19 | one grid condition falls back from Newton iteration | RESULT_R19 |
+| R19 | one grid condition falls back from Newton iteration | closed | the nodeset include raises the Newton iteration limit to 400, since about 180 iterations are needed at tt, 3.0 V, -40 C (commit 7f03277), and the condition is the corner `typical_low_cold` of `signoff/pga.toml`. Every bench refuses a gmin, source-stepping or transient-op fallback: ac, op and noise through `benches/pga/newton.py`, thd and wake through their posts, and the stability command exits with an error (commit 4429902). `tests/test_pga_benches.py` plants a gmin note in a real run of each bench and holds it to an error. `signoff sim` of the six benches at `typical_low_cold` on the extracted layout of 4429902 converged by plain Newton iteration (PGA reference, Operating points) |
 | R20 | top-cell labels on inner nets were expected to fail the deck's strict port check | closed | the default-mode run of R18 kept all 36 top-cell labels, inner nets such as `sp` included, and matched, so the finding does not hold |
 | R21 | a floorplan judged on "c" can lose the top step on "rc" | open | to be built by the compact floorplan: each floorplan is also judged by the ac bench on "rc" at `tt` with its samples and at `fast_hot_high`, and none is kept whose least step falls below the present layout's |
 | R22 | a shorter wake run undoes R2 | open | to be built by the wire-resistance sign-off: the wake bench keeps at least 3 us, the final values from an operating point and the last tenth in both bands, and saves time by step control alone |
