@@ -51,7 +51,7 @@ $(BUILD)/lef/pga.lef: $(BUILD)/gds/pga.gds scripts/lef.tcl
 
 check-layout: cells layout
 	$(PYTHON) -m ganlay.layout_check --gds-dir $(BUILD)/gds
-	$(PYTHON) -m ganlay.layout_check --catalog blocks/pga/checks.py --gds $(BUILD)/gds/pga.gds
+	$(PYTHON) -m ganlay.layout_check --catalog blocks/pga/checks.py --gds $(BUILD)/gds/pga.gds --top pga
 
 # the behavioural model, compiled for ngspice's osdi loader
 model: $(BUILD)/model/pga.osdi

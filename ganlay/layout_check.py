@@ -27,9 +27,13 @@ class Unreadable(Exception):
 
 
 class Cell:
-    """The merged shapes of one cell of a GDS file, flattened through its hierarchy."""
+    """The merged shapes of one cell of a GDS file, flattened through its hierarchy.
 
-    def __init__(self, path, name):
+    With top, the cell is read where top places it: its rails are the nets of top's labels, which a block
+    gives while its placed cells carry no text of their own.
+    """
+
+    def __init__(self, path, name, top=None):
         path = Path(path)
         if not path.is_file():
             raise Unreadable(f"no layout file {path}")
@@ -44,12 +48,24 @@ class Cell:
             raise Unreadable(f"{path} holds no cell {name}")
         self.path = path
 
-    def region(self, name):
+        # the cell whose labels name the rails, and the placement into it
+        self.outer, self.placement = self.cell, db.ICplxTrans()
+        if top is not None:
+            outer = self.layout.cell(top)
+            if outer is None:
+                raise Unreadable(f"{path} holds no cell {top}")
+            placed = [instance for instance in outer.each_inst() if instance.cell_index == self.cell.cell_index()]
+            count = sum(instance.size() for instance in placed)
+            if count != 1:
+                raise Unreadable(f"{top} places {name} {count} times in {path}, not once")
+            self.outer, self.placement = outer, placed[0].cplx_trans
+
+    def region(self, name, outer=False):
         layer, datatype = tech.layer(name)
         index = self.layout.find_layer(layer, datatype)
         if index is None:
             return db.Region()
-        region = db.Region(self.cell.begin_shapes_rec(index))
+        region = db.Region((self.outer if outer else self.cell).begin_shapes_rec(index))
         region.merge()
         return region
 
@@ -187,25 +203,27 @@ class Device:
 
 
 class Connectivity:
-    """Nets of the flattened cell over poly, diffusion, contacts and the two lower metals."""
+    """Nets of the flattened cell, or of the cell that places it, over poly, diffusion, contacts and three metals."""
 
     def __init__(self, cell):
         self.cell = cell
-        poly = cell.region("GatPoly.drawing")
+        poly = cell.region("GatPoly.drawing", outer=True)
         self.layers = {
-            "poly": poly - cell.region("PolyRes.drawing"),
-            "diffusion": cell.region("Activ.drawing") - poly,
-            "contact": cell.region("Cont.drawing"),
-            "Metal1": cell.region("Metal1.drawing"),
-            "via": cell.region("Via1.drawing"),
-            "Metal2": cell.region("Metal2.drawing"),
+            "poly": poly - cell.region("PolyRes.drawing", outer=True),
+            "diffusion": cell.region("Activ.drawing", outer=True) - poly,
+            "contact": cell.region("Cont.drawing", outer=True),
+            "Metal1": cell.region("Metal1.drawing", outer=True),
+            "via": cell.region("Via1.drawing", outer=True),
+            "Metal2": cell.region("Metal2.drawing", outer=True),
+            "via2": cell.region("Via2.drawing", outer=True),
+            "Metal3": cell.region("Metal3.drawing", outer=True),
         }
-        self.extractor = db.LayoutToNetlist(cell.cell.name, cell.layout.dbu)
+        self.extractor = db.LayoutToNetlist(cell.outer.name, cell.layout.dbu)
         for name, region in self.layers.items():
             self.extractor.register(region, name)
             self.extractor.connect(region)
         for lower, upper in (("poly", "contact"), ("diffusion", "contact"), ("contact", "Metal1"),
-                             ("Metal1", "via"), ("via", "Metal2")):
+                             ("Metal1", "via"), ("via", "Metal2"), ("Metal2", "via2"), ("via2", "Metal3")):
             self.extractor.connect(self.layers[lower], self.layers[upper])
         self.extractor.extract_netlist()
         self.rails = {}
@@ -221,7 +239,7 @@ class Connectivity:
                 index = layout.find_layer(*tech.layer(layer_name))
                 if index is None:
                     continue
-                for shape in self.cell.cell.shapes(index).each(db.Shapes.STexts):
+                for shape in self.cell.outer.shapes(index).each(db.Shapes.STexts):
                     if shape.text_string != name:
                         continue
                     point = shape.text.trans.disp.to_p()
@@ -231,7 +249,7 @@ class Connectivity:
                     else:
                         nets[net.cluster_id] = net
         if not nets and not problems:
-            raise Unreadable(f"{self.cell.path} has no label {name} on Metal1 or Metal2 in {self.cell.cell.name}")
+            raise Unreadable(f"{self.cell.path} has no label {name} on Metal1 or Metal2 in {self.cell.outer.name}")
         if len(nets) > 1:
             problems.append(f"the labels {name} sit on {len(nets)} separate nets")
         shapes = {conductor: db.Region() for conductor in self.layers}
@@ -244,8 +262,9 @@ class Connectivity:
     def loose(self, device, rail):
         """Names of the device's terminals that are not on the rail's net."""
         shapes, _ = self.rail(rail)
+        placement = self.cell.placement
         return [name for name, conductor, region in device.terminals
-                if region is None or not (region - shapes[conductor]).is_empty()]
+                if region is None or not (region.transformed(placement) - shapes[conductor]).is_empty()]
 
 
 def either(region):
@@ -408,10 +427,10 @@ def dummies(entry, cell):
     return problems
 
 
-def check(entry, gds):
+def check(entry, gds, top=None):
     """The problems of one built cell against its catalogue entry; an empty list is a pass."""
     try:
-        cell = Cell(gds, entry.name)
+        cell = Cell(gds, entry.name, top)
         return ring(entry, cell) + dummies(entry, cell)
     except (Unreadable, KitError) as error:
         return [str(error)]
@@ -423,6 +442,7 @@ def main(argv=None):
     parser.add_argument("--gds-dir", default="build/gds", type=Path)
     parser.add_argument("--catalog", default="cells/catalog.py", type=Path)
     parser.add_argument("--gds", type=Path, help="one file that holds every cell, in place of one file per cell")
+    parser.add_argument("--top", help="the cell of --gds that places each checked cell once; its labels name the rails")
     parser.add_argument("cells", nargs="*", metavar="CELL")
     arguments = parser.parse_args(argv)
 
@@ -444,7 +464,7 @@ def main(argv=None):
         else:
             try:
                 gds = arguments.gds if arguments.gds is not None else arguments.gds_dir / f"{name}.gds"
-                problems = check(entries[name], gds)
+                problems = check(entries[name], gds, arguments.top)
             except Exception as error:
                 problems = [f"the check crashed: {type(error).__name__}: {error}"]
         if problems:

@@ -195,3 +195,74 @@ def test_command_line_exit_codes(built, copy):
     assert lines[0] == "pass sr_medium_nring"
     assert lines[1].startswith("fail gr_p_small: ring is not closed")
     assert lines[2] == "fail no_such_cell: not in the catalogue"
+
+
+# a block's placed cells, read where the block places them
+BLOCK = ROOT / "build" / "gds" / "pga.gds"
+BLOCK_CHECKS = ROOT / "blocks" / "pga" / "checks.py"
+
+
+def block_copy(tmp_path, change=None):
+    assert BLOCK.is_file(), "build/gds/pga.gds is not built (make layout)"
+    layout = db.Layout()
+    layout.read(str(BLOCK))
+    if change is not None:
+        change(layout, layout.cell("pga"))
+    path = tmp_path / "pga.gds"
+    layout.write(str(path))
+    return path
+
+
+def relabel(names):
+    def change(layout, top):
+        index = layout.find_layer(*tech.layer("Metal2.text"))
+        for shape in list(top.shapes(index).each(db.Shapes.STexts)):
+            if shape.text_string in names:
+                text = shape.text
+                text.string = names[shape.text_string]
+                shape.text = text
+    return change
+
+
+def test_the_built_block_passes_where_it_places_its_cells():
+    done = run("--catalog", BLOCK_CHECKS, "--gds", BLOCK, "--top", "pga")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert len(done.stdout.splitlines()) == 14
+
+
+def test_the_placed_cells_alone_have_no_rail_to_check():
+    done = run("--catalog", BLOCK_CHECKS, "--gds", BLOCK, "pga_stack")
+    assert done.returncode == 1
+    assert "has no label vss on Metal1 or Metal2 in pga_stack" in done.stdout
+
+
+def test_dummies_on_the_other_rail_of_the_block_fail(tmp_path):
+    gds = block_copy(tmp_path, relabel({"vss": "vdd", "vdd": "vss"}))
+    done = run("--catalog", BLOCK_CHECKS, "--gds", gds, "--top", "pga", "pga_stack", "pga_logic_p")
+    assert done.returncode == 1
+    lines = done.stdout.splitlines()
+    assert lines[0].startswith("fail pga_stack: nmos row 1 left: missing dummy"), lines
+    assert lines[1].startswith("fail pga_logic_p: pmos row 1 left: missing dummy"), lines
+
+
+def test_a_rail_the_block_does_not_label_fails(tmp_path):
+    gds = block_copy(tmp_path, relabel({"vss": "ground"}))
+    done = run("--catalog", BLOCK_CHECKS, "--gds", gds, "--top", "pga", "pga_stack")
+    assert done.returncode == 1
+    assert "has no label vss on Metal1 or Metal2 in pga" in done.stdout
+
+
+def test_a_cell_placed_twice_fails(tmp_path):
+    def twice(layout, top):
+        placed = next(instance for instance in top.each_inst() if instance.cell.name == "pga_stack")
+        top.insert(db.CellInstArray(placed.cell_index, db.Trans(db.Vector(0, -400000))))
+    gds = block_copy(tmp_path, twice)
+    done = run("--catalog", BLOCK_CHECKS, "--gds", gds, "--top", "pga", "pga_stack")
+    assert done.returncode == 1
+    assert "pga places pga_stack 2 times" in done.stdout
+
+
+def test_a_missing_top_cell_fails():
+    done = run("--catalog", BLOCK_CHECKS, "--gds", BLOCK, "--top", "nocell", "pga_stack")
+    assert done.returncode == 1
+    assert "holds no cell nocell" in done.stdout

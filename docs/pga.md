@@ -196,7 +196,7 @@ The picture is rendered from the GDS by `scripts/render_layout.py`. The block is
 | stack | `mos_row` | MD1 |
 | logic | a PMOS and an NMOS `mos_row` | the NOR gates and buffers, the `pd` inverter and the pull-downs of the bias nets |
 
-Every row carries a dummy at each end, and `make check-layout` holds the rows and rings of the block against `blocks/pga/checks.py` as it holds the catalogue. The rows of the local loop (compensation, mirrors with the follower, its bias, the pull-downs of the loop's nodes, the loads and the cascodes) sit together above the input pair, so `xp`, `gp`, `ep`, `op` and the outputs do not cross the pair and the bank. The bank draws each unit's switches at that unit's own size from the sizing, so a sizing whose units differ is drawn as it stands.
+Every row carries a dummy at each end, and `make check-layout` holds the rows and rings of the block against `blocks/pga/checks.py` as it holds the catalogue. It reads each row where the top cell places it, and a dummy must lie on the block's `vss` or `vdd` net as the top cell's labels name them. The rows of the local loop (compensation, mirrors with the follower, its bias, the pull-downs of the loop's nodes, the loads and the cascodes) sit together above the input pair, so `xp`, `gp`, `ep`, `op` and the outputs do not cross the pair and the bank. The bank draws each unit's switches at that unit's own size from the sizing, so a sizing whose units differ is drawn as it stands.
 
 The cells are joined by a maze router (`ganlay/grid_route.py`) on a 0.5 um grid of Metal2 and Metal3 above the cells' own Metal1 and Metal2, reaching each Metal2 rail through Via2. The grid is a mirror image about the axis. `xp`/`xn`, `gp`/`gn`, `ep`/`en`, `op`/`on` and `outn`/`outp` are routed on the left half and copied as mirror images to the right. `sp`, `dp` and `inp` are kept to the left half and their partners to the right, because the pair's and the bank's rails are not mirror images. The code and `pd` nets are routed afterwards. The ports are Metal3 pins on the block's edges (`vdd` at the top, the supply, code, `pd` and `ibias` pins at the bottom, the inputs and outputs on the sides), and every net carries a Metal2 text label with its schematic name, so the extracted netlist keeps the names that the benches probe. After routing, the script removes every text from the placed primitive cells, leaving the kit's device cells as drawn. A flat extraction would otherwise join a primitive's port text with the top cell's label (`b|vss`, `ga|inp`), and no port of the extracted top circuit would carry its schematic name alone. The catalogue cells keep their texts, because each is signed off alone.
 

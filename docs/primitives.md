@@ -335,7 +335,7 @@ The tt figure is held against the hand calculation in `tests/test_segment.py`, w
 
 `python3 -m ganlay.layout_check` (run over the whole catalogue by `make check-layout`) reads each GDS and its catalogue entry. A cell that states a ring fails unless one loop of diffusion of that kind has an opening that holds every gate and resistor body, Metal1 covers the loop without a break, and each of its four sides carries contacts. A missing or unreadable GDS, a missing cell and a missing layer fail as well.
 
-A cell that states dummy rows is held to them kind by kind. Gates (GatPoly over Activ) are nmos outside NWell and pmos inside it, and resistor bodies (PolyRes) are rhigh where nSD covers them and rppd where only pSD does, as the kit's PCells draw them. Devices of one kind whose y ranges overlap form a row, and rows are matched bottom to top with the stated `Row` records. The cell fails unless it holds exactly the stated number of rows of each kind, every row holds `count` devices of one W and L, and both outermost devices are dummies. A dummy has its gate and both source and drain pieces, or both resistor heads, on the net that carries the rail's label in the top cell, and it shares neither its Activ island nor a resistor head with another device. Nets are traced over poly, diffusion split by the gates, Cont, Metal1, Via1 and Metal2. A missing rail label fails.
+A cell that states dummy rows is held to them kind by kind. Gates (GatPoly over Activ) are nmos outside NWell and pmos inside it, and resistor bodies (PolyRes) are rhigh where nSD covers them and rppd where only pSD does, as the kit's PCells draw them. Devices of one kind whose y ranges overlap form a row, and rows are matched bottom to top with the stated `Row` records. The cell fails unless it holds exactly the stated number of rows of each kind, every row holds `count` devices of one W and L, and both outermost devices are dummies. A dummy has its gate and both source and drain pieces, or both resistor heads, on the net that carries the rail's label in the top cell, and it shares neither its Activ island nor a resistor head with another device. Nets are traced over poly, diffusion split by the gates, Cont, Metal1, Via1, Metal2, Via2 and Metal3. A missing rail label fails. A block's placed cells carry no text, so for a block the check is given the top cell (`--top pga`): each cell must be placed there exactly once, its nets are traced through the whole block, and the rail is the net that carries the top cell's label of that name.
 
 The check prints one `pass` or `fail` line per cell and exits 1 on any failure. It must read the GDS in a process where the SG13_dev library is not loaded, as the command line does, because KLayout redraws library cells from a loaded library when it reads a file and would hide an edit to a stored PCell.
 
