@@ -121,7 +121,8 @@ def make_cdl(build, netlist):
         (build / "pga" / "pga.spice").write_text(netlist)
         # newer than the schematic, so make takes it as built
         os.utime(build / "pga" / "pga.spice", (4e9, 4e9))
-    return subprocess.run(["make", "-C", str(ROOT), f"BUILD={build}", f"{build}/cdl/pga.cdl"],
+    # xschem is never run, so a missing netlist stays missing
+    return subprocess.run(["make", "-C", str(ROOT), f"BUILD={build}", f"{build}/cdl/pga.cdl", "XSCHEM=false"],
                           capture_output=True, text=True)
 
 
@@ -141,9 +142,7 @@ def test_pga_cdl_with_a_subcircuit_call_left_fails(tmp_path):
 
 
 def test_pga_cdl_without_the_netlist_fails(tmp_path):
-    (tmp_path / "pga").mkdir()
-    done = subprocess.run(["make", "-C", str(ROOT), f"BUILD={tmp_path}", f"{tmp_path}/cdl/pga.cdl", "XSCHEM=false"],
-                          capture_output=True, text=True)
+    done = make_cdl(tmp_path, None)
     assert done.returncode != 0
     assert not (tmp_path / "cdl" / "pga.cdl").exists()
 
