@@ -272,6 +272,35 @@ def test_thd_prints_both_cases_of_every_code(run):
     assert numbers(found.get("thd_db", []), 8) and max(found["thd_db"]) < 0, found
 
 
+def seeded(folder, seed):
+    return os.environ | {"SIGNOFF_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1", "SIGNOFF_SEED": seed}
+
+
+def test_thd_nominal_run_judges_the_offset_cases(run):
+    folder = run("thd")[0]
+    unset = post("thd", folder, {name: value for name, value in seeded(folder, "").items() if name != "SIGNOFF_SEED"})
+    empty = post("thd", folder, seeded(folder, ""))
+    assert unset.returncode == 0 and empty.returncode == 0, unset.stderr + empty.stderr
+    assert len(figures(empty.stdout)["thd_db"]) == 8 and figures(empty.stdout) == figures(unset.stdout)
+
+
+def test_thd_sample_judges_the_centred_codes_only(run):
+    folder = run("thd")[0]
+    nominal = figures(post("thd", folder, seeded(folder, "")).stdout)["thd_db"]
+    result = post("thd", folder, seeded(folder, "17"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["thd_db"] == nominal[:4]
+    assert len(re.findall(r"^not judged in mismatch sample 17: ", result.stdout, re.M)) == 4
+
+
+@pytest.mark.parametrize("seed", ["x", "0", "-3", "2.5", " 4", "07"])
+def test_thd_with_a_garbled_seed_fails(run, seed):
+    folder = run("thd")[0]
+    result = post("thd", folder, seeded(folder, seed))
+    assert result.returncode != 0 and "SIGNOFF_SEED" in result.stderr, result.stdout + result.stderr
+    assert "thd_db" not in result.stdout
+
+
 def test_thd_output_is_a_fifth_of_a_volt_peak_to_peak(run):
     folder, log = run("thd")
     records = re.findall(r"^fft (\S+) frequency (\S+) periods (\d+) points (\d+) ", log, re.M)

@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -46,6 +47,16 @@ def records(folder):
     return found
 
 
+def sample(environment=os.environ):
+    """The mismatch sample that signoff runs, from SIGNOFF_SEED, or None in a nominal run, where it is empty."""
+    word = environment.get("SIGNOFF_SEED", "")
+    if word == "":
+        return None
+    if not re.fullmatch(r"[1-9][0-9]*", word):
+        raise measure.MeasureError(f"SIGNOFF_SEED is neither empty nor a whole number of 1 or more: {word!r}")
+    return int(word)
+
+
 def figures(folder):
     """thd_db of every record that the deck announced, centred codes first."""
     return [(name, amplitude, measure.thd_db(record, periods)) for name, amplitude, record, periods in records(folder)]
@@ -53,12 +64,18 @@ def figures(folder):
 
 def main():
     try:
+        seed = sample()
         found = figures(measure.run_folder())
     except measure.MeasureError as error:
         sys.exit(f"thd post: {error}")
+
+    # a sample carries the pair's own offset, so the applied three-sigma offset would count it twice
     for name, amplitude, value in found:
         case, index = name.removesuffix(".txt").split("_")[1:]
         print(f"code {CODES[int(index) - 1]} {case}, input {amplitude * 1e3:.4g} mV peak")
+        if seed is not None and case == "offset":
+            print(f"not judged in mismatch sample {seed}: {value:.3f} dB")
+            continue
         print(f"thd_db = {value:.3f}")
 
 

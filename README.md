@@ -11,7 +11,7 @@ make        # builds every catalogue layout and the PGA's netlist, layout, LEF a
 make test   # the same, then the pytest suites
 ```
 
-`.ci/run` installs what these commands use (Debian packages and a virtual environment with the package and its test extras) and runs `make test`. `make lef` writes the PGA's LEF abstract `build/lef/pga.lef` from its GDS with Magic, and `views/pga.lef` is the committed copy that sign-off compares with it. `make check-layout` runs the project's own layout check (guard rings and dummy rows) over the whole catalogue, and `make draw SEED=n COUNT=n` builds and signs off COUNT random legal sizes of every primitive, as a score that never gates CI. `make kit-lvs` runs the kit's KLayout LVS deck on every catalogue cell that `make cells` built and on the PGA, each against its CDL view (`make kit-lvs BUILD=build/draw` on a draw). It is a record for designers who verify with that deck, never a gate, and CI does not run it.
+`.ci/run` installs what these commands use and runs `make test`. It installs the Debian packages make, patch, git and python3-tk, and a virtual environment with the package and its test extras. The CACE runner imports matplotlib's Tk backend, which Debian's python3 lacks without python3-tk. `make lef` writes the PGA's LEF abstract `build/lef/pga.lef` from its GDS with Magic, and `views/pga.lef` is the committed copy that sign-off compares with it. `make check-layout` runs the project's own layout check (guard rings and dummy rows) over the whole catalogue, and `make draw SEED=n COUNT=n` builds and signs off COUNT random legal sizes of every primitive, as a score that never gates CI. `make kit-lvs` runs the kit's KLayout LVS deck on every catalogue cell that `make cells` built and on the PGA, each against its CDL view (`make kit-lvs BUILD=build/draw` on a draw). It is a record for designers who verify with that deck, never a gate, and CI does not run it.
 
 ## Tools
 

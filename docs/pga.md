@@ -166,7 +166,7 @@ The crossings are MOS sf and fs at 3.0 and 3.6 V and at -40 and 125 C, with rhig
 | ff_high_hot_bcs | 5.978 to 5.998 | 122.0 | -60.3 | 356.6 | 44.7 | 178 | 70.8 (000) |
 | ff_high_hot_wcs | 5.984 to 5.997 | 112.7 | -68.3 | 356.3 | 51.2 | 184 | 69.8 (000) |
 
-No corner misses a binding row or the phase-margin row, and every operating point converged by plain Newton iteration. The worst figures are a step of 5.978 dB (0.48 dB margin), 107.5 MHz (34 %), -60.3 dB of THD at ff_high_hot_bcs (0.3 dB, code 111 with the offset applied), 357.3 uA (11 %), 60.1 nV/rtHz (25 %), 200 ns of settling and a phase margin of 63.0 degrees (code 111, fs_low_cold_wcs). ff_high_hot_bcs is the corner kept in `signoff/pga.toml` as `fast_hot_high`, so CI holds the worst THD of the study. The worst THD of every corner is that of code 111 with the offset. The THD stretch row (-72 dB) is missed at 16 of the 20 corners and the noise stretch row (51 nV/rtHz) at 8. The power-down current is at most 8.0 nA.
+No corner misses a binding row or the phase-margin row, and every operating point converged by plain Newton iteration. The worst figures are a step of 5.978 dB (0.48 dB margin), 107.5 MHz (34 %), -60.3 dB of THD at ff_high_hot_bcs (0.3 dB, code 111 with the offset applied), 357.3 uA (11 %), 60.1 nV/rtHz (25 %), 200 ns of settling and a phase margin of 63.0 degrees (code 111, fs_low_cold_wcs). ff_high_hot_bcs is the corner `fast_hot_high`, which the locked specification now holds, so CI holds the worst THD of the study. The worst THD of every corner is that of code 111 with the offset. The THD stretch row (-72 dB) is missed at 16 of the 20 corners and the noise stretch row (51 nV/rtHz) at 8. The power-down current is at most 8.0 nA.
 
 ### Gain-code drive
 

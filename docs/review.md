@@ -50,3 +50,12 @@ The findings R18 to R24 came from a reading of the specification and the plan's 
 | R22 | a shorter wake run undoes R2 | open | to be built by the wire-resistance sign-off: the wake bench keeps at least 3 us, the final values from an operating point and the last tenth in both bands, and saves time by step control alone |
 | R23 | the THD bench comparison was looser than the THD margin | open | to be built by the wire-resistance sign-off: a one-sided comparison of the revised thd bench with the present one, at most 0.1 dB better and 0.3 dB worse, at `fast_hot_high` (code 111, with the offset) and at `tt` |
 | R24 | the bench comparison on "rc" cannot run within the pytest budget | open | to be built by the wire-resistance sign-off: the CI test compares the decks on "c", and the "rc" comparison is run once outside CI and recorded |
+
+## Third landing
+
+The findings R25 and R26 came from two runs made at the review of the third landing, on a clean clone of 21a866e.
+
+| id | finding | state | closed by |
+|---|---|---|---|
+| R25 | CI's clean clone had no Tk for the CACE runner | closed | `.ci/run` installs python3-tk with the other Debian packages, and the README names it. The clean-clone run of `.ci/run` (`env -i` with `PATH=/usr/local/bin:/usr/bin:/bin` and an empty HOME, on a machine whose system Python had no tkinter) covers it |
+| R26 | THD was judged only with an applied three-sigma offset, which does not bound THD under full mismatch | open | the locked row `thd_mismatch` holds THD to -60 dB in every one of 30 fixed-seed samples at `fast_hot_high`, where `benches/pga/thd.py` judges only the centred cases, since a sample carries the pair's own offset. `signoff run signoff/pga.toml` on the extracted netlist of 21a866e with the locked copy read a worst of -56.73 dB (sample 8), with 6 of 30 samples missing. The row stands in `signoff/pending` as `pga:spec:thd_mismatch` until the linearity work meets it |
