@@ -202,7 +202,7 @@ def test_instance_with_two_widths_fails():
 # corners and limits
 def test_locked_corners_are_read():
     names = [corner["name"] for corner in sizing.corners()]
-    assert names[0] == "tt" and len(names) == 7
+    assert names[0] == "tt" and len(names) == 8 and names[-1] == "fast_hot_high"
 
 
 def test_missing_corner_file_fails(tmp_path):
