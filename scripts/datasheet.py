@@ -25,6 +25,7 @@ TEMP = (-40, 27, 125)
 TYPICAL = ("tt", "typ", 3.3, 27)
 CONDITIONS = [(mos, res, vdd, temp) for mos in MOS for res in RES for vdd in VDD for temp in TEMP]
 MISMATCH = "mismatch"
+MISMATCH_BENCHES = ("ac",)
 CHUNKS = MOS + (MISMATCH,)
 POINT = "point"
 
@@ -57,6 +58,15 @@ class GridError(Exception):
     pass
 
 
+class Corner(NamedTuple):
+    name: str
+    process: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+
+
 class Limit(NamedTuple):
     name: str
     bench: str
@@ -67,6 +77,7 @@ class Limit(NamedTuple):
     stretch: bool
     samples: int
     own: bool
+    corners: tuple = ()
 
 
 class Record(NamedTuple):
@@ -105,14 +116,40 @@ class Summary(NamedTuple):
 
 
 # limits
-def limit_rows(path, own=False):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise GridError(f"limits file not found: {path}")
     try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise GridError(f"{path}: {error}") from None
+
+
+def corner_rows(path):
+    """the corners of a file by name"""
+    corners = {}
+    for row in read_toml(path).get("corner", []):
+        where = f"{path}: corner {row.get('name', '(no name)')}"
+        if not isinstance(row.get("name"), str):
+            raise GridError(f"{where}: no name")
+        if row["name"] in corners:
+            raise GridError(f"{where}: a second corner of that name")
+        for key in ("process", "res", "cap"):
+            if not isinstance(row.get(key), str):
+                raise GridError(f"{where}: {key} is missing or not a word")
+        for key in ("vdd", "temp"):
+            if not isinstance(row.get(key), (int, float)) or isinstance(row[key], bool):
+                raise GridError(f"{where}: {key} is missing or not a number")
+        corners[row["name"]] = Corner(row["name"], row["process"], row["res"], row["cap"], float(row["vdd"]),
+                                      float(row["temp"]))
+    return corners
+
+
+def limit_rows(path, own=False, known=None):
+    """the spec rows of a file; a row's corners must be among known, or among the file's own when known is None"""
+    rows = read_toml(path).get("spec", [])
+    known = corner_rows(path) if known is None else known
     limits = []
     for row in rows:
         where = f"{path}: spec {row.get('name', '(no name)')}"
@@ -120,18 +157,28 @@ def limit_rows(path, own=False):
             raise GridError(f"{where}: figure is not bench.name")
         if "min" not in row and "max" not in row:
             raise GridError(f"{where}: neither min nor max")
+        names = row.get("corners", [])
+        listed = isinstance(names, list) and all(isinstance(name, str) for name in names)
+        if not listed or "corners" in row and not names:
+            raise GridError(f"{where}: corners is not a list of corner names")
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            files = "the limits file or the configuration" if own else "the limits file"
+            raise GridError(f"{where}: corner {', '.join(unknown)} is not a corner of {files}")
         bench, figure = row["figure"].split(".", 1)
         limits.append(Limit(row["name"], bench, figure, row.get("min"), row.get("max"), row.get("unit", ""),
-                            bool(row.get("stretch")), int(row.get("samples", 0)), own))
+                            bool(row.get("stretch")), int(row.get("samples", 0)), own,
+                            tuple(known[name] for name in names)))
     return limits
 
 
 def limits(limits_path=LIMITS, config=CONFIG):
     """the specification's rows, then the configuration's own"""
-    rows = limit_rows(limits_path)
+    known = corner_rows(limits_path)
+    rows = limit_rows(limits_path, known=known)
     if not rows:
         raise GridError(f"{limits_path}: no spec row")
-    return rows + limit_rows(config, own=True)
+    return rows + limit_rows(config, own=True, known={**known, **corner_rows(config)})
 
 
 def simulated(limit):
@@ -140,6 +187,21 @@ def simulated(limit):
 
 def binding(limit):
     return simulated(limit) and not limit.stretch
+
+
+def typical_corner(corner):
+    mos, res, vdd, temp = TYPICAL
+    return ((corner.process, corner.res, corner.cap) == (mos, res, res)
+            and abs(corner.vdd - vdd) < 1e-6 and abs(corner.temp - temp) < 1e-6)
+
+
+def judged(limit):
+    """whether the grid judges a row: a sampled row only where the Monte Carlo chunk runs its bench and corners"""
+    if not simulated(limit):
+        return False
+    if not limit.samples:
+        return True
+    return limit.bench in MISMATCH_BENCHES and all(typical_corner(corner) for corner in limit.corners)
 
 
 def margin(limit, value):
@@ -312,6 +374,8 @@ def expected(chunks, bench, figure, samples=0):
 
 
 def summarize(limit, chunks):
+    if not judged(limit):
+        raise GridError(f"the grid does not run row {limit.name}")
     records = chunks[MISMATCH].records if limit.samples else grid_records(chunks)
     found = {(row.condition, row.seed, row.item): row for row in records
              if (row.bench, row.figure) == (limit.bench, limit.figure)}
@@ -346,7 +410,7 @@ def met(summary):
 def unmet(netlist, results=RESULTS, limits_path=LIMITS, config=CONFIG):
     """the binding rows, the project's own included, that a netlist does not meet over the grid"""
     chunks = read_netlist(results, netlist)
-    found = [summarize(limit, chunks) for limit in limits(limits_path, config) if binding(limit)]
+    found = [summarize(limit, chunks) for limit in limits(limits_path, config) if binding(limit) and judged(limit)]
     return [summary for summary in found if not met(summary)]
 
 
@@ -373,6 +437,34 @@ def limit_text(limit):
     if limit.low is not None:
         return f">= {limit.low:g} {limit.unit}"
     return f"<= {limit.high:g} {limit.unit}"
+
+
+def names_text(names):
+    names = list(names)
+    if len(names) < 3:
+        return " and ".join(names)
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def path_text(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def outside_text(limit, config):
+    """the one line for a row that the grid does not run"""
+    corners = names_text(corner.name for corner in limit.corners) or "the typical corner"
+    return (f"The {limit.name} row is judged by `signoff run {path_text(config)}` over {limit.samples} samples at "
+            f"{corners}, and the grid does not run it.")
+
+
+def verdict_text(outside):
+    """the sentence for binding rows that are all met over the grid"""
+    if not outside:
+        return "Every binding row of the specification is met over the grid."
+    names = names_text(limit.name for limit in outside)
+    return (f"Every binding row of the specification except {names}, which the grid does not run, "
+            "is met over the grid.")
 
 
 def kind_text(limit):
@@ -705,7 +797,8 @@ def provenance(every):
 
 
 def netlist_section(netlist, chunks, rows, folder, document):
-    summaries = [summarize(limit, chunks) for limit in rows if simulated(limit)]
+    summaries = [summarize(limit, chunks) for limit in rows if judged(limit)]
+    outside = [limit for limit in rows if binding(limit) and not limit.own and not judged(limit)]
     lines = [f"## {netlist.capitalize()}", ""]
     missing = [chunk for chunk in chunks.values() if not chunk.present]
     if missing:
@@ -718,7 +811,7 @@ def netlist_section(netlist, chunks, rows, folder, document):
     if open_rows:
         lines.append(f"Binding rows not met over the grid: {', '.join(open_rows)}.")
     else:
-        lines.append("Every binding row of the specification is met over the grid.")
+        lines.append(verdict_text(outside))
     lines += [""] + rows_table(summaries) + [""]
 
     # plots
@@ -772,7 +865,7 @@ def document(results=RESULTS, limits_path=LIMITS, config=CONFIG, out=DOCUMENT, f
         "and the mean of the samples for a Monte Carlo row. The margin is that of the worst value and is "
         "positive when the limit is met. A run that gave no value counts as a miss of every row of its figure."]
     for limit in rows:
-        if limit.samples:
+        if limit.samples and judged(limit):
             lines[-1] += f" The {limit.name} row is judged on each of {limit.samples} Monte Carlo samples."
         if limit.own:
             lines[-1] += f" The {limit.name} row is the project's own goal, not a row of the specification."
@@ -780,6 +873,9 @@ def document(results=RESULTS, limits_path=LIMITS, config=CONFIG, out=DOCUMENT, f
             lines[-1] += (f" The {limit.name} row ({limit.bench}.{limit.figure}) is not a figure of a simulation"
                           " and is left out of these tables.")
     lines.append("")
+    for limit in rows:
+        if simulated(limit) and not judged(limit):
+            lines += [outside_text(limit, config), ""]
     open_rows = {}
     for netlist, chunks in every.items():
         section, summaries = netlist_section(netlist, chunks, rows, folder, out)

@@ -19,6 +19,7 @@ CONFIG = grid.CONFIG
 SIZING = ROOT / "blocks" / "pga" / "sizing.json"
 SYMBOL = ROOT / "blocks" / "pga" / "pga.sym"
 LEF = ROOT / "views" / "pga.lef"
+PENDING = ROOT / "signoff" / "pending"
 DOCUMENT = ROOT / "docs" / "pga-datasheet.md"
 CELL = "pga"
 NETLIST = "extracted"
@@ -79,6 +80,7 @@ class Row(NamedTuple):
     result: str
     worst: str
     met: bool
+    grid: bool = True
 
 
 # symbol
@@ -379,11 +381,28 @@ def describe(limit, spec):
     raise SheetError(f"row {limit.name} ({limit.bench}.{limit.figure}) has no about text")
 
 
-def performance(chunks, limits, spec, macro):
-    rows = []
+def pending_items(path=PENDING):
+    """the item of every line of the pending list"""
+    path = Path(path)
+    if not path.is_file():
+        raise SheetError(f"pending list not found: {path}")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+def listed(limit, items):
+    """whether the pending list holds the row as NAME:spec:ROW"""
+    return any(item.split(":")[1:] == ["spec", limit.name] for item in items if item.count(":") == 2)
+
+
+def performance(chunks, limits, spec, macro, pending=PENDING):
+    rows, items = [], None
     for limit in limits:
         about = describe(limit, spec)
-        if grid.simulated(limit):
+        if grid.simulated(limit) and not grid.judged(limit):
+            items = pending_items(pending) if items is None else items
+            result = "open in the sign-off" if listed(limit, items) else "judged by the sign-off"
+            rows.append(Row(limit, about, None, None, None, result, "not run by the grid", False, False))
+        elif grid.simulated(limit):
             summary = grid.summarize(limit, chunks)
             rows.append(Row(limit, about, summary.low, summary.typical, summary.high, result_text(summary),
                             grid.where_text(summary.worst) if summary.worst else "no value", grid.met(summary)))
@@ -561,12 +580,26 @@ def condition_lines(data, limits_path):
         "as in every bench.", ""]
 
 
-def performance_lines(rows, chunks, data, spec_path):
-    samples = next((row.limit.samples for row in rows if row.limit.samples), 0)
+def outside_text(row, config_path, pending_path):
+    limit = row.limit
+    corners = names_text(corner.name for corner in limit.corners) or "the typical corner"
+    text = (f"The row `{limit.name}` ({limit.bench}.{limit.figure} in {limit.samples} samples of device mismatch at "
+            f"{corners}) is judged outside the grid by `signoff run {config_path}`, because the grid runs its Monte "
+            f"Carlo samples only on the {names_text(grid.MISMATCH_BENCHES)} bench at "
+            f"{condition_words(grid.TYPICAL)}.")
+    if row.result == "open in the sign-off":
+        return text + f" It is open in the sign-off and is listed in `{pending_path}`."
+    return text + " This datasheet gives no result of it."
+
+
+def performance_lines(rows, chunks, data, spec_path, config_path="signoff/pga.toml", pending_path="signoff/pending"):
+    outside = [row for row in rows if not row.grid]
+    samples = next((row.limit.samples for row in rows if row.limit.samples and row.grid), 0)
     netlists = sorted({text for found in grid.notes(chunks.values(), "netlist").values() for text in found})
+    except_text = f" except {names_text(f'`{row.limit.name}`' for row in outside)}" if outside else ""
     lines = ["## Performance", "",
-             f"Each row of the specification (`{spec_path}`) is judged on the netlist extracted from the layout, "
-             f"over the {len(grid.CONDITIONS)} conditions of the grid"
+             f"Each row of the specification (`{spec_path}`){except_text} is judged on the netlist extracted from "
+             f"the layout, over the {len(grid.CONDITIONS)} conditions of the grid"
              + (f" or, for the Monte Carlo row, over {samples} samples of device mismatch at "
                 f"{condition_words(grid.TYPICAL)}." if samples else ".")]
     if netlists:
@@ -581,17 +614,25 @@ def performance_lines(rows, chunks, data, spec_path):
               "| row | parameter | kind | min | typ | max | limit | result | worst at |",
               "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
+        values = [number_text(value) for value in (row.low, row.typical, row.high)] if row.grid else ["", "", ""]
         lines.append("| " + " | ".join([
-            f"`{row.limit.name}`", row.about, grid.kind_text(row.limit), number_text(row.low),
-            number_text(row.typical), number_text(row.high), grid.limit_text(row.limit), row.result,
-            row.worst]) + " |")
+            f"`{row.limit.name}`", row.about, grid.kind_text(row.limit), *values, grid.limit_text(row.limit),
+            row.result, row.worst]) + " |")
     lines.append("")
 
-    binding = [row for row in rows if not row.limit.stretch and not row.limit.own]
+    binding = [row for row in rows if not row.limit.stretch and not row.limit.own and row.grid]
     missed = [f"`{row.limit.name}`" for row in binding if not row.met]
-    stretch = [f"`{row.limit.name}`" for row in rows if row.limit.stretch and not row.met]
-    verdict = (f"The binding rows {names_text(missed)} are not met." if missed
-               else "Every binding row of the specification is met over the grid.")
+    stretch = [f"`{row.limit.name}`" for row in rows if row.limit.stretch and row.grid and not row.met]
+    outside_binding = [f"`{row.limit.name}`" for row in outside if not row.limit.stretch and not row.limit.own]
+    if missed:
+        verdict = f"The binding rows {names_text(missed)} are not met."
+    elif outside_binding:
+        verdict = (f"Every binding row of the specification except {names_text(outside_binding)}, which the grid "
+                   "does not run, is met over the grid.")
+    else:
+        verdict = "Every binding row of the specification is met over the grid."
+    for row in outside:
+        verdict += " " + outside_text(row, config_path, pending_path)
     if stretch:
         verdict += f" The stretch {'rows' if len(stretch) > 1 else 'row'} {names_text(stretch)} {'are' if len(stretch) > 1 else 'is'} missed."
     own = [row for row in rows if row.limit.own]
@@ -681,7 +722,8 @@ def view_lines(pins, macro):
         "each output, and the supply current, output common mode, noise, wake time and THD without the offset.", ""]
 
 
-def render(results=RESULTS, limits_path=LIMITS, config=CONFIG, sizing_path=SIZING, symbol=SYMBOL, lef=LEF):
+def render(results=RESULTS, limits_path=LIMITS, config=CONFIG, sizing_path=SIZING, symbol=SYMBOL, lef=LEF,
+           pending=PENDING):
     limits = grid.limits(limits_path, config)
     spec = spec_rows(limits_path, config)
     data = sizing(sizing_path)
@@ -690,11 +732,12 @@ def render(results=RESULTS, limits_path=LIMITS, config=CONFIG, sizing_path=SIZIN
     chunks = read_grid(results)
     point = read_point(results)
     kind, values, source = typical_codes(chunks, point)
-    rows = performance(chunks, limits, spec, macro)
+    rows = performance(chunks, limits, spec, macro, pending)
 
     nominal = [nominal_gain(code) for code in grid.CODES]
     sources = ["the extracted CACE results in `blocks/pga/cace/results/`", "`signoff/pga.limits.toml`",
-               "`signoff/pga.toml`", "`blocks/pga/sizing.json`", "`blocks/pga/pga.sym`", "`views/pga.lef`"]
+               "`signoff/pga.toml`", "`signoff/pending`", "`blocks/pga/sizing.json`", "`blocks/pga/pga.sym`",
+               "`views/pga.lef`"]
     lines = [
         "# PGA datasheet", "",
         f"The PGA is a 3-bit IF programmable gain amplifier in the 3.3 V devices of IHP SG13G2, with gains from "
@@ -707,7 +750,8 @@ def render(results=RESULTS, limits_path=LIMITS, config=CONFIG, sizing_path=SIZIN
     lines += code_lines(kind, values, source, chunks, point)
     lines += operating_lines(point)
     lines += condition_lines(data, limits_path)
-    lines += performance_lines(rows, chunks, data, "signoff/pga.limits.toml")
+    lines += performance_lines(rows, chunks, data, "signoff/pga.limits.toml", grid.path_text(config),
+                               grid.path_text(pending))
     lines += powerdown_lines(rows)
     lines += layout_lines(macro, pins)
     lines += view_lines(pins, macro)
@@ -722,11 +766,12 @@ def main():
     parser.add_argument("--sizing", default=str(SIZING))
     parser.add_argument("--symbol", default=str(SYMBOL))
     parser.add_argument("--lef", default=str(LEF))
+    parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--out", default=str(DOCUMENT))
     arguments = parser.parse_args()
     try:
         text = render(arguments.results, arguments.limits, arguments.config, arguments.sizing, arguments.symbol,
-                      arguments.lef)
+                      arguments.lef, arguments.pending)
     except grid.GridError as error:
         print(f"pga_datasheet: {error}", file=sys.stderr)
         return 2

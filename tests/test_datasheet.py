@@ -60,7 +60,7 @@ def full_grid(folder, netlist="schematic", changes=None, leave_out=()):
 def summaries(folder, netlist="schematic"):
     chunks = sheet.read_netlist(folder, netlist)
     return {limit.name: sheet.summarize(limit, chunks)
-            for limit in sheet.limits(LIMITS, CONFIG) if sheet.simulated(limit)}
+            for limit in sheet.limits(LIMITS, CONFIG) if sheet.judged(limit)}
 
 
 def missed(summary):
@@ -281,4 +281,162 @@ def test_rows_come_from_the_specification_and_the_configuration():
     assert rows["gain_step_mismatch"].samples == 30
     assert not sheet.simulated(rows["area"])
     assert [name for name, limit in rows.items() if sheet.binding(limit)] == [
-        "gain_step", "gain_step_mismatch", "bandwidth", "thd", "supply_current", "noise", "wake", "phase_margin"]
+        "gain_step", "gain_step_mismatch", "bandwidth", "thd", "thd_mismatch", "supply_current", "noise", "wake",
+        "phase_margin"]
+
+
+# sampled rows and their corners
+CORNERS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+res = "typ"
+cap = "typ"
+
+[[corner]]
+name = "fast_hot_high"
+process = "ff"
+vdd = 3.6
+temp = 125
+res = "bcs"
+cap = "bcs"
+
+[[corner]]
+name = "tt_high"
+process = "tt"
+vdd = 3.6
+temp = 27
+res = "typ"
+cap = "typ"
+
+[[corner]]
+name = "tt_cap_bcs"
+process = "tt"
+vdd = 3.3
+temp = 27
+res = "typ"
+cap = "bcs"
+"""
+
+
+def limits_file(folder, row, corners=CORNERS):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "pga.limits.toml"
+    path.write_text(corners + "\n[[spec]]\nname = \"sampled\"\nunit = \"dB\"\nsamples = 30\n" + row + "\n")
+    return path
+
+
+@pytest.mark.parametrize("row, judged", [
+    ('figure = "ac.step_db"\nmin = 5.5\nmax = 6.5', True),
+    ('figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["tt"]', True),
+    ('figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["fast_hot_high"]', False),
+    ('figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["tt", "fast_hot_high"]', False),
+    ('figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["fast_hot_high", "tt"]', False),
+    ('figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["tt_high"]', False),
+    ('figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["tt_cap_bcs"]', False),
+    ('figure = "thd.thd_db"\nmax = -60\ncorners = ["tt"]', False),
+    ('figure = "thd.thd_db"\nmax = -60', False),
+])
+def test_a_sampled_row_is_judged_only_where_the_monte_carlo_chunk_runs(tmp_path, row, judged):
+    limit = next(limit for limit in sheet.limits(limits_file(tmp_path, row), CONFIG) if limit.name == "sampled")
+    assert sheet.judged(limit) == judged
+    chunks = sheet.read_netlist(full_grid(tmp_path / "results"), "schematic")
+    if judged:
+        found = sheet.summarize(limit, chunks)
+        assert sheet.met(found) and found.values == found.expected == 90
+    else:
+        with pytest.raises(sheet.GridError, match="the grid does not run row sampled"):
+            sheet.summarize(limit, chunks)
+
+
+def test_a_sampled_row_at_tt_on_the_ac_bench_is_judged_as_before(tmp_path):
+    row = 'figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["tt"]'
+    limits_path = limits_file(tmp_path, row)
+    found = {summary.limit.name: summary for summary in sheet.unmet("schematic", CASES / "edges", limits_path, CONFIG)}
+    assert missed(found["sampled"]) == {(TYPICAL, 2, "000-001"), (TYPICAL, 3, "011-111")}
+    assert found["sampled"][1:] == summaries(CASES / "edges")["gain_step_mismatch"][1:]
+
+
+def test_the_row_at_fast_hot_high_is_listed_as_not_run_by_the_grid(tmp_path):
+    thd_mismatch = next(limit for limit in sheet.limits(LIMITS, CONFIG) if limit.name == "thd_mismatch")
+    assert [corner.name for corner in thd_mismatch.corners] == ["fast_hot_high"]
+    assert not sheet.judged(thd_mismatch)
+
+    full_grid(tmp_path / "results")
+    full_grid(tmp_path / "results", netlist="extracted")
+    assert sheet.unmet("schematic", tmp_path / "results", LIMITS, CONFIG) == []
+    out = tmp_path / "docs" / "pga-grid.md"
+    open_rows = sheet.document(tmp_path / "results", LIMITS, CONFIG, out, tmp_path / "docs" / "grid")
+    assert open_rows == {"schematic": [], "extracted": []}
+    lines = out.read_text().splitlines()
+    assert lines.count("The thd_mismatch row is judged by `signoff run signoff/pga.toml` over 30 samples at "
+                       "fast_hot_high, and the grid does not run it.") == 1
+    assert lines.count("Every binding row of the specification except thd_mismatch, which the grid does not run, "
+                       "is met over the grid.") == 2
+    assert not [line for line in lines if line.startswith("| thd_mismatch |")]
+
+
+def test_a_sampled_row_away_from_the_grid_is_still_listed_when_other_rows_miss(tmp_path):
+    full_grid(tmp_path / "results", changes={("bw_mhz", HOT, "000"): (79.0, "ok")})
+    out = tmp_path / "pga-grid.md"
+    sheet.document(tmp_path / "results", LIMITS, CONFIG, out, tmp_path / "grid")
+    text = out.read_text()
+    assert "Binding rows not met over the grid: bandwidth." in text
+    assert "The thd_mismatch row is judged by `signoff run signoff/pga.toml`" in text
+
+
+@pytest.mark.parametrize("row, reason", [
+    ('figure = "thd.thd_db"\nmax = -60\ncorners = ["fast_hot_hihg"]',
+     "corner fast_hot_hihg is not a corner of the limits file"),
+    ('figure = "thd.thd_db"\nmax = -60\ncorners = "fast_hot_high"', "corners is not a list of corner names"),
+    ('figure = "thd.thd_db"\nmax = -60\ncorners = []', "corners is not a list of corner names"),
+    ('figure = "thd.thd_db"\nmax = -60\ncorners = [3]', "corners is not a list of corner names"),
+])
+def test_a_row_naming_no_corner_of_the_limits_file_stops(tmp_path, row, reason):
+    with pytest.raises(sheet.GridError, match=re.escape(f"spec sampled: {reason}")):
+        sheet.limits(limits_file(tmp_path, row), CONFIG)
+
+
+def test_a_corner_of_the_configuration_alone_does_not_serve_the_limits_file(tmp_path):
+    row = 'figure = "ac.step_db"\nmin = 5.5\nmax = 6.5\ncorners = ["typical_low_cold"]'
+    with pytest.raises(sheet.GridError, match="corner typical_low_cold is not a corner of the limits file"):
+        sheet.limits(limits_file(tmp_path, row), CONFIG)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ('vdd = 3.6\ntemp = 125', 'temp = 125', "corner fast_hot_high: vdd is missing or not a number"),
+    ('vdd = 3.6\ntemp = 125', 'vdd = "3.6"\ntemp = 125', "corner fast_hot_high: vdd is missing or not a number"),
+    ('process = "ff"', '', "corner fast_hot_high: process is missing or not a word"),
+    ('name = "tt_high"', 'name = "tt"', "corner tt: a second corner of that name"),
+])
+def test_a_garbled_corner_stops(tmp_path, old, new, reason):
+    assert old in CORNERS
+    path = limits_file(tmp_path, 'figure = "ac.step_db"\nmin = 5.5', CORNERS.replace(old, new, 1))
+    with pytest.raises(sheet.GridError, match=re.escape(reason)):
+        sheet.limits(path, CONFIG)
+
+
+def test_an_unknown_corner_stops_the_command_with_status_2(tmp_path, monkeypatch, capsys):
+    limits_path = limits_file(tmp_path, 'figure = "thd.thd_db"\nmax = -60\ncorners = ["fast_hot_hihg"]')
+    full_grid(tmp_path / "results")
+    monkeypatch.setattr(sys, "argv", ["datasheet.py", "--results", str(tmp_path / "results"),
+                                      "--limits", str(limits_path), "--out", str(tmp_path / "grid.md"),
+                                      "--plots", str(tmp_path / "grid")])
+    assert sheet.main() == 2
+    assert "corner fast_hot_hihg is not a corner of the limits file" in capsys.readouterr().err
+    assert not (tmp_path / "grid.md").exists()
+
+
+def test_a_row_of_the_configuration_may_name_its_own_corner(tmp_path):
+    config = tmp_path / "pga.toml"
+    config.write_text(CONFIG.read_text() + '\n[[spec]]\nname = "cold_step"\nfigure = "ac.step_db"\nmin = 5.5\n'
+                      'samples = 30\ncorners = ["typical_low_cold"]\n')
+    rows = {limit.name: limit for limit in sheet.limits(LIMITS, config)}
+    assert rows["cold_step"].own and not sheet.judged(rows["cold_step"])
+    assert [corner.vdd for corner in rows["cold_step"].corners] == [3.0]
+
+    config.write_text(config.read_text().replace('corners = ["typical_low_cold"]', 'corners = ["typical_low_hot"]'))
+    with pytest.raises(sheet.GridError, match="spec cold_step: corner typical_low_hot is not a corner"):
+        sheet.limits(LIMITS, config)

@@ -227,7 +227,8 @@ def test_the_stretch_rows_that_are_missed_say_so(tmp_path):
     text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
     assert re.search(r"^\| `thd_stretch` \| .* \| stretch \| .* \| missed at \d+ of 1080 \|", text, re.MULTILINE)
     assert "The stretch rows `thd_stretch` and `noise_stretch` are missed." in text
-    assert "Every binding row of the specification is met over the grid." in text
+    assert ("Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over "
+            "the grid.") in text
 
 
 @pytest.mark.parametrize("size, result", [("100.000 BY 100.001", "missed"), ("100.000 BY 99.999", "met")])
@@ -315,3 +316,51 @@ def test_the_pins_come_from_the_symbol_in_its_order():
 def test_a_missing_sizing_stops(tmp_path):
     with pytest.raises(sheet.SheetError, match="sizing not found"):
         sheet.render(extracted_results(tmp_path / "results"), sizing_path=tmp_path / "sizing.json", lef=SMALL_LEF)
+
+
+# the row that the grid does not run
+def pending_file(folder, items):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "pending"
+    path.write_text("# open items\n" + "".join(f"{item:<40}a reason\n" for item in items))
+    return path
+
+
+def test_the_row_under_mismatch_at_fast_hot_high_is_open_in_the_sign_off_and_outside_the_grid(tmp_path):
+    text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
+    assert re.search(r"^\| `thd_mismatch` \| .* \| binding \|  \|  \|  \| <= -60 dB \| open in the sign-off \| "
+                     r"not run by the grid \|$", text, re.MULTILINE)
+    assert ("The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside "
+            "the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac "
+            "bench at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `signoff/pending`.") in text
+    assert "Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged" in text
+    assert "Every binding row of the specification is met over the grid." not in text
+
+
+@pytest.mark.parametrize("items, result", [
+    (["pga:spec:thd_mismatch"], "open in the sign-off"),
+    (["pga:spec:thd", "pga:spec:thd_mismatch_extra", "ganlay:pga:stretch:thd_mismatch"], "judged by the sign-off"),
+    ([], "judged by the sign-off"),
+])
+def test_the_row_is_open_only_when_the_pending_list_holds_it(tmp_path, items, result):
+    pending = pending_file(tmp_path, items)
+    limits = grid.limits(LIMITS, CONFIG)
+    chunks = grid.read_netlist(extracted_results(tmp_path / "results"), sheet.NETLIST)
+    rows = {row.limit.name: row
+            for row in sheet.performance(chunks, limits, sheet.spec_rows(LIMITS, CONFIG), None, pending)}
+    row = rows["thd_mismatch"]
+    assert (row.result, row.met, row.grid) == (result, False, False)
+    assert rows["thd"].grid and rows["thd"].met
+
+    text = sheet.render(tmp_path / "results", lef=SMALL_LEF, pending=pending)
+    assert ("It is open in the sign-off" in text) == (result == "open in the sign-off")
+    assert ("This datasheet gives no result of it." in text) == (result != "open in the sign-off")
+
+
+def test_a_missing_pending_list_stops_without_a_document(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "sheet.md"
+    code, error = run_main(monkeypatch, capsys, "--results", extracted_results(tmp_path / "results"),
+                           "--lef", SMALL_LEF, "--pending", tmp_path / "pending", "--out", out)
+    assert code == 2
+    assert f"pending list not found: {tmp_path / 'pending'}" in error
+    assert not out.exists()

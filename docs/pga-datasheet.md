@@ -2,7 +2,7 @@
 
 The PGA is a 3-bit IF programmable gain amplifier in the 3.3 V devices of IHP SG13G2, with gains from 0 to 18 dB in 6 dB steps and a power-down pin, for receivers that duty-cycle their IF strip.
 
-`scripts/pga_datasheet.py` writes this datasheet from the extracted CACE results in `blocks/pga/cace/results/`, `signoff/pga.limits.toml`, `signoff/pga.toml`, `blocks/pga/sizing.json`, `blocks/pga/pga.sym` and `views/pga.lef`, and `make docs` writes it again, so a change is made in those files and never in this one.
+`scripts/pga_datasheet.py` writes this datasheet from the extracted CACE results in `blocks/pga/cace/results/`, `signoff/pga.limits.toml`, `signoff/pga.toml`, `signoff/pending`, `blocks/pga/sizing.json`, `blocks/pga/pga.sym` and `views/pga.lef`, and `make docs` writes it again, so a change is made in those files and never in this one.
 
 ## Function
 
@@ -78,7 +78,7 @@ The figures under Performance cover every combination of the corners, the suppli
 
 ## Performance
 
-Each row of the specification (`signoff/pga.limits.toml`) is judged on the netlist extracted from the layout, over the 135 conditions of the grid or, for the Monte Carlo row, over 30 samples of device mismatch at tt, typ, 3.3 V and 27 C. The netlist was extracted by Magic through signoff extract signoff/pga.toml pga, with the parasitics of signoff/pga.toml. CACE ran the grid at commit `91032f6` (chunk tt) and `91032f6 with uncommitted changes` (chunks ss, ff, sf, fs and mismatch).
+Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged on the netlist extracted from the layout, over the 135 conditions of the grid or, for the Monte Carlo row, over 30 samples of device mismatch at tt, typ, 3.3 V and 27 C. The netlist was extracted by Magic through signoff extract signoff/pga.toml pga, with the parasitics of signoff/pga.toml. CACE ran the grid at commit `91032f6` (chunk tt) and `91032f6 with uncommitted changes` (chunks ss, ff, sf, fs and mismatch).
 
 Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row covers several, and the mean of the samples for the Monte Carlo row. A condition is written as MOS corner, resistor and capacitor corner, supply and temperature, followed by the code or the step. An item ending in `offset` is the THD with a differential DC input of 7.888 mV, the input pair's three-sigma offset.
 
@@ -88,6 +88,7 @@ Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row cove
 | `gain_step_mismatch` | gain step between adjacent codes, in every one of 30 fixed-seed Monte Carlo samples | binding | 5.924 | 6.001 | 6.071 | 5.5 to 6.5 dB | met | seed 3, 001-011 |
 | `bandwidth` | -3 dB bandwidth at every code, 150 fF on each output | binding | 106.8 | 128.3 | 207.8 | >= 80 MHz | met | ss wcs 3.3 V -40 C, 111 |
 | `thd` | THD at 10 MHz for 0.2 Vpp differential output at every code, coherent FFT | binding | -88.19 | -69.63 | -60.28 | <= -60 dB | met | ff bcs 3.6 V 125 C, 111 offset |
+| `thd_mismatch` | THD as above, in every one of 30 fixed-seed Monte Carlo samples at fast_hot_high | binding |  |  |  | <= -60 dB | open in the sign-off | not run by the grid |
 | `supply_current` | supply current, enabled, every code | binding | 352.2 | 354.8 | 357.9 | <= 400 uA | met | ff bcs 3.6 V -40 C, 000 |
 | `noise` | input-referred noise at 10 MHz, lowest-gain code | binding | 31.8 | 42.88 | 60.73 | <= 80 nV/rtHz | met | ss wcs 3.0 V 125 C, 000 |
 | `wake` | enable to settled: gain within 0.2 dB and output common mode within 10 mV of final | binding | 159.1 | 180.6 | 206.1 | <= 1000 ns | met | ss wcs 3.0 V -40 C, 011 |
@@ -98,7 +99,7 @@ Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row cove
 | `area` | area of the layout outline | stretch | 11819 | 11819 | 11819 | <= 10000 um2 | missed | LEF outline |
 | `phase_margin` | phase margin of the p half's local loop, broken at the gate of its follower, at every code | project goal | 62.43 | 67.98 | 77.06 | >= 60 deg | met | ff wcs 3.0 V -40 C, 111 |
 
-Every binding row of the specification is met over the grid. The stretch rows `thd_stretch`, `noise_stretch` and `area` are missed. `phase_margin` is the project's own goal, not a row of the specification, and is met.
+Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over the grid. The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac bench at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `signoff/pending`. The stretch rows `thd_stretch`, `noise_stretch` and `area` are missed. `phase_margin` is the project's own goal, not a row of the specification, and is met.
 
 ## Power-down
 

@@ -20,9 +20,11 @@ The grid holds 135 conditions: MOS corners tt, ss, ff, sf, fs, resistor and capa
 
 Typical is the value at tt, typ, 3.3 V and 27 C, the worst of its items for a figure with several, and the mean of the samples for a Monte Carlo row. The margin is that of the worst value and is positive when the limit is met. A run that gave no value counts as a miss of every row of its figure. The gain_step_mismatch row is judged on each of 30 Monte Carlo samples. The area row (pga.area_um2) is not a figure of a simulation and is left out of these tables. The phase_margin row is the project's own goal, not a row of the specification.
 
+The thd_mismatch row is judged by `signoff run signoff/pga.toml` over 30 samples at fast_hot_high, and the grid does not run it.
+
 ## Schematic
 
-Every binding row of the specification is met over the grid.
+Every binding row of the specification except thd_mismatch, which the grid does not run, is met over the grid.
 
 | row | figure | kind | min | typ | max | limit | worst | margin | worst condition | values | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -80,7 +82,7 @@ Monte Carlo samples with every step: 30 of 30.
 
 ## Extracted
 
-Every binding row of the specification is met over the grid.
+Every binding row of the specification except thd_mismatch, which the grid does not run, is met over the grid.
 
 | row | figure | kind | min | typ | max | limit | worst | margin | worst condition | values | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|
