@@ -198,6 +198,26 @@ def typical_guesses(result=RESULT, limits=LIMITS):
     return guesses(typical, characterise(typical, table, load), load, sources)
 
 
+def committed_noise_terms(name, result=RESULT, limits=LIMITS):
+    """noise_terms of the corner name for the sizing in result, with its devices characterised again there."""
+    result = Path(result)
+    if not result.is_file():
+        raise SizingError(f"sizing result not found: {result}")
+    try:
+        found = json.loads(result.read_text())
+        table = {key: (float(size["w"]), float(size["l"]), int(size["ng"])) for key, size in found["instances"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SizingError(f"{result} is garbled: {type(error).__name__}: {error}") from None
+    corner = next((corner for corner in corners(limits) if corner["name"] == name), None)
+    if corner is None:
+        raise SizingError(f"{limits} has no corner {name}")
+    model = hand.rhigh_model()
+    _, load = resistances(corner, table, model)
+    data = characterise(corner, table, load)
+    entry = figures(corner, data, table, model)
+    return noise_terms(corner, data, entry["unit_ohm"], entry["alpha"], entry["source_ohm"], load)
+
+
 # output pole with the extracted wiring
 CAPACITANCE = re.compile(r"^(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(f|p|a)?$", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, None: 1.0}
@@ -370,6 +390,24 @@ def end_capacitance(w, l):
     return area * 0.5 * (l + head) * w + perimeter * (l + head + w)
 
 
+def noise_terms(corner, data, unit, alpha, source, load):
+    """Input noise density at code 000 of each contributor of both halves, in V2/Hz.
+
+    The bank holds its switches, and the output terms are referred through (R + Zs) / alpha.
+    """
+    kt4 = 4 * BOLTZMANN * (corner["temp"] + 273.15)
+    lowest = unit / 2
+    referred = ((lowest + source) / alpha) ** 2
+    return {
+        "bank": kt4 * unit / alpha ** 2,
+        "RL": 2 * referred * kt4 / load,
+        "M1": 2 * kt4 * GAMMA / data["gm1"],
+        "M2": 2 * referred * kt4 * GAMMA * data["gm2"],
+        "M3": 2 * referred * kt4 * GAMMA * data["gm3"],
+        "MI1": 2 * ((lowest + source + 1 / (data["gm1"] + data["gmb1"])) / alpha) ** 2 * kt4 * GAMMA * data["gmi1"],
+    }
+
+
 def figures(corner, data, table, model):
     """Hand figures of one corner from the device data."""
     rhigh, load = resistances(corner, table, model)
@@ -391,14 +429,8 @@ def figures(corner, data, table, model):
     output = data["cjd"] + data["cgdol"] + end_capacitance(w, l)
     pole = 1 / (2 * math.pi * load * (CLOAD + output))
 
-    kt4 = 4 * BOLTZMANN * (corner["temp"] + 273.15)
-    lowest = unit / 2
-    bank = kt4 * unit / alpha ** 2
-    inputs = 2 * kt4 * GAMMA / data["gm1"]
-    referred = ((lowest + source) / alpha) ** 2
-    outputs = 2 * referred * (kt4 / load + kt4 * GAMMA * (data["gm2"] + data["gm3"]))
-    sources = 2 * ((lowest + source + 1 / (data["gm1"] + data["gmb1"])) / alpha) ** 2 * kt4 * GAMMA * data["gmi1"]
-    noise = math.sqrt(bank + inputs + outputs + sources)
+    terms = noise_terms(corner, data, unit, alpha, source, load)
+    noise = math.sqrt(sum(terms.values()))
 
     supply = IBIAS + data["ib1"] + data["ip2"] + 2 * (2 * data["i1"] + data["ifol"])
     return {
