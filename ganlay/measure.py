@@ -25,6 +25,10 @@ class Settling:
     cm_v: float  # largest distance from the final common mode in the last tenth, V
 
 
+# the loop gain below which the phase of a sweep is not read
+UNWRAP_FLOOR = 0.01
+
+
 @dataclass(frozen=True)
 class Margin:
     degrees: float  # 180 plus the unwrapped phase of the loop gain at the crossing
@@ -195,13 +199,14 @@ def loop_gain(returned, forward, probe, tolerance=1e-6):
     return (voltage_ratio * current_ratio - 1) / denominator
 
 
-def phase_margin(frequencies, gain, largest_step=90.0):
+def phase_margin(frequencies, gain, largest_step=90.0, floor=UNWRAP_FLOOR):
     """Least phase margin over the crossings of |T| = 1 by the loop gain T, and the frequency of that crossing.
 
     T is a return ratio, positive at low frequency for negative feedback, so its phase starts near 0 and the
     margin is 180 degrees plus its phase at a crossing. The phase is unwrapped from the first frequency, where
     |T| must exceed 1 and the phase lie within 90 degrees of 0, and the sweep must end with |T| below 1. Each
-    crossing is interpolated linearly in log |T| and phase against log frequency.
+    crossing is interpolated linearly in log |T| and phase against log frequency. The step between points is
+    held up to the first point past the last one where |T| reaches floor, since no crossing lies beyond it.
     """
     frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, complex)
     if frequencies.ndim != 1 or len(frequencies) != len(gain) or len(frequencies) < 2:
@@ -221,7 +226,10 @@ def phase_margin(frequencies, gain, largest_step=90.0):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) >= 90:
         raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, which is not negative feedback")
-    if np.max(np.abs(np.diff(phase))) > largest_step:
+    # a notch far below |T| = 1, such as the one that the extracted block shows near 5 GHz at -90 dB,
+    # turns the phase in one step without touching any crossing
+    last = int(np.flatnonzero(magnitude >= floor)[-1])
+    if np.max(np.abs(np.diff(phase[:last + 2]))) > largest_step:
         raise MeasureError(f"the phase moves more than {largest_step:g} degrees between points, too far to unwrap")
 
     level, scale = np.log(magnitude), np.log(frequencies)

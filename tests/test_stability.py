@@ -98,6 +98,26 @@ def test_garbled_loop_gain_fails(spoil, message):
         measure.phase_margin(*spoil(FREQUENCIES, loop(60.0)[0]))
 
 
+def turned(gain, start):
+    """The loop gain with its phase turned by 2 rad from point start on, as a notch turns it."""
+    return gain * np.where(np.arange(len(gain)) >= start, np.exp(2j), 1)
+
+
+def test_a_phase_step_below_the_floor_is_not_read():
+    gain = loop(60.0)[0]
+    last = int(np.flatnonzero(np.abs(gain) >= measure.UNWRAP_FLOOR)[-1])
+    plain = measure.phase_margin(FREQUENCIES, gain)
+    found = measure.phase_margin(FREQUENCIES, turned(gain, last + 2))
+    assert found == plain and abs(gain[last + 1]) < measure.UNWRAP_FLOOR <= abs(gain[last])
+
+
+def test_a_phase_step_at_the_floor_fails():
+    gain = loop(60.0)[0]
+    last = int(np.flatnonzero(np.abs(gain) >= measure.UNWRAP_FLOOR)[-1])
+    with pytest.raises(MeasureError, match="too far to unwrap"):
+        measure.phase_margin(FREQUENCIES, turned(gain, last + 1))
+
+
 def crossings(first, rising, second):
     """|T| falls through 1 at 1 MHz, rises through it at 10 MHz and falls again at 100 MHz, with the margin at each given."""
     frequencies = np.logspace(5, 9, 401)

@@ -4,7 +4,7 @@ pga ac: low-frequency gain, gain step between adjacent codes, -3 dB bandwidth an
 * low-frequency gain is read at 1 kHz, where the block is flat. Iout drives a
 * differential current into the outputs at 1 kHz, with the source's ac off,
 * for the output resistance of each side that the behavioural model takes.
-.param vcm = 1.7
+.param vcm = 1.65
 .param iref = 10u
 .param cload = 150f
 .param enabled = 1

@@ -2,7 +2,7 @@ pga noise: input-referred noise density at 10 MHz, code 000
 
 * Noise at the differential output is referred to the differential source,
 * which drives inp and inn symmetrically about vcm.
-.param vcm = 1.7
+.param vcm = 1.65
 .param iref = 10u
 .param cload = 150f
 .param enabled = 1

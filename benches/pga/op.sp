@@ -2,7 +2,7 @@ pga op: supply current, output common mode and bias pin voltage of every code en
 
 * The supply current is what Vdd delivers, the 10 uA reference included.
 * With pd asserted the reference is off, as the chip's reference would be.
-.param vcm = 1.7
+.param vcm = 1.65
 .param iref = 10u
 .param cload = 150f
 .param enabled = 1

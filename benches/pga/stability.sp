@@ -4,7 +4,7 @@ pga stability: loop gain of the p half at the gate of its follower MFP, every co
 * copy of the netlist. The probe joins xp_break to xp for the operating point
 * and injects in series and in shunt by turns (Tian's method), with the input
 * held at its common mode.
-.param vcm = 1.7
+.param vcm = 1.65
 .param iref = 10u
 .param cload = 150f
 .param enabled = 1

@@ -6,7 +6,7 @@ pga thd: harmonic distortion at 10 MHz for 0.2 Vpp differential output, with and
 * the gain, and the input amplitude is set from it.
 * Sampling is coherent: periods_fft whole periods of points samples each,
 * after periods_settle periods, written out for the post script's FFT.
-.param vcm = 1.7
+.param vcm = 1.65
 .include $ROOT/benches/pga/thd_offset.inc
 .param iref = 10u
 .param cload = 150f

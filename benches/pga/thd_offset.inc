@@ -1,3 +1,3 @@
 * written by blocks/pga/sizing.py; change the script and run it again instead of editing
 * three-sigma input offset of the M1 pair
-.param voffset_mv = 7.888
+.param voffset_mv = 6.322

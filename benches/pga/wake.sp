@@ -7,7 +7,7 @@ pga wake: settling from the fall of pd, against the operating point with pd deas
 * post script checks the first sample against the powered-down values, finds
 * the last time outside the bands and fails any code whose last tenth of the
 * run is not inside them.
-.param vcm = 1.7
+.param vcm = 1.65
 .param vin_mv = 10
 .param iref = 10u
 .param cload = 150f

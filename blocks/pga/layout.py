@@ -30,8 +30,9 @@ CURRENT_SOURCES = [("MI1P", "xp", "pb", "vdd", 7), ("MP0", "pb", "pb", "vdd"), (
 CURRENT_SOURCES_LOWER = [("MI1P", "xp", "pb", "vdd", 7), ("MP2", "vc", "pb", "vdd"), ("MI1N", "xn", "pb", "vdd", 7)]
 CASCODES = [("MLP", "outn", "vk", "op"), ("MKP", "sp", "vk", "ep"), ("MCP", "xp", "vc", "dp"),
             ("MCN", "xn", "vc", "dn"), ("MKN", "sn", "vk", "en"), ("MLN", "outp", "vk", "on")]
-MIRRORS = [("MFP", "vdd", "xp", "gp"), ("M3P", "op", "gp", "vss"), ("M2P", "ep", "gp", "vss"),
-           ("M2N", "en", "gn", "vss"), ("M3N", "on", "gn", "vss"), ("MFN", "vdd", "xn", "gn")]
+MIRRORS = [("MFP", "vdd", "xp", "gp"), ("MFN", "vdd", "xn", "gn")]
+# each half's feedback device beside its output copy, whose fingers are longer than the followers'
+FEEDBACK = [("M3P", "op", "gp", "vss"), ("M2P", "ep", "gp", "vss"), ("M2N", "en", "gn", "vss"), ("M3N", "on", "gn", "vss")]
 BIAS = [("MIFP", "gp", "ibias", "vss", 3), ("MB0", "ibias", "ibias", "vss", 1), ("MD2", "vk", "vk", "vss"),
         ("MIFN", "gn", "ibias", "vss", 3)]
 BIAS_LOWER = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), ("MB1", "pb", "ibias", "vss"),
@@ -180,6 +181,7 @@ class Block:
         self.mos("pga_current_sources_lower", "p", CURRENT_SOURCES_LOWER, "vdd", ring="n")
         self.mos("pga_compensation", "n", COMPENSATION, "vss")
         self.mos("pga_mirrors", "n", MIRRORS, "vss")
+        self.mos("pga_feedback", "n", FEEDBACK, "vss")
         self.mos("pga_bias", "n", BIAS, "vss")
         self.mos("pga_bias_lower", "n", BIAS_LOWER, "vss")
         self.mos("pga_pull_downs", "n", PULL_DOWNS, "vss")

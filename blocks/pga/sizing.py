@@ -29,11 +29,12 @@ CODES = {"000": 1, "001": 2, "011": 4, "111": 8}
 STEP_NOMINAL = 6.0
 
 # design inputs
-VCM = 1.7
+VCM = 1.65
 IBIAS = 10e-6
 UNIT = 5e-6
 CLOAD = 150e-15
-UNIT_OHMS = 9200.0
+# the bank scales with the output copy ratio, so that the gain and the drop across RL stay
+UNIT_OHMS = 9200.0 * 5 / 4
 SHARE = hand.SHARE
 FREQUENCY = 10e6
 GAMMA = 2 / 3
@@ -50,12 +51,16 @@ SWITCH_LENGTH = 0.45
 LOAD_WIDTH = 2.0
 
 # analogue devices of one half: (w, l, ng) in um
-M1 = (32.0, 0.5, 4)
+M1 = (48.0, 0.5, 8)
 CASCODE = (20.0, 0.5, 2)
-MIRROR = (6.0, 0.5, 1)
-MIRROR_CASCODE = (20.0, 0.5, 2)
+# M3 copies M2 by 5 fingers to 4, so the output branch carries more current than I1 and the relative
+# swing of M2 and M3 falls; a channel of 1 um cuts the second harmonic of their mismatch
+FEEDBACK = (6.0, 1.0, 4)
+COPY = (7.5, 1.0, 5)
+OUTPUT_RATIO = COPY[2] / FEEDBACK[2]
+MIRROR_CASCODE = (40.0, 0.5, 4)
 FOLLOWER = (24.0, 0.5, 4)
-COMPENSATION = (4.5, 1.0, 1)
+COMPENSATION = (9.0, 1.0, 2)
 # on at the lower codes only, where the loop crosses over highest, so every code keeps its phase margin
 SWITCHED_COMPENSATION = (13.5, 1.0, 3)
 PULL_DOWN_X = (4.5, 1.0, 1)
@@ -151,7 +156,7 @@ def guesses(corner, data, load_ohm, sources):
     if not sources:
         raise SizingError("no estimate of the source node to take the mean of")
     return {"ibias": data["vnb"], "pb": corner["vdd"] - data["vpb"], "vc": data["vc"], "vk": data["vk"], "x": data["x"],
-            "d": data["d1"], "s": sum(sources) / len(sources), "g": data["vg2"], "load": I1_UNITS * UNIT * load_ohm}
+            "d": data["d1"], "s": sum(sources) / len(sources), "g": data["vg2"], "load": OUTPUT_RATIO * I1_UNITS * UNIT * load_ohm}
 
 
 NEWTON_LIMIT = 400
@@ -260,7 +265,7 @@ def instances(unit_length, switch_width, load_length):
     for side in "PN":
         table |= {
             f"MI1{side}": (I1_UNITS * pw, pl, I1_UNITS), f"MC{side}": CASCODE, f"M1{side}": M1,
-            f"MK{side}": MIRROR_CASCODE, f"M2{side}": MIRROR, f"M3{side}": MIRROR, f"ML{side}": MIRROR_CASCODE,
+            f"MK{side}": MIRROR_CASCODE, f"M2{side}": FEEDBACK, f"M3{side}": COPY, f"ML{side}": MIRROR_CASCODE,
             f"MF{side}": FOLLOWER, f"MIF{side}": (FOLLOWER_UNITS * nw, nl, FOLLOWER_UNITS),
             f"MCC{side}": COMPENSATION, f"MCK1{side}": SWITCHED_COMPENSATION, f"MCK2{side}": SWITCHED_COMPENSATION,
             f"RL{side}": (LOAD_WIDTH, load_length, 1),
@@ -344,8 +349,8 @@ def characterise(corner, table, load_ohms):
         f"Vc c 0 {first['vc']:.6f}", "Exc xc 0 x 0 1", device("MCP", "xc c d1 0", table["MCP"]), f"Id d1 0 {current:g}",
         f"Vnb nb 0 {first['vnb']:.6f}", device("MIFP", "g2 nb 0 0", table["MIFP"]),
         device("MB1", "pb nb 0 0", table["MB1"]), device("MP2", "c pb vdd vdd", table["MP2"], "p"),
-        f"Vk k 0 {first['vk']:.6f}", f"Vo o 0 {vdd - current * load_ohms:.6f}",
-        device("MLP", "o k l 0", table["MLP"]), f"Il l 0 {current:g}",
+        f"Vk k 0 {first['vk']:.6f}", f"Vo o 0 {vdd - OUTPUT_RATIO * current * load_ohms:.6f}",
+        device("MLP", "o k l 0", table["MLP"]), f"Il l 0 {OUTPUT_RATIO * current:g}",
     ], {"ion": "-i(Vsd)", "x": "v(x)", "gmf": probe("MFP", "n", "gm"), "gmbf": probe("MFP", "n", "gmb"),
         "gdsf": probe("MFP", "n", "gds"), "i1": f"abs({probe('MI1P', 'p', 'ids')})", "gmi1": probe("MI1P", "p", "gm"),
         "gdsi1": probe("MI1P", "p", "gds"), "d1": "v(d1)", "gmc": probe("MCP", "n", "gm"),
@@ -355,7 +360,7 @@ def characterise(corner, table, load_ohms):
 
     third = simulate("pga hand characterisation, input", corner, [
         f"Vin in 0 {VCM:g}", f"Vd d 0 {second['d1']:.6f}", device("M1P", "d in s 0", table["M1P"]),
-        f"I1 s 0 {current:g}", f"Vd3 d3 0 {vdd - current * load_ohms:.6f}", device("M3P", "d3 g3 0 0", table["M3P"]),
+        f"I1 s 0 {current:g}", f"Vd3 d3 0 {vdd - OUTPUT_RATIO * current * load_ohms:.6f}", device("M3P", "d3 g3 0 0", table["M3P"]),
         f"Vg3 g3 0 {first['vg2']:.6f}",
     ], {"vs": "v(s)", "gm1": probe("M1P", "n", "gm"), "gmb1": probe("M1P", "n", "gmb"),
         "gds1": probe("M1P", "n", "gds"), "gm3": probe("M3P", "n", "gm")})
@@ -393,17 +398,18 @@ def end_capacitance(w, l):
 def noise_terms(corner, data, unit, alpha, source, load):
     """Input noise density at code 000 of each contributor of both halves, in V2/Hz.
 
-    The bank holds its switches, and the output terms are referred through (R + Zs) / alpha.
+    The bank holds its switches, and the output terms are referred through (R + Zs) / alpha, those of M3
+    and RL also through the copy ratio of M3 to M2.
     """
     kt4 = 4 * BOLTZMANN * (corner["temp"] + 273.15)
     lowest = unit / 2
     referred = ((lowest + source) / alpha) ** 2
     return {
         "bank": kt4 * unit / alpha ** 2,
-        "RL": 2 * referred * kt4 / load,
+        "RL": 2 * referred * kt4 / load / OUTPUT_RATIO ** 2,
         "M1": 2 * kt4 * GAMMA / data["gm1"],
         "M2": 2 * referred * kt4 * GAMMA * data["gm2"],
-        "M3": 2 * referred * kt4 * GAMMA * data["gm3"],
+        "M3": 2 * referred * kt4 * GAMMA * data["gm3"] / OUTPUT_RATIO ** 2,
         "MI1": 2 * ((lowest + source + 1 / (data["gm1"] + data["gmb1"])) / alpha) ** 2 * kt4 * GAMMA * data["gmi1"],
     }
 
@@ -421,7 +427,7 @@ def figures(corner, data, table, model):
     gains = {}
     for code, units in CODES.items():
         half = unit / units / 2
-        gains[code] = 20 * math.log10(alpha * load / (half + source))
+        gains[code] = 20 * math.log10(alpha * OUTPUT_RATIO * load / (half + source))
     values = list(gains.values())
     steps = [values[index + 1] - values[index] for index in range(3)]
 
@@ -432,7 +438,7 @@ def figures(corner, data, table, model):
     terms = noise_terms(corner, data, unit, alpha, source, load)
     noise = math.sqrt(sum(terms.values()))
 
-    supply = IBIAS + data["ib1"] + data["ip2"] + 2 * (2 * data["i1"] + data["ifol"])
+    supply = IBIAS + data["ib1"] + data["ip2"] + 2 * ((1 + OUTPUT_RATIO) * data["i1"] + data["ifol"])
     return {
         "alpha": alpha, "source_ohm": source, "node_mohm": node / 1e6, "unit_ohm": unit, "rhigh_ohm": rhigh,
         "switch_ohm": data["ron"], "share": 2 * data["ron"] / unit, "load_ohm": load,
@@ -492,7 +498,7 @@ def load_length(typical, data, table, model):
     """RL length for 0 dB at code 000 at tt."""
     rhigh, _ = resistances(typical, table, model)
     f = figures(typical, data, table, model)
-    wanted = (rhigh + 2 * data["ron"]) / 2 / f["alpha"] + f["source_ohm"] / f["alpha"]
+    wanted = ((rhigh + 2 * data["ron"]) / 2 + f["source_ohm"]) / (f["alpha"] * OUTPUT_RATIO)
     sheet = hand.sheet_resistance("typ")
     return snap((wanted - 2 * model.head / LOAD_WIDTH) * (LOAD_WIDTH - model.narrowing) / sheet)
 

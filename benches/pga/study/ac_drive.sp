@@ -2,7 +2,7 @@ pga ac_drive: gain step and bandwidth of every code with g0 to g2 driven from vl
 
 * The differential source drives inp and inn symmetrically about vcm. The
 * low-frequency gain is read at 1 kHz, where the block is flat.
-.param vcm = 1.7
+.param vcm = 1.65
 .param iref = 10u
 .param cload = 150f
 .param vlogic = 3.0
