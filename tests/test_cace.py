@@ -170,7 +170,7 @@ def test_collect_marks_a_run_that_left_no_figures(sheet, tmp_path):
     rows = cace_grid.collect(tmp_path, chunk, seeded=False)
     assert rows[0] == ["noise", "vn_nv", "000", "tt", "typ", "3.3", "27", 0, "42.5", "ok", ""]
     missing = [row for row in rows if row[0] == "op"]
-    assert len(missing) == 16 and all(row[8] == "" and "no figures" in row[9] for row in missing)
+    assert len(missing) == 20 and all(row[8] == "" and "no figures" in row[9] for row in missing)
 
 
 def test_collect_refuses_a_missing_run_folder(sheet, tmp_path):

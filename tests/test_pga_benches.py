@@ -260,6 +260,12 @@ def test_op_prints_every_code(run):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+def test_op_prints_the_output_offset_of_every_code(run):
+    found = figures(run("op")[1])
+    assert numbers(found.get("vod_mv", []), 4), found
+    assert max(abs(value) for value in found["vod_mv"]) < 5, found
+
+
 def test_noise_prints_one_density(run):
     found = figures(run("noise")[1])
     assert numbers(found.get("vn_nv", []), 1) and found["vn_nv"][0] > 0, found

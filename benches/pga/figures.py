@@ -20,7 +20,7 @@ ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 ITEMS = {
     "ac": {"gain_db": CODES, "bw_mhz": CODES, "step_db": STEPS, "rout_kohm": CODES},
     "thd": {"thd_db": CODES + tuple(f"{code} offset" for code in CODES)},
-    "op": {"idd_ua": CODES, "vocm_v": CODES, "vbias_v": CODES, "ipd_na": CODES},
+    "op": {"idd_ua": CODES, "vocm_v": CODES, "vod_mv": CODES, "vbias_v": CODES, "ipd_na": CODES},
     "noise": {"vn_nv": ("000",)},
     "wake": {"settle_ns": CODES},
     "stability": {"pm_deg": CODES, "fc_mhz": CODES},

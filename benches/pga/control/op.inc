@@ -14,6 +14,8 @@ foreach code 1 2 3 4
   echo "idd_ua = $&idd_ua"
   let vocm_v = (v(outp) + v(outn)) / 2
   echo "vocm_v = $&vocm_v"
+  let vod_mv = (v(outp) - v(outn)) * 1e3
+  echo "vod_mv = $&vod_mv"
   let vbias_v = v(ibias)
   echo "vbias_v = $&vbias_v"
   alterparam enabled = 0

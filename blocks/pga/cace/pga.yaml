@@ -215,7 +215,7 @@ parameters:
 
   op:
     display: supply current
-    description: operating points with pd low and high at every code; the 10 uA reference is counted while enabled, and the output common mode and the bias pin voltage are read while enabled
+    description: operating points with pd low and high at every code; the 10 uA reference is counted while enabled, and the output common mode, the differential output with zero input and the bias pin voltage are read while enabled
     spec:
       idd_ua:
         display: supply current, enabled
@@ -227,6 +227,11 @@ parameters:
       vocm_v:
         display: output common mode, enabled
         unit: V
+        typical:
+          value: any
+      vod_mv:
+        display: differential output offset, enabled, zero input
+        unit: mV
         typical:
           value: any
       vbias_v:
@@ -249,7 +254,7 @@ parameters:
         suffix: .data
         variables: []
         script: post.py
-        script_variables: [idd_ua, vocm_v, vbias_v, ipd_na]
+        script_variables: [idd_ua, vocm_v, vod_mv, vbias_v, ipd_na]
         spiceinit_path: blocks/pga/cace/spiceinit
     conditions:
       mos:

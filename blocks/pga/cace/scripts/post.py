@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[4] / "benches" / "pga"))
 import figures  # noqa: E402
 
 # cace reads a value in base units and shows it in the unit of its spec
-SCALE = {"rout_kohm": 1e3, "bw_mhz": 1e6, "fc_mhz": 1e6, "idd_ua": 1e-6, "ipd_na": 1e-9, "vn_nv": 1e-9, "settle_ns": 1e-9}
+SCALE = {"rout_kohm": 1e3, "vod_mv": 1e-3, "bw_mhz": 1e6, "fc_mhz": 1e6, "idd_ua": 1e-6, "ipd_na": 1e-9, "vn_nv": 1e-9, "settle_ns": 1e-9}
 
 
 def postprocess(results, conditions):

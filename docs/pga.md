@@ -97,7 +97,7 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 |---|---|---|
 | `ac` | `gain_db` (4), `step_db` (3), `bw_mhz` (4), `rout_kohm` (4) | AC from 1 kHz to 10 GHz at 50 points a decade. `gain_db` is each code's differential gain at 1 kHz, `step_db` each code's gain less that of the code below it, and `bw_mhz` the first frequency 3 dB below the 1 kHz gain. Then, with the input source's AC off, `Iout` drives 1 A of differential AC current into the outputs at 1 kHz, and `rout_kohm` is half the differential output voltage, the output resistance of each side. `gain_db` and `rout_kohm` have no limit and are read by the behavioural model. |
 | `thd` | `thd_db` (8) | For each code an AC point at 10 MHz gives the gain, and the input is set for 0.2 Vpp at the differential output. A transient settles for 4 periods and records 4 more at 128 points a period, so the FFT has 512 points and harmonics 2 to 9 fall on bins 8 to 36. The four codes run centred and again with a differential DC input of `voffset_mv` (7.888 mV from `thd_offset.inc`), the three-sigma offset of the input pair, and all eight values are held to one limit. |
-| `op` | `idd_ua` (4), `vocm_v` (4), `vbias_v` (4), `ipd_na` (4) | Operating points with `pd` low and then high at each code. The supply current includes the reference. While the block is enabled the output common mode and the voltage of `ibias` are read too, as figures with no limit for the behavioural model. |
+| `op` | `idd_ua` (4), `vocm_v` (4), `vod_mv` (4), `vbias_v` (4), `ipd_na` (4) | Operating points with `pd` low and then high at each code. The supply current includes the reference. While the block is enabled the output common mode and the voltage of `ibias` are read too, as figures with no limit for the behavioural model, and so is `vod_mv`, the differential output v(outp) - v(outn) with zero input, which shows a sample's output offset. |
 | `noise` | `vn_nv` (1) | Noise analysis at 10 MHz, code 000, referred to the differential source. |
 | `wake` | `settle_ns` (4) | A 3 us transient from the powered-down state with `pd` falling at time zero and 10 mV of differential input. The final values are those of an operating point with `pd` low in the same run, and `settle_ns` is the last time at which the differential output is outside 0.2 dB, or the output common mode outside 10 mV, of them. |
 | `stability` | `pm_deg` (4), `fc_mhz` (4) | The loop of the p half broken at the gate of its follower MFP. Tian's method: a series AC voltage and a shunt AC current injected in turn at the break, two AC runs from 1 kHz to 10 GHz for each code, the loop gain from both by Middlebrook's double-injection formula T = (Tv Ti - 1) / (Tv + Ti + 2). `pm_deg` is 180 degrees plus the phase of T where its magnitude crosses 1, the least over the crossings, and `fc_mhz` that frequency. |
