@@ -91,6 +91,11 @@ def coherent_record(times, values, frequency, periods, points):
 
 def harmonics(samples, periods, highest=HIGHEST_HARMONIC):
     """Peak amplitudes of harmonics 1 to highest of a record of whole periods."""
+    return np.abs(phasors(samples, periods, highest))
+
+
+def phasors(samples, periods, highest=HIGHEST_HARMONIC):
+    """Complex peak amplitudes of harmonics 1 to highest of a record of whole periods, as cosines from the first sample."""
     samples = np.asarray(samples, float)
     if not (isinstance(periods, int) and periods > 0):
         raise MeasureError(f"periods must be a positive whole number, not {periods!r}")
@@ -100,8 +105,18 @@ def harmonics(samples, periods, highest=HIGHEST_HARMONIC):
         raise MeasureError("the record holds a value that is not finite")
     if highest * periods >= len(samples) // 2:
         raise MeasureError(f"harmonic {highest} of {periods} periods is past the Nyquist bin of {len(samples)} samples")
-    spectrum = np.abs(np.fft.rfft(samples)) * 2 / len(samples)
+    spectrum = np.fft.rfft(samples) * 2 / len(samples)
     return spectrum[periods * np.arange(1, highest + 1)]
+
+
+def relative_harmonic(samples, periods, order):
+    """Harmonic order of a record against its fundamental, as a complex ratio whose phase is the harmonic's less order times the fundamental's."""
+    if not (isinstance(order, int) and 2 <= order <= HIGHEST_HARMONIC):
+        raise MeasureError(f"the order must be a whole number from 2 to {HIGHEST_HARMONIC}, not {order!r}")
+    found = phasors(samples, periods, order)
+    if not abs(found[0]) > 0:
+        raise MeasureError("the record has no fundamental")
+    return complex(found[-1] * np.exp(-1j * order * np.angle(found[0])) / abs(found[0]))
 
 
 def thd_db(samples, periods, highest=HIGHEST_HARMONIC):

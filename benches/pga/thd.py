@@ -29,10 +29,10 @@ def count(word, what):
     return int(value)
 
 
-def records(folder):
-    """Name, input amplitude, samples and periods of every record that the deck announced, centred codes first."""
+def halves(folder, cases=CASES):
+    """Name, input amplitude, the records of v(outp) and v(outn), and periods of every record of the cases that the deck announced."""
     announced = {match[1]: match.groups()[1:] for match in RECORD.finditer(measure.newton_log(folder))}
-    wanted = [f"thd_{case}_{index}.txt" for case in CASES for index in range(1, len(CODES) + 1)]
+    wanted = [f"thd_{case}_{index}.txt" for case in cases for index in range(1, len(CODES) + 1)]
     if sorted(announced) != sorted(wanted):
         raise measure.MeasureError(f"the log announces {', '.join(sorted(announced)) or 'no record'}, not {', '.join(wanted)}")
     found = []
@@ -42,9 +42,14 @@ def records(folder):
         periods, points = count(periods, f"the periods of {name}"), count(points, f"the points of {name}")
         amplitude = number(amplitude, f"the input amplitude of {name}")
         columns = measure.read_columns(folder / name, ["time", "v(outp)", "v(outn)"])
-        record = measure.coherent_record(columns["time"], columns["v(outp)"] - columns["v(outn)"], frequency, periods, points)
-        found.append((name, amplitude, record, periods))
+        outp, outn = (measure.coherent_record(columns["time"], columns[column], frequency, periods, points) for column in ("v(outp)", "v(outn)"))
+        found.append((name, amplitude, outp, outn, periods))
     return found
+
+
+def records(folder):
+    """Name, input amplitude, differential record and periods of every record that the deck announced, centred codes first."""
+    return [(name, amplitude, outp - outn, periods) for name, amplitude, outp, outn, periods in halves(folder)]
 
 
 def sample(environment=os.environ):
