@@ -39,15 +39,13 @@ class Device(NamedTuple):
 
 def base(net):
     """A net, or the net that a piece of it belongs to in an extraction with wire resistance (NET__1)."""
-    return re.sub(r"__\d+$", "", net.lower())
+    return net.lower().split("__")[0]
 
 
 def devices(lines, cell=CELL):
     """Every MOS and rhigh instance of the cell, with its nets in the order of the kit's subcircuit."""
     found = []
     for number, words in netlist.cell_lines(lines, cell):
-        if words[0][0] in "*$" or words[0].startswith("."):
-            continue
         if words[0][0].lower() != "x":
             continue
         plain = [word for word in words if "=" not in word]
