@@ -27,11 +27,11 @@ pins:
     type: ground
     direction: inout
   inp:
-    description: positive input, common mode 1.7 V
+    description: positive input, common mode 1.65 V
     type: signal
     direction: input
   inn:
-    description: negative input, common mode 1.7 V
+    description: negative input, common mode 1.65 V
     type: signal
     direction: input
   outp:

@@ -79,7 +79,7 @@ C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PD
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .include CACE\{broken_netlist\}
-.param vcm = 1.7
+.param vcm = 1.65
 .param iref = 10u
 .param cload = 150f
 .param enabled = 1

@@ -77,7 +77,7 @@ C {code_shown.sym} 0 300 0 0 {name=deck only_toplevel=false value=".lib CACE\{PD
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .include CACE\{DUT_path\}
-.param vcm = 1.7
+.param vcm = 1.65
 .param vin_mv = 10
 .param iref = 10u
 .param cload = 150f
