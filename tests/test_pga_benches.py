@@ -220,7 +220,8 @@ def estimate():
     data = hand_sizing.characterise(typical, table, load)
     sources = [entry["vs"] for entry in result["corners"].values()]
     expected = {"ibias": data["vnb"], "pb": typical["vdd"] - data["vpb"], "vc": data["vc"], "vk": data["vk"], "x": data["x"],
-                "d": data["d1"], "s": sum(sources) / 8, "g": data["vg2"], "load": hand_sizing.I1_UNITS * hand_sizing.UNIT * load}
+                "d": data["d1"], "s": sum(sources) / 8, "g": data["vg2"],
+                "load": hand_sizing.OUTPUT_RATIO * hand_sizing.I1_UNITS * hand_sizing.UNIT * load}
     assert len(sources) == 8
     return hand_sizing, expected, hand_sizing.guesses(typical, data, load, sources)
 

@@ -327,12 +327,13 @@ def pending_file(folder, items):
 
 
 def test_the_row_under_mismatch_at_fast_hot_high_is_open_in_the_sign_off_and_outside_the_grid(tmp_path):
-    text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
+    pending = pending_file(tmp_path / "signoff", ["pga:spec:thd_mismatch"])
+    text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF, pending=pending)
     assert re.search(r"^\| `thd_mismatch` \| .* \| binding \|  \|  \|  \| <= -60 dB \| open in the sign-off \| "
                      r"not run by the grid \|$", text, re.MULTILINE)
     assert ("The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside "
             "the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac "
-            "bench at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `signoff/pending`.") in text
+            f"bench at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `{grid.path_text(pending)}`.") in text
     assert "Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged" in text
     assert "Every binding row of the specification is met over the grid." not in text
 

@@ -10,7 +10,7 @@ from cells.catalog import Entry, Row  # noqa: E402
 CATALOG = [
     Entry("pga_current_sources", "mos_row", {}, ring="n", dummies=(Row("pmos", 17, "vdd"),)),
     Entry("pga_current_sources_lower", "mos_row", {}, ring="n", dummies=(Row("pmos", 17, "vdd"),)),
-    Entry("pga_compensation", "mos_row", {}, dummies=(Row("nmos", 18, "vss"),)),
+    Entry("pga_compensation", "mos_row", {}, dummies=(Row("nmos", 20, "vss"),)),
     Entry("pga_cascodes", "mos_row", {}, dummies=(Row("nmos", 22, "vss"),)),
     Entry("pga_input_pair", "common_centroid_pair", {}, dummies=(Row("nmos", 18, "vss"),)),
     Entry("pga_bank", "segment_bank", {}, ring="p",

@@ -69,7 +69,7 @@ The values cover the four codes at tt, typ, 3.3 V and 27 C on the extracted netl
 | temperature | -40 to 125 C |
 | MOS corners | tt, ss, ff, sf, fs |
 | resistor and capacitor corners | typ, bcs, wcs |
-| input common mode | 1.7 V |
+| input common mode | 1.65 V |
 | load | 150 fF from each output to `vss` |
 | bias reference | 10 uA into `ibias` |
 | logic levels | `vss` for 0, `vdd` for 1 |
@@ -80,7 +80,7 @@ The figures under Performance cover every combination of the corners, the suppli
 
 Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged on the netlist extracted from the layout, over the 135 conditions of the grid or, for the Monte Carlo row, over 30 samples of device mismatch at tt, typ, 3.3 V and 27 C. The netlist was extracted by Magic through signoff extract signoff/pga.toml pga, with the parasitics of signoff/pga.toml. CACE ran the grid at commit `91032f6` (chunk tt) and `91032f6 with uncommitted changes` (chunks ss, ff, sf, fs and mismatch).
 
-Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row covers several, and the mean of the samples for the Monte Carlo row. A condition is written as MOS corner, resistor and capacitor corner, supply and temperature, followed by the code or the step. An item ending in `offset` is the THD with a differential DC input of 7.888 mV, the input pair's three-sigma offset.
+Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row covers several, and the mean of the samples for the Monte Carlo row. A condition is written as MOS corner, resistor and capacitor corner, supply and temperature, followed by the code or the step. An item ending in `offset` is the THD with a differential DC input of 6.322 mV, the input pair's three-sigma offset.
 
 | row | parameter | kind | min | typ | max | limit | result | worst at |
 |---|---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row cove
 | `gain_step_mismatch` | gain step between adjacent codes, in every one of 30 fixed-seed Monte Carlo samples | binding | 5.924 | 6.001 | 6.071 | 5.5 to 6.5 dB | met | seed 3, 001-011 |
 | `bandwidth` | -3 dB bandwidth at every code, 150 fF on each output | binding | 106.8 | 128.3 | 207.8 | >= 80 MHz | met | ss wcs 3.3 V -40 C, 111 |
 | `thd` | THD at 10 MHz for 0.2 Vpp differential output at every code, coherent FFT | binding | -88.19 | -69.63 | -60.28 | <= -60 dB | met | ff bcs 3.6 V 125 C, 111 offset |
-| `thd_mismatch` | THD as above, in every one of 30 fixed-seed Monte Carlo samples at fast_hot_high | binding |  |  |  | <= -60 dB | open in the sign-off | not run by the grid |
+| `thd_mismatch` | THD as above, in every one of 30 fixed-seed Monte Carlo samples at fast_hot_high | binding |  |  |  | <= -60 dB | judged by the sign-off | not run by the grid |
 | `supply_current` | supply current, enabled, every code | binding | 352.2 | 354.8 | 357.9 | <= 400 uA | met | ff bcs 3.6 V -40 C, 000 |
 | `noise` | input-referred noise at 10 MHz, lowest-gain code | binding | 31.8 | 42.88 | 60.73 | <= 80 nV/rtHz | met | ss wcs 3.0 V 125 C, 000 |
 | `wake` | enable to settled: gain within 0.2 dB and output common mode within 10 mV of final | binding | 159.1 | 180.6 | 206.1 | <= 1000 ns | met | ss wcs 3.0 V -40 C, 011 |
@@ -96,10 +96,10 @@ Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row cove
 | `thd_stretch` | THD at 10 MHz for 0.2 Vpp differential output at every code, coherent FFT | stretch | -88.19 | -69.63 | -60.28 | <= -72 dB | missed at 248 of 1080 | ff bcs 3.6 V 125 C, 111 offset |
 | `noise_stretch` | input-referred noise at 10 MHz, lowest-gain code | stretch | 31.8 | 42.88 | 60.73 | <= 51 nV/rtHz | missed at 29 of 135 | ss wcs 3.0 V 125 C, 000 |
 | `powerdown_current` | supply current with the power-down pin asserted | stretch | 0.0002145 | 0.008542 | 7.988 | <= 100 nA | met | ff typ 3.6 V 125 C, 000 |
-| `area` | area of the layout outline | stretch | 11819 | 11819 | 11819 | <= 10000 um2 | missed | LEF outline |
+| `area` | area of the layout outline | stretch | 12250 | 12250 | 12250 | <= 10000 um2 | missed | LEF outline |
 | `phase_margin` | phase margin of the p half's local loop, broken at the gate of its follower, at every code | project goal | 62.43 | 67.98 | 77.06 | >= 60 deg | met | ff wcs 3.0 V -40 C, 111 |
 
-Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over the grid. The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac bench at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `signoff/pending`. The stretch rows `thd_stretch`, `noise_stretch` and `area` are missed. `phase_margin` is the project's own goal, not a row of the specification, and is met.
+Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over the grid. The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac bench at tt, typ, 3.3 V and 27 C. This datasheet gives no result of it. The stretch rows `thd_stretch`, `noise_stretch` and `area` are missed. `phase_margin` is the project's own goal, not a row of the specification, and is met.
 
 ## Power-down
 
@@ -109,7 +109,7 @@ The current from `vdd` with `pd` asserted and the reference off is 0.008542 nA t
 
 ## Layout
 
-The outline of `views/pga.lef` is 66.29 um wide and 178.29 um high, 11819 um2. The pins are shapes on Metal3. The position is the centre of the shape, measured from the lower-left corner of the outline along x on the bottom and top edges and along y on the left and right edges, and the width is its extent along the edge.
+The outline of `views/pga.lef` is 66.29 um wide and 184.79 um high, 12250 um2. The pins are shapes on Metal3. The position is the centre of the shape, measured from the lower-left corner of the outline along x on the bottom and top edges and along y on the left and right edges, and the width is its extent along the edge.
 
 | pin | layer | edge | position (um) | width (um) |
 |---|---|---|---|---|
@@ -117,8 +117,8 @@ The outline of `views/pga.lef` is 66.29 um wide and 178.29 um high, 11819 um2. T
 | `vss` | Metal3 | bottom | 41.145 | 0.29 |
 | `inp` | Metal3 | left | 62.645 | 0.29 |
 | `inn` | Metal3 | right | 62.645 | 0.29 |
-| `outp` | Metal3 | right | 95.145 | 0.29 |
-| `outn` | Metal3 | left | 95.145 | 0.29 |
+| `outp` | Metal3 | right | 94.645 | 0.29 |
+| `outn` | Metal3 | left | 94.645 | 0.29 |
 | `g0` | Metal3 | bottom | 25.145 | 0.29 |
 | `g1` | Metal3 | bottom | 29.145 | 0.29 |
 | `g2` | Metal3 | bottom | 33.145 | 0.29 |
