@@ -4,11 +4,11 @@ The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bi
 
 ## Design
 
-In each half the input follower M1 carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL. The MOS capacitors on X set the loop's phase margin (section Loop stability). The differential gain is alpha RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S.
+In each half the input follower M1 (48/0.5 um) carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL with a ratio k of 5 fingers to 4 (M2 6/1 um, M3 7.5/1 um, MK and ML 40/0.5 um), so the output branch carries 87.5 uA. The MOS capacitors on X set the loop's phase margin (section Loop stability). The differential gain is alpha k RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S. The ratio, the channel length of M2 and M3 and the widths of M1, MK and ML come from the linearity work (section Linearity under mismatch).
 
-The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 9.19 kohm, the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each switched unit also has a pull-down MHU (0.3/0.45) from its node between MSA and RU to `vss`, gated by the NOR output `z` of its code bit, so a unit whose switches are off is held at `vss` rather than floating on leakage. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
+The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 11.5 kohm (1.25 times the 9.2 kohm of the first design, with the copy ratio k), the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each switched unit also has a pull-down MHU (0.3/0.45) from its node between MSA and RU to `vss`, gated by the NOR output `z` of its code bit, so a unit whose switches are off is held at `vss` rather than floating on leakage. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
 
-The input common mode is 1.7 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners, where the code-000 THD at fast_hot_low was -59.7 dB with a common mode of 2.0 V and -65.0 dB with 1.8 V in exploration runs of the design (scratch decks, not committed). The output common mode is `vdd` - I1 RL. The drop across RL is only about 0.39 V, so the PMOS currents IQ into the outputs of the reference design would sit in triode and are left out.
+The input common mode is 1.65 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners. In the first design, exploration runs (scratch decks, not committed) read a code-000 THD at fast_hot_low of -59.7 dB with a common mode of 2.0 V and -65.0 dB with 1.8 V. With the wider M1 of the revised design S sits 30 mV higher, and the common mode was lowered from 1.7 to 1.65 V, which moved the code-000 THD at fast_hot_low from -60.86 to -64.25 dB on a copy of the extracted netlist (section Linearity under mismatch). The output common mode is `vdd` - k I1 RL, about 0.49 V below `vdd` at tt. The PMOS sources IQ of the reference design were tried into the outputs and left out (section Linearity under mismatch).
 
 Three devices go beyond the plan, each added to meet a row in the same exploration runs. Without MC the source impedance was 52 to 56 ohm, which compresses the top step. Without MK the 000 to 001 step read 5.78 dB. MF gives the headroom for MC. The code-switched compensation capacitors MCK1 and MCK2 were added later to hold the loop's phase margin at every code (section Loop stability).
 
@@ -16,17 +16,17 @@ Three devices go beyond the plan, each added to meet a row in the same explorati
 
 X is the only high-impedance node of the local loop of each half (X, MF, gp, M2, MK, S, M1, MC, back to X), so the loop is a single integrator set by the capacitance at X, with further poles at gp, S, ep and dp. The crossover frequency sets the loop gain at 10 MHz, which suppresses the distortion of Zs, and the further poles set the phase margin. The bank's conductance at S lowers the loop gain at the higher codes, so with one fixed capacitor the loop crossed over about 1.4 times higher at code 000 than at code 111. A capacitor large enough for code 000 would then cost code 111, the code of the worst THD, about 30 % of its loop gain.
 
-The capacitance at X therefore follows the code. MCC (one 4.5/1 finger) is always on. MCK1 (three fingers) has its source and drain on `k1` and MCK2 (three fingers) on `k2`, with the gate on X. While its `k` net is at 0 V, the channel of such a device is inverted and it adds its full gate capacitance. While `k` is at `vdd`, X (about 1.8 V) lies below the channel's potential and only the overlap and depletion capacitance remain. Codes 000 and 001 see MCC, MCK1 and MCK2, code 011 sees MCC and MCK2, and code 111 sees MCC alone. Both halves hang their capacitors on the same `k` nets, so the coupling of the differential signal into them cancels. With `pd` asserted `k1` and `k2` are at `vdd` and X is pulled to 0 V.
+The capacitance at X therefore follows the code. MCC (two 4.5/1 fingers) is always on. MCK1 (three fingers) has its source and drain on `k1` and MCK2 (three fingers) on `k2`, with the gate on X. While its `k` net is at 0 V, the channel of such a device is inverted and it adds its full gate capacitance. While `k` is at `vdd`, X (about 1.8 V) lies below the channel's potential and only the overlap and depletion capacitance remain. Codes 000 and 001 see MCC, MCK1 and MCK2, code 011 sees MCC and MCK2, and code 111 sees MCC alone. Both halves hang their capacitors on the same `k` nets, so the coupling of the differential signal into them cancels. With `pd` asserted `k1` and `k2` are at `vdd` and X is pulled to 0 V.
 
-The follower MF (four 6/0.5 fingers on 25 uA from MIF) keeps the pole at gp high, and the cascodes MC, MK and ML are two fingers of 10/0.5 each, which keeps the capacitance at dp and ep low. The margin is measured by the `stability` bench (section Benches) at every code and corner, and held to at least 60 degrees by the `phase_margin` row of `signoff/pga.toml`. That row is the project's own goal and is not part of the specification.
+The follower MF (four 6/0.5 fingers on 25 uA from MIF) keeps the pole at gp high. The cascode MC is two fingers of 10/0.5, and MK and ML are four each. With M2 and M3 at 1 um the gate capacitance at gp doubled, and the layout of the revised design read 56.8 degrees at code 111 at fast_mos_high_res with one MCC finger, so MCC has two. The margin is measured by the `stability` bench (section Benches) at every code and corner, and held to at least 60 degrees by the `phase_margin` row of `signoff/pga.toml`. That row is the project's own goal and is not part of the specification.
 
 ## Ports
 
 | pin | direction | function |
 |---|---|---|
 | `vdd`, `vss` | supply | 3.0 to 3.6 V |
-| `inp`, `inn` | input | differential input, common mode 1.7 V |
-| `outp`, `outn` | output | differential output, 150 fF load on each, common mode `vdd` - 0.3 to 0.5 V |
+| `inp`, `inn` | input | differential input, common mode 1.65 V |
+| `outp`, `outn` | output | differential output, 150 fF load on each, common mode `vdd` - 0.3 to 0.7 V |
 | `g0`, `g1`, `g2` | input | thermometer gain code, CMOS levels, buffered from `vdd` |
 | `pd` | input | power-down, active high |
 | `ibias` | input | 10 uA sunk into the NMOS diode MB0, off while `pd` is high |
@@ -37,12 +37,12 @@ The subcircuit is `pga` with the ports in the order above, written by `make netl
 
 | code g2 g1 g0 | segments on | units on | gain at tt, hand (dB) | gain at tt, simulated (dB) |
 |---|---|---|---|---|
-| 000 | R0 | 1 | 0.00 | 0.16 |
-| 001 | R0, S1 | 2 | 6.02 | 6.16 |
-| 011 | R0, S1, S2 | 4 | 12.03 | 12.17 |
-| 111 | R0, S1, S2, S3 | 8 | 18.03 | 18.17 |
+| 000 | R0 | 1 | 0.00 | 0.15 |
+| 001 | R0, S1 | 2 | 6.02 | 6.15 |
+| 011 | R0, S1, S2 | 4 | 12.03 | 12.15 |
+| 111 | R0, S1, S2, S3 | 8 | 18.03 | 18.15 |
 
-Other codes are legal and give gains between these. No specification row applies to them.
+The simulated gains are those of the ac bench on the extracted netlist at tt in `signoff run signoff/pga.toml` on d95e8d2. Other codes are legal and give gains between these. No specification row applies to them.
 
 ## Hand sizing
 
@@ -50,9 +50,9 @@ Other codes are legal and give gains between these. No specification row applies
 
 - alpha = gm1 / (gm1 + gmb1 + gds1),
 - Zs = 1 / ((gm1 + gmb1)(1 + gm2 aF RX)), with aF the follower gain and RX the output resistance at X,
-- the gain of each code from alpha RL / (R + Zs),
+- the gain of each code from alpha k RL / (R + Zs), with k the copy ratio of M3 to M2,
 - the output pole from RL and 150 fF plus ML's drain capacitance and RL's end capacitance,
-- the input noise at code 000 from the bank, RL, M1, M2, M3 and MI1, with a channel-noise factor of 2/3,
+- the input noise at code 000 from the bank, RL, M1, M2, M3 and MI1, with a channel-noise factor of 2/3, the terms of M3 and RL divided by k squared,
 - the supply current from the device currents, the reference included,
 - the sigma of each step from the kit's mismatch data (`ganlay/mismatch.py`).
 
@@ -60,26 +60,27 @@ rhigh is taken at the corner's sheet resistance and temperature coefficient and 
 
 | corner | alpha | Zs (ohm) | unit (ohm) | share | gain 000 (dB) | steps (dB) | pole (MHz) | noise (nV/rtHz) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.828 | 2.24 | 9188 | 0.499 | 0.00 | 6.016 / 6.012 / 6.004 | 180.1 | 36.4 | 350.1 |
-| slow_hot | 0.817 | 3.80 | 12525 | 0.636 | -2.88 | 6.015 / 6.010 / 6.000 | 181.4 | 51.7 | 349.3 |
-| fast_cold | 0.832 | 1.90 | 7051 | 0.428 | 1.20 | 6.016 / 6.011 / 6.002 | 205.9 | 27.2 | 350.6 |
-| slow_mos_low_res | 0.817 | 3.80 | 10729 | 0.743 | -5.91 | 6.014 / 6.008 / 5.996 | 300.2 | 47.6 | 349.3 |
-| fast_mos_high_res | 0.832 | 1.90 | 9680 | 0.311 | 2.82 | 6.017 / 6.014 / 6.007 | 124.4 | 34.8 | 350.6 |
-| slow_cold | 0.829 | 2.05 | 10666 | 0.375 | 1.95 | 6.017 / 6.014 / 6.007 | 123.9 | 36.9 | 349.3 |
-| fast_hot_low | 0.817 | 4.63 | 9950 | 0.723 | -5.26 | 6.013 / 6.004 / 5.988 | 300.7 | 45.3 | 349.9 |
+| tt | 0.828 | 2.93 | 11513 | 0.501 | 0.00 | 6.016 / 6.012 / 6.003 | 172.3 | 37.6 | 385.0 |
+| slow_hot | 0.818 | 6.05 | 15686 | 0.637 | -2.88 | 6.014 / 6.007 / 5.994 | 173.2 | 53.2 | 384.0 |
+| fast_cold | 0.834 | 2.22 | 8832 | 0.429 | 1.22 | 6.016 / 6.012 / 6.003 | 197.5 | 28.2 | 385.7 |
+| slow_mos_low_res | 0.818 | 6.05 | 13433 | 0.744 | -5.91 | 6.013 / 6.005 / 5.989 | 287.0 | 48.9 | 384.0 |
+| fast_mos_high_res | 0.834 | 2.22 | 12131 | 0.312 | 2.84 | 6.017 / 6.014 / 6.008 | 119.1 | 36.1 | 385.7 |
+| slow_cold | 0.829 | 2.69 | 13371 | 0.376 | 1.94 | 6.017 / 6.014 / 6.007 | 118.1 | 38.7 | 384.2 |
+| fast_hot_low | 0.821 | 5.18 | 12445 | 0.723 | -5.21 | 6.013 / 6.006 / 5.992 | 287.8 | 46.3 | 384.9 |
+| fast_hot_high | 0.821 | 4.40 | 10469 | 0.671 | -3.70 | 6.013 / 6.006 / 5.992 | 289.2 | 40.1 | 385.7 |
 
-The table is `sizing.json` as committed on 985fba4. With identical units the 000 to 001 step has the largest sigma. The worst-corner hand sigmas of the three steps are 0.062, 0.044 and 0.031 dB, so three sigma plus the systematic error is 0.202, 0.145 and 0.104 dB against the budget of 0.35 dB. The least unit width that meets the budget is 1.25 um, and 2 um is drawn. The three-sigma input offset of the M1 pair is 7.888 mV. The script writes it into `benches/pga/thd_offset.inc`, which the thd bench includes, and a test in `tests/test_sizing.py` holds the two equal, so a resized pair moves the offset that the THD row is judged with.
+The table is `sizing.json` as committed on d95e8d2. With identical units the 000 to 001 step has the largest sigma. The worst-corner hand sigmas of the three steps are 0.056, 0.040 and 0.028 dB, so three sigma plus the systematic error is 0.185, 0.133 and 0.095 dB against the budget of 0.35 dB. The least unit width that meets the budget is 1.25 um, and 2 um is drawn. The three-sigma input offset of the M1 pair is 6.328 mV. The script writes it into `benches/pga/thd_offset.inc`, which the thd bench includes, and a test in `tests/test_sizing.py` holds the two equal, so a resized pair moves the offset that the THD row is judged with.
 
 The hand figures are held against ngspice on the xschem netlist in `tests/test_sizing.py`: the gain of each code within 2 dB, the pole against the simulated code-000 bandwidth and the noise within a factor of 1.5, and the supply current within 15 %, at tt and at slow_hot. Each of these tolerances fails a figure off by a factor of 2.
 
 | figure | tt hand | tt simulated | slow_hot hand | slow_hot simulated |
 |---|---|---|---|---|
-| gain 000, 001, 011, 111 (dB) | 0.00, 6.02, 12.03, 18.03 | 0.23, 6.24, 12.24, 18.24 | -2.88, 3.14, 9.15, 15.15 | -2.61, 3.38, 9.37, 15.36 |
-| output pole, bandwidth of code 000 (MHz) | 180.1 | 162.5 | 181.4 | 153.7 |
-| noise at 10 MHz, code 000 (nV/rtHz) | 36.4 | 43.2 | 51.7 | 61.2 |
-| supply current (uA) | 350.1 | 354.8 | 349.3 | 352.2 |
+| gain 000, 001, 011, 111 (dB) | 0.00, 6.02, 12.03, 18.03 | 0.15, 6.15, 12.15, 18.15 | -2.88, 3.13, 9.14, 15.13 | -2.74, 3.24, 9.22, 15.20 |
+| output pole, bandwidth of code 000 (MHz) | 172.3 | 135.2 | 173.2 | 117.8 |
+| noise at 10 MHz, code 000 (nV/rtHz) | 37.6 | 44.5 | 53.2 | 62.7 |
+| supply current (uA) | 385.0 | 389.5 | 384.0 | 386.3 |
 
-The simulated column comes from the decks of `tests/test_sizing.py` on 985fba4. The hand noise reads 16 % under simulation, the hand gains 0.21 to 0.27 dB under, and the hand pole 11 to 18 % over the simulated bandwidth, because the switched compensation now lowers the loop's crossover at code 000 and with it the peaking that the earlier sizing showed.
+The simulated column comes from the decks of `tests/test_sizing.py`, run on the schematic of d95e8d2 by a scratch script that calls the test's own functions. The hand noise reads 15 % under simulation and the hand gains 0.07 to 0.15 dB under. The hand pole reads 27 % over the simulated bandwidth at tt and 47 % over at slow_hot, inside the test's factor of 1.5 but by only 2 % at slow_hot: with M2 and M3 at 1 um the local loop at code 000 no longer lies far above the output pole, and the pole of RL alone overstates the bandwidth. The section Noise gives the contributors beside the hand terms.
 
 ## Benches
 
@@ -96,7 +97,7 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 | bench | figures | method |
 |---|---|---|
 | `ac` | `gain_db` (4), `step_db` (3), `bw_mhz` (4), `rout_kohm` (4) | AC from 1 kHz to 10 GHz at 50 points a decade. `gain_db` is each code's differential gain at 1 kHz, `step_db` each code's gain less that of the code below it, and `bw_mhz` the first frequency 3 dB below the 1 kHz gain. Then, with the input source's AC off, `Iout` drives 1 A of differential AC current into the outputs at 1 kHz, and `rout_kohm` is half the differential output voltage, the output resistance of each side. `gain_db` and `rout_kohm` have no limit and are read by the behavioural model. |
-| `thd` | `thd_db` (8) | For each code an AC point at 10 MHz gives the gain, and the input is set for 0.2 Vpp at the differential output. A transient settles for 4 periods and records 4 more at 128 points a period, so the FFT has 512 points and harmonics 2 to 9 fall on bins 8 to 36. The four codes run centred and again with a differential DC input of `voffset_mv` (7.888 mV from `thd_offset.inc`), the three-sigma offset of the input pair, and all eight values are held to one limit. |
+| `thd` | `thd_db` (8) | For each code an AC point at 10 MHz gives the gain, and the input is set for 0.2 Vpp at the differential output. A transient settles for 4 periods and records 4 more at 128 points a period, so the FFT has 512 points and harmonics 2 to 9 fall on bins 8 to 36. The four codes run centred and again with a differential DC input of `voffset_mv` (6.328 mV from `thd_offset.inc`), the three-sigma offset of the input pair, and all eight values are held to one limit in a nominal run. In a mismatch sample (`SIGNOFF_SEED` set by `signoff`) the circuit carries its own offset, so the post script prints `thd_db` for the centred codes only and names the offset cases without judging them, which the row `thd_mismatch` relies on. An empty `SIGNOFF_SEED` is a nominal run, and any value that is not a whole number of 1 or more stops the post with an error. |
 | `op` | `idd_ua` (4), `vocm_v` (4), `vod_mv` (4), `vbias_v` (4), `ipd_na` (4) | Operating points with `pd` low and then high at each code. The supply current includes the reference. While the block is enabled the output common mode and the voltage of `ibias` are read too, as figures with no limit for the behavioural model, and so is `vod_mv`, the differential output v(outp) - v(outn) with zero input, which shows a sample's output offset. |
 | `noise` | `vn_nv` (1) | Noise analysis at 10 MHz, code 000, referred to the differential source. |
 | `wake` | `settle_ns` (4) | A 3 us transient from the powered-down state with `pd` falling at time zero and 10 mV of differential input. The final values are those of an operating point with `pd` low in the same run, and `settle_ns` is the last time at which the differential output is outside 0.2 dB, or the output common mode outside 10 mV, of them. |
@@ -225,54 +226,209 @@ In the default mode the cross-reference matches every device and net. The six in
 
 ### After extraction
 
-`signoff run signoff/pga.toml -j 4` on commit a53ba7e (2026-12-23) passed DRC and LVS on `pga`, extracted 570 fF of wiring capacitance, met all nine rows (the seven binding rows, the Monte Carlo row and `phase_margin`) at the eight corners and over the 30 samples, caught both planted faults, and ended SIGNOFF PASS for the configuration. It took 3 min 46 s on four cores. `switch_length_doubled` (both S1 switches at twice their length in the sizing) is now drawn as it stands, passes LVS in its copy, and is caught by the gain-step row on the extracted netlist, with steps down to 3.63 dB (run of the bank change, `signoff run signoff/pga.toml --only faults`). `segment_shorted` (a Metal1 strap over one unit's rhigh body) is caught by LVS. The extraction is Magic's with `parasitics = "c"`, so no wire resistance is simulated (below).
+`signoff run signoff/pga.toml -j 4` on commit d95e8d2 (2026-12-24) passed DRC and LVS on `pga`, extracted 621 fF of wiring capacitance, met all ten rows (the seven binding rows at every corner, `gain_step_mismatch` over 30 samples at tt, `thd_mismatch` over 30 samples at `fast_hot_high`, and `phase_margin`) at the nine corners, caught both planted faults, and ended SIGNOFF PASS for the configuration. Its spec group took 317 s on four cores beside other work. `switch_length_doubled` (both S1 switches at twice their length in the sizing) is drawn as it stands, passes LVS in its copy, and is caught by the gain-step row on the extracted netlist. `segment_shorted` (a Metal1 strap over one unit's rhigh body) is caught by LVS. The extraction is Magic's with `parasitics = "c"`, so no wire resistance is simulated (below).
 
 The figures of that run, tabulated by `python3 scripts/pga_study.py --codes build/signoff/pga`:
 
 | corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.002 / 6.004 / 5.999 | 160.5 / 139.9 / 135.5 / 128.3 | -79.89 / -79.83 / -79.49 / -78.84 | -79.35 / -78.36 / -74.89 / -69.63 | 42.88 | 354.8 | 180.6 | 67.98 / 72.21 / 70.81 / 69.72 |
-| slow_hot | 5.986 / 5.994 / 5.990 | 156.1 / 130.4 / 125.8 / 117.8 | -77.94 / -77.77 / -77.46 / -76.81 | -78.17 / -77.54 / -74.92 / -70.46 | 60.74 | 352.2 | 185.8 | 68.31 / 72.12 / 70.72 / 70.23 |
-| fast_cold | 6.007 / 6.006 / 5.999 | 184.7 / 160.8 / 154.7 / 146.0 | -78.64 / -78.76 / -78.44 / -77.75 | -77.86 / -76.78 / -72.90 / -67.22 | 31.80 | 357.9 | 169.3 | 67.58 / 72.29 / 71.27 / 69.75 |
-| slow_mos_low_res | 5.989 / 5.994 / 5.987 | 207.8 / 161.3 / 150.4 / 134.3 | -68.99 / -69.00 / -68.44 / -67.49 | -69.03 / -68.76 / -66.81 / -62.91 | 54.87 | 352.3 | 186.3 | 68.91 / 73.22 / 72.71 / 73.37 |
-| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 117.7 / 110.9 / 110.2 / 108.7 | -85.12 / -87.71 / -87.99 / -87.72 | -83.65 / -85.18 / -81.52 / -76.10 | 41.36 | 357.4 | 181.7 | 66.03 / 69.71 / 66.69 / 62.80 |
-| slow_cold | 6.000 / 6.005 / 6.002 | 117.5 / 109.9 / 108.8 / 106.8 | -85.08 / -86.79 / -86.75 / -86.58 | -83.41 / -84.20 / -80.99 / -76.22 | 44.59 | 352.6 | 206.1 | 65.53 / 69.05 / 66.30 / 63.56 |
-| fast_hot_low | 5.997 / 5.995 / 5.981 | 202.8 / 159.7 / 149.3 / 134.3 | -61.93 / -67.27 / -67.79 / -66.92 | -61.83 / -67.03 / -66.32 / -62.25 | 51.91 | 353.5 | 181.0 | 69.85 / 74.37 / 73.79 / 73.89 |
-| fast_hot_high | 5.998 / 5.995 / 5.978 | 194.1 / 151.4 / 138.5 / 122.0 | -66.09 / -67.81 / -67.47 / -66.35 | -65.99 / -67.38 / -65.24 / -60.28 | 44.71 | 356.6 | 178.0 | 70.76 / 75.73 / 76.08 / 77.06 |
+| fast_cold | 6.006 / 6.006 / 5.999 | 161.1 / 137.3 / 134.1 / 126.4 | -79.92 / -80.56 / -80.74 / -80.27 | -79.97 / -79.63 / -76.93 / -71.94 | 32.40 | 393.0 | 205.3 | 69.48 / 72.18 / 69.89 / 67.84 |
+| fast_hot_high | 5.997 / 5.997 / 5.984 | 137.4 / 109.1 / 103.2 / 92.3 | -67.81 / -69.16 / -69.28 / -68.55 | -67.81 / -68.78 / -67.59 / -63.86 | 45.23 | 391.6 | 191.0 | 73.86 / 76.59 / 75.65 / 75.71 |
+| fast_hot_low | 5.995 / 5.995 / 5.983 | 143.5 / 114.2 / 110.5 / 101.2 | -63.73 / -68.25 / -69.24 / -68.80 | -63.68 / -67.99 / -68.05 / -65.24 | 52.48 | 388.1 | 193.0 | 73.65 / 76.11 / 74.42 / 73.51 |
+| fast_mos_high_res | 6.003 / 6.007 / 6.003 | 108.4 / 98.9 / 98.7 / 97.0 | -86.69 / -89.29 / -90.33 / -90.36 | -86.91 / -88.66 / -85.94 / -80.86 | 42.10 | 392.3 | 219.2 | 68.51 / 70.57 / 66.78 / 62.57 |
+| slow_cold | 5.997 / 6.003 / 6.000 | 108.7 / 97.5 / 97.0 / 94.9 | -84.85 / -88.28 / -89.41 / -89.38 | -84.60 / -87.44 / -85.31 / -80.44 | 45.53 | 387.0 | 239.2 | 68.64 / 70.60 / 67.05 / 63.57 |
+| slow_hot | 5.975 / 5.986 / 5.979 | 119.3 / 97.7 / 96.4 / 91.2 | -82.97 / -78.35 / -78.28 / -77.78 | -83.77 / -78.13 / -76.37 / -72.72 | 61.49 | 386.3 | 241.2 | 73.60 / 75.62 / 73.35 / 71.76 |
+| slow_mos_low_res | 5.979 / 5.986 / 5.975 | 144.0 / 112.5 / 108.5 / 98.9 | -71.39 / -69.16 / -69.16 / -68.50 | -71.62 / -68.95 / -68.00 / -65.17 | 55.63 | 386.5 | 224.3 | 73.74 / 76.07 / 74.46 / 73.88 |
+| tt | 5.999 / 6.002 / 5.997 | 133.3 / 113.4 / 111.6 / 105.9 | -79.80 / -80.92 / -81.23 / -80.82 | -80.02 / -80.27 / -78.00 / -73.39 | 43.44 | 389.5 | 224.3 | 71.66 / 73.97 / 71.57 / 69.62 |
+| typical_low_cold | 6.002 / 6.005 / 6.000 | 131.4 / 115.5 / 114.6 / 110.9 | -81.56 / -84.73 / -85.61 / -85.45 | -81.29 / -83.85 / -81.82 / -77.06 | 40.19 | 387.9 | 223.9 | 68.99 / 71.22 / 68.02 / 64.97 |
 
-Over the 30 Monte Carlo samples at tt the steps lay between 5.925 and 6.071 dB, with a sigma of 0.044, 0.033 and 0.027 dB for the 000 to 001, 001 to 011 and 011 to 111 steps, against the hand sizing's 0.062, 0.044 and 0.031 dB at its worst corner.
+Over the 30 Monte Carlo samples at tt the steps lay between 5.879 and 6.102 dB, with a sigma of 0.053, 0.033 and 0.022 dB for the 000 to 001, 001 to 011 and 011 to 111 steps, against the hand sizing's 0.056, 0.040 and 0.028 dB at its worst corner. Over the 30 samples at `fast_hot_high` the worst THD of the centred cases was -61.83 dB (code 000), and no sample missed -60 dB.
 
-The worst figure of each binding row, on the schematic (Schematic results) and on the extracted netlist (the run above), against the specification's limit and against the project's own design target for the extracted block:
+The worst figure of each binding row on the extracted netlist (the run above), against the specification's limit and against the project's own design target for the extracted block:
 
-| row | limit | target | schematic | extracted | where (extracted) | margin to the limit | target |
-|---|---|---|---|---|---|---|---|
-| gain step, every corner | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.978 dB | 5.978 dB | fast_hot_high, 011 to 111 | 0.48 dB | met |
-| gain step, 30 samples | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.886 dB | 5.925 dB | tt | 0.42 dB | met |
-| bandwidth | at least 80 MHz | at least 100 MHz | 117.0 MHz | 106.8 MHz | slow_cold, code 111 | 34 % | met |
-| THD with the offset | at most -60 dB | at most -66 dB | -62.0 dB | -60.3 dB | fast_hot_high, code 111 | 0.3 dB | missed |
-| supply current | at most 400 uA | at most 360 uA | 357.9 uA | 357.9 uA | fast_cold | 11 % | met |
-| noise | at most 80 nV/rtHz | at most 65 nV/rtHz | 61.2 nV/rtHz | 60.7 nV/rtHz | slow_hot | 24 % | met |
-| wake | at most 1000 ns | at most 500 ns | 170 ns | 206 ns | slow_cold | 794 ns | met |
-| phase margin (project goal) | at least 60 degrees | | 61.5 degrees | 62.8 degrees | fast_mos_high_res, code 111 | 2.8 degrees | |
+| row | limit | target | extracted | where | margin to the limit | target |
+|---|---|---|---|---|---|---|
+| gain step, every corner | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.975 dB | slow_mos_low_res, 011 to 111 | 0.48 dB | met |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.65 to 6.35 dB | 5.879 dB | tt | 0.38 dB | met |
+| bandwidth | at least 80 MHz | at least 100 MHz | 91.2 MHz | slow_hot, code 111 | 14 % | missed |
+| THD, centred and with the offset | at most -60 dB | at most -66 dB | -63.7 dB | fast_hot_low, code 000, offset | 3.7 dB | missed |
+| THD, 30 samples at fast_hot_high | at most -60 dB | at most -66 dB | -61.8 dB | code 000 | 1.8 dB | missed |
+| supply current | at most 400 uA | at most 360 uA | 393.0 uA | fast_cold | 1.8 % | missed |
+| noise | at most 80 nV/rtHz | at most 65 nV/rtHz | 61.5 nV/rtHz | slow_hot | 23 % | met |
+| wake | at most 1000 ns | at most 500 ns | 241 ns | slow_hot | 759 ns | met |
+| phase margin (project goal) | at least 60 degrees | | 62.6 degrees | fast_mos_high_res, code 111 | 2.6 degrees | |
 
-The phase margin after extraction is higher at code 111 than on the schematic, because the wiring at `xp` (44 fF) adds to the fixed compensation, and lower at code 000 (65.5 against 71.6 degrees at slow_cold), where the wiring at `gp`, `sp` and `ep` adds phase at the further poles. The power-down current was at most 8.0 nA.
-
-### THD target
-
-The THD target of -66 dB is missed by 5.7 dB. The worst THD is that of code 111 with the offset applied at the fast, hot, low-resistance corners. The output swing modulates M2's current by x = vout / (I1 RL), which is 21 % at fast_hot_high, where the drop across RL is only 0.24 V. The loop suppresses the resulting change of Zs by its gain at 10 MHz, 23 to 25 dB at the hot corners, where the crossover is about 200 MHz. The third harmonic goes with (Zs / R) x squared, and with the offset the second harmonic goes with (Zs / R) x times the offset's share of the current, which dominates (code 111 reads -66.4 dB centred and -60.3 dB with the offset). Four attempts were recorded, each judged at fast_hot_high, code 111, with the offset, on the extracted netlist.
-
-| attempt | change | THD (dB) | what it cost |
-|---|---|---|---|
-| 1 (8d285fa) | compensation switched by the code, so code 111 keeps a small capacitor while codes 000 to 011 keep their margin; follower doubled | -60.4 | the phase margin on the schematic rose from 46 to above 60 degrees at the same THD |
-| 2 (exploration) | loop rows moved together above the input pair | -59.4 | `gp`, `ep` and the outputs lost 4 to 8 fF of wiring, `xp` kept 44 fF |
-| 3 (exploration) | fixed compensation cut to one finger, the switched ones raised to three, follower bias raised by half | -60.9 | 366 uA, past the supply target |
-| 4 (exploration) | input pair of 48 um, so the applied offset falls to 6.4 mV | -62.8 | phase margin down by about 5 degrees, past the goal, and code 000 at fast_hot_low 1 dB worse |
-
-The kept design reads -60.6 dB (985fba4) and, with the pull-downs of the bank units, -60.3 dB (a53ba7e), where the rerouted layout adds 2.5 fF at `gn` and 1.9 fF at `dn`. The exploration runs were scratch decks on copies of the extracted netlists of signoff's runs, with devices added to or removed from the copy, and are not committed. Reaching -66 dB needs the loop gain at 10 MHz about 1.9 times higher, which puts the crossover near 400 MHz at the hot corners and 600 MHz at the cold ones, past the point where the poles at `gp`, S, `ep` and `dp` leave 60 degrees, or I1 RL about 1.9 times higher. RL is held by the bandwidth (107 MHz at slow_cold against the 100 MHz target), and 1.9 times I1 in MI1 and M3 would add about 250 uA, past the 400 uA limit. The target is therefore out of reach in this topology within the supply limit and the phase-margin goal. The figure stands in the THD stretch row, which is missed.
+The first design's run of a53ba7e (2026-12-23), before the linearity work, read 570 fF of wiring, a least bandwidth of 106.8 MHz, -60.28 dB of THD with the offset at `fast_hot_high`, 357.9 uA, 60.7 nV/rtHz, 206 ns and 62.8 degrees, and the section Linearity under mismatch sets the two designs side by side.
 
 ### Wire resistance
 
 Before the pull-downs MHU were added, the operating points of codes 000, 001 and 011 failed Newton iteration and gmin stepping on the `"rc"` extraction and fell back to a transient operating point. A bank unit whose switches are off had no DC path and was held only by leakage, and the extracted head resistances of its rhigh body split it into four nodes that Newton could not settle. A nodeset on those nodes did not help. With the pull-downs (commit a53ba7e), `signoff sim` with `parasitics = "rc"` in a scratch copy of `signoff/pga.toml` converged every operating point of the op bench at tt by plain Newton iteration (18.5 s), the ac bench at tt without a fallback (38 s, steps 5.83 to 5.96 dB against 6.00 with `"c"`), and the thd bench at fast_hot_high without a fallback (-60.6 dB worst, in 10 min). Before the mend, on the layout of e35897e with the pull-downs added to a copy of its extracted netlist, the wire resistance cost the top step most (5.79 dB at fast_hot_high against 5.98 dB with `"c"`), and every other figure moved by less than 0.6 dB, 6 MHz, 1 nV/rtHz, 2 uA and 4 ns at tt, slow_hot and fast_hot_high. Each thd and wake run takes 7 to 10 minutes on `"rc"`, against under 45 s on `"c"`, so `signoff/pga.toml` extracts with `"c"` to stay within the time of CI, and the other benches and corners have not been run on `"rc"` with the mend. The row stays in `signoff/pending`.
+
+## Linearity under mismatch
+
+The THD row was first judged only on the nominal circuit with the input pair's three-sigma offset applied, where it held by 0.28 dB at `fast_hot_high`. The locked row `thd_mismatch` holds the THD limit in every one of 30 fixed-seed samples of device mismatch at that corner, and the thd bench judges only the centred cases in a sample (section Benches). The first design missed it. This section gives the diagnosis on the first design, the attempts, and the design that was kept.
+
+### Diagnosis
+
+On the first design the `thd_mismatch` row was missed at fast_hot_high: 6 of the 30 samples read above -60 dB, the worst sample 8 at -56.73 dB (code 111). In each of the 14 missing cases the second harmonic of the differential output is the largest, 5.1 dB or more above the third. Each half alone carries -45 to -61 dB of HD2 against its own fundamental, which cancels at the differential output only as far as the halves match, and the mismatch between the feedback device M2 and its output copy M3 of each half decides how far that is. The third harmonic of the differential output stays between -69.0 and -63.9 dB in every sample and code.
+
+The figures come from commit c6e27fe, whose circuit and layout are those of 8dc385e, on the netlist that Magic extracts with `parasitics = "c"`. The op and thd runs were made with a scratch copy of `signoff/pga.toml` that adds a row on `op.idd_ua` with `samples = 30` and `corners = ["fast_hot_high"]`, so that the op bench runs the same samples. The group runs were made with a scratch copy that adds the `thd_groups` command bench (`python3 benches/pga/study/thd_groups.py`, `minutes = 30`) and a row on `thd_groups.hd2_m2_db` with the same samples and corner. Neither copy is committed.
+
+```sh
+signoff sim build/diag/base.toml thd op --corner fast_hot_high --samples 30 -j 3 --out /work/runs-diag/base
+signoff sim build/diag/groups.toml thd_groups --corner fast_hot_high --samples 30 -j 3 --out /work/runs-diag/groups
+python3 scripts/pga_linearity.py /work/runs-diag/base --groups /work/runs-diag/groups --output /work/runs-diag/tables.md
+```
+
+The thd and op runs took 3 min 49 s and the group runs 20 min 43 s, each on three cores. Every operating point of both runs converged by plain Newton iteration. The same runs made earlier, the thd and op runs on de1f2de and the group runs on f889526, gave the same tables. The gains at fast_hot_high (-3.46, 2.54, 8.54 and 14.51 dB) come from `signoff sim signoff/pga.toml ac --corner fast_hot_high --samples 0 -j 1 --out /work/runs-diag/ac` on c6e27fe.
+
+#### Samples
+
+THD and the harmonics are those of the centred cases at codes 000 / 001 / 011 / 111. The harmonics of each output are taken against its own fundamental, and the offset is `vod_mv` of the op bench, v(outp) - v(outn) with zero input.
+
+| sample | THD (dB) | HD2 diff (dB) | HD3 diff (dB) | HD2 outp / outn (dB) | HD3 outp / outn (dB) | offset 000 / 111 (mV) |
+|---|---|---|---|---|---|---|
+| 1 | -64.40 / -66.09 / -65.73 / -64.04 | -70.8 / -70.5 / -70.0 / -67.5 | -65.5 / -68.0 / -67.8 / -66.7 | -49.0 / -48.1 ; -50.3 / -49.1 ; -52.1 / -50.3 ; -54.1 / -51.1 | -65.6 / -65.4 ; -68.1 / -67.9 ; -67.9 / -67.7 ; -66.8 / -66.5 | -3.239 / -15.877 |
+| 2 | -64.30 / -65.66 / -65.35 / -64.52 | -72.4 / -70.4 / -70.1 / -69.7 | -65.0 / -67.4 / -67.2 / -66.1 | -49.5 / -48.8 ; -50.8 / -49.8 ; -52.8 / -51.3 ; -54.9 / -52.5 | -65.0 / -65.1 ; -67.4 / -67.5 ; -67.1 / -67.2 ; -66.1 / -66.1 | -6.000 / -9.596 |
+| 3 | -59.04 / -58.96 / -58.89 / -58.37 | -59.9 / -59.5 / -59.4 / -59.0 | -66.7 / -68.5 / -68.2 / -67.1 | -47.7 / -51.8 ; -48.6 / -53.3 ; -49.7 / -55.8 ; -50.4 / -59.5 | -66.3 / -67.0 ; -68.3 / -68.8 ; -67.9 / -68.5 ; -66.8 / -67.5 | 12.500 / 23.436 |
+| 4 | -61.99 / -63.57 / -63.13 / -60.66 | -64.1 / -65.4 / -65.0 / -62.0 | -66.1 / -68.1 / -67.8 / -66.5 | -50.6 / -48.2 ; -51.9 / -49.4 ; -54.4 / -50.5 ; -58.2 / -50.9 | -66.1 / -66.0 ; -68.3 / -68.0 ; -68.0 / -67.5 ; -66.9 / -66.2 | -10.787 / -36.938 |
+| 5 | -62.84 / -63.90 / -63.83 / -62.56 | -65.5 / -66.0 / -66.1 / -64.9 | -66.2 / -68.1 / -67.7 / -66.4 | -45.5 / -46.9 ; -46.4 / -47.8 ; -47.4 / -48.7 ; -48.4 / -49.1 | -66.2 / -66.2 ; -68.1 / -68.0 ; -67.8 / -67.6 ; -66.6 / -66.2 | -5.291 / -24.980 |
+| 6 | -66.11 / -67.79 / -66.86 / -64.18 | -83.8 / -79.8 / -74.4 / -68.0 | -66.2 / -68.1 / -67.7 / -66.5 | -48.4 / -48.6 ; -49.5 / -49.8 ; -51.0 / -51.1 ; -52.8 / -51.8 | -66.0 / -66.3 ; -68.1 / -68.1 ; -67.8 / -67.6 ; -66.6 / -66.3 | -0.371 / -19.792 |
+| 7 | -61.29 / -61.04 / -60.73 / -60.13 | -63.1 / -62.0 / -61.7 / -61.2 | -65.9 / -68.1 / -67.7 / -66.6 | -50.4 / -48.1 ; -51.7 / -49.1 ; -53.4 / -50.5 ; -54.5 / -52.0 | -65.9 / -66.0 ; -67.9 / -68.2 ; -67.5 / -68.0 ; -66.3 / -66.9 | -15.698 / 2.461 |
+| 8 | -56.98 / -57.15 / -57.07 / -56.73 | -57.6 / -57.5 / -57.5 / -57.2 | -65.7 / -68.0 / -67.7 / -66.6 | -51.9 / -47.2 ; -53.1 / -48.0 ; -55.5 / -49.1 ; -59.1 / -49.8 | -65.9 / -65.5 ; -68.1 / -67.8 ; -67.8 / -67.6 ; -66.7 / -66.4 | -28.967 / -37.623 |
+| 9 | -62.74 / -64.56 / -64.57 / -63.75 | -66.1 / -67.3 / -67.6 / -67.1 | -65.4 / -67.8 / -67.6 / -66.5 | -47.9 / -49.7 ; -49.1 / -50.7 ; -50.6 / -52.2 ; -52.0 / -53.3 | -65.4 / -65.5 ; -67.9 / -67.8 ; -67.7 / -67.5 ; -66.6 / -66.4 | -0.724 / -11.216 |
+| 10 | -65.93 / -67.91 / -67.56 / -66.23 | -80.3 / -84.5 / -83.8 / -78.1 | -66.1 / -68.0 / -67.7 / -66.5 | -50.0 / -50.0 ; -51.1 / -51.3 ; -52.8 / -53.3 ; -54.4 / -55.6 | -66.2 / -66.0 ; -68.0 / -68.0 ; -67.6 / -67.7 ; -66.4 / -66.6 | 1.460 / 6.934 |
+| 11 | -60.61 / -60.85 / -60.22 / -57.69 | -62.0 / -61.9 / -61.2 / -58.5 | -66.3 / -67.5 / -67.0 / -65.6 | -49.5 / -46.4 ; -50.8 / -47.1 ; -53.1 / -47.8 ; -56.5 / -47.8 | -66.4 / -66.2 ; -67.7 / -67.3 ; -67.4 / -66.7 ; -66.1 / -65.1 | -26.802 / -58.722 |
+| 12 | -65.34 / -66.71 / -66.29 / -65.09 | -80.8 / -79.8 / -79.5 / -78.9 | -65.5 / -66.9 / -66.5 / -65.3 | -46.1 / -46.3 ; -46.9 / -47.3 ; -47.9 / -48.4 ; -48.7 / -49.2 | -65.4 / -65.6 ; -66.8 / -67.0 ; -66.4 / -66.6 ; -65.2 / -65.4 | 1.393 / 1.024 |
+| 13 | -62.44 / -62.76 / -61.75 / -59.40 | -65.5 / -64.6 / -63.3 / -60.6 | -65.4 / -67.5 / -67.1 / -65.7 | -47.6 / -46.2 ; -48.5 / -47.1 ; -49.6 / -48.2 ; -49.7 / -49.5 | -65.4 / -65.4 ; -67.2 / -67.7 ; -66.7 / -67.5 ; -65.2 / -66.2 | -0.885 / 34.133 |
+| 14 | -63.29 / -64.45 / -64.17 / -63.14 | -67.3 / -67.4 / -67.2 / -66.3 | -65.5 / -67.5 / -67.2 / -66.0 | -47.5 / -49.2 ; -48.5 / -50.3 ; -49.9 / -51.8 ; -51.3 / -52.8 | -65.3 / -65.7 ; -67.4 / -67.6 ; -67.2 / -67.2 ; -66.1 / -65.9 | 10.169 / -3.745 |
+| 15 | -65.33 / -66.57 / -66.00 / -63.76 | -72.4 / -72.7 / -71.7 / -67.4 | -66.3 / -67.8 / -67.4 / -66.2 | -48.7 / -49.7 ; -49.7 / -50.9 ; -51.1 / -52.7 ; -51.9 / -55.1 | -66.1 / -66.5 ; -67.5 / -68.0 ; -67.1 / -67.7 ; -65.9 / -66.5 | 2.603 / 16.556 |
+| 16 | -59.55 / -60.15 / -59.82 / -57.61 | -60.5 / -61.0 / -60.7 / -58.3 | -66.5 / -67.7 / -67.2 / -65.8 | -51.1 / -47.7 ; -52.4 / -48.6 ; -55.3 / -49.5 ; -61.0 / -49.6 | -66.9 / -66.1 ; -68.0 / -67.3 ; -67.6 / -66.7 ; -66.4 / -65.2 | -12.531 / -43.410 |
+| 17 | -61.91 / -63.39 / -63.07 / -60.49 | -64.9 / -65.7 / -65.3 / -62.0 | -65.0 / -67.3 / -67.0 / -65.7 | -46.8 / -48.9 ; -47.8 / -50.1 ; -48.8 / -51.8 ; -49.1 / -54.1 | -64.6 / -65.4 ; -66.9 / -67.7 ; -66.5 / -67.4 ; -65.2 / -66.3 | 7.943 / 32.101 |
+| 18 | -64.14 / -66.13 / -65.97 / -65.03 | -68.3 / -70.2 / -70.3 / -69.8 | -66.2 / -68.3 / -67.9 / -66.8 | -49.7 / -48.4 ; -50.6 / -49.6 ; -52.2 / -51.1 ; -53.4 / -52.6 | -66.1 / -66.3 ; -68.1 / -68.4 ; -67.8 / -68.1 ; -66.6 / -67.0 | -12.248 / -3.684 |
+| 19 | -61.46 / -61.23 / -60.87 / -60.16 | -63.0 / -62.2 / -61.8 / -61.2 | -66.8 / -68.4 / -68.0 / -66.9 | -51.5 / -48.7 ; -52.9 / -49.6 ; -55.5 / -50.7 ; -59.2 / -51.6 | -67.1 / -66.5 ; -68.6 / -68.2 ; -68.2 / -67.8 ; -67.1 / -66.6 | -20.637 / -32.156 |
+| 20 | -63.81 / -64.44 / -64.15 / -63.10 | -66.6 / -66.7 / -66.5 / -65.5 | -67.1 / -68.4 / -68.0 / -66.8 | -47.6 / -49.6 ; -48.6 / -50.9 ; -49.8 / -52.6 ; -50.6 / -54.5 | -66.8 / -67.4 ; -68.2 / -68.6 ; -67.7 / -68.2 ; -66.5 / -67.0 | 11.636 / 18.162 |
+| 21 | -62.37 / -62.82 / -62.65 / -60.75 | -64.2 / -64.2 / -64.2 / -62.0 | -67.0 / -68.4 / -68.0 / -66.8 | -51.5 / -49.1 ; -52.8 / -50.0 ; -55.6 / -51.3 ; -60.5 / -51.9 | -67.1 / -66.9 ; -68.5 / -68.3 ; -68.2 / -67.7 ; -67.1 / -66.4 | -23.465 / -46.924 |
+| 22 | -65.58 / -66.09 / -65.43 / -63.94 | -69.9 / -70.0 / -69.2 / -67.3 | -67.6 / -68.3 / -67.8 / -66.6 | -49.7 / -51.3 ; -50.7 / -52.5 ; -52.3 / -54.8 ; -53.5 / -58.1 | -67.4 / -67.7 ; -68.2 / -68.5 ; -67.6 / -68.0 ; -66.4 / -66.8 | 15.092 / 24.505 |
+| 23 | -67.17 / -68.60 / -68.06 / -66.71 | -79.1 / -79.3 / -77.6 / -74.8 | -67.5 / -69.0 / -68.6 / -67.4 | -48.8 / -49.4 ; -49.9 / -50.6 ; -51.4 / -52.1 ; -53.0 / -53.2 | -67.3 / -67.6 ; -68.9 / -69.0 ; -68.6 / -68.6 ; -67.4 / -67.4 | 8.637 / 0.264 |
+| 24 | -66.13 / -68.00 / -67.63 / -66.45 | -79.8 / -81.7 / -80.3 / -78.0 | -66.3 / -68.2 / -67.9 / -66.8 | -49.9 / -50.1 ; -51.2 / -51.2 ; -53.0 / -53.0 ; -54.8 / -54.8 | -66.3 / -66.4 ; -68.1 / -68.3 ; -67.8 / -67.9 ; -66.7 / -66.9 | -4.910 / -1.106 |
+| 25 | -66.25 / -66.58 / -65.72 / -62.61 | -72.3 / -71.2 / -69.7 / -64.8 | -67.5 / -68.4 / -67.9 / -66.7 | -48.9 / -50.0 ; -49.8 / -51.4 ; -51.1 / -53.5 ; -51.6 / -56.4 | -67.2 / -67.8 ; -68.1 / -68.7 ; -67.6 / -68.3 ; -66.2 / -67.2 | 7.673 / 30.121 |
+| 26 | -60.16 / -61.71 / -61.25 / -58.76 | -62.5 / -63.3 / -62.7 / -59.8 | -63.9 / -66.9 / -66.7 / -65.5 | -44.6 / -47.4 ; -45.4 / -48.4 ; -46.0 / -49.8 ; -46.1 / -51.4 | -63.7 / -64.1 ; -66.6 / -67.2 ; -66.3 / -67.2 ; -65.0 / -66.0 | 24.241 / 51.800 |
+| 27 | -64.55 / -67.52 / -67.47 / -65.05 | -70.5 / -74.1 / -74.7 / -69.0 | -65.8 / -68.6 / -68.4 / -67.3 | -52.2 / -51.3 ; -53.5 / -52.7 ; -56.2 / -54.5 ; -60.8 / -55.7 | -65.7 / -65.9 ; -68.6 / -68.6 ; -68.5 / -68.2 ; -67.5 / -67.1 | -8.448 / -27.527 |
+| 28 | -64.14 / -65.25 / -64.60 / -63.08 | -68.0 / -68.8 / -68.0 / -66.1 | -66.5 / -67.7 / -67.2 / -66.0 | -50.3 / -48.9 ; -51.4 / -49.9 ; -53.7 / -51.2 ; -56.6 / -52.2 | -66.5 / -66.4 ; -67.8 / -67.7 ; -67.4 / -67.1 ; -66.2 / -65.9 | -5.909 / -17.731 |
+| 29 | -64.03 / -64.45 / -63.99 / -63.47 | -68.1 / -66.8 / -66.2 / -66.1 | -66.2 / -68.3 / -67.9 / -66.9 | -51.0 / -49.9 ; -52.3 / -51.0 ; -54.4 / -52.7 ; -56.4 / -54.6 | -66.2 / -66.1 ; -68.3 / -68.3 ; -67.9 / -68.0 ; -66.8 / -67.0 | -4.948 / 1.188 |
+| 30 | -66.09 / -67.44 / -66.85 / -64.94 | -77.6 / -76.4 / -74.6 / -70.3 | -66.4 / -68.0 / -67.6 / -66.4 | -48.4 / -48.5 ; -49.5 / -49.4 ; -50.9 / -50.9 ; -51.7 / -52.4 | -66.2 / -66.6 ; -67.8 / -68.3 ; -67.4 / -67.9 ; -66.2 / -66.8 | -4.964 / 7.043 |
+
+| figure | value |
+|---|---|
+| worst sample | 8, code 111, -56.73 dB |
+| samples above -60 dB | 6 (3, 8, 11, 13, 16, 26) |
+| median of each sample's worst code | -63.09 dB |
+| samples above -60 dB at 000 / 001 / 011 / 111 | 3 / 2 / 3 / 6 |
+| offset sigma at 000 / 001 / 011 / 111 | 12.575 / 14.122 / 17.937 / 26.856 mV |
+| correlation of the 000 and 111 offsets | 0.827 |
+| correlation of the magnitudes of HD2 diff and offset at 000 / 001 / 011 / 111 | 0.727 / 0.730 / 0.700 / 0.770 |
+
+The output offset grows with the gain less than an input offset would. Split into a part that does not follow the code and a part that scales with the gain, the sigmas at 000 and 111 give 12.2 mV at the output and 4.50 mV referred to the input, and with the gains at fast_hot_high these give 13.6 and 17.1 mV at 001 and 011 against 14.1 and 17.9 mV measured. The input-referred part exceeds the hand sizing's 2.63 mV for the M1 pair alone (a third of its 7.888 mV three-sigma offset), and the part that does not follow the code, which dominates at the low codes, comes from behind the pair. A scratch op run of sample 8 with the mismatch of the M2 group alone (its devices taking other draws than in the full run) read -6.76 mV at every code. The magnitudes of the differential HD2 and of the offset are correlated at 0.70 to 0.77.
+
+#### Device groups
+
+`benches/pga/study/thd_groups.py` runs the centred cases of the thd deck once for each device group, with `mm_ok=0` on every device outside the group, and once with `mm_ok=0` on every device. The run without mismatch gives the block's own HD2 (-82.1 dB at code 000 to -88.4 dB at 111), which is taken off each group's complex HD2 before its power is averaged over the samples. The groups are found from the terminal nets of the extracted devices, one device for each finger: m1 (gate `inp`/`inn`), mf (gate `xp`/`xn`, drain and source `vdd` and `gp`/`gn`), m2 (gate `gp`/`gn` on `ep`/`en`), mk (gate `vk` on `sp`/`sn`), mc (gate `vc` on `xp`/`xn`), m3 (gate `gp`/`gn` on `op`/`on`), ml (gate `vk` on `outp`/`outn`), rl (rhigh from `vdd` to an output), sources (MI1, MIF and the bias devices MB0, MB1, MP0, MP2, MD1 and MD2), bank (the rhigh units, their switches and the pull-downs MHU), comp (gate `xp`/`xn` with source and drain on one net) and other (the logic, the power-down pull-downs and the dummies). A device with `mm_ok=0` takes other random draws than the full run of the same seed, since the draws of the devices after it shift (one device's `delvto` was compared in a scratch op run), so each group's run is a draw of its own and the shares are statistical.
+
+| group | devices | rms HD2 000 / 001 / 011 / 111 (dB) | share of the summed power 000 / 001 / 011 / 111 (%) |
+|---|---|---|---|
+| m2 | 2 | -66.9 / -66.9 / -66.8 / -66.7 | 48.5 / 48.7 / 47.4 / 40.8 |
+| m3 | 2 | -67.0 / -67.0 / -67.0 / -67.0 | 47.0 / 47.2 / 45.5 / 38.2 |
+| m1 | 8 | -86.7 / -83.7 / -77.3 / -70.1 | 0.5 / 1.0 / 4.2 / 18.5 |
+| mk | 4 | -81.6 / -81.9 / -82.0 / -82.1 | 1.6 / 1.5 / 1.4 / 1.2 |
+| ml | 4 | -83.4 / -83.4 / -83.5 / -83.5 | 1.1 / 1.1 / 1.0 / 0.8 |
+| sources | 45 | -95.2 / -94.2 / -91.4 / -86.7 | 0.1 / 0.1 / 0.2 / 0.4 |
+| rl | 2 | -89.2 / -90.4 / -92.1 / -93.9 | 0.3 / 0.2 / 0.1 / 0.1 |
+| bank | 31 | -86.0 / -95.4 / -104.8 / -114.3 | 0.6 / 0.1 / 0.0 / 0.0 |
+| mc | 4 | -88.2 / -94.8 / -100.6 / -98.3 | 0.4 / 0.1 / 0.0 / 0.0 |
+| mf | 8 | -113.3 / -113.7 / -110.9 / -106.5 | 0.0 / 0.0 / 0.0 / 0.0 |
+| comp | 14 | -117.0 / -115.0 / -114.3 / -116.3 | 0.0 / 0.0 / 0.0 / 0.0 |
+| other | 68 | -149.9 / -149.2 / -147.4 / -142.8 | 0.0 / 0.0 / 0.0 / 0.0 |
+| sum of the groups | 192 | -63.8 / -63.7 / -63.6 / -62.8 | |
+| full run, rms over 30 samples | | -65.3 / -65.3 / -64.9 / -63.2 | |
+| sum of the groups over the full run (dB) | | +1.52 / +1.54 / +1.37 / +0.45 | |
+| nominal: the block without mismatch | | -82.1 / -85.0 / -87.2 / -88.4 | |
+
+M2 and M3 carry 95 % of the summed HD2 power at codes 000 and 001, 93 % at 011 and 79 % at 111, in nearly equal parts and with an rms of about -67 dB each at every code. The input pair M1 rises with the gain to 18.5 % at code 111, and no other group reaches 2 %. The sum of the group powers lies 0.45 to 1.54 dB above the full run's mean HD2 power. The mean power of 30 draws of a complex Gaussian figure scatters by about 0.8 dB (one sigma), so the difference is within what the draws leave open.
+
+The same figure follows by hand from the sensitivity runs below (5 mV gate shifts on single devices of the p half, -69 dB of differential HD2 per 5 mV between M2 and M3 at every code). The kit's `sg13g2_hv_nmos_delvto_mm` of 7 mV um gives a sigma of 4.04 mV for one 6/0.5 finger, so 5.72 mV between M2 and M3 of a half, and two independent halves give an rms of -69 + 20 log(5.72 / 5) + 10 log 2 = -64.8 dB, against -65.3 dB of the full run at code 000.
+
+#### Hand estimate of the differential HD2
+
+`scripts/pga_linearity.py` estimates the differential HD2 from the HD2 magnitudes a and b of the two outputs and the phase difference phi of their second harmonics, each taken against twice its own fundamental's phase, as sqrt(a^2 + b^2 - 2 a b cos phi) / 2. It assumes equal fundamentals of opposite phase. Over the 120 cases the estimate lies within 0.5 dB of the FFT in 80, within 1 dB in 102 and within 3 dB in 116. Where the differential HD2 is above -70 dB (81 cases) it lies within 1.7 dB. The four cases off by more than 3 dB (4.3 to 5.7 dB) are at code 000 with a differential HD2 of -77.6 to -83.8 dB, where the halves cancel to within a few percent and the block's own HD2 and the small difference of the fundamentals, which the estimate leaves out, are of the same size. At sample 8 the estimate reads -56.92 dB at code 111 against -57.21 dB from the FFT. `tests/test_pga_linearity.py` runs one sample of the schematic netlist (seed 8 at fast_hot_high, centred cases), and the estimate read -59.04 dB against -59.65 dB from the FFT at code 111, within the test's bound of 3 dB.
+
+### Sensitivities
+
+The group shares were first found by a faster route, which the group runs then confirmed. On a scratch copy of the extracted netlist of the first design at `fast_hot_high`, a 5 mV source was put in series with the gate of one device of the p half at a time, and the change of the differential HD2 against the unchanged netlist was read from the centred thd cases. Times the kit's sigma of that device's threshold (`sg13g2_hv_nmos_delvto_mm` of 7 mV um and `sg13g2_hv_pmos_delvto_mm` of 4.5 mV um over the square root of its gate area) and the square root of 2 for the two halves, this gives each device's share of the HD2 sigma.
+
+| device | HD2 change for 5 mV, code 000 / 111 (dB) | threshold sigma (mV) | share of the HD2 sigma, code 000 / 111 (dB) |
+|---|---|---|---|
+| M2 (6/0.5) | -69.2 / -68.9 | 4.04 | -68 / -68 |
+| M3 (6/0.5) | -69.4 / -69.3 | 4.04 | -68 / -68 |
+| M1 (32/0.5) | -81.7 / -65.6 | 1.75 | -85 / -72 |
+| MK (20/0.5) | -78.6 / -79.1 | 2.21 | -83 / -83 |
+| ML (20/0.5) | -81.2 / -81.4 | 2.21 | -85 / -85 |
+| MI1 (28/2, PMOS) | -84.0 / -72.7 | 0.60 | -98 / -87 |
+| MC, MF, MIF | below -85 | | |
+
+A width change of M3 by 5 %, which moves its current as much as the 5 mV do but leaves its overdrive, changed the HD2 by only -85 dB, and a rhigh load replaced by an ideal resistor of the same value changed nothing. The HD2 therefore comes from the shape of the M2-M3 copy under a threshold difference, which grows with the relative swing x of their current and falls with their overdrive, and not from the ratio or the load. Source degeneration of M2 and M3 with 1 kohm left the sensitivity at -64.7 dB and raised HD3 by 1.4 dB, so it was not pursued.
+
+The nominal HD3 (-66.2 dB at code 000, -66.4 dB at 111) sets a floor of its own, which falls with the loop gain at 10 MHz and with x. These runs were made with scratch Python scripts around ngspice that wrote copies of the netlists and decks of the sign-off run of 8dc385e, and are not committed.
+
+### Attempts
+
+Each attempt was made on a scratch copy of the extracted netlist of the first design, with the sizes of the devices edited in the copy and the wiring left as extracted, and judged by the thd bench's centred cases over the 30 fixed-seed samples at `fast_hot_high` and at `tt` (the samples of the sign-off's own seeds, taken from its decks), by the stability bench at `fast_mos_high_res`, `slow_cold` and `fast_hot_high`, by the ac bench at `slow_cold`, by the op bench at `fast_cold` and by the noise bench at `slow_hot`. The scripts that made the copies are scratch files and are not committed. Operating points that fell back from plain Newton iteration are counted as failed runs.
+
+| attempt | change | worst of 30 at fast_hot_high (dB) | samples missing -60 dB | worst of 30 at tt (dB) | least phase margin (deg) | least bandwidth at slow_cold (MHz) | supply at fast_cold (uA) | noise at slow_hot (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| first design | | -56.73 | 6 | -60.50 | 62.80 | 106.9 | 357.9 | 60.7 |
+| 1, IQ sources | three `pb`-gated 2/2 PMOS fingers (15 uA) into each output, M3 at 1.25 times M2 and the bank at 1.25 times, so RL's current and the output common mode stay | -58.65 | 2 | -50.15, and one sample fell back | 60.97 | 107.1 | 385.7 | 66.9 |
+| 2, copy ratio | M3 at 1.25 times M2 and the bank at 1.25 times, so the output branch carries 87.5 uA and RL drops 1.25 times more | -58.00 | 3 | -61.39 | 60.92 | 108.6 | 385.4 | 66.2 |
+| 3, longer mirror | M2 and M3 6/1, the switched compensation halved to keep the crossover, with attempt 2 | -59.22 | 2 | -62.55 | 59.70 | 103.0 | 391.5 | 57.5 |
+| 3a | M2 and M3 4/1.5, the switched compensation at 0.3 and MCC at 0.5 of their widths, MK and ML twice as wide, with attempt 2 | -58.05 | 5 | -63.04 | 60.86 | 90.4 | 393.5 | 55.8 |
+| 3b | 3a with M1 1.5 times as wide | -59.14 | 3 | -63.97 | 59.68 | 94.4 | 393.4 | 56.0 |
+| 4 | attempt 3 with MK and ML twice and M1 1.5 times as wide | -61.93 | 0 | -66.00 | 56.34 | 106.7 | 391.0 | 58.3 |
+| 5 | attempt 4 with the compensation of the first design | -61.44 | 0 | -65.88 | 62.94 | 101.3 | 391.0 | 58.3 |
+
+Attempt 1 tests the reason for which the first design left the IQ sources out. At `tt` the drop across RL is about 0.4 V, and the `pb`-gated sources leave saturation on the output swing: the worst sample at `tt` read -50.15 dB, and the operating point of one sample fell back to gmin stepping. At `fast_hot_high`, where the output common mode lies higher, the sources only cost noise (66.9 against 66.2 nV/rtHz for attempt 2, which carries the same current without them). A long PMOS of low overdrive with its own bias was not tried, because attempt 2 reaches the same relative swing of M2 and M3 without any source at the outputs. The ratio of attempt 2 lowers x by 1.25 and cost 27.5 uA. A longer channel of M2 and M3 raises their overdrive and lowers their threshold sigma together, but the lower gm of M2 lowers the loop gain, which raises HD3 and lowers the bandwidth, and the larger gate area at `gp` costs phase margin, so the compensation was tuned in each attempt. Cutting the compensation further, for loop gain alone, gave THD of -68.6 dB at code 000 but phase margins of 47 to 56 degrees (scratch sensitivity runs), so it was not carried to the samples. With attempt 3 the input pair's offset became the largest share at code 111 (-73 dB of HD2 sigma against -73 dB for M2), and a wider M1 and wider cascodes MK and ML removed it (attempts 4 and 5).
+
+### Kept design
+
+Attempt 5 was drawn and extracted (commit d95e8d2). On the drawn layout the phase margin at code 111 fell to 56.8 degrees at `fast_mos_high_res`, because the feedback row adds wiring at `gp`, so MCC has two fingers of 4.5/1 in place of one. With the wider M1 the source node sits 30 mV higher, and the THD of code 000 at `fast_hot_low` read -60.86 dB, 0.86 dB from the limit. Lowering the input common mode to 1.65 V moved it to -64.25 dB on a copy of the extracted netlist, and 1.60 V to -67.1 dB, but 1.60 V puts S below the 0.75 V that M2 and MK need, so 1.65 V was kept.
+
+`signoff run signoff/pga.toml -j 4` on d95e8d2 (2026-12-24) ended SIGNOFF PASS, with `thd_mismatch` met in all 30 samples (worst -61.83 dB, 1.83 dB of margin), both faults caught and the phase-margin row met (least 62.57 degrees, at `fast_mos_high_res`, code 111). The design target of -66 dB in every sample is missed by 4.2 dB and the stretch row of -72 dB by 10.2 dB, both listed in `signoff/pending`.
+
+| figure | first design (a53ba7e, sign-off) | kept design (d95e8d2, sign-off) |
+|---|---|---|
+| worst THD over 30 samples at `fast_hot_high` | -56.73 dB (6 samples miss) | -61.83 dB (none misses) |
+| worst THD at every corner, centred and with the offset | -60.28 dB (`fast_hot_high`, 111, offset) | -63.68 dB (`fast_hot_low`, 000, offset) |
+| least phase margin | 62.80 degrees | 62.57 degrees |
+| least bandwidth | 106.8 MHz | 91.2 MHz (`slow_hot`, 111) |
+| largest supply current | 357.9 uA | 393.0 uA |
+| noise at `slow_hot` | 60.74 nV/rtHz | 61.49 nV/rtHz |
+| longest wake | 206.1 ns | 241.2 ns |
+| gain steps over 30 samples at `tt` | 5.925 to 6.071 dB | 5.879 to 6.102 dB |
+| area | 11,818.8 um2 | 12,249.7 um2 |
+
+The kept design gives up two of the project's own design targets. The supply current rises from 357.9 to 393.0 uA, past the target of 360 uA and 7 uA under the limit of 400 uA, and the least bandwidth falls to 91.2 MHz, past the target and stretch row of 100 MHz and 11 MHz above the limit of 80 MHz. The trade of the worst sample's THD at `fast_hot_high` against the supply current:
+
+| design | supply at fast_cold (uA) | worst of 30 at fast_hot_high (dB) |
+|---|---|---|
+| first design | 357.9 | -56.73 |
+| attempt 2 (copy ratio 1.25) | 385.4 | -58.00 |
+| attempt 5 | 391.0 | -61.44 |
+| kept design | 393.0 | -61.83 |
+
+The IF chain of Revision C counts on the PGA's bandwidth near 107 MHz (two poles keep about 86 MHz of it) and on -63 to -66 dB under mismatch at code 000. The kept design gives 91.2 MHz and -61.83 dB at code 000 in its worst sample (code 000 holds the worst sample of the row), so the chain's budgets need revisiting before its work starts.
+
+### Earlier attempts on the offset proxy
+
+Before the row `thd_mismatch`, four attempts were judged at `fast_hot_high`, code 111, with the applied offset, on the extracted netlist: the compensation switched by the code with the follower doubled (8d285fa, -60.4 dB, kept), the loop rows moved together above the input pair (-59.4 dB), the fixed compensation cut to one finger with the switched ones raised and the follower bias raised by half (-60.9 dB at 366 uA), and an input pair of 48 um (-62.8 dB, at a cost of about 5 degrees of phase margin and 1 dB at code 000 at `fast_hot_low`). The exploration runs were scratch decks on copies of the extracted netlists of the sign-off runs and are not committed.
 
 ## Characterisation over the grid
 
