@@ -121,20 +121,21 @@ The wake transient starts from the operating point with `pd` asserted and the re
 
 ## Schematic results
 
-`signoff sim signoff/pga.toml ac thd op noise wake stability --schematic -j 2` on commit a53ba7e (2026-12-23) gave the figures below on the schematic at the eight corners of `signoff/pga.toml`, tabulated by `python3 scripts/pga_study.py --codes`. Every binding row and the phase-margin row was met. The supply and wake columns give the largest value over the four codes.
+`signoff sim signoff/pga.toml ac thd op noise wake stability --schematic -j 2` on commit d95e8d2 (2026-12-24) gave the figures below on the schematic at the nine corners of `signoff/pga.toml`, tabulated by `python3 scripts/pga_study.py --codes`. Every binding row and the phase-margin row was met. The supply and wake columns give the largest value over the four codes.
 
 | corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.002 / 6.004 / 5.999 | 162.5 / 148.8 / 150.0 / 151.5 | -81.54 / -81.69 / -81.79 / -81.86 | -80.98 / -80.08 / -77.26 / -72.62 | 43.24 | 354.8 | 140.9 | 73.93 / 77.83 / 74.44 / 68.64 |
-| slow_hot | 5.986 / 5.994 / 5.990 | 153.8 / 138.5 / 140.4 / 141.8 | -80.51 / -79.89 / -79.90 / -79.84 | -80.19 / -78.99 / -77.04 / -73.10 | 61.20 | 352.2 | 149.1 | 74.20 / 77.90 / 74.39 / 69.53 |
-| fast_cold | 6.007 / 6.006 / 5.998 | 188.4 / 171.0 / 171.3 / 172.9 | -79.79 / -80.19 / -80.26 / -80.36 | -79.07 / -78.17 / -74.84 / -69.90 | 32.10 | 357.9 | 138.2 | 73.30 / 77.50 / 74.68 / 68.29 |
-| slow_mos_low_res | 5.989 / 5.994 / 5.987 | 205.4 / 173.1 / 172.7 / 171.3 | -70.01 / -70.58 / -70.43 / -70.15 | -69.85 / -70.09 / -68.73 / -65.50 | 55.27 | 352.3 | 148.9 | 74.81 / 78.98 / 76.36 / 72.55 |
-| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 122.1 / 118.0 / 119.4 / 121.1 | -86.39 / -89.64 / -90.36 / -90.89 | -85.16 / -86.99 / -83.79 / -78.97 | 41.74 | 357.4 | 152.0 | 71.96 / 75.29 / 70.41 / 61.45 |
-| slow_cold | 6.000 / 6.005 / 6.002 | 121.0 / 117.0 / 118.3 / 119.6 | -87.22 / -89.78 / -90.40 / -90.81 | -86.14 / -87.44 / -84.60 / -79.92 | 45.01 | 352.6 | 169.8 | 71.58 / 74.89 / 70.16 / 62.75 |
-| fast_hot_low | 5.997 / 5.995 / 5.981 | 203.5 / 170.8 / 169.9 / 169.1 | -62.26 / -68.51 / -69.61 / -69.41 | -61.98 / -67.88 / -67.73 / -64.41 | 52.28 | 353.5 | 152.1 | 75.73 / 79.95 / 77.36 / 72.96 |
-| fast_hot_high | 5.998 / 5.995 / 5.978 | 198.7 / 163.4 / 159.3 / 156.0 | -66.87 / -69.22 / -69.28 / -68.82 | -66.56 / -68.44 / -66.80 / -62.67 | 45.04 | 356.6 | 157.5 | 76.47 / 80.98 / 79.42 / 75.80 |
+| fast_cold | 6.006 / 6.006 / 5.999 | 164.2 / 148.4 / 152.1 / 154.2 | -81.05 / -81.83 / -82.35 / -82.51 | -80.57 / -80.44 / -78.39 / -74.07 | 33.26 | 393.0 | 178.5 | 73.74 / 76.09 / 72.67 / 67.34 |
+| fast_hot_high | 5.997 / 5.997 / 5.984 | 141.7 / 119.1 / 120.0 / 118.1 | -68.61 / -70.43 / -70.94 / -70.74 | -68.42 / -69.90 / -69.17 / -65.97 | 46.05 | 391.6 | 157.8 | 77.85 / 80.25 / 78.09 / 74.97 |
+| fast_hot_low | 5.995 / 5.995 / 5.983 | 144.4 / 123.6 / 127.3 / 127.9 | -64.02 / -69.30 / -70.85 / -71.00 | -63.86 / -68.87 / -69.52 / -67.19 | 53.43 | 388.1 | 157.8 | 77.85 / 80.05 / 77.08 / 72.94 |
+| fast_mos_high_res | 6.003 / 6.007 / 6.003 | 112.4 / 107.6 / 110.7 / 113.3 | -88.39 / -90.79 / -91.97 / -92.65 | -87.62 / -88.82 / -86.91 / -82.70 | 43.29 | 392.3 | 192.1 | 73.15 / 74.94 / 70.06 / 62.49 |
+| slow_cold | 5.997 / 6.003 / 6.000 | 110.8 / 106.1 / 109.1 / 111.3 | -86.02 / -89.59 / -90.96 / -91.53 | -85.23 / -87.67 / -86.16 / -81.93 | 46.82 | 387.0 | 203.9 | 73.49 / 75.23 / 70.43 / 63.73 |
+| slow_hot | 5.975 / 5.986 / 5.979 | 117.9 / 106.1 / 110.7 / 113.3 | -87.05 / -79.70 / -79.91 / -79.91 | -86.96 / -79.06 / -77.79 / -74.39 | 62.72 | 386.3 | 202.9 | 77.87 / 79.69 / 76.07 / 71.36 |
+| slow_mos_low_res | 5.979 / 5.986 / 5.975 | 142.5 / 122.4 / 126.4 / 126.8 | -72.36 / -70.42 / -70.81 / -70.64 | -72.28 / -70.08 / -69.62 / -67.10 | 56.64 | 386.5 | 186.2 | 78.08 / 80.19 / 77.18 / 73.40 |
+| tt | 5.999 / 6.002 / 5.997 | 135.3 / 123.1 / 127.1 / 129.5 | -80.88 / -82.19 / -82.86 / -83.04 | -80.46 / -81.03 / -79.49 / -75.49 | 44.45 | 389.5 | 192.1 | 75.94 / 77.95 / 74.33 / 69.17 |
+| typical_low_cold | 6.002 / 6.005 / 6.000 | 133.1 / 125.0 / 128.9 / 131.7 | -82.29 / -85.92 / -87.17 / -87.64 | -81.63 / -84.29 / -82.95 / -78.87 | 41.30 | 387.9 | 191.8 | 73.65 / 75.62 / 71.21 / 64.91 |
 
-Over 30 Monte Carlo samples at tt the steps lay between 5.886 and 6.081 dB (sigma 0.044, 0.039 and 0.032 dB for the three steps). The worst figures are a step of 5.886 dB, 117.0 MHz, -62.0 dB of THD (fast_hot_low, code 000, with the offset), 357.9 uA, 61.2 nV/rtHz, 170 ns of wake and a phase margin of 61.5 degrees (fast_mos_high_res, code 111).
+Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.073 dB, and over 30 samples at `fast_hot_high` the worst THD of the centred cases was -62.64 dB (sample 22). The worst figures are a step of 5.975 dB, 106.1 MHz, -63.86 dB of THD (fast_hot_low, code 000, with the offset), 393.0 uA, 62.7 nV/rtHz, 204 ns of wake and a phase margin of 62.5 degrees (fast_mos_high_res, code 111). The extracted layout loses 15 to 25 MHz at code 111 against the schematic, since the wiring at X adds to the compensation there (section After extraction).
 
 ## Study
 
@@ -406,6 +407,7 @@ Attempt 5 was drawn and extracted (commit d95e8d2). On the drawn layout the phas
 | figure | first design (a53ba7e, sign-off) | kept design (d95e8d2, sign-off) |
 |---|---|---|
 | worst THD over 30 samples at `fast_hot_high` | -56.73 dB (6 samples miss) | -61.83 dB (none misses) |
+| worst THD over 30 samples at `tt` | -60.50 dB (scratch copy of the netlist of 8dc385e) | -65.51 dB (sample 19, `signoff sim` of a scratch configuration) |
 | worst THD at every corner, centred and with the offset | -60.28 dB (`fast_hot_high`, 111, offset) | -63.68 dB (`fast_hot_low`, 000, offset) |
 | least phase margin | 62.80 degrees | 62.57 degrees |
 | least bandwidth | 106.8 MHz | 91.2 MHz (`slow_hot`, 111) |
@@ -486,4 +488,4 @@ On the point run of 728d2f7, the model and the extracted netlist through the sam
 
 ## Open items
 
-The benches are not run with wire resistance in CI, and the behavioural model follows neither the corners nor the offset's second harmonic (Behavioural model). The kit's KLayout LVS deck matches the block in its default mode but not in deep mode (Kit LVS deck). Each is listed in `signoff/pending`. The THD target of -66 dB is missed (THD target above), and the stretch rows of THD, noise and area are missed and listed.
+The benches are not run with wire resistance in CI, and the behavioural model follows neither the corners nor the offset's second harmonic (Behavioural model). The kit's KLayout LVS deck matches the block in its default mode but not in deep mode (Kit LVS deck). Each is listed in `signoff/pending`. The design targets of -66 dB of THD in every sample at `fast_hot_high` and of 360 uA of supply current are missed (Linearity under mismatch), and the stretch rows of bandwidth, THD, noise and area are missed and listed. The hand output pole overstates the simulated bandwidth at slow_hot by 47 %, inside the test's factor of 1.5 by only 2 % (Hand sizing), which is listed too.
