@@ -276,12 +276,12 @@ On the first design the `thd_mismatch` row was missed at fast_hot_high: 6 of the
 The figures come from commit c6e27fe, whose circuit and layout are those of 8dc385e, on the netlist that Magic extracts with `parasitics = "c"`. The op and thd runs were made with a scratch copy of `signoff/pga.toml` that adds a row on `op.idd_ua` with `samples = 30` and `corners = ["fast_hot_high"]`, so that the op bench runs the same samples. The group runs were made with a scratch copy that adds the `thd_groups` command bench (`python3 benches/pga/study/thd_groups.py`, `minutes = 30`) and a row on `thd_groups.hd2_m2_db` with the same samples and corner. Neither copy is committed.
 
 ```sh
-signoff sim build/diag/base.toml thd op --corner fast_hot_high --samples 30 -j 3 --out /work/runs-diag/base
-signoff sim build/diag/groups.toml thd_groups --corner fast_hot_high --samples 30 -j 3 --out /work/runs-diag/groups
-python3 scripts/pga_linearity.py /work/runs-diag/base --groups /work/runs-diag/groups --output /work/runs-diag/tables.md
+signoff sim build/diag/base.toml thd op --corner fast_hot_high --samples 30 -j 3 --out OUT/base
+signoff sim build/diag/groups.toml thd_groups --corner fast_hot_high --samples 30 -j 3 --out OUT/groups
+python3 scripts/pga_linearity.py OUT/base --groups OUT/groups --output OUT/tables.md
 ```
 
-The thd and op runs took 3 min 49 s and the group runs 20 min 43 s, each on three cores. Every operating point of both runs converged by plain Newton iteration. The same runs made earlier, the thd and op runs on de1f2de and the group runs on f889526, gave the same tables. The gains at fast_hot_high (-3.46, 2.54, 8.54 and 14.51 dB) come from `signoff sim signoff/pga.toml ac --corner fast_hot_high --samples 0 -j 1 --out /work/runs-diag/ac` on c6e27fe.
+The thd and op runs took 3 min 49 s and the group runs 20 min 43 s, each on three cores. Every operating point of both runs converged by plain Newton iteration. The same runs made earlier, the thd and op runs on de1f2de and the group runs on f889526, gave the same tables. The gains at fast_hot_high (-3.46, 2.54, 8.54 and 14.51 dB) come from `signoff sim signoff/pga.toml ac --corner fast_hot_high --samples 0 -j 1 --out OUT/ac` on c6e27fe.
 
 #### Samples
 
@@ -357,7 +357,7 @@ The output offset grows with the gain less than an input offset would. Split int
 
 M2 and M3 carry 95 % of the summed HD2 power at codes 000 and 001, 93 % at 011 and 79 % at 111, in nearly equal parts and with an rms of about -67 dB each at every code. The input pair M1 rises with the gain to 18.5 % at code 111, and no other group reaches 2 %. The sum of the group powers lies 0.45 to 1.54 dB above the full run's mean HD2 power. The mean power of 30 draws of a complex Gaussian figure scatters by about 0.8 dB (one sigma), so the difference is within what the draws leave open.
 
-The same figure follows by hand from the sensitivity runs below (5 mV gate shifts on single devices of the p half, -69 dB of differential HD2 per 5 mV between M2 and M3 at every code). The kit's `sg13g2_hv_nmos_delvto_mm` of 7 mV um gives a sigma of 4.04 mV for one 6/0.5 finger, so 5.72 mV between M2 and M3 of a half, and two independent halves give an rms of -69 + 20 log(5.72 / 5) + 10 log 2 = -64.8 dB, against -65.3 dB of the full run at code 000.
+A hand calculation from the sensitivity runs below gives the same figure (5 mV gate shifts on single devices of the p half, -69 dB of differential HD2 per 5 mV between M2 and M3 at every code). The kit's `sg13g2_hv_nmos_delvto_mm` of 7 mV um gives a sigma of 4.04 mV for one 6/0.5 finger, so 5.72 mV between M2 and M3 of a half, and two independent halves give an rms of -69 + 20 log(5.72 / 5) + 10 log 2 = -64.8 dB, against -65.3 dB of the full run at code 000.
 
 #### Hand estimate of the differential HD2
 
@@ -402,7 +402,7 @@ Attempt 1 tests the reason for which the first design left the IQ sources out. A
 
 Attempt 5 was drawn and extracted (commit d95e8d2). On the drawn layout the phase margin at code 111 fell to 56.8 degrees at `fast_mos_high_res`, because the feedback row adds wiring at `gp`, so MCC has two fingers of 4.5/1 in place of one. With the wider M1 the source node sits 30 mV higher, and the THD of code 000 at `fast_hot_low` read -60.86 dB, 0.86 dB from the limit. Lowering the input common mode to 1.65 V moved it to -64.25 dB on a copy of the extracted netlist, and 1.60 V to -67.1 dB, but 1.60 V puts S below the 0.75 V that M2 and MK need, so 1.65 V was kept.
 
-`signoff run signoff/pga.toml -j 4` on d95e8d2 (2026-12-24) ended SIGNOFF PASS, with `thd_mismatch` met in all 30 samples (worst -61.83 dB, 1.83 dB of margin), both faults caught and the phase-margin row met (least 62.57 degrees, at `fast_mos_high_res`, code 111). The design target of -66 dB in every sample is missed by 4.2 dB and the stretch row of -72 dB by 10.2 dB, both listed in `signoff/pending`.
+`signoff run signoff/pga.toml -j 4` on d95e8d2 (2026-12-24) ended SIGNOFF PASS, with `thd_mismatch` met in all 30 samples (worst -61.83 dB, 1.83 dB of margin), both faults caught and the phase-margin row met (least 62.57 degrees, at `fast_mos_high_res`, code 111). Over 30 samples at `tt` the worst THD was -65.51 dB (sample 19), from `signoff sim` of a scratch copy of `signoff/pga.toml` with the row over 30 samples at `tt` (`--corner tt --samples 30`), not committed. The design target of -66 dB in every sample at `fast_hot_high` is missed by 4.2 dB and the stretch row of -72 dB by 10.2 dB, both listed in `signoff/pending`.
 
 | figure | first design (a53ba7e, sign-off) | kept design (d95e8d2, sign-off) |
 |---|---|---|
