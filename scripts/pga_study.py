@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from ganlay import measure  # noqa: E402
 
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+SAMPLE = re.compile(r"_sample_\d+$")
 
 
 class Group(NamedTuple):
@@ -77,6 +78,18 @@ def echoed(folder, name, command=False):
     return found
 
 
+def corners(folders):
+    """the nominal corners among run folders, and how many Monte Carlo sample folders (CORNER_sample_N) were left out"""
+    names = {path.name for path in folders if path.is_dir()}
+    samples = {name for name in names if SAMPLE.search(name)}
+    return sorted(names - samples), len(samples)
+
+
+def sample_note(count):
+    if count:
+        print(f"note: {count} Monte Carlo sample{'' if count == 1 else 's'} left out")
+
+
 def fell_back(*folders):
     """the first fallback note of the runs' logs, "" when every one converged by plain Newton iteration"""
     return next((note for folder in folders for note in measure.fallbacks(measure.run_log(folder))), "")
@@ -121,15 +134,15 @@ def worst(row, values):
 def drive_table(out):
     """the ac bench beside ac_drive at every corner that ran both"""
     spec = Path(out) / "spec"
-    corners = sorted({path.name for path in (spec / "ac_drive").glob("*") if path.is_dir()})
-    if not corners:
+    names, samples = corners((spec / "ac_drive").glob("*"))
+    if not names:
         print("miss: every corner: no drive run in the folder")
         return 1
     print("| corner | steps, pins at vdd (dB) | steps, pins at 3.0 V (dB) | bandwidth, pins at vdd (MHz) "
           "| bandwidth, pins at 3.0 V (MHz) | largest change (dB, MHz) | switch gates below vdd (mV) |")
     print("|---" * 7 + "|")
     misses = []
-    for corner in corners:
+    for corner in names:
         if note := fell_back(spec / "ac" / corner, spec / "ac_drive" / corner):
             print(f"| {corner} |" + " fallback |" * 6)
             misses.append((corner, note))
@@ -146,6 +159,7 @@ def drive_table(out):
             f"{max(drive['gate_drop_mv']):.2g}"]) + " |")
 
     print()
+    sample_note(samples)
     if not misses:
         print("no miss")
     for corner, note in misses:
@@ -176,14 +190,14 @@ def code_cell(folder, group, command):
 def codes_table(out, commands):
     """every group of figures at every corner of a folder, code by code"""
     spec = Path(out) / "spec"
-    corners = sorted({path.name for path in spec.glob("*/*") if path.is_dir()})
-    if not corners:
+    names, samples = corners(spec.glob("*/*"))
+    if not names:
         print("miss: every corner: no run in the folder")
         return 1
     print("| corner | " + " | ".join(group.heading for group in GROUPS) + " |")
     print("|---" * (len(GROUPS) + 1) + "|")
     gaps = []
-    for corner in corners:
+    for corner in names:
         cells = []
         for group in GROUPS:
             text, gap = code_cell(spec / group.bench / corner, group, group.bench in commands)
@@ -193,6 +207,7 @@ def codes_table(out, commands):
         print(f"| {corner} | " + " | ".join(cells) + " |")
 
     print()
+    sample_note(samples)
     if not gaps:
         print("no gap")
     for corner, name, what in gaps:
@@ -216,14 +231,14 @@ def main():
         return codes_table(arguments.out, commands)
 
     rows = binding_rows(arguments.limits) + added
-    corners = sorted({path.name for path in (Path(arguments.out) / "spec").glob("*/*") if path.is_dir()})
-    if not corners:
+    names, samples = corners((Path(arguments.out) / "spec").glob("*/*"))
+    if not names:
         print("miss: every corner: no run in the folder")
         return 1
     print("| corner | " + " | ".join(f"{row['name']} ({row['unit']})" for row in rows) + " |")
     print("|---" * (len(rows) + 1) + "|")
     misses = []
-    for corner in corners:
+    for corner in names:
         cells = []
         for row in rows:
             values, note = figures(arguments.out, row, corner, commands)
@@ -243,6 +258,7 @@ def main():
         print(f"| {corner} | " + " | ".join(cells) + " |")
 
     print()
+    sample_note(samples)
     if not misses:
         print("no miss")
     for corner, name, what, span in misses:

@@ -243,6 +243,57 @@ def test_codes_of_an_empty_folder_is_not_a_pass(tmp_path, monkeypatch, capsys):
     assert status == 1
 
 
+# sample folders beside the corners
+def samples_beside(case, corner, out, failing=None):
+    """the corner's runs of a case, with two sample folders of the ac bench as signoff writes them"""
+    for folder in (CASES / case / "spec").glob(f"*/{corner}"):
+        shutil.copytree(folder, out / "spec" / folder.parent.name / corner)
+    shutil.copytree(CASES / case / "spec" / "ac" / corner, out / "spec" / "ac" / f"{corner}_sample_1")
+    shutil.copytree(CASES / case / "spec" / "ac" / (failing or corner), out / "spec" / "ac" / f"{corner}_sample_12")
+
+
+def test_corners_leave_out_only_numbered_sample_folders(tmp_path):
+    for name in ("tt", "tt_sample_1", "tt_sample_30", "tt_sample", "sample_2_tt", "fast_hot_high_sample_7"):
+        (tmp_path / name).mkdir()
+    (tmp_path / "loose_sample_3").write_text("")
+    assert study.corners(tmp_path.glob("*")) == (["sample_2_tt", "tt", "tt_sample"], 3)
+
+
+def test_sample_folders_are_not_rows_of_the_corner_table(tmp_path, monkeypatch, capsys):
+    samples_beside("study_edges", "inside", tmp_path, failing="past_low")
+    text, misses = run(tmp_path, monkeypatch, capsys)
+    assert [line.split("|")[1].strip() for line in text.splitlines()[2:] if line.startswith("| ")] == ["inside"]
+    assert misses == {} and "no miss" in text
+    assert "note: 2 Monte Carlo samples left out" in text
+
+
+def test_sample_folders_are_not_rows_of_the_codes_table(tmp_path, monkeypatch, capsys):
+    samples_beside("study_codes", "full", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["pga_study.py", str(tmp_path), "--codes", "--config", str(CONFIG)])
+    assert study.main() == 0
+    text = capsys.readouterr().out
+    assert [line.split("|")[1].strip() for line in text.splitlines()[2:] if line.startswith("| ")] == ["full"]
+    assert "note: 2 Monte Carlo samples left out" in text and "no gap" in text
+
+
+def test_sample_folders_are_not_rows_of_the_drive_table(tmp_path, monkeypatch, capsys):
+    samples_beside("study_drive", "clean", tmp_path)
+    shutil.copytree(CASES / "study_drive" / "spec" / "ac_drive" / "gmin", tmp_path / "spec" / "ac_drive" / "clean_sample_3")
+    status, text = drive(tmp_path, monkeypatch, capsys)
+    assert status == 0 and "no miss" in text
+    assert [line.split("|")[1].strip() for line in text.splitlines()[2:] if line.startswith("| ")] == ["clean"]
+    assert "note: 1 Monte Carlo sample left out" in text
+
+
+@pytest.mark.parametrize("mode", [[], ["--codes"], ["--drive"]])
+def test_sample_folders_alone_are_not_a_pass(tmp_path, monkeypatch, capsys, mode):
+    for bench in ("ac", "ac_drive"):
+        shutil.copytree(CASES / "study_drive" / "spec" / bench / "clean", tmp_path / "spec" / bench / "tt_sample_1")
+    monkeypatch.setattr(sys, "argv", ["pga_study.py", str(tmp_path), "--config", str(CONFIG), *mode])
+    assert study.main() == 1
+    assert "miss: every corner:" in capsys.readouterr().out
+
+
 # the drive table beside the ac bench
 def drive(out, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["pga_study.py", str(out), "--drive"])
