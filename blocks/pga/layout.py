@@ -33,8 +33,8 @@ CASCODES = [("MLP", "outn", "vk", "op"), ("MKP", "sp", "vk", "ep"), ("MCP", "xp"
 MIRRORS = [("MFP", "vdd", "xp", "gp"), ("MFN", "vdd", "xn", "gn")]
 # each half's feedback device beside its output copy, whose fingers are longer than the followers'
 FEEDBACK = [("M3P", "op", "gp", "vss"), ("M2P", "ep", "gp", "vss"), ("M2N", "en", "gn", "vss"), ("M3N", "on", "gn", "vss")]
-BIAS = [("MIFP", "gp", "ibias", "vss", 3), ("MB0", "ibias", "ibias", "vss", 1), ("MD2", "vk", "vk", "vss"),
-        ("MIFN", "gn", "ibias", "vss", 3)]
+BIAS = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), ("MD2", "vk", "vk", "vss"),
+        ("MIFN", "gn", "ibias", "vss", 2)]
 BIAS_LOWER = [("MIFP", "gp", "ibias", "vss", 2), ("MB0", "ibias", "ibias", "vss", 1), ("MB1", "pb", "ibias", "vss"),
               ("MIFN", "gn", "ibias", "vss", 2)]
 COMPENSATION = [("MPDXP", "xp", "pd", "vss"), ("MCCP", "vss", "xp", "vss"), ("MCK1P", "k1", "xp", "k1"),

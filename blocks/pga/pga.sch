@@ -143,7 +143,7 @@ C {lab_pin.sym} 800 340 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 340 0 0 {name=M2P
 l=1u
 w=6u
-ng=4
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1320 370 0 1 {name=l47 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1320 340 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 340 0 0 {name=MIFP
 l=4u
-w=5u
-ng=5
+w=4u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -178,8 +178,8 @@ C {lab_pin.sym} 1580 370 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 340 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 340 0 0 {name=M3P
 l=1u
-w=7.5u
-ng=5
+w=7.2u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -202,7 +202,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l59 sig_type=std_logic lab=op}
 C {lab_pin.sym} 20 520 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 260 520 0 0 {name=RLP
 w=2u
-l=7.74u
+l=7.725u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -275,7 +275,7 @@ C {lab_pin.sym} 800 860 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 860 0 0 {name=M2N
 l=1u
 w=6u
-ng=4
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -298,8 +298,8 @@ C {lab_pin.sym} 1320 890 0 1 {name=l89 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1320 860 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 860 0 0 {name=MIFN
 l=4u
-w=5u
-ng=5
+w=4u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -310,8 +310,8 @@ C {lab_pin.sym} 1580 890 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 860 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 860 0 0 {name=M3N
 l=1u
-w=7.5u
-ng=5
+w=7.2u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -334,7 +334,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=l101 sig_type=std_logic lab=on}
 C {lab_pin.sym} 20 1040 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 260 1040 0 0 {name=RLN
 w=2u
-l=7.74u
+l=7.725u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -358,7 +358,7 @@ C {lab_pin.sym} 540 1040 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {degeneration bank: eight unit segments} 0 1320 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1380 0 0 {name=MSA0
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -370,7 +370,7 @@ C {lab_pin.sym} 20 1410 0 1 {name=l111 sig_type=std_logic lab=hi0}
 C {lab_pin.sym} 20 1380 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 260 1380 0 0 {name=RU0
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -381,7 +381,7 @@ C {lab_pin.sym} 260 1350 0 1 {name=l113 sig_type=std_logic lab=hi0}
 C {lab_pin.sym} 260 1410 0 1 {name=l114 sig_type=std_logic lab=lo0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1380 0 0 {name=MSB0
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -393,7 +393,7 @@ C {lab_pin.sym} 540 1410 0 1 {name=l117 sig_type=std_logic lab=lo0}
 C {lab_pin.sym} 540 1380 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1380 0 0 {name=MSA1
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -405,7 +405,7 @@ C {lab_pin.sym} 800 1410 0 1 {name=l121 sig_type=std_logic lab=hi1}
 C {lab_pin.sym} 800 1380 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1040 1380 0 0 {name=RU1
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -416,7 +416,7 @@ C {lab_pin.sym} 1040 1350 0 1 {name=l123 sig_type=std_logic lab=hi1}
 C {lab_pin.sym} 1040 1410 0 1 {name=l124 sig_type=std_logic lab=lo1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1380 0 0 {name=MSB1
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -428,7 +428,7 @@ C {lab_pin.sym} 1320 1410 0 1 {name=l127 sig_type=std_logic lab=lo1}
 C {lab_pin.sym} 1320 1380 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1380 0 0 {name=MSA2
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -440,7 +440,7 @@ C {lab_pin.sym} 1580 1410 0 1 {name=l131 sig_type=std_logic lab=hi2}
 C {lab_pin.sym} 1580 1380 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1820 1380 0 0 {name=RU2
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -451,7 +451,7 @@ C {lab_pin.sym} 1820 1350 0 1 {name=l133 sig_type=std_logic lab=hi2}
 C {lab_pin.sym} 1820 1410 0 1 {name=l134 sig_type=std_logic lab=lo2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MSB2
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -463,7 +463,7 @@ C {lab_pin.sym} 20 1590 0 1 {name=l137 sig_type=std_logic lab=lo2}
 C {lab_pin.sym} 20 1560 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1560 0 0 {name=MSA3
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -475,7 +475,7 @@ C {lab_pin.sym} 280 1590 0 1 {name=l141 sig_type=std_logic lab=hi3}
 C {lab_pin.sym} 280 1560 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 520 1560 0 0 {name=RU3
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -486,7 +486,7 @@ C {lab_pin.sym} 520 1530 0 1 {name=l143 sig_type=std_logic lab=hi3}
 C {lab_pin.sym} 520 1590 0 1 {name=l144 sig_type=std_logic lab=lo3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1560 0 0 {name=MSB3
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -498,7 +498,7 @@ C {lab_pin.sym} 800 1590 0 1 {name=l147 sig_type=std_logic lab=lo3}
 C {lab_pin.sym} 800 1560 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1560 0 0 {name=MSA4
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -510,7 +510,7 @@ C {lab_pin.sym} 1060 1590 0 1 {name=l151 sig_type=std_logic lab=hi4}
 C {lab_pin.sym} 1060 1560 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1300 1560 0 0 {name=RU4
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -521,7 +521,7 @@ C {lab_pin.sym} 1300 1530 0 1 {name=l153 sig_type=std_logic lab=hi4}
 C {lab_pin.sym} 1300 1590 0 1 {name=l154 sig_type=std_logic lab=lo4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1560 0 0 {name=MSB4
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -533,7 +533,7 @@ C {lab_pin.sym} 1580 1590 0 1 {name=l157 sig_type=std_logic lab=lo4}
 C {lab_pin.sym} 1580 1560 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1560 0 0 {name=MSA5
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -545,7 +545,7 @@ C {lab_pin.sym} 1840 1590 0 1 {name=l161 sig_type=std_logic lab=hi5}
 C {lab_pin.sym} 1840 1560 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 0 1740 0 0 {name=RU5
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -556,7 +556,7 @@ C {lab_pin.sym} 0 1710 0 1 {name=l163 sig_type=std_logic lab=hi5}
 C {lab_pin.sym} 0 1770 0 1 {name=l164 sig_type=std_logic lab=lo5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1740 0 0 {name=MSB5
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -568,7 +568,7 @@ C {lab_pin.sym} 280 1770 0 1 {name=l167 sig_type=std_logic lab=lo5}
 C {lab_pin.sym} 280 1740 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1740 0 0 {name=MSA6
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -580,7 +580,7 @@ C {lab_pin.sym} 540 1770 0 1 {name=l171 sig_type=std_logic lab=hi6}
 C {lab_pin.sym} 540 1740 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 780 1740 0 0 {name=RU6
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -591,7 +591,7 @@ C {lab_pin.sym} 780 1710 0 1 {name=l173 sig_type=std_logic lab=hi6}
 C {lab_pin.sym} 780 1770 0 1 {name=l174 sig_type=std_logic lab=lo6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1740 0 0 {name=MSB6
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -603,7 +603,7 @@ C {lab_pin.sym} 1060 1770 0 1 {name=l177 sig_type=std_logic lab=lo6}
 C {lab_pin.sym} 1060 1740 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1740 0 0 {name=MSA7
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -615,7 +615,7 @@ C {lab_pin.sym} 1320 1770 0 1 {name=l181 sig_type=std_logic lab=hi7}
 C {lab_pin.sym} 1320 1740 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1560 1740 0 0 {name=RU7
 w=2u
-l=8.005u
+l=7.68u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -626,7 +626,7 @@ C {lab_pin.sym} 1560 1710 0 1 {name=l183 sig_type=std_logic lab=hi7}
 C {lab_pin.sym} 1560 1770 0 1 {name=l184 sig_type=std_logic lab=lo7}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1740 0 0 {name=MSB7
 l=0.45u
-w=0.67u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos

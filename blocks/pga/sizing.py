@@ -34,7 +34,7 @@ IBIAS = 10e-6
 UNIT = 5e-6
 CLOAD = 150e-15
 # the bank scales with the output copy ratio, so that the gain and the drop across RL stay
-UNIT_OHMS = 9200.0 * 5 / 4
+UNIT_OHMS = 9200.0 * 6 / 5
 SHARE = hand.SHARE
 FREQUENCY = 10e6
 GAMMA = 2 / 3
@@ -43,7 +43,8 @@ GAMMA = 2 / 3
 NMOS_UNIT = (1.0, 4.0)
 PMOS_UNIT = (2.0, 2.0)
 I1_UNITS = 14
-FOLLOWER_UNITS = 5
+# four units leave the supply current under 400 uA over mismatch, where the references spread it by 7 uA
+FOLLOWER_UNITS = 4
 
 # the bank unit: rhigh W and switch L are chosen, rhigh L and switch W are sized below
 UNIT_WIDTH = 2.0
@@ -53,10 +54,10 @@ LOAD_WIDTH = 2.0
 # analogue devices of one half: (w, l, ng) in um
 M1 = (48.0, 0.5, 8)
 CASCODE = (20.0, 0.5, 2)
-# M3 copies M2 by 5 fingers to 4, so the output branch carries more current than I1 and the relative
+# M3 copies M2 by 6 fingers to 5, so the output branch carries more current than I1 and the relative
 # swing of M2 and M3 falls; a channel of 1 um cuts the second harmonic of their mismatch
-FEEDBACK = (6.0, 1.0, 4)
-COPY = (7.5, 1.0, 5)
+FEEDBACK = (6.0, 1.0, 5)
+COPY = (7.2, 1.0, 6)
 OUTPUT_RATIO = COPY[2] / FEEDBACK[2]
 MIRROR_CASCODE = (40.0, 0.5, 4)
 FOLLOWER = (24.0, 0.5, 4)
