@@ -227,7 +227,7 @@ def relabel(names):
 def test_the_built_block_passes_where_it_places_its_cells():
     done = run("--catalog", BLOCK_CHECKS, "--gds", BLOCK, "--top", "pga")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert len(done.stdout.splitlines()) == 14
+    assert len(done.stdout.splitlines()) == 15
 
 
 def test_the_placed_cells_alone_have_no_rail_to_check():
