@@ -188,12 +188,13 @@ The picture is rendered from the GDS by `scripts/render_layout.py`. The block is
 |---|---|---|
 | current sources | two `mos_row` PMOS rows, each in its own n-well ring | MI1P and MI1N (7 fingers of each per row), MP0 in the upper row and MP2 in the lower |
 | compensation | `mos_row` of 4.5/1 fingers | MPDXP, MCCP, MCK1P, MCK2P, then their mirror images MCK2N, MCK1N, MCCN, MPDXN |
-| mirrors | `mos_row` of 6/0.5 fingers | MFP, M3P, M2P, M2N, M3N, MFN |
-| bias | two `mos_row` rows of 1/4 fingers | MIFP and MIFN (3 and 2 fingers of each), MB0, MD2, MB1 |
+| followers | `mos_row` of 6/0.5 fingers | MFP, MFN |
+| feedback | `mos_row` of 1.2/1 fingers | M3P (six), M2P (five), then their mirror images M2N, M3N |
+| bias | two `mos_row` rows of 1/4 fingers | MIFP and MIFN (2 and 2 fingers of each), MB0, MD2, MB1 |
 | pull-downs | `mos_row` | the pull-downs of `op`, `ep`, `gp`, `sp` and their mirror images |
 | loads | `resistor_string`, two segments and end dummies | RLP (`outn`), RLN (`outp`), joined at `vdd` |
-| cascodes | `mos_row` of 10/0.5 fingers | MLP, MKP, MCP, then their mirror images MCN, MKN, MLN |
-| input pair | `common_centroid_pair`, sources apart | M1P (sa = `sp`), M1N (sb = `sn`) |
+| cascodes | `mos_row` of 10/0.5 fingers | MLP and MKP (four each), MCP (two), then their mirror images MCN, MKN, MLN |
+| input pair | `common_centroid_pair` of eight 6/0.5 fingers for each device, sources apart | M1P (sa = `sp`), M1N (sb = `sn`) |
 | bank | `segment_bank` in a p+ ring | eight units, a dummy unit at each end, gates k2 k1 k2 k0 vdd k2 k1 k2, and below them a row of the seven pull-downs MHU with a dummy at each end |
 | stack | `mos_row` | MD1 |
 | logic | a PMOS and an NMOS `mos_row` | the NOR gates and buffers, the `pd` inverter and the pull-downs of the bias nets |
@@ -202,9 +203,9 @@ Every row carries a dummy at each end, and `make check-layout` holds the rows an
 
 The cells are joined by a maze router (`ganlay/grid_route.py`) on a 0.5 um grid of Metal2 and Metal3 above the cells' own Metal1 and Metal2, reaching each Metal2 rail through Via2. The grid is a mirror image about the axis. `xp`/`xn`, `gp`/`gn`, `ep`/`en`, `op`/`on` and `outn`/`outp` are routed on the left half and copied as mirror images to the right. `sp`, `dp` and `inp` are kept to the left half and their partners to the right, because the pair's and the bank's rails are not mirror images. The code and `pd` nets are routed afterwards. The ports are Metal3 pins on the block's edges (`vdd` at the top, the supply, code, `pd` and `ibias` pins at the bottom, the inputs and outputs on the sides), and every net carries a Metal2 text label with its schematic name, so the extracted netlist keeps the names that the benches probe. After routing, the script removes every text from the placed primitive cells, leaving the kit's device cells as drawn. A flat extraction would otherwise join a primitive's port text with the top cell's label (`b|vss`, `ga|inp`), and no port of the extracted top circuit would carry its schematic name alone. The catalogue cells keep their texts, because each is signed off alone.
 
-The block measures 66.3 x 178.3 um, 11,819 um2, which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the thirteen rows stacked on one axis.
+The block measures 66.3 x 184.3 um, 12,217 um2 (commit 67cf2a3), which misses the 0.01 mm2 stretch row of the area. The pair, the bank and the loads are narrow, and the height is set by the fifteen placed rows stacked on one axis. The feedback row of the linearity work added 6 um of height.
 
-The LEF view `views/pga.lef` is the abstract that a floorplan places. `make lef` writes it as `build/lef/pga.lef` from `build/gds/pga.gds` with Magic's `lef write -hide` under the kit's tech file (`scripts/lef.tcl`), and the committed file is a copy of it. The macro is CLASS BLOCK with SIZE 66.290 BY 178.290 and ORIGIN 33.145 175.105, because the cell's origin lies on the axis 3.185 um below the top edge. Each pin is its Metal3 pin shape alone, and GatPoly, Metal1, Metal2 and Metal3 are each one obstruction over the extent of their shapes, cut back around the pins, which leaves Metal4 and above free over the block. The script stops Magic with an error and writes no LEF when the top cell `pga` is missing or its pin labels are not exactly the eleven ports. `signoff run signoff/pga.toml` on commit 6573adc passed the `lef` check (11 pins, each on its own net's Metal3, and no metal outside a PIN or OBS) and the `rebuilt` check (the committed copy equals the built file), and ended SIGNOFF PASS after about 6 minutes on two cores.
+The LEF view `views/pga.lef` is the abstract that a floorplan places. `make lef` writes it as `build/lef/pga.lef` from `build/gds/pga.gds` with Magic's `lef write -hide` under the kit's tech file (`scripts/lef.tcl`), and the committed file is a copy of it. The macro is CLASS BLOCK with SIZE 66.290 BY 184.290 and ORIGIN 33.145 180.950 (commit 67cf2a3), because the cell's origin lies on the axis 3.34 um below the top edge. Each pin is its Metal3 pin shape alone, and GatPoly, Metal1, Metal2 and Metal3 are each one obstruction over the extent of their shapes, cut back around the pins, which leaves Metal4 and above free over the block. The script stops Magic with an error and writes no LEF when the top cell `pga` is missing or its pin labels are not exactly the eleven ports. `signoff run signoff/pga.toml` on commit 6573adc passed the `lef` check (11 pins, each on its own net's Metal3, and no metal outside a PIN or OBS) and the `rebuilt` check (the committed copy equals the built file), and ended SIGNOFF PASS after about 6 minutes on two cores.
 
 | pin | DIRECTION | USE | edge |
 |---|---|---|---|
