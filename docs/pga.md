@@ -121,21 +121,21 @@ The wake transient starts from the operating point with `pd` asserted and the re
 
 ## Schematic results
 
-`signoff sim signoff/pga.toml ac thd op noise wake stability --schematic -j 2` on commit d95e8d2 (2026-12-24) gave the figures below on the schematic at the nine corners of `signoff/pga.toml`, tabulated by `python3 scripts/pga_study.py --codes`. Every binding row and the phase-margin row was met. The supply and wake columns give the largest value over the four codes.
+`signoff sim signoff/pga.toml ac thd op noise wake stability --schematic -j 2` on commit ab2633f (2026-12-24, the circuit of 67cf2a3) gave the figures below on the schematic at the nine corners of `signoff/pga.toml`, tabulated by `python3 scripts/pga_study.py --codes`. Every binding row and the phase-margin row was met. The supply and wake columns give the largest value over the four codes.
 
 | corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| fast_cold | 6.006 / 6.006 / 5.999 | 164.2 / 148.4 / 152.1 / 154.2 | -81.05 / -81.83 / -82.35 / -82.51 | -80.57 / -80.44 / -78.39 / -74.07 | 33.26 | 393.0 | 178.5 | 73.74 / 76.09 / 72.67 / 67.34 |
-| fast_hot_high | 5.997 / 5.997 / 5.984 | 141.7 / 119.1 / 120.0 / 118.1 | -68.61 / -70.43 / -70.94 / -70.74 | -68.42 / -69.90 / -69.17 / -65.97 | 46.05 | 391.6 | 157.8 | 77.85 / 80.25 / 78.09 / 74.97 |
-| fast_hot_low | 5.995 / 5.995 / 5.983 | 144.4 / 123.6 / 127.3 / 127.9 | -64.02 / -69.30 / -70.85 / -71.00 | -63.86 / -68.87 / -69.52 / -67.19 | 53.43 | 388.1 | 157.8 | 77.85 / 80.05 / 77.08 / 72.94 |
-| fast_mos_high_res | 6.003 / 6.007 / 6.003 | 112.4 / 107.6 / 110.7 / 113.3 | -88.39 / -90.79 / -91.97 / -92.65 | -87.62 / -88.82 / -86.91 / -82.70 | 43.29 | 392.3 | 192.1 | 73.15 / 74.94 / 70.06 / 62.49 |
-| slow_cold | 5.997 / 6.003 / 6.000 | 110.8 / 106.1 / 109.1 / 111.3 | -86.02 / -89.59 / -90.96 / -91.53 | -85.23 / -87.67 / -86.16 / -81.93 | 46.82 | 387.0 | 203.9 | 73.49 / 75.23 / 70.43 / 63.73 |
-| slow_hot | 5.975 / 5.986 / 5.979 | 117.9 / 106.1 / 110.7 / 113.3 | -87.05 / -79.70 / -79.91 / -79.91 | -86.96 / -79.06 / -77.79 / -74.39 | 62.72 | 386.3 | 202.9 | 77.87 / 79.69 / 76.07 / 71.36 |
-| slow_mos_low_res | 5.979 / 5.986 / 5.975 | 142.5 / 122.4 / 126.4 / 126.8 | -72.36 / -70.42 / -70.81 / -70.64 | -72.28 / -70.08 / -69.62 / -67.10 | 56.64 | 386.5 | 186.2 | 78.08 / 80.19 / 77.18 / 73.40 |
-| tt | 5.999 / 6.002 / 5.997 | 135.3 / 123.1 / 127.1 / 129.5 | -80.88 / -82.19 / -82.86 / -83.04 | -80.46 / -81.03 / -79.49 / -75.49 | 44.45 | 389.5 | 192.1 | 75.94 / 77.95 / 74.33 / 69.17 |
-| typical_low_cold | 6.002 / 6.005 / 6.000 | 133.1 / 125.0 / 128.9 / 131.7 | -82.29 / -85.92 / -87.17 / -87.64 | -81.63 / -84.29 / -82.95 / -78.87 | 41.30 | 387.9 | 191.8 | 73.65 / 75.62 / 71.21 / 64.91 |
+| fast_cold | 6.006 / 6.006 / 5.999 | 168.6 / 151.9 / 154.8 / 156.2 | -81.29 / -81.90 / -82.32 / -82.40 | -80.82 / -80.52 / -78.33 / -73.93 | 33.05 | 376.0 | 176.1 | 72.58 / 75.13 / 71.82 / 66.76 |
+| fast_hot_high | 5.997 / 5.996 / 5.982 | 141.5 / 118.1 / 118.1 / 115.3 | -68.35 / -69.84 / -70.22 / -69.92 | -68.17 / -69.31 / -68.44 / -65.13 | 44.96 | 374.7 | 155.2 | 77.30 / 79.83 / 77.87 / 75.13 |
+| fast_hot_low | 5.995 / 5.995 / 5.982 | 144.3 / 122.8 / 125.6 / 125.3 | -63.98 / -68.86 / -70.19 / -70.21 | -63.82 / -68.43 / -68.85 / -66.39 | 52.13 | 371.3 | 155.0 | 77.28 / 79.58 / 76.80 / 72.99 |
+| fast_mos_high_res | 6.004 / 6.007 / 6.003 | 114.2 / 109.3 / 112.2 / 114.5 | -88.70 / -90.98 / -92.07 / -92.66 | -87.93 / -89.05 / -87.04 / -82.77 | 43.06 | 375.4 | 189.6 | 71.93 / 73.87 / 69.04 / 61.65 |
+| slow_cold | 5.998 / 6.004 / 6.001 | 112.7 / 107.9 / 110.6 / 112.6 | -86.38 / -89.94 / -91.22 / -91.72 | -85.59 / -88.07 / -86.50 / -82.25 | 46.57 | 370.2 | 201.0 | 72.18 / 74.09 / 69.31 / 62.78 |
+| slow_hot | 5.976 / 5.986 / 5.979 | 118.3 / 106.0 / 110.1 / 112.1 | -86.15 / -79.23 / -79.37 / -79.31 | -86.06 / -78.61 / -77.27 / -73.84 | 61.09 | 369.6 | 199.1 | 77.26 / 79.18 / 75.69 / 71.23 |
+| slow_mos_low_res | 5.980 / 5.986 / 5.975 | 142.5 / 121.7 / 124.9 / 124.3 | -72.16 / -69.96 / -70.23 / -70.00 | -72.09 / -69.63 / -69.05 / -66.47 | 55.25 | 369.8 | 182.6 | 77.49 / 79.71 / 76.86 / 73.36 |
+| tt | 5.999 / 6.002 / 5.996 | 136.8 / 124.0 / 127.5 / 129.3 | -80.92 / -81.92 / -82.47 / -82.57 | -80.51 / -80.78 / -79.11 / -75.04 | 43.59 | 372.7 | 189.2 | 75.19 / 77.34 / 73.86 / 68.97 |
+| typical_low_cold | 6.002 / 6.005 / 6.000 | 136.0 / 127.5 / 131.0 / 133.4 | -82.61 / -86.17 / -87.31 / -87.70 | -81.95 / -84.58 / -83.14 / -79.00 | 41.06 | 371.1 | 189.1 | 72.39 / 74.54 / 70.19 / 64.08 |
 
-Over 30 Monte Carlo samples at tt the steps lay between 5.889 and 6.073 dB, and over 30 samples at `fast_hot_high` the worst THD of the centred cases was -62.64 dB (sample 22). The worst figures are a step of 5.975 dB, 106.1 MHz, -63.86 dB of THD (fast_hot_low, code 000, with the offset), 393.0 uA, 62.7 nV/rtHz, 204 ns of wake and a phase margin of 62.5 degrees (fast_mos_high_res, code 111). The extracted layout loses 15 to 25 MHz at code 111 against the schematic, since the wiring at X adds to the compensation there (section After extraction).
+Over 30 Monte Carlo samples at tt the steps lay between 5.888 and 6.073 dB, and over 30 samples at `fast_hot_high` the worst THD of the centred cases was -63.36 dB (sample 13). The worst figures are a step of 5.975 dB, 106.0 MHz, -63.82 dB of THD (fast_hot_low, code 000, with the offset), 376.0 uA, 61.1 nV/rtHz, 201 ns of wake and a phase margin of 61.7 degrees (fast_mos_high_res, code 111). The extracted layout loses 15 to 25 MHz at code 111 against the schematic, since the wiring at X adds to the compensation there (section After extraction).
 
 ## Study
 
@@ -403,12 +403,12 @@ Attempt 1 tests the reason for which the first design left the IQ sources out. A
 
 Attempt 5 was drawn and extracted first (commit d95e8d2). On the drawn layout the phase margin at code 111 fell to 56.8 degrees at `fast_mos_high_res`, because the feedback row adds wiring at `gp`, so MCC has two fingers of 4.5/1 in place of one. With the wider M1 the source node sits 30 mV higher, and the THD of code 000 at `fast_hot_low` read -60.86 dB, 0.86 dB from the limit. Lowering the input common mode to 1.65 V moved it to -64.25 dB on a copy of the extracted netlist, and 1.60 V to -67.1 dB, but 1.60 V puts S below the 0.75 V that M2 and MK need, so 1.65 V was kept. That layout passed the sign-off (`signoff run` on d95e8d2, worst sample -61.83 dB), but the supply current over 30 samples at `fast_cold` reached 406.1 uA, with 4 of 30 samples over the 400 uA limit. The 5 mV gate shifts of the op bench at `fast_cold` put the spread on the bias references: MB1 4.4 uA, MB0 3.5 uA and MP0 2.9 uA of a total sigma of 6.8 uA, against 6.97 uA over the samples. Larger references would widen the bias and current-source rows by a third at the same W/L, so the mean current was lowered in place: the follower bias MIF went from five units to four (20 uA a half) and the copy ratio from 5:4 to 6:5, which on a copy of the extracted netlist moved the supply from 393.0 to 380.3 uA, the least phase margin from 62.6 to 61.6 degrees and the worst offset-case THD at `fast_hot_high` from -63.83 to -63.16 dB.
 
-That design (commit 67cf2a3) is the one kept. `signoff run signoff/pga.toml -j 6` on it (2026-12-24) ended SIGNOFF PASS, with `thd_mismatch` met in all 30 samples (worst -61.16 dB at sample 28, code 111, 1.16 dB of margin), both faults caught and the phase-margin row met (least 60.74 degrees, at `fast_mos_high_res`, code 111). Over 30 samples at `tt` the worst THD was TT_WORST, from `signoff sim` of a scratch copy of `signoff/pga.toml` with the row over 30 samples at `tt` (`--corner tt --samples 30`), not committed. The design target of -66 dB in every sample at `fast_hot_high` is missed by 4.8 dB and the stretch row of -72 dB by 10.8 dB, both listed in `signoff/pending`.
+That design (commit 67cf2a3) is the one kept. `signoff run signoff/pga.toml -j 6` on it (2026-12-24) ended SIGNOFF PASS, with `thd_mismatch` met in all 30 samples (worst -61.16 dB at sample 28, code 111, 1.16 dB of margin), both faults caught and the phase-margin row met (least 60.74 degrees, at `fast_mos_high_res`, code 111). Over 30 samples at `tt` the worst THD was -67.40 dB (sample 27), from `signoff sim` of a scratch copy of `signoff/pga.toml` with the row over 30 samples at `tt` (`--corner tt --samples 30`), not committed. The design target of -66 dB in every sample at `fast_hot_high` is missed by 4.8 dB and the stretch row of -72 dB by 10.8 dB, both listed in `signoff/pending`.
 
 | figure | first design (a53ba7e and 8dc385e) | kept design (67cf2a3) |
 |---|---|---|
 | worst THD over 30 samples at `fast_hot_high` | -56.73 dB (6 samples miss) | -61.16 dB (none misses) |
-| worst THD over 30 samples at `tt` | -60.50 dB (scratch copy of the netlist of 8dc385e) | TT_WORST |
+| worst THD over 30 samples at `tt` | -60.50 dB (scratch copy of the netlist of 8dc385e) | -67.40 dB (sample 27) |
 | worst THD at every corner, centred and with the offset | -60.28 dB (`fast_hot_high`, 111, offset) | -63.14 dB (`fast_hot_high`, 111, offset) |
 | least phase margin | 62.80 degrees | 60.74 degrees |
 | least bandwidth | 106.8 MHz | 90.5 MHz (`fast_hot_high`, 111) |
