@@ -111,7 +111,7 @@ The FFT was compared once with ngspice's `fourier` on the same waveform and with
 
 ## Operating points
 
-From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore includes `benches/pga/nodeset_xdut.inc`, which sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, rounded to 1 mV, except at the source nodes sp and sn, and when `pd` is asserted they are the rails that `pd` ties each net to. The source node moves most over the corners (0.71 to 0.86 V in the hand sizing), and its guess is the mean of the hand estimates at the seven locked corners, 0.786 V. The file is generated: `python3 blocks/pga/sizing.py --nodeset-only` reads the committed `sizing.json`, characterises tt alone and writes it, `--instance NAME` and `--nodeset-include PATH` write it for the block at another instance path, and the full sizing writes it too. Tests hold the committed file to what the script writes and the estimates to the sizing's within 2 mV. The generated file moved two of the earlier hand-typed guesses by 1 mV (s from 0.78 to 0.779 V, load from 0.388 to 0.389 V). With it (commit e89ef4a) `signoff sim` reran the six benches at tt and thd and wake at fast_hot_high, each on the extracted layout and on the schematic, without a fallback. Only `settle_ns` at fast_hot_high on the extracted layout moved, by 0.01 ns at three codes (178.03 to 178.02 ns the worst), and with the earlier guesses written into the file, that run of thd and wake left every record unchanged. The other corners and the samples were not rerun then. With the guesses every operating point of the five benches converged by plain Newton iteration at all seven locked corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
+From zero volts, plain Newton iteration fails on the kit's PSP devices, even on a lone diode fed 10 uA, and ngspice then falls back to gmin stepping. Every PGA bench therefore includes `benches/pga/nodeset_xdut.inc`, which sets a `.nodeset` on 14 main nets: the bias nets ibias, pb, vc and vk, and xp/xn, dp/dn, sp/sn, gp/gn and outp/outn. When the block is enabled the values are the hand sizing's estimates at tt, rounded to 1 mV, except at the source nodes sp and sn, and when `pd` is asserted they are the rails that `pd` ties each net to. The source node moves most over the corners, and its guess is the mean of the hand estimates at the eight locked corners, 0.786 V on the first design and 0.783 V on the kept design (input common mode 1.65 V). With the kept design's guesses every operating point of the sign-off run of 67cf2a3, its 30 samples at `fast_hot_high` and at `tt`, and the study converged by plain Newton iteration. The file is generated: `python3 blocks/pga/sizing.py --nodeset-only` reads the committed `sizing.json`, characterises tt alone and writes it, `--instance NAME` and `--nodeset-include PATH` write it for the block at another instance path, and the full sizing writes it too. Tests hold the committed file to what the script writes and the estimates to the sizing's within 2 mV. The generated file moved two of the earlier hand-typed guesses by 1 mV (s from 0.78 to 0.779 V, load from 0.388 to 0.389 V). With it (commit e89ef4a) `signoff sim` reran the six benches at tt and thd and wake at fast_hot_high, each on the extracted layout and on the schematic, without a fallback. Only `settle_ns` at fast_hot_high on the extracted layout moved, by 0.01 ns at three codes (178.03 to 178.02 ns the worst), and with the earlier guesses written into the file, that run of thd and wake left every record unchanged. The other corners and the samples were not rerun then. With the guesses every operating point of the five benches converged by plain Newton iteration at all seven locked corners and in the 30 Monte Carlo samples (run below), and a run of the op deck without them falls back to gmin stepping and prints no figure (`tests/test_pga_benches.py`). The guesses have little margin. Random shifts of 50 mV on every guess converged in 4 of 4 trials, while one trial of 4 at 100 mV fell back at slow_cold, so an extracted netlist or a model update may need them revisited. The op and wake posts will refuse such a run.
 
 The guesses were mended twice after the CACE grid. From the tt estimate of the source node (0.779 V), plain Newton iteration on the schematic at fs, wcs, 3.6 V and -40 C did not converge in 3000 iterations and ngspice fell back to gmin stepping, although the operating point there lies only 11 mV above that guess. Convergence from these guesses is erratic rather than graded. The op deck from source guesses of 0.770, 0.775, 0.785, 0.786, 0.790, 0.795, 0.800 and 0.810 V converged at that condition, and only 0.779 and 0.780 V failed. With 0.775, 0.786, 0.790 and 0.800 V the op deck converged by plain Newton iteration at all 120 extreme conditions of both netlists (the five MOS corners, the three resistor corners, 3.0 and 3.6 V, -40 and 125 C, a scratch sweep on 7320fc5), where 0.779 V failed at the one condition above and a deck with no guess at the source node failed at four. The mean of the corners' estimates was taken because it does not favour one corner, and the whole grid was run again with it.
 
