@@ -34,10 +34,15 @@ def signoff_ac(tmp_path, corner, at=None):
     if at:
         command += ["--at", at]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600, env=os.environ | {"PDK": "ihp-sg13g2"})
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    runs = sorted((tmp_path / "spec" / "ac").iterdir())
-    assert len(runs) == 1, runs
-    return figures.rows("ac", runs[0])
+    # signoff exits 1 when a row misses, as the bandwidth row does with 300 fF; the figures are what is compared,
+    # and a run that gave none fails below
+    assert result.returncode in (0, 1), result.stdout[-3000:] + result.stderr[-3000:]
+    runs = sorted((tmp_path / "spec" / "ac").iterdir()) if (tmp_path / "spec" / "ac").is_dir() else []
+    assert len(runs) == 1, result.stdout[-3000:] + result.stderr[-3000:]
+    rows = figures.rows("ac", runs[0])
+    failed = [row for row in rows if row.value is None]
+    assert not failed, failed[0].status
+    return rows
 
 
 @pytest.fixture(scope="module")
@@ -65,6 +70,11 @@ def test_output_pole_follows_a_doubled_load(osdi, tmp_path):
     for code in CODES:
         assert abs(values(found, "gain_db")[code] - values(rows, "gain_db")[code]) <= 0.1, code
         assert values(found, "bw_mhz")[code] == pytest.approx(values(rows, "bw_mhz")[code], rel=0.10), code
+
+
+def test_signoff_run_that_gives_no_figures_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        signoff_ac(tmp_path / "signoff", "no_such_corner")
 
 
 # the model is built at tt and has no process corner or temperature, so it is not expected to follow
