@@ -9,6 +9,7 @@ DECKS = ROOT / "benches" / "pga"
 SYMBOL = ROOT / "blocks" / "pga" / "pga.sym"
 TEMPLATES = ROOT / "blocks" / "pga" / "cace" / "templates"
 BENCHES = ("ac", "thd", "op", "noise", "wake", "stability")
+MISMATCH = ("ac", "op")
 
 # xschem symbol and pin offsets of each element letter, pins in SPICE node order
 SOURCES = {
@@ -142,7 +143,7 @@ def template(bench, text, pins, mismatch=False):
 
 
 def written(decks=DECKS, symbol=SYMBOL):
-    """File name and text of every template: one for each bench, and the ac bench again with mismatch."""
+    """File name and text of every template: one for each bench, and the Monte Carlo benches again with mismatch."""
     pins = symbol_pins(symbol)
     found = {}
     for bench in BENCHES:
@@ -151,8 +152,8 @@ def written(decks=DECKS, symbol=SYMBOL):
             raise BenchError(f"deck not found: {path}")
         text = path.read_text()
         found[f"{bench}.sch"] = template(bench, text, pins)
-        if bench == "ac":
-            found["ac_mismatch.sch"] = template(bench, text, pins, mismatch=True)
+        if bench in MISMATCH:
+            found[f"{bench}_mismatch.sch"] = template(bench, text, pins, mismatch=True)
     return found
 
 

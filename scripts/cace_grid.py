@@ -47,7 +47,7 @@ def chunk_datasheet(datasheet, chunk, work, broken):
 
     parameters = sheet["parameters"]
     if chunk == "mismatch":
-        wanted = ["ac_mismatch"]
+        wanted = ["ac_mismatch", "op_mismatch"]
     elif chunk in MOS or chunk == "point":
         wanted = list(GRID)
     else:

@@ -25,7 +25,7 @@ TEMP = (-40, 27, 125)
 TYPICAL = ("tt", "typ", 3.3, 27)
 CONDITIONS = [(mos, res, vdd, temp) for mos in MOS for res in RES for vdd in VDD for temp in TEMP]
 MISMATCH = "mismatch"
-MISMATCH_BENCHES = ("ac",)
+MISMATCH_BENCHES = ("ac", "op")
 CHUNKS = MOS + (MISMATCH,)
 POINT = "point"
 
@@ -446,6 +446,10 @@ def names_text(names):
     return ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def benches_word(names):
+    return "bench" if len(names) == 1 else "benches"
+
+
 def path_text(path):
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
@@ -860,7 +864,8 @@ def document(results=RESULTS, limits_path=LIMITS, config=CONFIG, out=DOCUMENT, f
         f"The grid holds {len(CONDITIONS)} conditions: MOS corners {', '.join(MOS)}, resistor and capacitor corners "
         f"{', '.join(RES)}, supplies {', '.join(f'{vdd:.1f}' for vdd in VDD)} V and temperatures "
         f"{', '.join(str(temp) for temp in TEMP)} C. Each condition runs the benches {', '.join(BENCHES)}. "
-        "The Monte Carlo samples run the ac bench at tt, typ, 3.3 V and 27 C with fixed seeds.", "",
+        f"The Monte Carlo samples run the {names_text(MISMATCH_BENCHES)} {benches_word(MISMATCH_BENCHES)} at tt, typ, "
+        "3.3 V and 27 C with fixed seeds.", "",
         "Typical is the value at tt, typ, 3.3 V and 27 C, the worst of its items for a figure with several, "
         "and the mean of the samples for a Monte Carlo row. The margin is that of the worst value and is "
         "positive when the limit is met. A run that gave no value counts as a miss of every row of its figure."]

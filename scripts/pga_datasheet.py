@@ -3,6 +3,7 @@ import argparse
 import json
 import math
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -585,7 +586,7 @@ def outside_text(row, config_path, pending_path):
     corners = names_text(corner.name for corner in limit.corners) or "the typical corner"
     text = (f"The row `{limit.name}` ({limit.bench}.{limit.figure} in {limit.samples} samples of device mismatch at "
             f"{corners}) is judged outside the grid by `signoff run {config_path}`, because the grid runs its Monte "
-            f"Carlo samples only on the {names_text(grid.MISMATCH_BENCHES)} bench at "
+            f"Carlo samples only on the {names_text(grid.MISMATCH_BENCHES)} {grid.benches_word(grid.MISMATCH_BENCHES)} at "
             f"{condition_words(grid.TYPICAL)}.")
     if row.result == "open in the sign-off":
         return text + f" It is open in the sign-off and is listed in `{pending_path}`."
@@ -640,6 +641,45 @@ def performance_lines(rows, chunks, data, spec_path, config_path="signoff/pga.to
         verdict += (f" `{row.limit.name}` is the project's own goal, not a row of the specification, and is "
                     f"{'met' if row.met else 'not met'}.")
     return lines + [verdict, ""]
+
+
+def offsets(chunk, samples):
+    """vod_mv of every code in every sample of the Monte Carlo chunk, by code and then seed"""
+    if not chunk.present:
+        raise SheetError(f"Monte Carlo results not found: {chunk.path}")
+    found = {}
+    for row in chunk.records:
+        if (row.bench, row.figure) != ("op", "vod_mv"):
+            continue
+        if row.item not in grid.CODES or not 1 <= row.seed <= samples:
+            raise SheetError(f"{row.place}: op.vod_mv of seed {row.seed}, code {row.item}, is not one of the "
+                             f"{samples} samples and the codes {', '.join(grid.CODES)}")
+        if row.value is None:
+            raise SheetError(f"{row.place}: op.vod_mv of seed {row.seed}, code {row.item}, has no value ({row.status})")
+        found[(row.item, row.seed)] = row.value
+    absent = [(code, seed) for code in grid.CODES for seed in range(1, samples + 1) if (code, seed) not in found]
+    if absent:
+        code, seed = absent[0]
+        raise SheetError(f"{chunk.path}: no op.vod_mv at {len(absent)} of {samples * len(grid.CODES)} samples and "
+                         f"codes, the first at seed {seed}, code {code}")
+    return {code: [found[(code, seed)] for seed in range(1, samples + 1)] for code in grid.CODES}
+
+
+def offset_lines(chunk, samples):
+    if samples < 2:
+        raise SheetError(f"an offset sigma needs two samples or more, not {samples}")
+    values = offsets(chunk, samples)
+    named = names_text(f"`{commit}`" for commit in commits([chunk]))
+    lines = ["### Output offset", "",
+             "The differential output offset is v(outp) - v(outn) with both inputs at the common mode and no signal. "
+             f"The op bench reads it (`vod_mv`) at each code in the {samples} Monte Carlo samples of device mismatch at "
+             f"{condition_words(grid.TYPICAL)} on the extracted netlist, in chunk {chunk.name} at commit {named} "
+             f"(`{chunk.path.name}`). Sigma is the standard deviation over the samples. No row of the specification "
+             "limits the offset.", "",
+             "| code g2 g1 g0 | mean (mV) | sigma (mV) |", "|---|---|---|"]
+    for code in grid.CODES:
+        lines.append(f"| {code} | {statistics.fmean(values[code]):.3f} | {statistics.stdev(values[code]):.3f} |")
+    return lines + [""]
 
 
 def powerdown_lines(rows):
@@ -752,6 +792,8 @@ def render(results=RESULTS, limits_path=LIMITS, config=CONFIG, sizing_path=SIZIN
     lines += condition_lines(data, limits_path)
     lines += performance_lines(rows, chunks, data, "signoff/pga.limits.toml", grid.path_text(config),
                                grid.path_text(pending))
+    samples = next((row.limit.samples for row in rows if row.limit.samples and row.grid), 0)
+    lines += offset_lines(chunks[grid.MISMATCH], samples)
     lines += powerdown_lines(rows)
     lines += layout_lines(macro, pins)
     lines += view_lines(pins, macro)

@@ -56,9 +56,10 @@ def deck_elements(text):
     return [" ".join(words) for words in elements]
 
 
-@pytest.mark.parametrize("bench", cace_benches.BENCHES)
-def test_testbench_netlists_to_the_elements_of_its_deck(bench, tmp_path):
-    netlist = netlisted(TEMPLATES / f"{bench}.sch", tmp_path)
+@pytest.mark.parametrize("bench, name", [(bench, bench) for bench in cace_benches.BENCHES]
+                         + [(bench, f"{bench}_mismatch") for bench in cace_benches.MISMATCH])
+def test_testbench_netlists_to_the_elements_of_its_deck(bench, name, tmp_path):
+    netlist = netlisted(TEMPLATES / f"{name}.sch", tmp_path)
     drawn = netlist.split("**** begin user architecture code")[0]
     lines = [re.sub(r" m=1$", "", line.strip()) for line in drawn.splitlines() if ELEMENT.match(line)]
     assert lines == deck_elements((ROOT / "benches" / "pga" / f"{bench}.sp").read_text())
@@ -66,10 +67,18 @@ def test_testbench_netlists_to_the_elements_of_its_deck(bench, tmp_path):
     assert "Xdut vdd 0 inp inn outp outn g0 g1 g2 pd ibias pga" in lines
 
 
-def test_mismatch_testbench_reads_the_mismatch_sections(tmp_path):
-    netlist = netlisted(TEMPLATES / "ac_mismatch.sch", tmp_path)
+@pytest.mark.parametrize("bench", ["ac", "op"])
+def test_mismatch_testbench_reads_the_mismatch_sections(bench, tmp_path):
+    netlist = netlisted(TEMPLATES / f"{bench}_mismatch.sch", tmp_path)
     sections = re.findall(r"^\.lib \S+ (\S+)$", netlist, re.M)
     assert sections == ["mos_CACE{mos}_mismatch", "mos_CACE{mos}_mismatch", "res_CACE{res}_mismatch", "cap_CACE{res}_mismatch"]
+    assert ".option seed=CACE{seed}" in netlist
+
+
+def test_plain_testbench_reads_no_mismatch_section(tmp_path):
+    netlist = netlisted(TEMPLATES / "op.sch", tmp_path)
+    sections = re.findall(r"^\.lib \S+ (\S+)$", netlist, re.M)
+    assert sections == ["mos_CACE{mos}", "mos_CACE{mos}", "res_CACE{res}", "cap_CACE{res}"]
 
 
 def test_deck_without_title_or_with_a_stray_line_fails():
@@ -146,7 +155,9 @@ def test_chunk_of_one_mos_corner(sheet, tmp_path):
 
 def test_mismatch_and_point_chunks(sheet, tmp_path):
     mismatch = cace_grid.chunk_datasheet(sheet, "mismatch", tmp_path, tmp_path / "broken.spice")
-    assert cace_grid.expected_runs(mismatch) == {"ac_mismatch": 30}
+    assert cace_grid.expected_runs(mismatch) == {"ac_mismatch": 30, "op_mismatch": 30}
+    seeds = [mismatch["parameters"][name]["conditions"]["seed"]["enumerate"] for name in ("ac_mismatch", "op_mismatch")]
+    assert seeds[0] == seeds[1] == list(range(1, 31))
     point = cace_grid.chunk_datasheet(sheet, "point", tmp_path, tmp_path / "broken.spice")
     assert cace_grid.expected_runs(point) == {name: 1 for name in cace_grid.GRID}
     with pytest.raises(cace_grid.GridError, match="nokit"):

@@ -365,3 +365,65 @@ def test_a_missing_pending_list_stops_without_a_document(tmp_path, monkeypatch, 
     assert code == 2
     assert f"pending list not found: {tmp_path / 'pending'}" in error
     assert not out.exists()
+
+
+# output offset over the samples
+OFFSETS = {"000": (1.0, 2.0, 3.0), "001": (-0.5, 0.5, 0.0), "011": (4.0, -4.0, 0.0), "111": (10.0, 10.0, 10.5)}
+
+
+def mismatch_chunk(folder, offsets=OFFSETS, change=None):
+    """a Monte Carlo chunk of three samples with the given vod_mv of each code; change edits the csv lines"""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["# commit 3333333", ",".join(grid.HEADER)]
+    for code, values in offsets.items():
+        lines += [f"op,vod_mv,{code},tt,typ,3.3,27,{seed},{value},ok," for seed, value in enumerate(values, 1)]
+    lines.append("ac,step_db,000-001,tt,typ,3.3,27,1,6.01,ok,")
+    if change:
+        lines = change(lines)
+    path = folder / "extracted-mismatch.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return grid.read_chunk(path, sheet.NETLIST, grid.MISMATCH)
+
+
+def test_the_offset_table_gives_the_mean_and_sigma_of_each_code(tmp_path):
+    lines = sheet.offset_lines(mismatch_chunk(tmp_path), 3)
+    assert lines[:1] == ["### Output offset"]
+    assert "in the 3 Monte Carlo samples of device mismatch at tt, typ, 3.3 V and 27 C" in lines[2]
+    assert "in chunk mismatch at commit `3333333` (`extracted-mismatch.csv`)" in lines[2]
+    # sample standard deviations: 1, 0.5, 4 and 0.2887 mV
+    assert lines[-6:-1] == ["|---|---|---|", "| 000 | 2.000 | 1.000 |", "| 001 | 0.000 | 0.500 |", "| 011 | 0.000 | 4.000 |",
+                            "| 111 | 10.167 | 0.289 |"]
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda lines: [line for line in lines if not line.startswith("op,vod_mv,011,tt,typ,3.3,27,2,")],
+     "no op.vod_mv at 1 of 12 samples and codes, the first at seed 2, code 011"),
+    (lambda lines: [line for line in lines if not line.startswith("op,")],
+     "no op.vod_mv at 12 of 12 samples and codes, the first at seed 1, code 000"),
+    (lambda lines: [line.replace(",27,3,0.0,ok,", ",27,3,,no value printed,") for line in lines],
+     "op.vod_mv of seed 3, code 001, has no value (no value printed)"),
+    (lambda lines: lines + ["op,vod_mv,000,tt,typ,3.3,27,4,1.0,ok,"], "op.vod_mv of seed 4, code 000, is not one of the 3 samples"),
+])
+def test_an_offset_table_with_a_sample_missing_or_failed_stops(tmp_path, change, reason):
+    chunk = mismatch_chunk(tmp_path, change=change)
+    with pytest.raises(sheet.SheetError, match=re.escape(reason)):
+        sheet.offset_lines(chunk, 3)
+
+
+def test_a_garbled_offset_stops_with_its_line(tmp_path):
+    with pytest.raises(grid.GridError, match=r"extracted-mismatch.csv:4: value '2,O' is not a number"):
+        mismatch_chunk(tmp_path, change=lambda lines: [line.replace("27,2,2.0,ok", '27,2,"2,O",ok') for line in lines])
+
+
+def test_an_offset_sigma_of_one_sample_or_without_the_chunk_stops(tmp_path):
+    with pytest.raises(sheet.SheetError, match="two samples or more, not 1"):
+        sheet.offset_lines(mismatch_chunk(tmp_path), 1)
+    absent = grid.read_chunk(tmp_path / "none" / "extracted-mismatch.csv", sheet.NETLIST, grid.MISMATCH)
+    with pytest.raises(sheet.SheetError, match="Monte Carlo results not found"):
+        sheet.offset_lines(absent, 3)
+
+
+def test_the_document_gives_the_offset_of_the_committed_samples(tmp_path):
+    text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
+    assert "### Output offset" in text
+    assert re.search(r"^\| 111 \| -?\d+\.\d{3} \| \d+\.\d{3} \|$", text, re.MULTILINE)

@@ -183,6 +183,48 @@ parameters:
       seed:
         enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]
 
+  op_mismatch:
+    display: operating point over mismatch
+    description: the op bench in the same 30 fixed-seed Monte Carlo samples as ac_mismatch, for the output offset of each code
+    spec:
+      idd_ua:
+        display: supply current, enabled
+        unit: uA
+        typical:
+          value: any
+      vocm_v:
+        display: output common mode, enabled
+        unit: V
+        typical:
+          value: any
+      vod_mv:
+        display: differential output offset, enabled, zero input
+        unit: mV
+        typical:
+          value: any
+      vbias_v:
+        display: voltage of the bias pin, enabled
+        unit: V
+        typical:
+          value: any
+      ipd_na:
+        display: supply current, pd asserted
+        unit: nA
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: op_mismatch.sch
+        format: ascii
+        suffix: .data
+        variables: []
+        script: post.py
+        script_variables: [idd_ua, vocm_v, vod_mv, vbias_v, ipd_na]
+        spiceinit_path: blocks/pga/cace/spiceinit
+    conditions:
+      seed:
+        enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]
+
   thd:
     display: harmonic distortion
     description: 10 MHz, 0.2 Vpp differential output, every code centred and with the three-sigma input offset
