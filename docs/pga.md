@@ -278,11 +278,11 @@ Before the pull-downs MHU were added, the operating points of codes 000, 001 and
 
 The block is characterised outside CI over the specification's whole grid with CACE 2.13: MOS corners tt, ss, ff, sf and fs from `cornerMOShv.lib`, rhigh corners typ, bcs and wcs from `cornerRES.lib` with the capacitors at the same corner, supplies of 3.0, 3.3 and 3.6 V and temperatures of -40, 27 and 125 C. That is 135 conditions, each run with the six benches, on the schematic and on the extracted netlist, and 30 Monte Carlo samples of device mismatch at tt, typ, 3.3 V and 27 C on each netlist. The figures are tabulated in `docs/pga-grid.md`, which also names the commit of every chunk.
 
-The CACE datasheet is `blocks/pga/cace/pga.yaml`, with one parameter for each bench and one for the Monte Carlo samples. Its testbenches in `blocks/pga/cace/templates/` are xschem schematics that instantiate the block through `blocks/pga/pga.sym`. `scripts/cace_benches.py` writes them from the sign-off decks: each source and load of a deck becomes a symbol with its nets labelled, and the deck's parameters and includes go into a code block after the corner's model sections, so the testbench includes the same `benches/pga/control/BENCH.inc` and `benches/pga/nodeset_xdut.inc` as the deck. The instance is named `Xdut`, as in the decks, so the one nodeset include serves both. The Monte Carlo testbench is the ac testbench with the `_mismatch` sections of the MOS, resistor and capacitor libraries and the seed of the sample (1 to 30, as `signoff` numbers its samples). A test netlists every testbench with xschem and holds its element lines to those of its deck.
+The CACE datasheet is `blocks/pga/cace/pga.yaml`, with one parameter for each bench and two for the Monte Carlo samples. Its testbenches in `blocks/pga/cace/templates/` are xschem schematics that instantiate the block through `blocks/pga/pga.sym`. `scripts/cace_benches.py` writes them from the sign-off decks: each source and load of a deck becomes a symbol with its nets labelled, and the deck's parameters and includes go into a code block after the corner's model sections, so the testbench includes the same `benches/pga/control/BENCH.inc` and `benches/pga/nodeset_xdut.inc` as the deck. The instance is named `Xdut`, as in the decks, so the one nodeset include serves both. The Monte Carlo testbenches are the ac and op testbenches with the `_mismatch` sections of the MOS, resistor and capacitor libraries and the seed of the sample (1 to 30, as `signoff` numbers its samples). The op testbench gives each sample's differential output offset (`vod_mv`), from which the user datasheet gives the offset sigma of each code. A test netlists every testbench with xschem and holds its element lines to those of its deck.
 
 Each run's figures are read by `benches/pga/figures.py` from the run's log and data files, with the same code as the sign-off post scripts (`thd.records`, `wake.figures`, `stability.figures` and the `name = value` lines). Every bench refuses a run whose log shows a gmin or source-stepping fallback or an ngspice error, and such a run gives no value, never a figure. `blocks/pga/cace/scripts/post.py` is CACE's script for each run: it writes the rows into `figures.json` in the run's folder and hands CACE the values in base units, because CACE shows a value in the unit of its specification.
 
-`scripts/cace_grid.py` runs one chunk: one MOS corner (27 conditions for each bench), the Monte Carlo samples, or the single condition at tt. It writes a copy of the datasheet with absolute paths and the chunk's conditions, runs `cace --source schematic` or `--source pex` on it, and writes the chunk's figures to `blocks/pga/cace/results/NETLIST-CHUNK.csv`, with CACE's own summary of the chunk beside it. For the extracted netlist it places the netlist that `signoff extract signoff/pga.toml pga` writes as CACE's pex netlist, newer than the layout, so CACE extracts nothing of its own. For the schematic it checks that CACE's xschem netlist equals `build/pga/pga.spice`. The stability bench simulates a copy of the netlist with the loop broken by `benches/pga/stability.py`. CACE runs one parameter at a time, because one chunk run with all six at once stalled while collecting its results (the runner's comment gives what was seen). `make datasheet` runs every chunk and then `scripts/datasheet.py`, which writes `docs/pga-grid.md` and its plots from the results tables.
+`scripts/cace_grid.py` runs one chunk: one MOS corner (27 conditions for each bench), the Monte Carlo samples (30 runs each of the ac and op benches), or the single condition at tt. It writes a copy of the datasheet with absolute paths and the chunk's conditions, runs `cace --source schematic` or `--source pex` on it, and writes the chunk's figures to `blocks/pga/cace/results/NETLIST-CHUNK.csv`, with CACE's own summary of the chunk beside it. For the extracted netlist it places the netlist that `signoff extract signoff/pga.toml pga` writes as CACE's pex netlist, newer than the layout, so CACE extracts nothing of its own. For the schematic it checks that CACE's xschem netlist equals `build/pga/pga.spice`. The stability bench simulates a copy of the netlist with the loop broken by `benches/pga/stability.py`. CACE runs one parameter at a time, because one chunk run with all six at once stalled while collecting its results (the runner's comment gives what was seen). `make datasheet` runs every chunk and then `scripts/datasheet.py`, which writes `docs/pga-grid.md` and its plots from the results tables.
 
 In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted netlist and `signoff sim` of the same benches at tt, and holds every figure of both within 0.005 dB for the steps, 0.5 MHz, 0.05 dB of THD, 0.5 uA, 0.001 nA, 0.05 nV/rtHz, 2 ns and 0.1 degree, which a swapped edge or a factor of 2 fails. The test passed in the `.ci/run` of a clean clone of 7320fc5. At tt on the extracted netlist the CACE run printed the same figures as `signoff sim` to every digit shown (for example -69.633 dB of THD and 180.62 ns of wake, commit d78881d).
 
@@ -309,24 +309,24 @@ Before the mends of the operating points (Operating points), the grid on the ext
 
 `views/pga.va` is a Verilog-A model of the block at tt, 3.3 V and 27 C, for system simulation. `views/pga_model.py` writes it from the CACE run of that single condition on the extracted netlist (`blocks/pga/cace/results/extracted-point.csv`, written by `scripts/cace_grid.py --netlist extracted --chunk point`), and `make model` compiles it with OpenVAF into `build/model/pga.osdi`. `views/pga_model.spice` wraps the module as the subcircuit `pga` in the symbol's port order, so a deck runs it in place of the transistor netlist. `benches/pga/model.py BENCH` does that with the sign-off decks, with `benches/pga/nodeset_model.inc`, which holds no guess, in place of the transistor netlist's nodeset include.
 
-Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (29 to 74 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
+Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (66 to 121 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
 
-On the point run of 728d2f7, the model and the extracted netlist through the same decks at tt give the following. The transistor's 300 fF and slow_cold figures are `signoff sim signoff/pga.toml ac` runs on dcddf6e, whose circuit and layout equal 728d2f7's.
+The model of the revised design is written from the point run of d95e8d2 (`scripts/cace_grid.py --netlist extracted --chunk point --jobs 4`). The model and the extracted netlist through the same decks at tt give the following. The model's figures come from `benches/pga/model.py` on that model, the extracted netlist's at 150 fF from the point run, and its 300 fF and slow_cold figures from `signoff sim signoff/pga.toml ac --corner tt --at cload=300f` and `--corner slow_cold` on the layout of d95e8d2.
 
 | figure | model | extracted netlist | test bound |
 |---|---|---|---|
-| gain, codes 000 to 111 | 0.234, 6.236, 12.24, 18.24 dB | the same to 0.001 dB | 0.1 dB |
-| -3 dB frequency, 150 fF | 160.1, 139.6, 135.2, 128.0 MHz | 160.5, 139.9, 135.5, 128.3 MHz | 10 % |
-| -3 dB frequency, 300 fF | 87.2, 80.7, 79.2, 76.7 MHz | 88.4, 83.9, 82.8, 80.7 MHz | 10 % |
-| supply current, output common mode, `ibias` voltage | 354.8 uA, 2.901 V, 1.251 V | the same | 1 %, 10 mV, 10 mV |
-| noise at 10 MHz, code 000 | 42.88 nV/rtHz | 42.88 nV/rtHz | 5 % |
-| wake time | 175.6, 175.4, 180.1, 175.5 ns | 176.1, 175.9, 180.6, 176.0 ns | 5 % |
-| THD without offset | -79.84, -79.78, -79.44, -78.80 dB | -79.89, -79.82, -79.49, -78.84 dB | 0.5 dB |
-| THD with the 7.888 mV offset | -78.92, -76.88, -72.64, -66.71 dB | -79.35, -78.36, -74.89, -69.63 dB | listed miss |
-| gain at slow_cold, 3.0 V, -40 C | 0.234 to 18.24 dB | 2.139 to 20.15 dB | listed miss |
-| -3 dB frequency at slow_cold | 160.1 to 128.0 MHz | 117.5 to 106.9 MHz | listed miss |
+| gain, codes 000 to 111 | 0.153, 6.152, 12.15, 18.15 dB | the same to 0.001 dB | 0.1 dB |
+| -3 dB frequency, 150 fF | 133.0, 113.1, 111.3, 105.6 MHz | 133.3, 113.4, 111.6, 105.9 MHz | 10 % |
+| -3 dB frequency, 300 fF | 78.4, 71.1, 70.4, 68.0 MHz | 81.4, 75.2, 74.6, 72.3 MHz | 10 % |
+| supply current, output common mode, `ibias` voltage | 389.5 uA, 2.804 V, 1.251 V | the same | 1 %, 10 mV, 10 mV |
+| noise at 10 MHz, code 000 | 43.44 nV/rtHz | 43.44 nV/rtHz | 5 % |
+| wake time | 220.1, 220.1, 221.7, 223.4 ns | 221.1, 220.9, 222.6, 224.3 ns | 5 % |
+| THD without offset | -79.75, -80.87, -81.19, -80.77 dB | -79.80, -80.92, -81.23, -80.82 dB | 0.5 dB |
+| THD with the 6.322 mV offset | -79.15, -78.82, -75.86, -70.51 dB | -80.02, -80.27, -78.01, -73.39 dB | listed miss |
+| gain at slow_cold, 3.0 V, -40 C | 0.153 to 18.15 dB | 2.034 to 20.03 dB | listed miss |
+| -3 dB frequency at slow_cold | 133.0 to 105.6 MHz | 108.7 to 94.9 MHz | listed miss |
 
-`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB. The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat), and it stops on results that lack a figure, repeat one, hold a failed run or lie at another condition.
+`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB (code 111). The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures, with its -3 dB frequency 11 to 22 % high. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat), and it stops on results that lack a figure, repeat one, hold a failed run or lie at another condition.
 
 ## Open items
 
