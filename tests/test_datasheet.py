@@ -359,6 +359,13 @@ def test_a_sampled_row_at_tt_on_the_ac_bench_is_judged_as_before(tmp_path):
     assert found["sampled"][1:] == summaries(CASES / "edges")["gain_step_mismatch"][1:]
 
 
+@pytest.mark.parametrize("corners, judged", [("", True), ('\ncorners = ["tt"]', True), ('\ncorners = ["fast_hot_high"]', False)])
+def test_a_sampled_row_of_the_op_bench_is_judged_at_the_typical_corner_alone(tmp_path, corners, judged):
+    limits_path = limits_file(tmp_path, 'figure = "op.idd_ua"\nmax = 400' + corners)
+    limit = next(limit for limit in sheet.limits(limits_path, CONFIG) if limit.name == "sampled")
+    assert sheet.judged(limit) == judged
+
+
 def test_the_row_at_fast_hot_high_is_listed_as_not_run_by_the_grid(tmp_path):
     thd_mismatch = next(limit for limit in sheet.limits(LIMITS, CONFIG) if limit.name == "thd_mismatch")
     assert [corner.name for corner in thd_mismatch.corners] == ["fast_hot_high"]
@@ -376,6 +383,7 @@ def test_the_row_at_fast_hot_high_is_listed_as_not_run_by_the_grid(tmp_path):
     assert lines.count("Every binding row of the specification except thd_mismatch, which the grid does not run, "
                        "is met over the grid.") == 2
     assert not [line for line in lines if line.startswith("| thd_mismatch |")]
+    assert [line for line in lines if "The Monte Carlo samples run the ac and op benches at tt, typ, 3.3 V and 27 C" in line]
 
 
 def test_a_sampled_row_away_from_the_grid_is_still_listed_when_other_rows_miss(tmp_path):

@@ -332,8 +332,8 @@ def test_the_row_under_mismatch_at_fast_hot_high_is_open_in_the_sign_off_and_out
     assert re.search(r"^\| `thd_mismatch` \| .* \| binding \|  \|  \|  \| <= -60 dB \| open in the sign-off \| "
                      r"not run by the grid \|$", text, re.MULTILINE)
     assert ("The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside "
-            "the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac "
-            f"bench at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `{grid.path_text(pending)}`.") in text
+            "the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac and op "
+            f"benches at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `{grid.path_text(pending)}`.") in text
     assert "Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged" in text
     assert "Every binding row of the specification is met over the grid." not in text
 
