@@ -6,15 +6,20 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| gain step between adjacent codes | ngspice              | step_db              |          5.5 dB |   5.988 dB |          any |   6.000 dB |       6.5 dB |   6.007 dB |   Pass ✅    |
-| -3 dB bandwidth at every code | ngspice              | bw_mhz               |          80 MHz | 117.198 MHz |          any | 150.994 MHz |            ​ |          ​ |   Pass ✅    |
-| THD, harmonics 2 to 9 | ngspice              | thd_db               |               ​ |          ​ |          any | -78.780 dB |       -60 dB | -63.692 dB |   Pass ✅    |
-| supply current, enabled | ngspice              | idd_ua               |               ​ |          ​ |          any | 354.772 uA |       400 uA | 357.220 uA |   Pass ✅    |
-| supply current, pd asserted | ngspice              | ipd_na               |               ​ |          ​ |          any |   0.046 nA |       100 nA |   2.646 nA |   Pass ✅    |
-| input-referred noise at 10 MHz | ngspice              | vn_nv                |               ​ |          ​ |          any | 44.828 nV/rtHz |   80 nV/rtHz | 60.558 nV/rtHz |   Pass ✅    |
-| enable to settled    | ngspice              | settle_ns            |               ​ |          ​ |          any | 145.171 ns |      1000 ns | 165.626 ns |   Pass ✅    |
-| phase margin         | ngspice              | pm_deg               |          60 deg | 62.048 deg |          any | 74.175 deg |            ​ |          ​ |   Pass ✅    |
-| loop crossover       | ngspice              | fc_mhz               |             any | 198.984 MHz |          any | 287.982 MHz |          any | 431.483 MHz |   Pass ✅    |
+| low-frequency gain of each code | ngspice              | gain_db              |               ​ |          ​ |          any |   8.084 dB |            ​ |          ​ |   Pass ✅    |
+| gain step between adjacent codes | ngspice              | step_db              |          5.5 dB |   5.981 dB |          any |   5.998 dB |       6.5 dB |   6.006 dB |   Pass ✅    |
+| -3 dB bandwidth at every code | ngspice              | bw_mhz               |          80 MHz | 104.943 MHz |          any | 123.177 MHz |            ​ |          ​ |   Pass ✅    |
+| output resistance of each side at 1 kHz | ngspice              | rout_kohm            |               ​ |          ​ |          any | 5.489 kOhm |            ​ |          ​ |   Pass ✅    |
+| THD, harmonics 2 to 9 | ngspice              | thd_db               |               ​ |          ​ |          any | -80.066 dB |       -60 dB | -66.494 dB |   Pass ✅    |
+| supply current, enabled | ngspice              | idd_ua               |               ​ |          ​ |          any | 389.473 uA |       400 uA | 392.151 uA |   Pass ✅    |
+| output common mode, enabled | ngspice              | vocm_v               |               ​ |          ​ |          any |    2.810 V |            ​ |          ​ |   Pass ✅    |
+| differential output offset, enabled, zero input | ngspice              | vod_mv               |               ​ |          ​ |          any |  -0.000 mV |            ​ |          ​ |   Pass ✅    |
+| voltage of the bias pin, enabled | ngspice              | vbias_v              |               ​ |          ​ |          any |    1.282 V |            ​ |          ​ |   Pass ✅    |
+| supply current, pd asserted | ngspice              | ipd_na               |               ​ |          ​ |          any |   0.046 nA |       100 nA |   3.005 nA |   Pass ✅    |
+| input-referred noise at 10 MHz | ngspice              | vn_nv                |               ​ |          ​ |          any | 46.644 nV/rtHz |   80 nV/rtHz | 62.114 nV/rtHz |   Pass ✅    |
+| enable to settled    | ngspice              | settle_ns            |               ​ |          ​ |          any | 192.186 ns |      1000 ns | 202.522 ns |   Pass ✅    |
+| phase margin         | ngspice              | pm_deg               |          60 deg | 63.075 deg |          any | 75.166 deg |            ​ |          ​ |   Pass ✅    |
+| loop crossover       | ngspice              | fc_mhz               |             any | 116.111 MHz |          any | 171.057 MHz |          any | 272.807 MHz |   Pass ✅    |
 
 
 ## Plots
