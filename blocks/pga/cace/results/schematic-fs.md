@@ -6,15 +6,20 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| gain step between adjacent codes | ngspice              | step_db              |          5.5 dB |   5.985 dB |          any |   6.001 dB |       6.5 dB |   6.007 dB |   Pass ✅    |
-| -3 dB bandwidth at every code | ngspice              | bw_mhz               |          80 MHz | 117.328 MHz |          any | 150.925 MHz |            ​ |          ​ |   Pass ✅    |
-| THD, harmonics 2 to 9 | ngspice              | thd_db               |               ​ |          ​ |          any | -78.183 dB |       -60 dB | -63.087 dB |   Pass ✅    |
-| supply current, enabled | ngspice              | idd_ua               |               ​ |          ​ |          any | 354.854 uA |       400 uA | 357.324 uA |   Pass ✅    |
-| supply current, pd asserted | ngspice              | ipd_na               |               ​ |          ​ |          any |   0.009 nA |       100 nA |   3.833 nA |   Pass ✅    |
-| input-referred noise at 10 MHz | ngspice              | vn_nv                |               ​ |          ​ |          any | 44.195 nV/rtHz |   80 nV/rtHz | 58.966 nV/rtHz |   Pass ✅    |
-| enable to settled    | ngspice              | settle_ns            |               ​ |          ​ |          any | 138.574 ns |      1000 ns | 169.913 ns |   Pass ✅    |
-| phase margin         | ngspice              | pm_deg               |          60 deg | 62.160 deg |          any | 74.729 deg |            ​ |          ​ |   Pass ✅    |
-| loop crossover       | ngspice              | fc_mhz               |             any | 197.029 MHz |          any | 288.559 MHz |          any | 440.727 MHz |   Pass ✅    |
+| low-frequency gain of each code | ngspice              | gain_db              |               ​ |          ​ |          any |   8.309 dB |            ​ |          ​ |   Pass ✅    |
+| gain step between adjacent codes | ngspice              | step_db              |          5.5 dB |   5.984 dB |          any |   5.999 dB |       6.5 dB |   6.007 dB |   Pass ✅    |
+| -3 dB bandwidth at every code | ngspice              | bw_mhz               |          80 MHz | 105.280 MHz |          any | 123.048 MHz |            ​ |          ​ |   Pass ✅    |
+| output resistance of each side at 1 kHz | ngspice              | rout_kohm            |               ​ |          ​ |          any | 5.491 kOhm |            ​ |          ​ |   Pass ✅    |
+| THD, harmonics 2 to 9 | ngspice              | thd_db               |               ​ |          ​ |          any | -79.370 dB |       -60 dB | -65.760 dB |   Pass ✅    |
+| supply current, enabled | ngspice              | idd_ua               |               ​ |          ​ |          any | 389.508 uA |       400 uA | 391.897 uA |   Pass ✅    |
+| output common mode, enabled | ngspice              | vocm_v               |               ​ |          ​ |          any |    2.807 V |            ​ |          ​ |   Pass ✅    |
+| differential output offset, enabled, zero input | ngspice              | vod_mv               |               ​ |          ​ |          any |  -0.000 mV |            ​ |          ​ |   Pass ✅    |
+| voltage of the bias pin, enabled | ngspice              | vbias_v              |               ​ |          ​ |          any |    1.219 V |            ​ |          ​ |   Pass ✅    |
+| supply current, pd asserted | ngspice              | ipd_na               |               ​ |          ​ |          any |   0.012 nA |       100 nA |   5.069 nA |   Pass ✅    |
+| input-referred noise at 10 MHz | ngspice              | vn_nv                |               ​ |          ​ |          any | 46.153 nV/rtHz |   80 nV/rtHz | 60.383 nV/rtHz |   Pass ✅    |
+| enable to settled    | ngspice              | settle_ns            |               ​ |          ​ |          any | 181.326 ns |      1000 ns | 195.371 ns |   Pass ✅    |
+| phase margin         | ngspice              | pm_deg               |          60 deg | 63.040 deg |          any | 75.345 deg |            ​ |          ​ |   Pass ✅    |
+| loop crossover       | ngspice              | fc_mhz               |             any | 116.647 MHz |          any | 170.219 MHz |          any | 277.889 MHz |   Pass ✅    |
 
 
 ## Plots
