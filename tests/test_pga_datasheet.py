@@ -59,7 +59,8 @@ def test_the_document_names_its_generator_sources_and_run_near_its_top(tmp_path)
     for source in ("`blocks/pga/cace/results/`", "`signoff/pga.limits.toml`", "`blocks/pga/sizing.json`",
                    "`blocks/pga/pga.sym`", "`views/pga.lef`"):
         assert source in head
-    assert "CACE ran the grid at commit `91032f6` (chunk tt) and `91032f6 with uncommitted changes`" in text
+    assert ("CACE ran the grid at commit `7f6ba68` (chunk tt), `6267779` (chunk ss), `08287b4` (chunk ff), `4c5e5f0` (chunk sf), "
+            "`90fa10d` (chunk fs) and `0ca7bea` (chunk mismatch).") in text
 
 
 # missing and garbled sources
@@ -85,15 +86,15 @@ def test_a_garbled_results_line_stops_with_its_file_and_line(tmp_path, monkeypat
     results = extracted_results(tmp_path / "results")
     path = results / "extracted-ff.csv"
     lines = path.read_text().splitlines()
-    assert lines[9].startswith("ac,step_db,000-001,ff,")
-    words = lines[9].split(",")
+    index = next(index for index, line in enumerate(lines) if line.startswith("ac,step_db,000-001,ff,"))
+    words = lines[index].split(",")
     words[8] = "1O7.2"
-    lines[9] = ",".join(words)
+    lines[index] = ",".join(words)
     path.write_text("\n".join(lines) + "\n")
     out = tmp_path / "sheet.md"
     code, error = run_main(monkeypatch, capsys, "--results", results, "--lef", SMALL_LEF, "--out", out)
     assert code == 2
-    assert f"{path}:10: value '1O7.2' is not a number" in error
+    assert f"{path}:{index + 1}: value '1O7.2' is not a number" in error
     assert not out.exists()
 
 
@@ -130,11 +131,12 @@ def test_the_code_table_gives_the_typical_step_without_gains():
     assert "| 010 | R0, S2 | 3 | 9.5 |" in lines and "| 110 | R0, S2, S3 | 7 | 16.8 |" in lines
 
 
-def test_without_the_point_run_the_document_gives_steps(tmp_path):
+def test_without_the_point_run_the_document_takes_the_gains_from_the_grid(tmp_path):
     results = extracted_results(tmp_path / "results")
     (results / "extracted-point.csv").unlink()
     text = sheet.render(results, lef=SMALL_LEF)
-    assert "typical step from the code below (dB)" in text and "| typical gain (dB) |" not in text
+    assert "| typical gain (dB) |" in text and "typical step from the code below (dB)" not in text
+    assert "on the extracted netlist, in chunk tt of the grid (`extracted-tt.csv`)." in text
     assert "The results hold no point run at the typical condition" in text
 
 
@@ -226,7 +228,7 @@ def test_a_value_just_past_a_limit_is_missed_and_just_inside_is_met(tmp_path, ed
 def test_the_stretch_rows_that_are_missed_say_so(tmp_path):
     text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
     assert re.search(r"^\| `thd_stretch` \| .* \| stretch \| .* \| missed at \d+ of 1080 \|", text, re.MULTILINE)
-    assert "The stretch rows `thd_stretch` and `noise_stretch` are missed." in text
+    assert "The stretch rows `bandwidth_stretch`, `thd_stretch` and `noise_stretch` are missed." in text
     assert ("Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over "
             "the grid.") in text
 
