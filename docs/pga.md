@@ -288,20 +288,21 @@ In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted 
 
 ### Grid results
 
-The grid was run on commit 91032f6 (2026-12-24) by a shell loop that called `scripts/cace_grid.py` for each chunk, as `make datasheet` does, but with seven jobs on eight cores and run folders outside the checkout: 1,620 runs of the grid and 60 Monte Carlo runs in about 40 minutes. `scripts/datasheet.py` then wrote `docs/pga-grid.md`. The make target itself was not run end to end. Eleven of the twelve tables say "91032f6 with uncommitted changes": the runner rewrote the tables of earlier chunks in its own checkout, and `git status` there listed nothing but those tables. The runner no longer counts them (34b75e6). Every run of both netlists converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met at all 135 conditions and in all 30 samples. The worst figure of each row, from `docs/pga-grid.md`:
+The grid of the revised design (d95e8d2) was run chunk by chunk with `scripts/cace_grid.py --netlist NETLIST --chunk CHUNK --jobs 4` on four cores, and each chunk's table was committed as it finished, so every table names the commit on which its chunk started. The commits between d95e8d2 and the last of them change no circuit, layout or sign-off deck. They hold the results, the model, the scripts and tests of the datasheets, and the Monte Carlo chunk, which runs the op testbench beside the ac testbench from 0ca7bea on. A chunk of the extracted netlist took 7 to 11 minutes and one of the schematic 3 to 5 minutes, and each Monte Carlo chunk about a minute. `make docs` then wrote `docs/pga-grid.md` and `docs/pga-datasheet.md`. Every run of the extracted netlist converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met there at all 135 conditions and in all 30 samples. On the schematic, every bench fell back to dynamic gmin stepping at fs, bcs, 3.6 V and -40 C and gave no figure there, so `docs/pga-grid.md` counts that condition as a miss of every binding row of the schematic. The other 134 conditions of the schematic meet every binding row. The condition is listed in `signoff/pending`. The worst figure of each row, from `docs/pga-grid.md`:
 
-| row | limit | schematic | extracted | where (extracted) |
+| row | limit | schematic (134 conditions) | extracted | where (extracted) |
 |---|---|---|---|---|
-| gain step, grid | 5.5 to 6.5 dB | 5.978 dB | 5.978 dB | ff, bcs, 3.6 V, 125 C, 011 to 111 |
-| gain step, 30 samples | 5.5 to 6.5 dB | 5.886 dB | 5.924 dB | seed 3, 001 to 011 |
-| bandwidth | at least 80 MHz | 117.0 MHz | 106.8 MHz | ss, wcs, 3.3 V, -40 C, code 111 |
-| THD | at most -60 dB | -61.98 dB | -60.28 dB | ff, bcs, 3.6 V, 125 C, code 111 with the offset |
-| supply current | at most 400 uA | 357.9 uA | 357.9 uA | ff, bcs, 3.6 V, -40 C |
-| noise | at most 80 nV/rtHz | 61.19 nV/rtHz | 60.73 nV/rtHz | ss, wcs, 3.0 V, 125 C |
-| wake | at most 1000 ns | 172.7 ns | 206.1 ns | ss, wcs, 3.0 V, -40 C |
-| phase margin (project goal) | at least 60 degrees | 61.45 degrees | 62.43 degrees | ff, wcs, 3.0 V, -40 C, code 111 |
+| gain step, grid | 5.5 to 6.5 dB | 5.975 dB | 5.975 dB | ss, wcs, 3.0 V, 125 C, 000 to 001 |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.889 dB | 5.879 dB | seed 21, 000 to 001 |
+| bandwidth | at least 80 MHz | 104.6 MHz | 86.71 MHz | ss, wcs, 3.6 V, 125 C, code 111 |
+| THD | at most -60 dB | -63.86 dB | -63.68 dB | ff, bcs, 3.0 V, 125 C, code 000 with the offset |
+| supply current | at most 400 uA | 393.0 uA | 393.0 uA | ff, bcs, 3.6 V, -40 C |
+| noise | at most 80 nV/rtHz | 62.72 nV/rtHz | 61.49 nV/rtHz | ss, wcs, 3.0 V, 125 C |
+| wake | at most 1000 ns | 206.8 ns | 243.2 ns | ss, wcs, 3.0 V, 27 C, code 111 |
+| power-down current (stretch) | at most 100 nA | 11.05 nA | 10.31 nA | ff, typ, 3.6 V, 125 C |
+| phase margin (project goal) | at least 60 degrees | 62.49 degrees | 62.41 degrees | ff, wcs, 3.0 V, -40 C, code 111 |
 
-On the extracted netlist the worst step, THD, supply current, noise and wake of the grid lie at corners of `signoff/pga.toml`. The least bandwidth lies at ss, wcs, 3.3 V and -40 C (106.77 MHz), 0.09 MHz below that of `slow_cold` at 3.0 V (106.85 MHz), and the least phase margin at ff, wcs, 3.0 V and -40 C, a crossing that no corner of CI holds (62.43 degrees, against 62.80 degrees at `fast_mos_high_res`). The Monte Carlo samples on the extracted netlist give the same steps as the 30 samples of `signoff` (5.925 to 6.071 dB), since the testbench takes the same sections and seeds. The stretch rows of THD (-72 dB) and noise (51 nV/rtHz) are missed at 248 of 1,080 THD values and 29 of 135 noise values on the extracted netlist, and are listed in `signoff/pending`.
+On the extracted netlist the worst step, THD, supply current and noise of the grid lie at corners of `signoff/pga.toml` (slow_hot, fast_hot_low, fast_cold and slow_hot). The least bandwidth lies at ss, wcs, 3.6 V and 125 C (86.71 MHz), 4.5 MHz below that of `slow_hot` at 3.0 V (91.24 MHz). The longest wake lies at ss, wcs, 3.0 V and 27 C (243.2 ns, against 241.1 ns at `slow_hot`), and the least phase margin at ff, wcs, 3.0 V and -40 C (62.41 degrees, against 62.57 degrees at `fast_mos_high_res`). No corner of CI holds these three conditions. Over the 30 samples on the extracted netlist the steps lay between 5.879 and 6.102 dB, and the output offset, with a sigma of 19.1, 19.3, 20.3 and 24.4 mV at codes 000, 001, 011 and 111, is tabulated in the user datasheet. `signoff sim signoff/pga.toml op --corner tt --samples 30` on the same layout printed the same `vod_mv` in every sample. The stretch rows of bandwidth (100 MHz), THD (-72 dB) and noise (51 nV/rtHz) are missed at 145 of 540 bandwidth values, 165 of 1,080 THD values and 30 of 135 noise values on the extracted netlist, and are listed in `signoff/pending`.
 
 Before the mends of the operating points (Operating points), the grid on the extracted layout of c2695c7 gave no figure at tt, 3.0 V and -40 C (every bench fell back to gmin stepping, at each resistor corner), and the grid on the schematic of 7320fc5 none at fs, wcs, 3.6 V and -40 C. Those tables were replaced by the run above.
 
