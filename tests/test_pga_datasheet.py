@@ -59,7 +59,8 @@ def test_the_document_names_its_generator_sources_and_run_near_its_top(tmp_path)
     for source in ("`blocks/pga/cace/results/`", "`signoff/pga.limits.toml`", "`blocks/pga/sizing.json`",
                    "`blocks/pga/pga.sym`", "`views/pga.lef`"):
         assert source in head
-    assert "CACE ran the grid at commit `91032f6` (chunk tt) and `91032f6 with uncommitted changes`" in text
+    assert ("CACE ran the grid at commit `7f6ba68` (chunk tt), `6267779` (chunk ss), `08287b4` (chunk ff), `4c5e5f0` (chunk sf), "
+            "`90fa10d` (chunk fs) and `0ca7bea` (chunk mismatch).") in text
 
 
 # missing and garbled sources
@@ -85,15 +86,15 @@ def test_a_garbled_results_line_stops_with_its_file_and_line(tmp_path, monkeypat
     results = extracted_results(tmp_path / "results")
     path = results / "extracted-ff.csv"
     lines = path.read_text().splitlines()
-    assert lines[9].startswith("ac,step_db,000-001,ff,")
-    words = lines[9].split(",")
+    index = next(index for index, line in enumerate(lines) if line.startswith("ac,step_db,000-001,ff,"))
+    words = lines[index].split(",")
     words[8] = "1O7.2"
-    lines[9] = ",".join(words)
+    lines[index] = ",".join(words)
     path.write_text("\n".join(lines) + "\n")
     out = tmp_path / "sheet.md"
     code, error = run_main(monkeypatch, capsys, "--results", results, "--lef", SMALL_LEF, "--out", out)
     assert code == 2
-    assert f"{path}:10: value '1O7.2' is not a number" in error
+    assert f"{path}:{index + 1}: value '1O7.2' is not a number" in error
     assert not out.exists()
 
 
@@ -130,11 +131,12 @@ def test_the_code_table_gives_the_typical_step_without_gains():
     assert "| 010 | R0, S2 | 3 | 9.5 |" in lines and "| 110 | R0, S2, S3 | 7 | 16.8 |" in lines
 
 
-def test_without_the_point_run_the_document_gives_steps(tmp_path):
+def test_without_the_point_run_the_document_takes_the_gains_from_the_grid(tmp_path):
     results = extracted_results(tmp_path / "results")
     (results / "extracted-point.csv").unlink()
     text = sheet.render(results, lef=SMALL_LEF)
-    assert "typical step from the code below (dB)" in text and "| typical gain (dB) |" not in text
+    assert "| typical gain (dB) |" in text and "typical step from the code below (dB)" not in text
+    assert "on the extracted netlist, in chunk tt of the grid (`extracted-tt.csv`)." in text
     assert "The results hold no point run at the typical condition" in text
 
 
@@ -226,7 +228,7 @@ def test_a_value_just_past_a_limit_is_missed_and_just_inside_is_met(tmp_path, ed
 def test_the_stretch_rows_that_are_missed_say_so(tmp_path):
     text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
     assert re.search(r"^\| `thd_stretch` \| .* \| stretch \| .* \| missed at \d+ of 1080 \|", text, re.MULTILINE)
-    assert "The stretch rows `thd_stretch` and `noise_stretch` are missed." in text
+    assert "The stretch rows `bandwidth_stretch`, `thd_stretch` and `noise_stretch` are missed." in text
     assert ("Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over "
             "the grid.") in text
 
@@ -332,8 +334,8 @@ def test_the_row_under_mismatch_at_fast_hot_high_is_open_in_the_sign_off_and_out
     assert re.search(r"^\| `thd_mismatch` \| .* \| binding \|  \|  \|  \| <= -60 dB \| open in the sign-off \| "
                      r"not run by the grid \|$", text, re.MULTILINE)
     assert ("The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside "
-            "the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac "
-            f"bench at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `{grid.path_text(pending)}`.") in text
+            "the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac and op "
+            f"benches at tt, typ, 3.3 V and 27 C. It is open in the sign-off and is listed in `{grid.path_text(pending)}`.") in text
     assert "Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged" in text
     assert "Every binding row of the specification is met over the grid." not in text
 
@@ -365,3 +367,65 @@ def test_a_missing_pending_list_stops_without_a_document(tmp_path, monkeypatch, 
     assert code == 2
     assert f"pending list not found: {tmp_path / 'pending'}" in error
     assert not out.exists()
+
+
+# output offset over the samples
+OFFSETS = {"000": (1.0, 2.0, 3.0), "001": (-0.5, 0.5, 0.0), "011": (4.0, -4.0, 0.0), "111": (10.0, 10.0, 10.5)}
+
+
+def mismatch_chunk(folder, offsets=OFFSETS, change=None):
+    """a Monte Carlo chunk of three samples with the given vod_mv of each code; change edits the csv lines"""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["# commit 3333333", ",".join(grid.HEADER)]
+    for code, values in offsets.items():
+        lines += [f"op,vod_mv,{code},tt,typ,3.3,27,{seed},{value},ok," for seed, value in enumerate(values, 1)]
+    lines.append("ac,step_db,000-001,tt,typ,3.3,27,1,6.01,ok,")
+    if change:
+        lines = change(lines)
+    path = folder / "extracted-mismatch.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return grid.read_chunk(path, sheet.NETLIST, grid.MISMATCH)
+
+
+def test_the_offset_table_gives_the_mean_and_sigma_of_each_code(tmp_path):
+    lines = sheet.offset_lines(mismatch_chunk(tmp_path), 3)
+    assert lines[:1] == ["### Output offset"]
+    assert "in the 3 Monte Carlo samples of device mismatch at tt, typ, 3.3 V and 27 C" in lines[2]
+    assert "in chunk mismatch at commit `3333333` (`extracted-mismatch.csv`)" in lines[2]
+    # sample standard deviations: 1, 0.5, 4 and 0.2887 mV
+    assert lines[-6:-1] == ["|---|---|---|", "| 000 | 2.000 | 1.000 |", "| 001 | 0.000 | 0.500 |", "| 011 | 0.000 | 4.000 |",
+                            "| 111 | 10.167 | 0.289 |"]
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda lines: [line for line in lines if not line.startswith("op,vod_mv,011,tt,typ,3.3,27,2,")],
+     "no op.vod_mv at 1 of 12 samples and codes, the first at seed 2, code 011"),
+    (lambda lines: [line for line in lines if not line.startswith("op,")],
+     "no op.vod_mv at 12 of 12 samples and codes, the first at seed 1, code 000"),
+    (lambda lines: [line.replace(",27,3,0.0,ok,", ",27,3,,no value printed,") for line in lines],
+     "op.vod_mv of seed 3, code 001, has no value (no value printed)"),
+    (lambda lines: lines + ["op,vod_mv,000,tt,typ,3.3,27,4,1.0,ok,"], "op.vod_mv of seed 4, code 000, is not one of the 3 samples"),
+])
+def test_an_offset_table_with_a_sample_missing_or_failed_stops(tmp_path, change, reason):
+    chunk = mismatch_chunk(tmp_path, change=change)
+    with pytest.raises(sheet.SheetError, match=re.escape(reason)):
+        sheet.offset_lines(chunk, 3)
+
+
+def test_a_garbled_offset_stops_with_its_line(tmp_path):
+    with pytest.raises(grid.GridError, match=r"extracted-mismatch.csv:4: value '2,O' is not a number"):
+        mismatch_chunk(tmp_path, change=lambda lines: [line.replace("27,2,2.0,ok", '27,2,"2,O",ok') for line in lines])
+
+
+def test_an_offset_sigma_of_one_sample_or_without_the_chunk_stops(tmp_path):
+    with pytest.raises(sheet.SheetError, match="two samples or more, not 1"):
+        sheet.offset_lines(mismatch_chunk(tmp_path), 1)
+    absent = grid.read_chunk(tmp_path / "none" / "extracted-mismatch.csv", sheet.NETLIST, grid.MISMATCH)
+    with pytest.raises(sheet.SheetError, match="Monte Carlo results not found"):
+        sheet.offset_lines(absent, 3)
+
+
+def test_the_document_gives_the_offset_of_the_committed_samples(tmp_path):
+    text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
+    assert "### Output offset" in text
+    assert re.search(r"^\| 111 \| -?\d+\.\d{3} \| \d+\.\d{3} \|$", text, re.MULTILINE)

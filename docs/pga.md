@@ -438,30 +438,31 @@ Before the row `thd_mismatch`, four attempts were judged at `fast_hot_high`, cod
 
 The block is characterised outside CI over the specification's whole grid with CACE 2.13: MOS corners tt, ss, ff, sf and fs from `cornerMOShv.lib`, rhigh corners typ, bcs and wcs from `cornerRES.lib` with the capacitors at the same corner, supplies of 3.0, 3.3 and 3.6 V and temperatures of -40, 27 and 125 C. That is 135 conditions, each run with the six benches, on the schematic and on the extracted netlist, and 30 Monte Carlo samples of device mismatch at tt, typ, 3.3 V and 27 C on each netlist. The figures are tabulated in `docs/pga-grid.md`, which also names the commit of every chunk.
 
-The CACE datasheet is `blocks/pga/cace/pga.yaml`, with one parameter for each bench and one for the Monte Carlo samples. Its testbenches in `blocks/pga/cace/templates/` are xschem schematics that instantiate the block through `blocks/pga/pga.sym`. `scripts/cace_benches.py` writes them from the sign-off decks: each source and load of a deck becomes a symbol with its nets labelled, and the deck's parameters and includes go into a code block after the corner's model sections, so the testbench includes the same `benches/pga/control/BENCH.inc` and `benches/pga/nodeset_xdut.inc` as the deck. The instance is named `Xdut`, as in the decks, so the one nodeset include serves both. The Monte Carlo testbench is the ac testbench with the `_mismatch` sections of the MOS, resistor and capacitor libraries and the seed of the sample (1 to 30, as `signoff` numbers its samples). A test netlists every testbench with xschem and holds its element lines to those of its deck.
+The CACE datasheet is `blocks/pga/cace/pga.yaml`, with one parameter for each bench and two for the Monte Carlo samples. Its testbenches in `blocks/pga/cace/templates/` are xschem schematics that instantiate the block through `blocks/pga/pga.sym`. `scripts/cace_benches.py` writes them from the sign-off decks: each source and load of a deck becomes a symbol with its nets labelled, and the deck's parameters and includes go into a code block after the corner's model sections, so the testbench includes the same `benches/pga/control/BENCH.inc` and `benches/pga/nodeset_xdut.inc` as the deck. The instance is named `Xdut`, as in the decks, so the one nodeset include serves both. The Monte Carlo testbenches are the ac and op testbenches with the `_mismatch` sections of the MOS, resistor and capacitor libraries and the seed of the sample (1 to 30, as `signoff` numbers its samples). The op testbench gives each sample's differential output offset (`vod_mv`), from which the user datasheet gives the offset sigma of each code. A test netlists every testbench with xschem and holds its element lines to those of its deck.
 
 Each run's figures are read by `benches/pga/figures.py` from the run's log and data files, with the same code as the sign-off post scripts (`thd.records`, `wake.figures`, `stability.figures` and the `name = value` lines). Every bench refuses a run whose log shows a gmin or source-stepping fallback or an ngspice error, and such a run gives no value, never a figure. `blocks/pga/cace/scripts/post.py` is CACE's script for each run: it writes the rows into `figures.json` in the run's folder and hands CACE the values in base units, because CACE shows a value in the unit of its specification.
 
-`scripts/cace_grid.py` runs one chunk: one MOS corner (27 conditions for each bench), the Monte Carlo samples, or the single condition at tt. It writes a copy of the datasheet with absolute paths and the chunk's conditions, runs `cace --source schematic` or `--source pex` on it, and writes the chunk's figures to `blocks/pga/cace/results/NETLIST-CHUNK.csv`, with CACE's own summary of the chunk beside it. For the extracted netlist it places the netlist that `signoff extract signoff/pga.toml pga` writes as CACE's pex netlist, newer than the layout, so CACE extracts nothing of its own. For the schematic it checks that CACE's xschem netlist equals `build/pga/pga.spice`. The stability bench simulates a copy of the netlist with the loop broken by `benches/pga/stability.py`. CACE runs one parameter at a time, because one chunk run with all six at once stalled while collecting its results (the runner's comment gives what was seen). `make datasheet` runs every chunk and then `scripts/datasheet.py`, which writes `docs/pga-grid.md` and its plots from the results tables.
+`scripts/cace_grid.py` runs one chunk: one MOS corner (27 conditions for each bench), the Monte Carlo samples (30 runs each of the ac and op benches), or the single condition at tt. It writes a copy of the datasheet with absolute paths and the chunk's conditions, runs `cace --source schematic` or `--source pex` on it, and writes the chunk's figures to `blocks/pga/cace/results/NETLIST-CHUNK.csv`, with CACE's own summary of the chunk beside it. For the extracted netlist it places the netlist that `signoff extract signoff/pga.toml pga` writes as CACE's pex netlist, newer than the layout, so CACE extracts nothing of its own. For the schematic it checks that CACE's xschem netlist equals `build/pga/pga.spice`. The stability bench simulates a copy of the netlist with the loop broken by `benches/pga/stability.py`. CACE runs one parameter at a time, because one chunk run with all six at once stalled while collecting its results (the runner's comment gives what was seen). `make datasheet` runs every chunk and then `scripts/datasheet.py`, which writes `docs/pga-grid.md` and its plots from the results tables.
 
 In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted netlist and `signoff sim` of the same benches at tt, and holds every figure of both within 0.005 dB for the steps, 0.5 MHz, 0.05 dB of THD, 0.5 uA, 0.001 nA, 0.05 nV/rtHz, 2 ns and 0.1 degree, which a swapped edge or a factor of 2 fails. The test passed in the `.ci/run` of a clean clone of 7320fc5. At tt on the extracted netlist the CACE run printed the same figures as `signoff sim` to every digit shown (for example -69.633 dB of THD and 180.62 ns of wake, commit d78881d).
 
 ### Grid results
 
-The grid was run on commit 91032f6 (2026-12-24) by a shell loop that called `scripts/cace_grid.py` for each chunk, as `make datasheet` does, but with seven jobs on eight cores and run folders outside the checkout: 1,620 runs of the grid and 60 Monte Carlo runs in about 40 minutes. `scripts/datasheet.py` then wrote `docs/pga-grid.md`. The make target itself was not run end to end. Eleven of the twelve tables say "91032f6 with uncommitted changes": the runner rewrote the tables of earlier chunks in its own checkout, and `git status` there listed nothing but those tables. The runner no longer counts them (34b75e6). Every run of both netlists converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met at all 135 conditions and in all 30 samples. The worst figure of each row, from `docs/pga-grid.md`:
+The grid of the revised design (d95e8d2) was run chunk by chunk with `scripts/cace_grid.py --netlist NETLIST --chunk CHUNK --jobs 4` on four cores, and each chunk's table was committed as it finished, so every table names the commit on which its chunk started. The commits between d95e8d2 and the last of them change no circuit, layout or sign-off deck. They hold the results, the model, the scripts and tests of the datasheets, and the Monte Carlo chunk, which runs the op testbench beside the ac testbench from 0ca7bea on. A chunk of the extracted netlist took 7 to 11 minutes and one of the schematic 3 to 5 minutes, and each Monte Carlo chunk about a minute. `make docs` then wrote `docs/pga-grid.md` and `docs/pga-datasheet.md`. Every run of the extracted netlist converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met there at all 135 conditions and in all 30 samples. On the schematic, every bench fell back to dynamic gmin stepping at fs, bcs, 3.6 V and -40 C and gave no figure there, so `docs/pga-grid.md` counts that condition as a miss of every binding row of the schematic. The other 134 conditions of the schematic meet every binding row. The condition is listed in `signoff/pending`. The worst figure of each row, from `docs/pga-grid.md`:
 
-| row | limit | schematic | extracted | where (extracted) |
+| row | limit | schematic (134 conditions) | extracted | where (extracted) |
 |---|---|---|---|---|
-| gain step, grid | 5.5 to 6.5 dB | 5.978 dB | 5.978 dB | ff, bcs, 3.6 V, 125 C, 011 to 111 |
-| gain step, 30 samples | 5.5 to 6.5 dB | 5.886 dB | 5.924 dB | seed 3, 001 to 011 |
-| bandwidth | at least 80 MHz | 117.0 MHz | 106.8 MHz | ss, wcs, 3.3 V, -40 C, code 111 |
-| THD | at most -60 dB | -61.98 dB | -60.28 dB | ff, bcs, 3.6 V, 125 C, code 111 with the offset |
-| supply current | at most 400 uA | 357.9 uA | 357.9 uA | ff, bcs, 3.6 V, -40 C |
-| noise | at most 80 nV/rtHz | 61.19 nV/rtHz | 60.73 nV/rtHz | ss, wcs, 3.0 V, 125 C |
-| wake | at most 1000 ns | 172.7 ns | 206.1 ns | ss, wcs, 3.0 V, -40 C |
-| phase margin (project goal) | at least 60 degrees | 61.45 degrees | 62.43 degrees | ff, wcs, 3.0 V, -40 C, code 111 |
+| gain step, grid | 5.5 to 6.5 dB | 5.975 dB | 5.975 dB | ss, wcs, 3.0 V, 125 C, 000 to 001 |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.889 dB | 5.879 dB | seed 21, 000 to 001 |
+| bandwidth | at least 80 MHz | 104.6 MHz | 86.71 MHz | ss, wcs, 3.6 V, 125 C, code 111 |
+| THD | at most -60 dB | -63.86 dB | -63.68 dB | ff, bcs, 3.0 V, 125 C, code 000 with the offset |
+| supply current | at most 400 uA | 393.0 uA | 393.0 uA | ff, bcs, 3.6 V, -40 C |
+| noise | at most 80 nV/rtHz | 62.72 nV/rtHz | 61.49 nV/rtHz | ss, wcs, 3.0 V, 125 C |
+| wake | at most 1000 ns | 206.8 ns | 243.2 ns | ss, wcs, 3.0 V, 27 C, code 111 |
+| power-down current (stretch) | at most 100 nA | 11.05 nA | 10.31 nA | ff, typ, 3.6 V, 125 C |
+| phase margin (project goal) | at least 60 degrees | 62.49 degrees | 62.41 degrees | ff, wcs, 3.0 V, -40 C, code 111 |
 
-On the extracted netlist the worst step, THD, supply current, noise and wake of the grid lie at corners of `signoff/pga.toml`. The least bandwidth lies at ss, wcs, 3.3 V and -40 C (106.77 MHz), 0.09 MHz below that of `slow_cold` at 3.0 V (106.85 MHz), and the least phase margin at ff, wcs, 3.0 V and -40 C, a crossing that no corner of CI holds (62.43 degrees, against 62.80 degrees at `fast_mos_high_res`). The Monte Carlo samples on the extracted netlist give the same steps as the 30 samples of `signoff` (5.925 to 6.071 dB), since the testbench takes the same sections and seeds. The stretch rows of THD (-72 dB) and noise (51 nV/rtHz) are missed at 248 of 1,080 THD values and 29 of 135 noise values on the extracted netlist, and are listed in `signoff/pending`.
+On the extracted netlist the worst step, THD, supply current and noise of the grid lie at corners of `signoff/pga.toml` (slow_hot, fast_hot_low, fast_cold and slow_hot). The least bandwidth lies at ss, wcs, 3.6 V and 125 C (86.71 MHz), 4.5 MHz below that of `slow_hot` at 3.0 V (91.24 MHz). The longest wake lies at ss, wcs, 3.0 V and 27 C (243.2 ns, against 241.1 ns at `slow_hot`), and the least phase margin at ff, wcs, 3.0 V and -40 C (62.41 degrees, against 62.57 degrees at `fast_mos_high_res`). No corner of CI holds these three conditions. Over the 30 samples on the extracted netlist the steps lay between 5.879 and 6.102 dB, and the output offset, with a sigma of 19.1, 19.3, 20.3 and 24.4 mV at codes 000, 001, 011 and 111, is tabulated in the user datasheet. `signoff sim signoff/pga.toml op --corner tt --samples 30` on the same layout printed the same `vod_mv` in every sample. The stretch rows of bandwidth (100 MHz), THD (-72 dB) and noise (51 nV/rtHz) are missed at 145 of 540 bandwidth values, 165 of 1,080 THD values and 30 of 135 noise values on the extracted netlist, and are listed in `signoff/pending`.
 
 Before the mends of the operating points (Operating points), the grid on the extracted layout of c2695c7 gave no figure at tt, 3.0 V and -40 C (every bench fell back to gmin stepping, at each resistor corner), and the grid on the schematic of 7320fc5 none at fs, wcs, 3.6 V and -40 C. Those tables were replaced by the run above.
 
@@ -469,24 +470,24 @@ Before the mends of the operating points (Operating points), the grid on the ext
 
 `views/pga.va` is a Verilog-A model of the block at tt, 3.3 V and 27 C, for system simulation. `views/pga_model.py` writes it from the CACE run of that single condition on the extracted netlist (`blocks/pga/cace/results/extracted-point.csv`, written by `scripts/cace_grid.py --netlist extracted --chunk point`), and `make model` compiles it with OpenVAF into `build/model/pga.osdi`. `views/pga_model.spice` wraps the module as the subcircuit `pga` in the symbol's port order, so a deck runs it in place of the transistor netlist. `benches/pga/model.py BENCH` does that with the sign-off decks, with `benches/pga/nodeset_model.inc`, which holds no guess, in place of the transistor netlist's nodeset include.
 
-Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (29 to 74 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
+Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (66 to 121 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
 
-On the point run of 728d2f7, the model and the extracted netlist through the same decks at tt give the following. The transistor's 300 fF and slow_cold figures are `signoff sim signoff/pga.toml ac` runs on dcddf6e, whose circuit and layout equal 728d2f7's.
+The model of the revised design is written from the point run of d95e8d2 (`scripts/cace_grid.py --netlist extracted --chunk point --jobs 4`). The model and the extracted netlist through the same decks at tt give the following. The model's figures come from `benches/pga/model.py` on that model, the extracted netlist's at 150 fF from the point run, and its 300 fF and slow_cold figures from `signoff sim signoff/pga.toml ac --corner tt --at cload=300f` and `--corner slow_cold` on the layout of d95e8d2.
 
 | figure | model | extracted netlist | test bound |
 |---|---|---|---|
-| gain, codes 000 to 111 | 0.234, 6.236, 12.24, 18.24 dB | the same to 0.001 dB | 0.1 dB |
-| -3 dB frequency, 150 fF | 160.1, 139.6, 135.2, 128.0 MHz | 160.5, 139.9, 135.5, 128.3 MHz | 10 % |
-| -3 dB frequency, 300 fF | 87.2, 80.7, 79.2, 76.7 MHz | 88.4, 83.9, 82.8, 80.7 MHz | 10 % |
-| supply current, output common mode, `ibias` voltage | 354.8 uA, 2.901 V, 1.251 V | the same | 1 %, 10 mV, 10 mV |
-| noise at 10 MHz, code 000 | 42.88 nV/rtHz | 42.88 nV/rtHz | 5 % |
-| wake time | 175.6, 175.4, 180.1, 175.5 ns | 176.1, 175.9, 180.6, 176.0 ns | 5 % |
-| THD without offset | -79.84, -79.78, -79.44, -78.80 dB | -79.89, -79.82, -79.49, -78.84 dB | 0.5 dB |
-| THD with the 7.888 mV offset | -78.92, -76.88, -72.64, -66.71 dB | -79.35, -78.36, -74.89, -69.63 dB | listed miss |
-| gain at slow_cold, 3.0 V, -40 C | 0.234 to 18.24 dB | 2.139 to 20.15 dB | listed miss |
-| -3 dB frequency at slow_cold | 160.1 to 128.0 MHz | 117.5 to 106.9 MHz | listed miss |
+| gain, codes 000 to 111 | 0.153, 6.152, 12.15, 18.15 dB | the same to 0.001 dB | 0.1 dB |
+| -3 dB frequency, 150 fF | 133.0, 113.1, 111.3, 105.6 MHz | 133.3, 113.4, 111.6, 105.9 MHz | 10 % |
+| -3 dB frequency, 300 fF | 78.4, 71.1, 70.4, 68.0 MHz | 81.4, 75.2, 74.6, 72.3 MHz | 10 % |
+| supply current, output common mode, `ibias` voltage | 389.5 uA, 2.804 V, 1.251 V | the same | 1 %, 10 mV, 10 mV |
+| noise at 10 MHz, code 000 | 43.44 nV/rtHz | 43.44 nV/rtHz | 5 % |
+| wake time | 220.1, 220.1, 221.7, 223.4 ns | 221.1, 220.9, 222.6, 224.3 ns | 5 % |
+| THD without offset | -79.75, -80.87, -81.19, -80.77 dB | -79.80, -80.92, -81.23, -80.82 dB | 0.5 dB |
+| THD with the 6.322 mV offset | -79.15, -78.82, -75.86, -70.51 dB | -80.02, -80.27, -78.01, -73.39 dB | listed miss |
+| gain at slow_cold, 3.0 V, -40 C | 0.153 to 18.15 dB | 2.034 to 20.03 dB | listed miss |
+| -3 dB frequency at slow_cold | 133.0 to 105.6 MHz | 108.7 to 94.9 MHz | listed miss |
 
-`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB. The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat), and it stops on results that lack a figure, repeat one, hold a failed run or lie at another condition.
+`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB (code 111). The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures, with its -3 dB frequency 11 to 22 % high. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat), and it stops on results that lack a figure, repeat one, hold a failed run or lie at another condition.
 
 ## Open items
 
