@@ -139,40 +139,56 @@ Over 30 Monte Carlo samples at tt the steps lay between 5.888 and 6.073 dB, and 
 
 ## Study
 
-The study is run outside CI from its own configuration, `signoff/pga-study.toml`. It includes the locked specification unchanged, holds the same `phase_margin` row as `signoff/pga.toml`, and adds 20 corners and the `ac_drive` bench. Like the sign-off, it simulates the netlist that Magic extracts from the layout with `parasitics = "c"`. The figures below come from `signoff sim signoff/pga-study.toml BENCH --corner C --samples 0 --out FOLDER`, one run for each bench and corner on the extracted layout of commit a53ba7e (2026-12-23), 132 runs in 12 min 18 s on three cores. A first run on the layout of 985fba4, before the pull-downs of the bank units, gave the same verdict, with -60.6 dB as its worst THD. `python3 scripts/pga_study.py OUT` tabulates such a folder against the binding rows and the `phase_margin` row, `--codes` gives every code, and `--drive` sets the two ac benches side by side. The seven locked corners were not run in the study, and no Monte Carlo sample was. An earlier run of the study on the schematic of the first sizing (commit 2f38e8b, before the switched compensation) met every binding row at all 27 corners.
+The study is run outside CI from its own configuration, `signoff/pga-study.toml`. It includes the locked specification unchanged, holds the same `phase_margin` row as `signoff/pga.toml`, and adds 20 corners and the `ac_drive` bench. The corner `ff_high_hot_bcs` equals the locked corner `fast_hot_high`. Like the sign-off, it simulates the netlist that Magic extracts from the layout with `parasitics = "c"`. The figures below come from one call of `signoff sim signoff/pga-study.toml ac thd op noise wake stability ac_drive --corner C1,...,C20 --samples 0 -j 2 --out OUT` on commit ab2633f (2026-12-24, the circuit of 67cf2a3), 140 runs in 9 min 58 s on two cores. `python3 scripts/pga_study.py OUT` tabulates such a folder against the binding rows and the `phase_margin` row, `--codes` gives every code, and `--drive` sets the two ac benches side by side. The tables leave out the folders of Monte Carlo samples (`CORNER_sample_N`) and say how many they left out. Every operating point converged by plain Newton iteration.
 
 ### Crossings
 
 The crossings are MOS sf and fs at 3.0 and 3.6 V and at -40 and 125 C, with rhigh and the capacitors together at bcs or at wcs, which gives 16 corners. A corner is named by process, supply, temperature and resistor corner (`sf_low_cold_wcs` is sf, 3.0 V, -40 C, wcs). ss and ff at 3.6 V and 125 C, with both resistor corners, complete the 20, because the worst THD lies at the high supply and 125 C. Every bench ran once at each.
 
-| corner | steps (dB) | least bandwidth (MHz) | worst THD (dB) | supply (uA) | noise (nV/rtHz) | longest settling (ns) | least phase margin (deg) |
-|---|---|---|---|---|---|---|---|
-| sf_low_cold_bcs | 5.999 to 6.005 | 146.2 | -68.1 | 353.5 | 35.0 | 186 | 66.8 (000) |
-| sf_low_cold_wcs | 6.001 to 6.006 | 107.5 | -76.3 | 353.3 | 44.4 | 200 | 63.1 (111) |
-| sf_low_hot_bcs | 5.988 to 5.997 | 135.5 | -62.8 | 352.9 | 54.2 | 180 | 69.0 (000) |
-| sf_low_hot_wcs | 5.990 to 5.997 | 118.7 | -70.3 | 352.8 | 60.1 | 179 | 68.4 (000) |
-| sf_high_cold_bcs | 6.001 to 6.006 | 143.8 | -67.0 | 357.2 | 32.6 | 186 | 67.1 (000) |
-| sf_high_cold_wcs | 6.002 to 6.007 | 107.7 | -75.5 | 356.7 | 42.1 | 199 | 63.4 (111) |
-| sf_high_hot_bcs | 5.990 to 5.998 | 123.3 | -61.0 | 356.1 | 46.6 | 181 | 69.9 (000) |
-| sf_high_hot_wcs | 5.993 to 5.999 | 112.9 | -68.6 | 355.7 | 52.9 | 181 | 69.0 (000) |
-| fs_low_cold_bcs | 5.999 to 6.006 | 147.2 | -68.1 | 353.6 | 34.4 | 178 | 67.2 (000) |
-| fs_low_cold_wcs | 6.003 to 6.006 | 108.0 | -76.6 | 353.4 | 43.8 | 191 | 63.0 (111) |
-| fs_low_hot_bcs | 5.986 to 5.997 | 134.2 | -62.4 | 353.0 | 52.5 | 180 | 69.7 (000) |
-| fs_low_hot_wcs | 5.990 to 5.998 | 118.3 | -70.1 | 352.8 | 58.5 | 184 | 69.0 (000) |
-| fs_high_cold_bcs | 6.000 to 6.007 | 144.7 | -67.0 | 357.3 | 32.0 | 177 | 67.6 (000) |
-| fs_high_cold_wcs | 6.004 to 6.007 | 108.1 | -75.7 | 356.8 | 41.5 | 190 | 63.4 (111) |
-| fs_high_hot_bcs | 5.985 to 5.999 | 122.0 | -60.5 | 356.1 | 45.2 | 174 | 70.5 (000) |
-| fs_high_hot_wcs | 5.990 to 5.999 | 112.5 | -68.3 | 355.8 | 51.6 | 179 | 69.6 (000) |
-| ss_high_hot_bcs | 5.990 to 5.997 | 122.4 | -61.1 | 355.6 | 47.2 | 188 | 69.7 (000) |
-| ss_high_hot_wcs | 5.990 to 5.997 | 112.1 | -68.7 | 355.2 | 53.4 | 187 | 68.9 (000) |
-| ff_high_hot_bcs | 5.978 to 5.998 | 122.0 | -60.3 | 356.6 | 44.7 | 178 | 70.8 (000) |
-| ff_high_hot_wcs | 5.984 to 5.997 | 112.7 | -68.3 | 356.3 | 51.2 | 184 | 69.8 (000) |
+The supply and wake columns give the largest value over the four codes.
 
-No corner misses a binding row or the phase-margin row, and every operating point converged by plain Newton iteration. The worst figures are a step of 5.978 dB (0.48 dB margin), 107.5 MHz (34 %), -60.3 dB of THD at ff_high_hot_bcs (0.3 dB, code 111 with the offset applied), 357.3 uA (11 %), 60.1 nV/rtHz (25 %), 200 ns of settling and a phase margin of 63.0 degrees (code 111, fs_low_cold_wcs). ff_high_hot_bcs is the corner `fast_hot_high`, which the locked specification now holds, so CI holds the worst THD of the study. The worst THD of every corner is that of code 111 with the offset. The THD stretch row (-72 dB) is missed at 16 of the 20 corners and the noise stretch row (51 nV/rtHz) at 8. The power-down current is at most 8.0 nA.
+| corner | steps (dB) | bandwidth 000 / 001 / 011 / 111 (MHz) | THD centred (dB) | THD with the offset (dB) | noise (nV/rtHz) | largest supply (uA) | longest wake (ns) | phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| ff_high_hot_bcs | 5.997 / 5.996 / 5.982 | 137.8 / 108.9 / 102.3 / 90.5 | -67.49 / -68.53 / -68.53 / -67.70 | -67.46 / -68.16 / -66.89 / -63.14 | 44.10 | 374.7 | 198.9 | 72.68 / 75.60 / 74.83 / 75.13 |
+| ff_high_hot_wcs | 5.995 / 5.997 / 5.987 | 116.7 / 97.4 / 94.8 / 88.1 | -75.45 / -77.36 / -77.80 / -77.27 | -75.48 / -76.88 / -75.38 / -71.06 | 50.37 | 374.3 | 213.6 | 72.31 / 74.78 / 73.01 / 71.79 |
+| fs_high_cold_bcs | 6.006 / 6.006 / 6.000 | 167.5 / 141.3 / 137.0 / 127.7 | -80.86 / -80.68 / -80.64 / -80.06 | -80.92 / -79.59 / -76.70 / -71.72 | 32.33 | 375.3 | 213.0 | 67.51 / 70.43 / 68.36 / 66.70 |
+| fs_high_cold_wcs | 6.003 / 6.007 / 6.004 | 111.0 / 100.8 / 100.2 / 98.0 | -88.36 / -89.75 / -90.39 / -90.25 | -88.97 / -89.04 / -85.84 / -80.74 | 41.92 | 374.7 | 226.7 | 66.48 / 68.72 / 65.10 / 61.26 |
+| fs_high_hot_bcs | 5.996 / 5.996 / 5.984 | 137.5 / 108.5 / 101.8 / 89.9 | -69.20 / -68.85 / -68.62 / -67.75 | -69.22 / -68.45 / -66.92 / -63.16 | 44.63 | 374.2 | 207.6 | 72.67 / 75.54 / 74.78 / 75.21 |
+| fs_high_hot_wcs | 5.994 / 5.997 / 5.989 | 116.4 / 96.9 / 94.2 / 87.4 | -77.93 / -77.86 / -77.94 / -77.33 | -78.19 / -77.37 / -75.37 / -71.02 | 50.80 | 373.7 | 222.6 | 72.32 / 74.75 / 73.03 / 71.99 |
+| fs_low_cold_bcs | 6.005 / 6.005 / 5.998 | 169.0 / 142.3 / 138.7 / 130.3 | -77.40 / -79.98 / -80.39 / -79.92 | -77.08 / -79.01 / -76.98 / -72.38 | 34.76 | 371.4 | 213.5 | 67.42 / 70.21 / 67.83 / 65.86 |
+| fs_low_cold_wcs | 6.002 / 6.006 / 6.002 | 111.0 / 100.5 / 100.0 / 98.0 | -84.86 / -88.59 / -89.76 / -89.73 | -84.42 / -87.47 / -85.51 / -80.80 | 44.28 | 371.1 | 227.2 | 66.50 / 68.67 / 64.92 / 61.01 |
+| fs_low_hot_bcs | 5.993 / 5.994 / 5.983 | 143.5 / 113.7 / 109.2 / 98.9 | -65.48 / -68.18 / -68.62 / -67.99 | -65.44 / -67.93 / -67.42 / -64.56 | 51.76 | 370.6 | 208.1 | 72.46 / 75.04 / 73.54 / 72.98 |
+| fs_low_hot_wcs | 5.991 / 5.995 / 5.987 | 119.6 / 99.3 / 97.9 / 92.3 | -73.78 / -76.92 / -77.72 / -77.33 | -73.78 / -76.56 / -75.80 / -72.28 | 57.59 | 370.4 | 223.9 | 72.24 / 74.47 / 72.21 / 70.49 |
+| sf_high_cold_bcs | 6.004 / 6.006 / 6.000 | 168.6 / 141.2 / 136.5 / 126.9 | -81.29 / -80.77 / -80.65 / -80.03 | -81.45 / -79.69 / -76.73 / -71.76 | 33.03 | 375.2 | 218.4 | 67.25 / 70.16 / 68.09 / 66.55 |
+| sf_high_cold_wcs | 6.001 / 6.006 / 6.003 | 111.7 / 100.7 / 99.9 / 97.4 | -89.04 / -89.92 / -90.42 / -90.22 | -90.11 / -89.35 / -85.84 / -80.67 | 42.58 | 374.6 | 232.1 | 66.24 / 68.48 / 64.92 / 61.29 |
+| sf_high_hot_bcs | 5.991 / 5.994 / 5.985 | 138.0 / 108.4 / 101.7 / 89.7 | -71.37 / -69.19 / -68.77 / -67.89 | -71.52 / -68.82 / -67.08 / -63.38 | 46.08 | 374.1 | 217.6 | 72.58 / 75.40 / 74.56 / 74.93 |
+| sf_high_hot_wcs | 5.987 / 5.995 / 5.989 | 116.9 / 96.6 / 93.8 / 86.8 | -80.55 / -78.36 / -78.09 / -77.44 | -81.06 / -77.94 / -75.52 / -71.14 | 52.16 | 373.6 | 233.6 | 72.26 / 74.67 / 72.92 / 71.89 |
+| sf_low_cold_bcs | 6.003 / 6.004 / 5.998 | 170.1 / 142.1 / 138.1 / 129.2 | -77.21 / -79.99 / -80.38 / -79.88 | -76.88 / -79.01 / -76.98 / -72.39 | 35.50 | 371.2 | 219.0 | 67.23 / 70.00 / 67.64 / 65.83 |
+| sf_low_cold_wcs | 6.000 / 6.005 / 6.002 | 111.7 / 100.3 / 99.6 / 97.4 | -85.32 / -88.72 / -89.76 / -89.69 | -84.98 / -87.69 / -85.48 / -80.69 | 45.00 | 370.9 | 232.7 | 66.33 / 68.49 / 64.81 / 61.15 |
+| sf_low_hot_bcs | 5.986 / 5.990 / 5.980 | 144.6 / 113.5 / 109.0 / 98.6 | -68.40 / -68.59 / -68.70 / -68.04 | -68.45 / -68.35 / -67.51 / -64.64 | 53.52 | 370.5 | 218.7 | 72.41 / 74.94 / 73.39 / 72.82 |
+| sf_low_hot_wcs | 5.983 / 5.991 / 5.984 | 120.5 / 99.1 / 97.4 / 91.7 | -78.28 / -77.60 / -77.83 / -77.37 | -78.63 / -77.32 / -75.89 / -72.28 | 59.23 | 370.3 | 235.4 | 72.22 / 74.41 / 72.15 / 70.49 |
+| ss_high_hot_bcs | 5.986 / 5.992 / 5.984 | 137.5 / 107.7 / 101.0 / 88.9 | -71.76 / -69.25 / -68.72 / -67.82 | -71.92 / -68.91 / -67.08 / -63.42 | 46.61 | 373.6 | 225.1 | 72.58 / 75.35 / 74.56 / 75.08 |
+| ss_high_hot_wcs | 5.982 / 5.992 / 5.988 | 116.6 / 96.1 / 93.1 / 86.0 | -79.19 / -78.45 / -78.04 / -77.35 | -79.20 / -78.10 / -75.52 / -71.16 | 52.60 | 373.1 | 241.2 | 72.27 / 74.65 / 72.97 / 72.14 |
+
+No corner misses a binding row or the phase-margin row. The worst figures are a step of 5.980 dB (sf_low_hot_bcs), 85.96 MHz (ss_high_hot_wcs, code 111), -63.14 dB of THD (ff_high_hot_bcs, code 111 with the offset), 375.3 uA, 59.2 nV/rtHz, 241 ns of settling and a phase margin of 61.01 degrees (fs_low_cold_wcs, code 111). The least bandwidth lies at a study corner 4.6 MHz below the least of the sign-off corners, so CI does not hold the worst bandwidth corner. The stretch rows are missed at 16 of the 20 corners for bandwidth, 12 for THD and 6 for noise. The power-down current is at most 10.3 nA.
+
+### Rows over 30 samples
+
+Each binding row other than the gain step and THD, which have their own rows over samples, and the phase-margin row were run once over 30 fixed-seed samples at that row's worst corner of the study and the sign-off, with a scratch copy of `signoff/pga.toml` that adds the row with `samples = 30` at that corner (`signoff sim SCRATCH BENCH --samples 30 -j 2`, commit ab2633f, not committed).
+
+| row | corner | nominal | worst over 30 samples | samples missing |
+|---|---|---|---|---|
+| bandwidth | ss_high_hot_wcs | 85.96 MHz | 83.08 MHz (sample 4, code 111) | 0 |
+| supply current | fast_cold | 376.01 uA | 391.97 uA (sample 20) | 0 |
+| noise | slow_hot | 59.80 nV/rtHz | 60.78 nV/rtHz (sample 18) | 0 |
+| wake | slow_hot | 243.29 ns | 395.18 ns (sample 24, code 000) | 0 |
+| phase margin (project goal) | fast_mos_high_res | 60.74 degrees | 59.82 degrees (sample 20, code 111) | 1 |
+
+No binding row misses, so none gained a row over samples in `signoff/pga.toml`. On the design of d95e8d2 the supply current at `fast_cold` reached 406.1 uA over the samples, 4 of 30 over the limit, which led to the kept design (section Linearity under mismatch). The phase margin of one sample reads 0.18 degrees under the project's goal of 60 degrees. That goal is no row of the specification, and its row in `signoff/pga.toml` holds the nominal corners, so the miss is listed in `signoff/pending`. Mismatch lengthens the wake at slow_hot from 243 to 395 ns, inside the 1000 ns limit.
 
 ### Gain-code drive
 
-The `ac_drive` bench (`benches/pga/study/ac_drive.sp`) is the ac bench with `g0` to `g2` driven from a fixed 3.0 V source. With code 111 set it also prints how far each switch gate sits below `vdd`. In the run above it ran at the 12 study corners with `vdd` at 3.6 V. Every step and bandwidth equals that of the ac bench with the pins at `vdd` within 1e-5 dB and 0.01 MHz, and the switch gates sit at most 1.4 uV below `vdd` (ff_high_hot_bcs and ff_high_hot_wcs).
+The `ac_drive` bench (`benches/pga/study/ac_drive.sp`) is the ac bench with `g0` to `g2` driven from a fixed 3.0 V source. With code 111 set it also prints how far each switch gate sits below `vdd`. In the run above it ran at all 20 study corners, and at the 8 corners at 3.0 V it repeats the ac bench. At the 12 corners with `vdd` at 3.6 V every step and bandwidth equals that of the ac bench with the pins at `vdd` to the digits printed, and the switch gates sit at most 1.4 uV below `vdd` (ff_high_hot_bcs and ff_high_hot_wcs).
 
 To check that the bench can see the hazard, the output inverters of the three buffers were replaced once, in an edited copy of the schematic netlist of the first sizing, with controlled sources that put each pin's own voltage on its switch gates. At ss_high_hot_wcs with the pins at 3.0 V the 000 to 001 step then read 5.39 dB, below the 5.5 dB limit, and the upper steps 5.68 and 5.83 dB.
 
