@@ -89,7 +89,7 @@ The benches are ngspice decks in `benches/pga/`, run by `signoff` at every corne
 | pin | drive |
 |---|---|
 | `vdd` | the corner's supply |
-| `inp`, `inn` | `vcm` (1.7 V) plus and minus half of one differential source |
+| `inp`, `inn` | `vcm` (1.65 V) plus and minus half of one differential source |
 | `g0`, `g1`, `g2`, `pd` | 0 or `vdd`, from sources controlled by `vdd` |
 | `ibias` | 10 uA from `vdd` into the pin, less a current in proportion to `pd`, so that the reference is off while `pd` is at `vdd` |
 | `outp`, `outn` | 150 fF to ground each |
@@ -233,14 +233,14 @@ The LEF view `views/pga.lef` is the abstract that a floorplan places. `make lef`
 
 ### Kit LVS deck
 
-`make netlist` also writes `build/cdl/pga.cdl`, the LVS netlist view, from xschem's netlist. The kit's devices, which xschem writes as subcircuit calls (`XM`, `XR`), become `M` and `R` lines, and the rule fails if any other subcircuit call is left. `make kit-lvs` therefore runs the kit's KLayout LVS deck on `pga` with the catalogue. On commit aef9d54 the deck gave:
+`make netlist` also writes `build/cdl/pga.cdl`, the LVS netlist view, from xschem's netlist. The kit's devices, which xschem writes as subcircuit calls (`XM`, `XR`), become `M` and `R` lines, and the rule fails if any other subcircuit call is left. `make kit-lvs` therefore runs the kit's KLayout LVS deck on `pga` with the catalogue. On commit ab2633f, the layout of the kept design, the deck gave:
 
 | mode | command line | outcome |
 |---|---|---|
 | default (flat) | `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/pga.gds --netlist=build/cdl/pga.cdl --topcell=pga --run_dir=RUN` | Comparison mode: PASS (netlists match) |
 | deep | the same with `--run_mode=deep` | Comparison mode: FAIL (netlists do not match) |
 
-In the default mode the cross-reference matches every device and net. The six inner nets of the bank that carry no label (`hi4` to `hi7`, `lo2` and `lo3`) are matched with warnings, because the deck resolves their symmetry by itself. In deep mode the deck leaves eight layout devices with no partner, and `vdd` and `vss` then differ. They are dummies of `pga_bank`, `pga_loads`, `pga_stack`, `pga_compensation`, `pga_bias_lower`, `pga_logic_p` and `pga_current_sources_lower`, with every terminal on `vss` (six) or `vdd` (two) once the cells are flattened. In the deck's rule files, the devices whose terminals all lie on one net are purged before `align` flattens the cells that the schematic lacks, and inside these cells a dummy's terminals are still on separate nets, joined only in the top cell. A flattened copy of the same GDS matched in deep mode, which points to the hierarchy as the cause. The mismatch is listed as `ganlay:kit-lvs:pga_deep` in `signoff/pending`. The whole `make kit-lvs` on that commit matched 27 of 30 cells, every one but the three bare guard rings that are already listed.
+In the default mode the cross-reference matches all 97 devices and every net. The six inner nets of the bank that carry no label (`hi4` to `hi7`, `lo2` and `lo3`) are matched with warnings, because the deck resolves their symmetry by itself. In deep mode the deck leaves eight layout devices with no partner, and `vdd` and `vss` then differ. They are dummies of `pga_bank`, `pga_loads`, `pga_stack`, `pga_compensation`, `pga_bias_lower`, `pga_logic_p` and `pga_current_sources_lower`, with every terminal on `vss` (six) or `vdd` (two) once the cells are flattened. In the deck's rule files, the devices whose terminals all lie on one net are purged before `align` flattens the cells that the schematic lacks, and inside these cells a dummy's terminals are still on separate nets, joined only in the top cell. A flattened copy of the same GDS matched in deep mode, which points to the hierarchy as the cause. The mismatch is listed as `ganlay:kit-lvs:pga_deep` in `signoff/pending`. The whole `make kit-lvs` on that commit matched 27 of 30 cells, every one but the three bare guard rings that are already listed.
 
 ### After extraction
 
@@ -281,6 +281,43 @@ The first design's run of a53ba7e (2026-12-23), before the linearity work, read 
 ### Wire resistance
 
 Before the pull-downs MHU were added, the operating points of codes 000, 001 and 011 failed Newton iteration and gmin stepping on the `"rc"` extraction and fell back to a transient operating point. A bank unit whose switches are off had no DC path and was held only by leakage, and the extracted head resistances of its rhigh body split it into four nodes that Newton could not settle. A nodeset on those nodes did not help. With the pull-downs (commit a53ba7e), `signoff sim` with `parasitics = "rc"` in a scratch copy of `signoff/pga.toml` converged every operating point of the op bench at tt by plain Newton iteration (18.5 s), the ac bench at tt without a fallback (38 s, steps 5.83 to 5.96 dB against 6.00 with `"c"`), and the thd bench at fast_hot_high without a fallback (-60.6 dB worst, in 10 min). Before the mend, on the layout of e35897e with the pull-downs added to a copy of its extracted netlist, the wire resistance cost the top step most (5.79 dB at fast_hot_high against 5.98 dB with `"c"`), and every other figure moved by less than 0.6 dB, 6 MHz, 1 nV/rtHz, 2 uA and 4 ns at tt, slow_hot and fast_hot_high. Each thd and wake run takes 7 to 10 minutes on `"rc"`, against under 45 s on `"c"`, so `signoff/pga.toml` extracts with `"c"` to stay within the time of CI, and the other benches and corners have not been run on `"rc"` with the mend. The row stays in `signoff/pending`.
+
+## Noise
+
+`scripts/pga_noise.py` runs the noise bench at a corner with a points-per-summary count of 1, which makes ngspice 45 keep one output-density vector for each noisy device in the plot `noise1`, and groups the devices by their connections in the extracted netlist (one device for each finger): the bank (switches MSA and MSB and the rhigh units), RL, M1, M2, M3, MI1, the cascodes MK, MC and ML, the follower MF with MIF, and the rest. It refers each group to the input by the bench's own ratio of output to input noise, stops when its total differs from the bench's `vn_nv` by more than 2 %, and sets the hand terms of `blocks/pga/sizing.py` beside the groups. PSP's two flicker sources share one vector name, so the script reads the vectors by position.
+
+The table of the kept design at slow_hot, code 000, on the extracted netlist of ab2633f (`python3 scripts/pga_noise.py --netlist build/extracted/pga.spice --corner slow_hot`), whose total equals the bench's 59.80 nV/rtHz:
+
+| group | simulated (nV/rtHz) | share of the power | hand (nV/rtHz) | hand / simulated |
+|---|---|---|---|---|
+| MI1 | 30.47 | 26.0 % | 24.54 | 0.81 |
+| M2 | 29.99 | 25.2 % | 24.04 | 0.80 |
+| M3 | 27.15 | 20.6 % | 22.42 | 0.83 |
+| bank | 22.09 | 13.6 % | 22.23 | 1.01 |
+| RL | 21.69 | 13.2 % | 21.67 | 1.00 |
+| M1 | 6.68 | 1.2 % | 5.95 | 0.89 |
+| cascodes, follower and the rest | 2.9 | 0.2 % | | not in the budget |
+| total | 59.80 | 100 % | 51.78 | 0.87 |
+
+On the first design (commit ea3af50, the circuit of 7669a1b) the same command read 60.73 nV/rtHz at slow_hot, with M2 and M3 at 32.2 and 31.9 nV/rtHz (56 % of the power), MI1 at 26.6 (19 %), RL at 21.3 (12 %) and the bank at 20.2 (11 %). M2 and M3 lost most with the longer channel and the lower relative current of the kept design.
+
+The hand budget is low wherever a MOS carries the noise. It takes the channel noise as 4kT (2/3) gm and has no flicker or induced gate noise. A scratch operating-point deck on the first design (not committed) read PSP's white channel noise at 0.96 to 1.04 times 4kT gm for M2, M3 and MI1 and 0.76 for M1, and flicker and induced gate noise made up about a third of the power of M2 and M3 at 10 MHz. The bank and RL agree with the hand terms within 2 %.
+
+### Attempts toward 51 nV/rtHz
+
+Each attempt was a scratch copy of the extracted netlist of the first design (ea3af50) with device sizes edited in the copy and the wiring left as extracted, run through the benches as `signoff` writes them (the scripts are not committed).
+
+| attempt | edit in the copy | noise at slow_hot (nV/rtHz) | supply at fast_cold (uA) | least bandwidth at slow_cold (MHz) | least phase margin at fast_mos_high_res (deg) | worst THD at fast_hot_high (dB) |
+|---|---|---|---|---|---|---|
+| none | | 60.73 | 357.94 | 106.88 | 62.80 | -60.28 |
+| A | bank units and RL at 0.75 of their resistance, switches 1.12 um wide | 47.73 | 358.23 | 124.99 | 67.29 | -53.10 |
+| B | A at 0.8, and MI1, MP0 and MP2 4 um long | 48.76 | 357.01 | 121.39 | 66.74 | -54.60 |
+| C | MI1, MP0 and MP2 4 um long | 58.82 | 356.79 | 106.67 | 62.49 | -60.14 |
+| D | M2 and M3 6/1 | 52.76 | 358.14 | 94.45 | 69.6 (read to 2 GHz) | -57.31 |
+| E | M2 and M3 12/1 | 56.63 | 357.25 | 115.84 | 53.53 | -59.44 |
+| F | M2 and M3 6/2 | 49.66 | 359.66 | 79.07 | 71.37 | -50.55 |
+
+A lower bank resistance meets the stretch row but raises Zs / R, and the THD with the offset falls past -60 dB (A and B). Longer PMOS sources gain 1.9 nV/rtHz at no measured cost (C). A longer M2 and M3 lower both noise and the mismatch HD2, which the kept design took up, but alone cost bandwidth or THD (D to F). The stretch row is missed by 8.8 nV/rtHz on the kept design and stays listed. The noise row of the IF chain of Revision C needs the PGA at 55 nV/rtHz or less at every corner, which the kept design misses at slow_hot.
 
 ## Linearity under mismatch
 
@@ -445,6 +482,10 @@ The kept design gives up two of the project's own design targets. The supply cur
 | kept design (67cf2a3) | 376.0 | -61.16 |
 
 The IF chain of Revision C counts on the PGA's bandwidth near 107 MHz (two poles keep about 86 MHz of it) and on -63 to -66 dB under mismatch at code 000. The kept design gives 90.5 MHz and -63.61 dB at code 000 in its worst sample, so the chain's budget of bandwidth needs revisiting before its work starts.
+
+### Output offset
+
+The differential output offset of the kept design over the 30 samples at `fast_hot_high`, from the op bench's `vod_mv` (a scratch copy of `signoff/pga.toml` with an op row over the samples, `signoff sim SCRATCH thd op --corner fast_hot_high --samples 30 -j 2`, then `python3 scripts/pga_linearity.py OUT`, commit ab2633f), has a sigma of 8.09, 8.47, 9.83 and 13.97 mV at codes 000, 001, 011 and 111 (12.58 to 26.86 mV on the first design). The offsets at 000 and 111 correlate by 0.707. Split into a part that does not follow the code and a part that scales with the gain, this is 7.96 mV at the output and 2.16 mV referred to the input, against the hand sizing's 2.11 mV for the input pair alone. The offset loop of the IF chain must remove at least this, three times over for the chain's limit. Over the same samples the share of the differential HD2 power of M2 and M3 fell to 84 % at code 000 and 57 % at code 111, where the input pair's share rose to 36 %. The sum of the group powers lies 2.98 dB above the full run at code 000, beyond the scatter of 30 draws, and that difference is not explained. The user datasheet gives the offset at tt from the Monte Carlo chunk of the grid.
 
 ### Earlier attempts on the offset proxy
 
