@@ -485,7 +485,7 @@ The IF chain of Revision C counts on the PGA's bandwidth near 107 MHz (two poles
 
 ### Output offset
 
-The differential output offset of the kept design over the 30 samples at `fast_hot_high`, from the op bench's `vod_mv` (a scratch copy of `signoff/pga.toml` with an op row over the samples, `signoff sim SCRATCH thd op --corner fast_hot_high --samples 30 -j 2`, then `python3 scripts/pga_linearity.py OUT`, commit ab2633f), has a sigma of 8.09, 8.47, 9.83 and 13.97 mV at codes 000, 001, 011 and 111 (12.58 to 26.86 mV on the first design). The offsets at 000 and 111 correlate by 0.707. Split into a part that does not follow the code and a part that scales with the gain, this is 7.96 mV at the output and 2.16 mV referred to the input, against the hand sizing's 2.11 mV for the input pair alone. The offset loop of the IF chain must remove at least this, three times over for the chain's limit. Over the same samples the share of the differential HD2 power of M2 and M3 fell to 84 % at code 000 and 57 % at code 111, where the input pair's share rose to 36 %. The sum of the group powers lies 2.98 dB above the full run at code 000, beyond the scatter of 30 draws, and that difference is not explained. The user datasheet gives the offset at tt from the Monte Carlo chunk of the grid.
+The differential output offset of the kept design over the 30 samples at `fast_hot_high`, from the op bench's `vod_mv` (a scratch copy of `signoff/pga.toml` with an op row over the samples, `signoff sim SCRATCH thd op --corner fast_hot_high --samples 30 -j 2`, then `python3 scripts/pga_linearity.py OUT`, commit ab2633f), has a sigma of 8.09, 8.47, 9.83 and 13.97 mV at codes 000, 001, 011 and 111 (12.58 to 26.86 mV on the first design). The offsets at 000 and 111 correlate by 0.707. Split into a part that does not follow the code and a part that scales with the gain, this is 7.96 mV at the output and 2.16 mV referred to the input, against the hand sizing's 2.11 mV for the input pair alone. The offset loop of the IF chain of Revision C must remove it: three sigma at code 111 is 41.9 mV, against the chain's limit of 10 mV. Over the same samples the share of the differential HD2 power of M2 and M3 fell to 84 % at code 000 and 57 % at code 111, where the input pair's share rose to 36 %. The sum of the group powers lies 2.98 dB above the full run at code 000, beyond the scatter of 30 draws, and that difference is not explained. The user datasheet gives the offset at tt from the Monte Carlo chunk of the grid.
 
 ### Earlier attempts on the offset proxy
 
