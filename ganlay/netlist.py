@@ -1,3 +1,14 @@
+def logical_lines(text):
+    """The lines of a SPICE text with each continuation line joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def cell_lines(lines, cell):
     """(index, words) of every line with words inside the .subckt named cell, its own .subckt and .ends lines left out."""
     inside = False

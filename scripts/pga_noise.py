@@ -67,20 +67,10 @@ def net(word):
     return re.sub(r"__\w+$", "", word.lower())
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def devices(text, cell=CELL):
     """name: (model, nets) of every device line of cell, names and models in lower case."""
     found = {}
-    for _, words in netlist.cell_lines(logical_lines(text), cell):
+    for _, words in netlist.cell_lines(netlist.logical_lines(text), cell):
         if words[0].startswith(("*", "$", ".")):
             continue
         name = words[0].lower()

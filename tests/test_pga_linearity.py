@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ganlay import tech
+from ganlay import netlist, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "linearity"
@@ -20,7 +20,6 @@ sys.path.insert(0, str(ROOT / "benches" / "pga"))
 sys.path.insert(0, str(ROOT / "benches" / "pga" / "study"))
 
 import pga_linearity as linearity  # noqa: E402
-import stability  # noqa: E402
 import thd_groups  # noqa: E402
 
 FREQUENCY = 1e7
@@ -222,7 +221,7 @@ def test_hand_estimate_takes_the_difference_not_the_sum():
 
 # device groups
 def case_lines(name="groups.spice"):
-    return stability.logical_lines((CASES / name).read_text())
+    return netlist.logical_lines((CASES / name).read_text())
 
 
 def names(groups):
@@ -237,7 +236,7 @@ def test_every_group_of_the_case():
 
 def test_schematic_groups():
     assert NETLIST.is_file(), "the PGA netlist is not built (make netlist)"
-    groups = thd_groups.classify(stability.logical_lines(NETLIST.read_text()))
+    groups = thd_groups.classify(netlist.logical_lines(NETLIST.read_text()))
     assert {group: len(members) for group, members in groups.items()} == {
         "m1": 2, "mf": 2, "m2": 2, "mk": 2, "mc": 2, "m3": 2, "ml": 2, "rl": 2, "sources": 10, "bank": 31, "comp": 6, "other": 34}
     assert sorted(names(groups)["m2"]) == ["XM2N", "XM2P"] and sorted(names(groups)["m3"]) == ["XM3N", "XM3P"]

@@ -36,19 +36,9 @@ def is_follower(words):
     return (piece_of(drain, "vdd") and piece_of(source, "gp")) or (piece_of(drain, "gp") and piece_of(source, "vdd"))
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def break_loop(text):
     """The netlist with the gate of every finger of the p-half follower of cell pga moved to the net xp_break, the devices' names and the first one's former gate net."""
-    lines = logical_lines(text)
+    lines = netlist.logical_lines(text)
     if any(BREAK in line.split() for line in lines):
         raise measure.MeasureError(f"the netlist already holds a net {BREAK}")
     found = [number for number, words in netlist.cell_lines(lines, CELL) if is_follower(words)]

@@ -184,7 +184,7 @@ def main():
             if not path or not Path(path).is_file():
                 raise measure.MeasureError(f"SIGNOFF_{name} is not a file: {path!r}")
         header = Path(paths["HEADER"]).read_text()
-        lines = stability.logical_lines(Path(paths["NETLIST"]).read_text())
+        lines = netlist.logical_lines(Path(paths["NETLIST"]).read_text())
         groups = classify(lines)
         for name, members in groups.items():
             print(f"group {name} devices {len(members)}", flush=True)
