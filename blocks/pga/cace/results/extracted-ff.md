@@ -6,20 +6,20 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| low-frequency gain of each code | ngspice              | gain_db              |               ​ |          ​ |          any |   8.429 dB |            ​ |          ​ |   Pass ✅    |
-| gain step between adjacent codes | ngspice              | step_db              |          5.5 dB |   5.983 dB |          any |   6.000 dB |       6.5 dB |   6.007 dB |   Pass ✅    |
-| -3 dB bandwidth at every code | ngspice              | bw_mhz               |          80 MHz | 88.885 MHz |          any | 112.454 MHz |            ​ |          ​ |   Pass ✅    |
-| output resistance of each side at 1 kHz | ngspice              | rout_kohm            |               ​ |          ​ |          any | 5.490 kOhm |            ​ |          ​ |   Pass ✅    |
-| THD, harmonics 2 to 9 | ngspice              | thd_db               |               ​ |          ​ |          any | -77.701 dB |       -60 dB | -63.683 dB |   Pass ✅    |
-| supply current, enabled | ngspice              | idd_ua               |               ​ |          ​ |          any | 390.261 uA |       400 uA | 392.967 uA |   Pass ✅    |
-| output common mode, enabled | ngspice              | vocm_v               |               ​ |          ​ |          any |    2.809 V |            ​ |          ​ |   Pass ✅    |
+| low-frequency gain of each code | ngspice              | gain_db              |               ​ |          ​ |          any |   8.452 dB |            ​ |          ​ |   Pass ✅    |
+| gain step between adjacent codes | ngspice              | step_db              |          5.5 dB |   5.982 dB |          any |   6.000 dB |       6.5 dB |   6.007 dB |   Pass ✅    |
+| -3 dB bandwidth at every code | ngspice              | bw_mhz               |          80 MHz | 88.085 MHz |          any | 113.879 MHz |            ​ |          ​ |   Pass ✅    |
+| output resistance of each side at 1 kHz | ngspice              | rout_kohm            |               ​ |          ​ |          any | 5.482 kOhm |            ​ |          ​ |   Pass ✅    |
+| THD, harmonics 2 to 9 | ngspice              | thd_db               |               ​ |          ​ |          any | -77.380 dB |       -60 dB | -63.139 dB |   Pass ✅    |
+| supply current, enabled | ngspice              | idd_ua               |               ​ |          ​ |          any | 373.303 uA |       400 uA | 376.007 uA |   Pass ✅    |
+| output common mode, enabled | ngspice              | vocm_v               |               ​ |          ​ |          any |    2.826 V |            ​ |          ​ |   Pass ✅    |
 | differential output offset, enabled, zero input | ngspice              | vod_mv               |               ​ |          ​ |          any |  -0.000 mV |            ​ |          ​ |   Pass ✅    |
 | voltage of the bias pin, enabled | ngspice              | vbias_v              |               ​ |          ​ |          any |    1.187 V |            ​ |          ​ |   Pass ✅    |
 | supply current, pd asserted | ngspice              | ipd_na               |               ​ |          ​ |          any |   0.079 nA |       100 nA |  10.306 nA |   Pass ✅    |
-| input-referred noise at 10 MHz | ngspice              | vn_nv                |               ​ |          ​ |          any | 44.493 nV/rtHz |   80 nV/rtHz | 58.661 nV/rtHz |   Pass ✅    |
-| enable to settled    | ngspice              | settle_ns            |               ​ |          ​ |          any | 205.239 ns |      1000 ns | 221.019 ns |   Pass ✅    |
-| phase margin         | ngspice              | pm_deg               |          60 deg | 62.412 deg |          any | 71.818 deg |            ​ |          ​ |   Pass ✅    |
-| loop crossover       | ngspice              | fc_mhz               |             any | 101.477 MHz |          any | 149.392 MHz |          any | 226.190 MHz |   Pass ✅    |
+| input-referred noise at 10 MHz | ngspice              | vn_nv                |               ​ |          ​ |          any | 44.073 nV/rtHz |   80 nV/rtHz | 57.065 nV/rtHz |   Pass ✅    |
+| enable to settled    | ngspice              | settle_ns            |               ​ |          ​ |          any | 211.235 ns |      1000 ns | 223.219 ns |   Pass ✅    |
+| phase margin         | ngspice              | pm_deg               |          60 deg | 60.540 deg |          any | 70.268 deg |            ​ |          ​ |   Pass ✅    |
+| loop crossover       | ngspice              | fc_mhz               |             any | 99.810 MHz |          any | 148.852 MHz |          any | 229.261 MHz |   Pass ✅    |
 
 
 ## Plots
