@@ -59,8 +59,8 @@ def test_the_document_names_its_generator_sources_and_run_near_its_top(tmp_path)
     for source in ("`blocks/pga/cace/results/`", "`signoff/pga.limits.toml`", "`blocks/pga/sizing.json`",
                    "`blocks/pga/pga.sym`", "`views/pga.lef`"):
         assert source in head
-    assert ("CACE ran the grid at commit `7f6ba68` (chunk tt), `6267779` (chunk ss), `08287b4` (chunk ff), `4c5e5f0` (chunk sf), "
-            "`90fa10d` (chunk fs) and `0ca7bea` (chunk mismatch).") in text
+    assert ("CACE ran the grid at commit `16b7b8f` (chunk tt), `4c73d8a` (chunk ss), `fd36db4` (chunk ff), `be62cec` (chunk sf), "
+            "`cb218e7` (chunk fs) and `fcb94c3` (chunk mismatch).") in text
 
 
 # missing and garbled sources
@@ -227,10 +227,11 @@ def test_a_value_just_past_a_limit_is_missed_and_just_inside_is_met(tmp_path, ed
 
 def test_the_stretch_rows_that_are_missed_say_so(tmp_path):
     text = sheet.render(extracted_results(tmp_path / "results"), lef=SMALL_LEF)
-    assert re.search(r"^\| `thd_stretch` \| .* \| stretch \| .* \| missed at \d+ of 1080 \|", text, re.MULTILINE)
-    assert "The stretch rows `bandwidth_stretch`, `thd_stretch` and `noise_stretch` are missed." in text
-    assert ("Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over "
-            "the grid.") in text
+    # the committed results give no value at ff bcs 3.6 V 27 C, so every grid row carries it
+    assert re.search(r"^\| `thd_stretch` \| .* \| stretch \| .* \| missed at \d+ of 1080, no value at 8 of 1080 \|",
+                     text, re.MULTILINE)
+    assert "The stretch rows `bandwidth_stretch`, `thd_stretch`, `noise_stretch` and `powerdown_current` are missed." in text
+    assert ("The binding rows `gain_step`, `bandwidth`, `thd`, `supply_current`, `noise` and `wake` are not met.") in text
 
 
 @pytest.mark.parametrize("size, result", [("100.000 BY 100.001", "missed"), ("100.000 BY 99.999", "met")])
@@ -353,7 +354,7 @@ def test_the_row_is_open_only_when_the_pending_list_holds_it(tmp_path, items, re
             for row in sheet.performance(chunks, limits, sheet.spec_rows(LIMITS, CONFIG), None, pending)}
     row = rows["thd_mismatch"]
     assert (row.result, row.met, row.grid) == (result, False, False)
-    assert rows["thd"].grid and rows["thd"].met
+    assert rows["thd"].grid and rows["thd"].result == "no value at 8 of 1080"
 
     text = sheet.render(tmp_path / "results", lef=SMALL_LEF, pending=pending)
     assert ("It is open in the sign-off" in text) == (result == "open in the sign-off")

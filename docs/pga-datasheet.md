@@ -34,12 +34,12 @@ The gain is set by `g2 g1 g0`. The four thermometer codes below are the codes th
 
 | code g2 g1 g0 | segments on | units on | nominal gain (dB) | typical gain (dB) |
 |---|---|---|---|---|
-| 000 | R0 | 1 | 0 | 0.15 |
-| 001 | R0, S1 | 2 | 6 | 6.15 |
-| 011 | R0, S1, S2 | 4 | 12 | 12.15 |
-| 111 | R0, S1, S2, S3 | 8 | 18 | 18.15 |
+| 000 | R0 | 1 | 0 | 0.18 |
+| 001 | R0, S1 | 2 | 6 | 6.18 |
+| 011 | R0, S1, S2 | 4 | 12 | 12.18 |
+| 111 | R0, S1, S2, S3 | 8 | 18 | 18.18 |
 
-The typical gain is the differential gain that the ac bench reads (`gain_db`) at tt, typ, 3.3 V and 27 C on the extracted netlist, in the CACE run of that condition alone at commit `d95e8d2` (`extracted-point.csv`).
+The typical gain is the differential gain that the ac bench reads (`gain_db`) at tt, typ, 3.3 V and 27 C on the extracted netlist, in the CACE run of that condition alone at commit `b556c4c` (`extracted-point.csv`).
 
 Other codes are legal and give gains between those of the listed codes. They are not simulated, and no specification row applies to them.
 
@@ -54,12 +54,12 @@ Other codes are legal and give gains between those of the listed codes. They are
 
 | figure | value | unit |
 |---|---|---|
-| output common mode | 2.804 | V |
-| output resistance of each side at 1 kHz | 5.54 | kOhm |
+| output common mode | 2.824 | V |
+| output resistance of each side at 1 kHz | 5.53 | kOhm |
 | voltage of `ibias` at the reference current | 1.251 | V |
-| supply current | 389.5 | uA |
+| supply current | 372.7 | uA |
 
-The values cover the four codes at tt, typ, 3.3 V and 27 C on the extracted netlist, from the same run as the typical gain (commit `d95e8d2`). The output common mode sits at `vdd` less the drop across the load resistor, so it follows the supply.
+The values cover the four codes at tt, typ, 3.3 V and 27 C on the extracted netlist, from the same run as the typical gain (commit `b556c4c`). The output common mode sits at `vdd` less the drop across the load resistor, so it follows the supply.
 
 ## Operating conditions
 
@@ -78,49 +78,49 @@ The figures under Performance cover every combination of the corners, the suppli
 
 ## Performance
 
-Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged on the netlist extracted from the layout, over the 135 conditions of the grid or, for the Monte Carlo row, over 30 samples of device mismatch at tt, typ, 3.3 V and 27 C. The netlist was extracted by Magic through signoff extract signoff/pga.toml pga, with the parasitics of signoff/pga.toml. CACE ran the grid at commit `7f6ba68` (chunk tt), `6267779` (chunk ss), `08287b4` (chunk ff), `4c5e5f0` (chunk sf), `90fa10d` (chunk fs) and `0ca7bea` (chunk mismatch).
+Each row of the specification (`signoff/pga.limits.toml`) except `thd_mismatch` is judged on the netlist extracted from the layout, over the 135 conditions of the grid or, for the Monte Carlo row, over 30 samples of device mismatch at tt, typ, 3.3 V and 27 C. The netlist was extracted by Magic through signoff extract signoff/pga.toml pga, with the parasitics of signoff/pga.toml. CACE ran the grid at commit `16b7b8f` (chunk tt), `4c73d8a` (chunk ss), `fd36db4` (chunk ff), `be62cec` (chunk sf), `cb218e7` (chunk fs) and `fcb94c3` (chunk mismatch).
 
 Typical is the value at tt, typ, 3.3 V and 27 C, the worst code where a row covers several, and the mean of the samples for the Monte Carlo row. A condition is written as MOS corner, resistor and capacitor corner, supply and temperature, followed by the code or the step. An item ending in `offset` is the THD with a differential DC input of 6.322 mV, the input pair's three-sigma offset.
 
 | row | parameter | kind | min | typ | max | limit | result | worst at |
 |---|---|---|---|---|---|---|---|---|
-| `gain_step` | gain step between adjacent codes, at every corner | binding | 5.975 | 5.997 | 6.007 | 5.5 to 6.5 dB | met | ss wcs 3.0 V 125 C, 000-001 |
-| `gain_step_mismatch` | gain step between adjacent codes, in every one of 30 fixed-seed Monte Carlo samples | binding | 5.879 | 5.996 | 6.102 | 5.5 to 6.5 dB | met | seed 21, 000-001 |
-| `bandwidth` | -3 dB bandwidth at every code, 150 fF on each output | binding | 86.71 | 105.9 | 162.7 | >= 80 MHz | met | ss wcs 3.6 V 125 C, 111 |
-| `thd` | THD at 10 MHz for 0.2 Vpp differential output at every code, coherent FFT | binding | -90.36 | -73.39 | -63.68 | <= -60 dB | met | ff bcs 3.0 V 125 C, 000 offset |
+| `gain_step` | gain step between adjacent codes, at every corner | binding | 5.975 | 5.996 | 6.007 | 5.5 to 6.5 dB | no value at 3 of 405 | ss bcs 3.0 V 125 C, 011-111 |
+| `gain_step_mismatch` | gain step between adjacent codes, in every one of 30 fixed-seed Monte Carlo samples | binding | 5.926 | 5.996 | 6.086 | 5.5 to 6.5 dB | met | seed 4, 000-001 |
+| `bandwidth` | -3 dB bandwidth at every code, 150 fF on each output | binding | 85.96 | 106.3 | 170.1 | >= 80 MHz | no value at 4 of 540 | ss wcs 3.6 V 125 C, 111 |
+| `thd` | THD at 10 MHz for 0.2 Vpp differential output at every code, coherent FFT | binding | -90.47 | -72.88 | -63.14 | <= -60 dB | no value at 8 of 1080 | ff bcs 3.6 V 125 C, 111 offset |
 | `thd_mismatch` | THD as above, in every one of 30 fixed-seed Monte Carlo samples at fast_hot_high | binding |  |  |  | <= -60 dB | judged by the sign-off | not run by the grid |
-| `supply_current` | supply current, enabled, every code | binding | 386.3 | 389.5 | 393 | <= 400 uA | met | ff bcs 3.6 V -40 C, 000 |
-| `noise` | input-referred noise at 10 MHz, lowest-gain code | binding | 32.4 | 43.44 | 61.49 | <= 80 nV/rtHz | met | ss wcs 3.0 V 125 C, 000 |
-| `wake` | enable to settled: gain within 0.2 dB and output common mode within 10 mV of final | binding | 187.8 | 224.3 | 243.2 | <= 1000 ns | met | ss wcs 3.0 V 27 C, 111 |
-| `bandwidth_stretch` | -3 dB bandwidth at every code, 150 fF on each output | stretch | 86.71 | 105.9 | 162.7 | >= 100 MHz | missed at 145 of 540 | ss wcs 3.6 V 125 C, 111 |
-| `thd_stretch` | THD at 10 MHz for 0.2 Vpp differential output at every code, coherent FFT | stretch | -90.36 | -73.39 | -63.68 | <= -72 dB | missed at 165 of 1080 | ff bcs 3.0 V 125 C, 000 offset |
-| `noise_stretch` | input-referred noise at 10 MHz, lowest-gain code | stretch | 32.4 | 43.44 | 61.49 | <= 51 nV/rtHz | missed at 30 of 135 | ss wcs 3.0 V 125 C, 000 |
-| `powerdown_current` | supply current with the power-down pin asserted | stretch | 0.0002368 | 0.009949 | 10.31 | <= 100 nA | met | ff typ 3.6 V 125 C, 000 |
-| `area` | area of the layout outline | stretch | 12250 | 12250 | 12250 | <= 10000 um2 | missed | LEF outline |
-| `phase_margin` | phase margin of the p half's local loop, broken at the gate of its follower, at every code | project goal | 62.41 | 69.62 | 76.59 | >= 60 deg | met | ff wcs 3.0 V -40 C, 111 |
+| `supply_current` | supply current, enabled, every code | binding | 369.6 | 372.7 | 376 | <= 400 uA | no value at 4 of 540 | ff bcs 3.6 V -40 C, 000 |
+| `noise` | input-referred noise at 10 MHz, lowest-gain code | binding | 32.13 | 42.52 | 59.8 | <= 80 nV/rtHz | no value at 1 of 135 | ss wcs 3.0 V 125 C, 000 |
+| `wake` | enable to settled: gain within 0.2 dB and output common mode within 10 mV of final | binding | 190.8 | 226 | 243.3 | <= 1000 ns | no value at 4 of 540 | ss wcs 3.0 V 125 C, 011 |
+| `bandwidth_stretch` | -3 dB bandwidth at every code, 150 fF on each output | stretch | 85.96 | 106.3 | 170.1 | >= 100 MHz | missed at 122 of 540, no value at 4 of 540 | ss wcs 3.6 V 125 C, 111 |
+| `thd_stretch` | THD at 10 MHz for 0.2 Vpp differential output at every code, coherent FFT | stretch | -90.47 | -72.88 | -63.14 | <= -72 dB | missed at 184 of 1080, no value at 8 of 1080 | ff bcs 3.6 V 125 C, 111 offset |
+| `noise_stretch` | input-referred noise at 10 MHz, lowest-gain code | stretch | 32.13 | 42.52 | 59.8 | <= 51 nV/rtHz | missed at 26 of 135, no value at 1 of 135 | ss wcs 3.0 V 125 C, 000 |
+| `powerdown_current` | supply current with the power-down pin asserted | stretch | 0.0002362 | 0.009942 | 10.31 | <= 100 nA | no value at 4 of 540 | ff typ 3.6 V 125 C, 000 |
+| `area` | area of the layout outline | stretch | 12217 | 12217 | 12217 | <= 10000 um2 | missed | LEF outline |
+| `phase_margin` | phase margin of the p half's local loop, broken at the gate of its follower, at every code | project goal | 60.54 | 68.57 | 75.6 | >= 60 deg | no value at 4 of 540 | ff wcs 3.0 V -40 C, 111 |
 
-Every binding row of the specification except `thd_mismatch`, which the grid does not run, is met over the grid. The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac and op benches at tt, typ, 3.3 V and 27 C. This datasheet gives no result of it. The stretch rows `bandwidth_stretch`, `thd_stretch`, `noise_stretch` and `area` are missed. `phase_margin` is the project's own goal, not a row of the specification, and is met.
+The binding rows `gain_step`, `bandwidth`, `thd`, `supply_current`, `noise` and `wake` are not met. The row `thd_mismatch` (thd.thd_db in 30 samples of device mismatch at fast_hot_high) is judged outside the grid by `signoff run signoff/pga.toml`, because the grid runs its Monte Carlo samples only on the ac and op benches at tt, typ, 3.3 V and 27 C. This datasheet gives no result of it. The stretch rows `bandwidth_stretch`, `thd_stretch`, `noise_stretch`, `powerdown_current` and `area` are missed. `phase_margin` is the project's own goal, not a row of the specification, and is not met.
 
 ### Output offset
 
-The differential output offset is v(outp) - v(outn) with both inputs at the common mode and no signal. The op bench reads it (`vod_mv`) at each code in the 30 Monte Carlo samples of device mismatch at tt, typ, 3.3 V and 27 C on the extracted netlist, in chunk mismatch at commit `0ca7bea` (`extracted-mismatch.csv`). Sigma is the standard deviation over the samples. No row of the specification limits the offset.
+The differential output offset is v(outp) - v(outn) with both inputs at the common mode and no signal. The op bench reads it (`vod_mv`) at each code in the 30 Monte Carlo samples of device mismatch at tt, typ, 3.3 V and 27 C on the extracted netlist, in chunk mismatch at commit `fcb94c3` (`extracted-mismatch.csv`). Sigma is the standard deviation over the samples. No row of the specification limits the offset.
 
 | code g2 g1 g0 | mean (mV) | sigma (mV) |
 |---|---|---|
-| 000 | -0.734 | 19.112 |
-| 001 | 0.076 | 19.271 |
-| 011 | 1.695 | 20.265 |
-| 111 | 4.917 | 24.400 |
+| 000 | 0.138 | 15.170 |
+| 001 | 0.299 | 15.553 |
+| 011 | 0.618 | 17.121 |
+| 111 | 1.269 | 22.480 |
 
 ## Power-down
 
 While `pd` is asserted every bias of the block is off and its internal nodes are tied to a rail. The bias lines and the follower, gate, source and cascode nodes of each half are pulled to `vdd` or `vss`, every switch of the bank is on, and the outputs are pulled to `vdd` through the load resistors. The code pins are ignored. The reference current into `ibias` must be switched off with the block, as it is in the benches.
 
-The current from `vdd` with `pd` asserted and the reference off is 0.009949 nA typical and at most 10.31 nA over the grid (ff typ 3.6 V 125 C, 000). After `pd` falls, with the reference switched on at the same time, the output settles (as the `wake` row defines it) in 224.3 ns typical and at most 243.2 ns over the grid (ss wcs 3.0 V 27 C, 111).
+The current from `vdd` with `pd` asserted and the reference off is 0.009942 nA typical and at most 10.31 nA over the grid (ff typ 3.6 V 125 C, 000). After `pd` falls, with the reference switched on at the same time, the output settles (as the `wake` row defines it) in 226 ns typical and at most 243.3 ns over the grid (ss wcs 3.0 V 125 C, 011).
 
 ## Layout
 
-The outline of `views/pga.lef` is 66.29 um wide and 184.79 um high, 12250 um2. The pins are shapes on Metal3. The position is the centre of the shape, measured from the lower-left corner of the outline along x on the bottom and top edges and along y on the left and right edges, and the width is its extent along the edge.
+The outline of `views/pga.lef` is 66.29 um wide and 184.29 um high, 12217 um2. The pins are shapes on Metal3. The position is the centre of the shape, measured from the lower-left corner of the outline along x on the bottom and top edges and along y on the left and right edges, and the width is its extent along the edge.
 
 | pin | layer | edge | position (um) | width (um) |
 |---|---|---|---|---|
@@ -128,8 +128,8 @@ The outline of `views/pga.lef` is 66.29 um wide and 184.79 um high, 12250 um2. T
 | `vss` | Metal3 | bottom | 41.145 | 0.29 |
 | `inp` | Metal3 | left | 62.645 | 0.29 |
 | `inn` | Metal3 | right | 62.645 | 0.29 |
-| `outp` | Metal3 | right | 94.645 | 0.29 |
-| `outn` | Metal3 | left | 94.645 | 0.29 |
+| `outp` | Metal3 | right | 94.145 | 0.29 |
+| `outn` | Metal3 | left | 94.145 | 0.29 |
 | `g0` | Metal3 | bottom | 25.145 | 0.29 |
 | `g1` | Metal3 | bottom | 29.145 | 0.29 |
 | `g2` | Metal3 | bottom | 33.145 | 0.29 |

@@ -505,46 +505,48 @@ In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted 
 
 ### Grid results
 
-The grid of the revised design (d95e8d2) was run chunk by chunk with `scripts/cace_grid.py --netlist NETLIST --chunk CHUNK --jobs 4` on four cores, and each chunk's table was committed as it finished, so every table names the commit on which its chunk started. The commits between d95e8d2 and the last of them change no circuit, layout or sign-off deck. They hold the results, the model, the scripts and tests of the datasheets, and the Monte Carlo chunk, which runs the op testbench beside the ac testbench from 0ca7bea on. A chunk of the extracted netlist took 7 to 11 minutes and one of the schematic 3 to 5 minutes, and each Monte Carlo chunk about a minute. `make docs` then wrote `docs/pga-grid.md` and `docs/pga-datasheet.md`. Every run of the extracted netlist converged by plain Newton iteration and gave every figure, and every binding row and the phase-margin row is met there at all 135 conditions and in all 30 samples. On the schematic, every bench fell back to dynamic gmin stepping at fs, bcs, 3.6 V and -40 C and gave no figure there, so `docs/pga-grid.md` counts that condition as a miss of every binding row of the schematic. The other 134 conditions of the schematic meet every binding row. The condition is listed in `signoff/pending`. The worst figure of each row, from `docs/pga-grid.md`:
+The grid of the kept design (67cf2a3) was run chunk by chunk with `scripts/cace_grid.py --netlist NETLIST --chunk CHUNK --jobs N`, with 5 or 6 jobs, and each chunk's table was committed as it finished, so every table names the commit on which its chunk started. The commits between 67cf2a3 and the last of them change no circuit, layout or sign-off deck. They hold results, documents, the model and the tests of the datasheets. A chunk of the extracted netlist took 7 to 11 minutes, one of the schematic 2 to 4 minutes, and each Monte Carlo chunk under a minute. `make docs` then wrote `docs/pga-grid.md` and `docs/pga-datasheet.md`.
 
-| row | limit | schematic (134 conditions) | extracted | where (extracted) |
+Each netlist gave no figure at one condition, where every bench fell back from plain Newton iteration to dynamic gmin stepping from the guesses of `benches/pga/nodeset_xdut.inc`. On the schematic that condition is fs, bcs, 3.6 V and -40 C, as on the earlier design. On the extracted netlist it is ff, bcs, 3.6 V and 27 C, which had converged on the extracted netlist of d95e8d2. `docs/pga-grid.md` counts each as a miss of every binding row of its netlist, and both are listed in `signoff/pending`. No corner of `signoff/pga.toml` lies at either condition, and `signoff run` converges at all of its corners. At the other 134 conditions of each netlist and in all 30 samples, every binding row and the phase-margin row is met. The worst figure of each row, from `docs/pga-grid.md`:
+
+| row | limit | schematic (134 conditions) | extracted (134 conditions) | where (extracted) |
 |---|---|---|---|---|
-| gain step, grid | 5.5 to 6.5 dB | 5.975 dB | 5.975 dB | ss, wcs, 3.0 V, 125 C, 000 to 001 |
-| gain step, 30 samples | 5.5 to 6.5 dB | 5.889 dB | 5.879 dB | seed 21, 000 to 001 |
-| bandwidth | at least 80 MHz | 104.6 MHz | 86.71 MHz | ss, wcs, 3.6 V, 125 C, code 111 |
-| THD | at most -60 dB | -63.86 dB | -63.68 dB | ff, bcs, 3.0 V, 125 C, code 000 with the offset |
-| supply current | at most 400 uA | 393.0 uA | 393.0 uA | ff, bcs, 3.6 V, -40 C |
-| noise | at most 80 nV/rtHz | 62.72 nV/rtHz | 61.49 nV/rtHz | ss, wcs, 3.0 V, 125 C |
-| wake | at most 1000 ns | 206.8 ns | 243.2 ns | ss, wcs, 3.0 V, 27 C, code 111 |
+| gain step, grid | 5.5 to 6.5 dB | 5.975 dB | 5.975 dB | ss, bcs, 3.0 V, 125 C, 011 to 111 |
+| gain step, 30 samples | 5.5 to 6.5 dB | 5.888 dB | 5.926 to 6.086 dB | seed 4, 000 to 001 (6.086 dB) |
+| bandwidth | at least 80 MHz | 104.4 MHz | 85.96 MHz | ss, wcs, 3.6 V, 125 C, code 111 |
+| THD | at most -60 dB | -63.82 dB | -63.14 dB | ff, bcs, 3.6 V, 125 C, code 111 with the offset |
+| supply current | at most 400 uA | 376.0 uA | 376.0 uA | ff, bcs, 3.6 V, -40 C |
+| noise | at most 80 nV/rtHz | 61.09 nV/rtHz | 59.80 nV/rtHz | ss, wcs, 3.0 V, 125 C |
+| wake | at most 1000 ns | 203.5 ns | 243.3 ns | ss, wcs, 3.0 V, 125 C, code 011 |
 | power-down current (stretch) | at most 100 nA | 11.05 nA | 10.31 nA | ff, typ, 3.6 V, 125 C |
-| phase margin (project goal) | at least 60 degrees | 62.49 degrees | 62.41 degrees | ff, wcs, 3.0 V, -40 C, code 111 |
+| phase margin (project goal) | at least 60 degrees | 61.65 degrees | 60.54 degrees | ff, wcs, 3.0 V, -40 C, code 111 |
 
-On the extracted netlist the worst step, THD, supply current and noise of the grid lie at corners of `signoff/pga.toml` (slow_hot, fast_hot_low, fast_cold and slow_hot). The least bandwidth lies at ss, wcs, 3.6 V and 125 C (86.71 MHz), 4.5 MHz below that of `slow_hot` at 3.0 V (91.24 MHz). The longest wake lies at ss, wcs, 3.0 V and 27 C (243.2 ns, against 241.1 ns at `slow_hot`), and the least phase margin at ff, wcs, 3.0 V and -40 C (62.41 degrees, against 62.57 degrees at `fast_mos_high_res`). No corner of CI holds these three conditions. Over the 30 samples on the extracted netlist the steps lay between 5.879 and 6.102 dB, and the output offset, with a sigma of 19.1, 19.3, 20.3 and 24.4 mV at codes 000, 001, 011 and 111, is tabulated in the user datasheet. `signoff sim signoff/pga.toml op --corner tt --samples 30` on the same layout printed the same `vod_mv` in every sample. The stretch rows of bandwidth (100 MHz), THD (-72 dB) and noise (51 nV/rtHz) are missed at 145 of 540 bandwidth values, 165 of 1,080 THD values and 30 of 135 noise values on the extracted netlist, and are listed in `signoff/pending`.
+On the extracted netlist the worst step, THD, supply current, noise and wake of the grid lie at corners of `signoff/pga.toml` (slow_mos_low_res, fast_hot_high, fast_cold and slow_hot). The least bandwidth lies at ss, wcs, 3.6 V and 125 C (85.96 MHz), which the study holds as `ss_high_hot_wcs` (Study) and no CI corner holds. The least phase margin lies at ff, wcs, 3.0 V and -40 C (60.54 degrees, against 60.74 degrees at `fast_mos_high_res`), also outside the corners of CI. The output offset over the 30 samples on the extracted netlist is tabulated in the user datasheet. The stretch rows of bandwidth (100 MHz), THD (-72 dB) and noise (51 nV/rtHz) are missed at 126 of 540 bandwidth values, 192 of 1,080 THD values and 27 of 135 noise values on the extracted netlist, and are listed in `signoff/pending`.
 
-Before the mends of the operating points (Operating points), the grid on the extracted layout of c2695c7 gave no figure at tt, 3.0 V and -40 C (every bench fell back to gmin stepping, at each resistor corner), and the grid on the schematic of 7320fc5 none at fs, wcs, 3.6 V and -40 C. Those tables were replaced by the run above.
+Before the mends of the operating points (Operating points), the grid on the extracted layout of c2695c7 gave no figure at tt, 3.0 V and -40 C (every bench fell back to gmin stepping, at each resistor corner). The grid of the intermediate design (d95e8d2) was replaced by the run above.
 
 ## Behavioural model
 
 `views/pga.va` is a Verilog-A model of the block at tt, 3.3 V and 27 C, for system simulation. `views/pga_model.py` writes it from the CACE run of that single condition on the extracted netlist (`blocks/pga/cace/results/extracted-point.csv`, written by `scripts/cace_grid.py --netlist extracted --chunk point`), and `make model` compiles it with OpenVAF into `build/model/pga.osdi`. `views/pga_model.spice` wraps the module as the subcircuit `pga` in the symbol's port order, so a deck runs it in place of the transistor netlist. `benches/pga/model.py BENCH` does that with the sign-off decks, with `benches/pga/nodeset_model.inc`, which holds no guess, in place of the transistor netlist's nodeset include.
 
-Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (66 to 121 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
+Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (62 to 121 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
 
-The model of the revised design is written from the point run of d95e8d2 (`scripts/cace_grid.py --netlist extracted --chunk point --jobs 4`). The model and the extracted netlist through the same decks at tt give the following. The model's figures come from `benches/pga/model.py` on that model, the extracted netlist's at 150 fF from the point run, and its 300 fF and slow_cold figures from `signoff sim signoff/pga.toml ac --corner tt --at cload=300f` and `--corner slow_cold` on the layout of d95e8d2.
+The model of the kept design is written from the point run of 67cf2a3 (commit eef05b4, `scripts/cace_grid.py --netlist extracted --chunk point --jobs 5`). The model and the extracted netlist through the same decks at tt give the following. The model's figures come from `benches/pga/model.py` on that model, the extracted netlist's at 150 fF from the point run, and its 300 fF and slow_cold figures from `signoff sim signoff/pga.toml ac --corner tt --at cload=300f` and `--corner slow_cold` on the layout of 05db465, whose circuit and layout are those of 67cf2a3.
 
 | figure | model | extracted netlist | test bound |
 |---|---|---|---|
-| gain, codes 000 to 111 | 0.153, 6.152, 12.15, 18.15 dB | the same to 0.001 dB | 0.1 dB |
-| -3 dB frequency, 150 fF | 133.0, 113.1, 111.3, 105.6 MHz | 133.3, 113.4, 111.6, 105.9 MHz | 10 % |
-| -3 dB frequency, 300 fF | 78.4, 71.1, 70.4, 68.0 MHz | 81.4, 75.2, 74.6, 72.3 MHz | 10 % |
-| supply current, output common mode, `ibias` voltage | 389.5 uA, 2.804 V, 1.251 V | the same | 1 %, 10 mV, 10 mV |
-| noise at 10 MHz, code 000 | 43.44 nV/rtHz | 43.44 nV/rtHz | 5 % |
-| wake time | 220.1, 220.1, 221.7, 223.4 ns | 221.1, 220.9, 222.6, 224.3 ns | 5 % |
-| THD without offset | -79.75, -80.87, -81.19, -80.77 dB | -79.80, -80.92, -81.23, -80.82 dB | 0.5 dB |
-| THD with the 6.322 mV offset | -79.15, -78.82, -75.86, -70.51 dB | -80.02, -80.27, -78.01, -73.39 dB | listed miss |
-| gain at slow_cold, 3.0 V, -40 C | 0.153 to 18.15 dB | 2.034 to 20.03 dB | listed miss |
-| -3 dB frequency at slow_cold | 133.0 to 105.6 MHz | 108.7 to 94.9 MHz | listed miss |
+| gain, codes 000 to 111 | 0.179, 6.178, 12.18, 18.18 dB | the same to 0.001 dB | 0.1 dB |
+| -3 dB frequency, 150 fF | 135.8, 115.0, 112.6, 106.0 MHz | 136.1, 115.2, 112.8, 106.3 MHz | 10 % |
+| -3 dB frequency, 300 fF | 79.4, 71.8, 70.9, 68.2 MHz | 82.5, 76.1, 75.2, 72.6 MHz | 10 % |
+| supply current, output common mode, `ibias` voltage | 372.7 uA, 2.824 V, 1.251 V | the same | 1 %, 10 mV, 10 mV |
+| noise at 10 MHz, code 000 | 42.52 nV/rtHz | 42.52 nV/rtHz | 5 % |
+| wake time | 223.7, 223.6, 225.1, 221.8 ns | 224.6, 224.5, 226.0, 222.7 ns | 5 % |
+| THD without offset | -79.85, -80.58, -80.76, -80.28 dB | -79.89, -80.62, -80.81, -80.33 dB | 0.5 dB |
+| THD with the 6.322 mV offset | -79.24, -78.52, -75.42, -69.99 dB | -79.98, -79.80, -77.46, -72.88 dB | listed miss |
+| gain at slow_cold, 3.0 V, -40 C | 0.179 to 18.18 dB | 2.055 to 20.06 dB | listed miss |
+| -3 dB frequency at slow_cold | 135.8 to 106.0 MHz | 111.7 to 96.7 MHz | listed miss |
 
-`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB (code 111). The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures, with its -3 dB frequency 11 to 22 % high. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat), and it stops on results that lack a figure, repeat one, hold a failed run or lie at another condition.
+`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB (code 111). The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures, with its -3 dB frequency 9.7 to 21.6 % high. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat), and it stops on results that lack a figure, repeat one, hold a failed run or lie at another condition.
 
 ## Open items
 
