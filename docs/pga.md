@@ -507,7 +507,7 @@ In CI, `tests/test_cace.py` runs the tt condition through CACE on the extracted 
 
 The grid of the kept design (67cf2a3) was run chunk by chunk with `scripts/cace_grid.py --netlist NETLIST --chunk CHUNK --jobs N`, with 5 or 6 jobs, and each chunk's table was committed as it finished, so every table names the commit on which its chunk started. The commits between 67cf2a3 and the last of them change no circuit, layout or sign-off deck. They hold results, documents, the model and the tests of the datasheets. A chunk of the extracted netlist took 7 to 11 minutes, one of the schematic 2 to 4 minutes, and each Monte Carlo chunk under a minute. `make docs` then wrote `docs/pga-grid.md` and `docs/pga-datasheet.md`.
 
-Each netlist gave no figure at one condition, where every bench fell back from plain Newton iteration to dynamic gmin stepping from the guesses of `benches/pga/nodeset_xdut.inc`. On the schematic that condition is fs, bcs, 3.6 V and -40 C, as on the earlier design. On the extracted netlist it is ff, bcs, 3.6 V and 27 C, which had converged on the extracted netlist of d95e8d2. `docs/pga-grid.md` counts each as a miss of every binding row of its netlist, and both are listed in `signoff/pending`. No corner of `signoff/pga.toml` lies at either condition, and `signoff run` converges at all of its corners. At the other 134 conditions of each netlist and in all 30 samples, every binding row and the phase-margin row is met. The worst figure of each row, from `docs/pga-grid.md`:
+Each netlist gave no figure at one condition, where every bench fell back from plain Newton iteration to dynamic gmin stepping from the guesses of `benches/pga/nodeset_xdut.inc`. On the schematic that condition is fs, bcs, 3.6 V and -40 C, as on the earlier design. On the extracted netlist it is ff, bcs, 3.6 V and 27 C, which had converged on the extracted netlist of d95e8d2. There `signoff sim` of the op bench, from a scratch configuration holding that condition as a corner, fell back at three of the four codes too, and scratch copies of its deck with ngspice's `itl1` at 1000, 3000 and 10000 fell back as at 400, so the iteration limit does not mend it. `docs/pga-grid.md` counts each as a miss of every binding row of its netlist, and both are listed in `signoff/pending`. No corner of `signoff/pga.toml` lies at either condition, and `signoff run` converges at all of its corners. At the other 134 conditions of each netlist and in all 30 samples, every binding row and the phase-margin row is met. The worst figure of each row, from `docs/pga-grid.md`:
 
 | row | limit | schematic (134 conditions) | extracted (134 conditions) | where (extracted) |
 |---|---|---|---|---|
