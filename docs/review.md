@@ -35,7 +35,7 @@ The findings R12 to R17 came from a reading of the specification, the PGA design
 | R14 | `switch_length_doubled` stops testing the circuit once a layout exists | closed | `segment_bank` draws each unit's switches at the unit's own size, the fault's build remakes the sizing, the netlist and the layout, LVS passes in its copy, and the gain-step row on the extracted netlist catches it (steps down to 3.63 dB, `signoff run signoff/pga.toml --only faults` of the bank change, and caught again in the run of a53ba7e) |
 | R15 | the THD row is judged with a fixed offset | closed | `blocks/pga/sizing.py` writes the three-sigma offset of the M1 pair into `benches/pga/thd_offset.inc`, which the thd bench includes, and `tests/test_sizing.py` holds the include equal to `sizing.json` (an include 1 uV off in either direction fails, as do a missing or garbled include or sizing) |
 | R16 | the behavioural model has no transistor figure to be held to | closed | the guesses are one include generated for an instance path, `benches/pga/nodeset_xdut.inc` (`blocks/pga/sizing.py --nodeset-only --instance NAME`), which the sign-off decks and the CACE testbenches, whose instance is also `Xdut`, include on the schematic and the extracted netlist alike, with tests of the generator and of the committed file. The model runs the same decks with the empty `benches/pga/nodeset_model.inc`, the ac bench prints each code's gain and the op bench the output common mode, and `tests/test_model.py` holds the model to these figures of the extracted netlist at tt (PGA reference, Behavioural model) |
-| R17 | the sign-off time of the PGA grows with every item | open | the closure after extraction added the `stability` bench and no corner. On a clean clone with two cores (`taskset -c 0,1`) the spec group of `signoff run signoff/pga.toml` took 342 s for six benches at eight corners and 30 samples on the extracted netlist, and the whole `.ci/run` 9 min 6 s (commit e29c2cd). With the pull-downs of the bank units (commit 21ad007) these were 454 s and 12 min 18 s. In the study on the extracted layout one corner of all six benches took about 82 s of one core at the medians (thd 27 s and wake 37 s). The row stays open until the CACE grid and the views have their times recorded. With the corner `typical_low_cold` added (nine corners), the `.ci/run` of a clean clone of 19eca65 with an empty HOME, CI=true and two cores (`taskset -c 0,1`) passed in 546 s, with the spec group of `signoff run signoff/pga.toml` in 269 s and pytest in 176 s, the CACE test at tt included |
+| R17 | the sign-off time of the PGA grows with every item | open | the closure after extraction added the `stability` bench and no corner. On a clean clone with two cores (`taskset -c 0,1`) the spec group of `signoff run signoff/pga.toml` took 342 s for six benches at eight corners and 30 samples on the extracted netlist, and the whole `.ci/run` 9 min 6 s (commit e29c2cd). With the pull-downs of the bank units (commit 21ad007) these were 454 s and 12 min 18 s. In the study on the extracted layout one corner of all six benches took about 82 s of one core at the medians (thd 27 s and wake 37 s). The row stays open until the CACE grid and the views have their times recorded. With the corner `typical_low_cold` added (nine corners), the `.ci/run` of a clean clone of 19eca65 with an empty HOME, CI=true and two cores (`taskset -c 0,1`) passed in 546 s, with the spec group of `signoff run signoff/pga.toml` in 269 s and pytest in 176 s, the CACE test at tt included. With the row `thd_mismatch` (30 samples of the thd bench at `fast_hot_high`) and the kept design of the linearity work, the `.ci/run` of a clean clone of 83e8951 (`env -i`, empty HOME, CI=true, eight cores shared with two other flow runs) passed in 708 s, with the spec group of `signoff run signoff/pga.toml` in 368 s and pytest in 255 s (1189 passed, 2 xfailed) |
 
 ## Revision B
 
