@@ -199,9 +199,10 @@ def run_folder(tmp_path, log):
     return tmp_path
 
 
-AC_LOG = "".join(f"gain_db = {gain}\n" + f"bw_mhz = {bw}\n" + (f"step_db = {step}\n" if step else "") + f"rout_kohm = {rout}\n"
-                 for gain, bw, step, rout in ((0.234, 160.5, None, 5.533), (6.236, 139.9, 6.002, 5.532),
-                                              (12.24, 135.5, 6.004, 5.534), (18.24, 128.3, 5.999, 5.531)))
+AC_LOG = "".join(f"gain_db = {gain}\n" + f"gain_re = {real}\n" + f"bw_mhz = {bw}\n" + (f"step_db = {step}\n" if step else "")
+                 + f"rout_kohm = {rout}\n"
+                 for gain, real, bw, step, rout in ((0.234, -1.027, 160.5, None, 5.533), (6.236, -2.049, 139.9, 6.002, 5.532),
+                                                    (12.24, -4.093, 135.5, 6.004, 5.534), (18.24, -8.150, 128.3, 5.999, 5.531)))
 
 
 def test_ac_figures_by_code(tmp_path):
@@ -210,7 +211,8 @@ def test_ac_figures_by_code(tmp_path):
         ("gain_db", "000", 0.234), ("gain_db", "001", 6.236), ("gain_db", "011", 12.24), ("gain_db", "111", 18.24),
         ("bw_mhz", "000", 160.5), ("bw_mhz", "001", 139.9), ("bw_mhz", "011", 135.5), ("bw_mhz", "111", 128.3),
         ("step_db", "000-001", 6.002), ("step_db", "001-011", 6.004), ("step_db", "011-111", 5.999),
-        ("rout_kohm", "000", 5.533), ("rout_kohm", "001", 5.532), ("rout_kohm", "011", 5.534), ("rout_kohm", "111", 5.531)]
+        ("rout_kohm", "000", 5.533), ("rout_kohm", "001", 5.532), ("rout_kohm", "011", 5.534), ("rout_kohm", "111", 5.531),
+        ("gain_re", "000", -1.027), ("gain_re", "001", -2.049), ("gain_re", "011", -4.093), ("gain_re", "111", -8.150)]
     assert all(row.status == "ok" for row in rows)
 
 
@@ -219,10 +221,12 @@ def test_ac_figures_by_code(tmp_path):
     (AC_LOG.replace("160.5", "nan"), "printed as"),
     (AC_LOG + "Warning: Dynamic gmin stepping completed\n", "fallback"),
     (AC_LOG + "Error: no such vector bw\n", "ngspice"),
+    (AC_LOG.replace("gain_re = -8.15\n", ""), "3 values of gain_re"),
+    (AC_LOG.replace("gain_re = -1.027", "gain_re = -1.027,"), "printed as"),
 ])
 def test_ac_run_that_cannot_give_figures_gives_none(tmp_path, log, reason):
     rows = figures.rows("ac", run_folder(tmp_path, log))
-    assert len(rows) == 15 and all(row.value is None and reason in row.status for row in rows)
+    assert len(rows) == 19 and all(row.value is None and reason in row.status for row in rows)
 
 
 def test_missing_log_and_unknown_bench(tmp_path):

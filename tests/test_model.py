@@ -64,6 +64,24 @@ def test_gain_and_bandwidth_at_tt(signoff_tt, model_tt, code):
     assert values(model_tt["ac"], "bw_mhz")[code] == pytest.approx(values(rows, "bw_mhz")[code], rel=0.10)
 
 
+# sign of the differential gain at every code: the block inverts, so a loop closed around the model
+# must see the sense that the transistors give
+@pytest.mark.parametrize("code", CODES)
+def test_signed_gain_at_tt(signoff_tt, model_tt, code):
+    found = values(model_tt["ac"], "gain_re")[code]
+    wanted = values(transistor(signoff_tt, "ac", "tt"), "gain_re")[code]
+    assert found * wanted > 0, f"code {code}: the model's gain is {found:.4g}, the transistors' {wanted:.4g}"
+    # 0.1 dB, as the gain magnitude is held above
+    assert abs(found) == pytest.approx(abs(wanted), rel=0.0116)
+
+
+# the signed gain is the real part at 1 kHz; its magnitude is the gain that gain_db reads from the same run
+def test_signed_gain_is_the_gain_in_decibels(signoff_tt):
+    rows = transistor(signoff_tt, "ac", "tt")
+    for code in CODES:
+        assert abs(values(rows, "gain_re")[code]) == pytest.approx(10 ** (values(rows, "gain_db")[code] / 20), rel=1e-3), code
+
+
 def test_output_pole_follows_a_doubled_load(osdi, tmp_path):
     rows = signoff_ac(tmp_path / "signoff", "tt", "cload=300f")
     found = model.run("ac", tmp_path / "model", osdi, params={"cload": "300f"})

@@ -1,4 +1,4 @@
-pga ac: low-frequency gain, gain step between adjacent codes, -3 dB bandwidth and output resistance of every code
+pga ac: low-frequency gain and its sign, gain step between adjacent codes, -3 dB bandwidth and output resistance of every code
 
 * The differential source drives inp and inn symmetrically about vcm. The
 * low-frequency gain is read at 1 kHz, where the block is flat. Iout drives a

@@ -18,7 +18,7 @@ ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # figures and items of each bench, in the order the deck prints them
 ITEMS = {
-    "ac": {"gain_db": CODES, "bw_mhz": CODES, "step_db": STEPS, "rout_kohm": CODES},
+    "ac": {"gain_db": CODES, "bw_mhz": CODES, "step_db": STEPS, "rout_kohm": CODES, "gain_re": CODES},
     "thd": {"thd_db": CODES + tuple(f"{code} offset" for code in CODES)},
     "op": {"idd_ua": CODES, "vocm_v": CODES, "vod_mv": CODES, "vbias_v": CODES, "ipd_na": CODES},
     "noise": {"vn_nv": ("000",)},

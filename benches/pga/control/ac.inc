@@ -12,6 +12,10 @@ foreach code 1 2 3 4
   let gain_db = db(v(outp) - v(outn))
   meas ac gain_low find gain_db at=1k
   echo "gain_db = $&gain_low"
+  * the signed gain: the real part at 1 kHz, where the phase is that of the sense alone; the block inverts
+  let gain_real = real(v(outp) - v(outn))
+  meas ac gain_signed find gain_real at=1k
+  echo "gain_re = $&gain_signed"
   let corner_db = gain_low - 3
   meas ac bw when gain_db = $&corner_db fall=1
   let bw_mhz = bw / 1e6
