@@ -120,6 +120,11 @@ parameters:
         unit: kOhm
         typical:
           value: any
+      gain_re:
+        display: signed differential gain of each code, the real part at 1 kHz; negative, as the block inverts
+        unit: V/V
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
@@ -127,7 +132,7 @@ parameters:
         suffix: .data
         variables: []
         script: post.py
-        script_variables: [gain_db, step_db, bw_mhz, rout_kohm]
+        script_variables: [gain_db, step_db, bw_mhz, rout_kohm, gain_re]
         spiceinit_path: blocks/pga/cace/spiceinit
     conditions:
       mos:
@@ -170,6 +175,11 @@ parameters:
         unit: kOhm
         typical:
           value: any
+      gain_re:
+        display: signed differential gain of each code, the real part at 1 kHz; negative, as the block inverts
+        unit: V/V
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac_mismatch.sch
@@ -177,7 +187,7 @@ parameters:
         suffix: .data
         variables: []
         script: post.py
-        script_variables: [gain_db, step_db, bw_mhz, rout_kohm]
+        script_variables: [gain_db, step_db, bw_mhz, rout_kohm, gain_re]
         spiceinit_path: blocks/pga/cace/spiceinit
     conditions:
       seed:
