@@ -53,8 +53,11 @@ check-layout: cells layout
 	$(PYTHON) -m ganlay.layout_check --gds-dir $(BUILD)/gds
 	$(PYTHON) -m ganlay.layout_check --catalog blocks/pga/checks.py --gds $(BUILD)/gds/pga.gds --top pga
 
-# the behavioural model, compiled for ngspice's osdi loader
+# the behavioural model, written by its generator from the extracted point results and compiled for ngspice's osdi loader
 model: $(BUILD)/model/pga.osdi
+
+views/pga.va: views/pga_model.py blocks/pga/cace/results/extracted-point.csv blocks/pga/sizing.json scripts/datasheet.py benches/pga/wake.py
+	$(PYTHON) views/pga_model.py
 
 $(BUILD)/model/pga.osdi: views/pga.va
 	mkdir -p $(BUILD)/model

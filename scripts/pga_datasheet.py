@@ -475,7 +475,9 @@ def function_lines():
         "M1 is held at constant current by the feedback device M2, which lowers the impedance at the source of M1, and "
         "the signal current of M2 is copied by a matched NMOS into the rhigh load resistor RL at the output. The "
         "degeneration bank sits between the sources of the two halves. The differential gain is alpha RL / R, where "
-        "alpha is the gate-to-source gain of M1 and R is half the bank resistance.", "",
+        "alpha is the gate-to-source gain of M1 and R is half the bank resistance. The block inverts: v(outp) - v(outn) "
+        "falls when v(inp) - v(inn) rises, because the load of the `inp` half drives `outn` and that of the `inn` half "
+        "drives `outp`. The gains in this datasheet are magnitudes.", "",
         "The bank is built from eight identical units, each an rhigh resistor in series with two triode NMOS "
         "switches. R0 is one unit whose switches are always on, and the segments S1, S2 and S3 hold one, two and four "
         "units. The code is thermometer coded, so each step of the code doubles the units in parallel, halves the "
@@ -751,15 +753,17 @@ def view_lines(pins, macro):
         "`build/model/pga.osdi`, which ngspice loads with `osdi build/model/pga.osdi` in `.spiceinit` (or "
         "`pre_osdi` in a control block). `views/pga_model.spice` holds a subcircuit `pga` with the symbol's port "
         f"order ({order}), so a testbench instantiates it exactly as it does the transistor netlist.", "",
-        "Per gain code, the model gives the differential gain, the dominant output pole into the external load "
+        "Per gain code, the model gives the differential gain with the block's sense (v(outp) - v(outn) falls when "
+        "v(inp) - v(inn) rises), the dominant output pole into the external load "
         "(the output resistance of each side with an inner capacitance), the output common mode and the supply "
         "current. It also models `pd` with its wake time, the input-referred noise of code 000, which it keeps at "
         "every code, and a tanh whose third-order term reproduces the THD at 10 MHz, all at tt, 3.3 V and 27 C. "
         "Codes between the listed ones are interpolated in the logarithm of the units on. The model follows neither "
         "process corners nor temperature, and it has no input offset, so the second harmonic of the offset is "
         "missing from it. `tests/test_model.py` holds it to the extracted netlist at tt through the same benches: "
-        "the gain within 0.1 dB and the -3 dB frequency within 10 % at each code, with 150 fF and with 300 fF on "
-        "each output, and the supply current, output common mode, noise, wake time and THD without the offset.", ""]
+        "the sign of the gain at 1 kHz with 150 fF on each output, the gain within 0.1 dB and the -3 dB frequency "
+        "within 10 % at each code, with 150 fF and with 300 fF on each output, and the supply current, output common "
+        "mode, noise, wake time and THD without the offset.", ""]
 
 
 def render(results=RESULTS, limits_path=LIMITS, config=CONFIG, sizing_path=SIZING, symbol=SYMBOL, lef=LEF,

@@ -198,6 +198,7 @@ def test_committed_model_is_the_generated_one(tmp_path):
     ("failed_run.csv", "has no value"),
     ("other_condition.csv", "not at tt"),
     ("twice.csv", "the same figure, item, condition and seed as line"),
+    ("no_signed_gain.csv", "lacks ac.gain_re 000, ac.gain_re 001, ac.gain_re 011, ac.gain_re 111$"),
 ])
 def test_results_that_give_no_model_fail(case, reason):
     with pytest.raises(pga_model.ModelError, match=reason):
@@ -211,7 +212,7 @@ def test_missing_results_fail(tmp_path):
 
 def figures_of(changes=None):
     found = {key: {item: 1.0 for item in items} for key, items in pga_model.WANTED.items()}
-    base = {("ac", "gain_db"): 0.0, ("ac", "bw_mhz"): 100.0, ("ac", "rout_kohm"): 5.0, ("op", "idd_ua"): 110.0,
+    base = {("ac", "gain_db"): 0.0, ("ac", "gain_re"): -1.0, ("ac", "bw_mhz"): 100.0, ("ac", "rout_kohm"): 5.0, ("op", "idd_ua"): 110.0,
             ("op", "vocm_v"): 2.9, ("op", "vbias_v"): 1.2, ("op", "ipd_na"): 1.0, ("noise", "vn_nv"): 40.0,
             ("wake", "settle_ns"): 200.0, ("thd", "thd_db"): -80.0}
     for key, value in (base | (changes or {})).items():
@@ -230,6 +231,25 @@ def test_parameters_against_a_hand_calculation():
     # input 0.1005 V, third harmonic 1e-4 * 0.9950 / 0.9578 = 1.0389e-4, vsat = a / sqrt(12 h3) = 2.846 V
     assert table["vsat"] == pytest.approx(2.846, rel=2e-3)
     assert table["tau_wake"] * math.log(3) < 200e-9 and table["tau_wake"] * math.log(3) > 190e-9
+
+
+def test_gain_takes_its_sign_from_the_signed_gain():
+    assert pga_model.parameters(figures_of(), 150e-15, 10e-6)["000"]["gain"] == pytest.approx(-1.0)
+    assert pga_model.parameters(figures_of({("ac", "gain_re"): 1.0}), 150e-15, 10e-6)["000"]["gain"] == pytest.approx(1.0)
+    # 6.0206 dB is a gain of 2; the saturation voltage and the noise current take the magnitude
+    table = pga_model.parameters(figures_of({("ac", "gain_db"): 6.0206, ("ac", "gain_re"): -2.0}), 150e-15, 10e-6)["000"]
+    assert table["gain"] == pytest.approx(-2.0, rel=1e-4)
+    assert table["inoise"] == pytest.approx(2 * 5.657e-12, rel=1e-3) and table["vsat"] > 0
+    # just inside the agreement of 1 % in either sense
+    for signed in (-0.991, -1.009, 0.991, 1.009):
+        assert pga_model.parameters(figures_of({("ac", "gain_re"): signed}), 150e-15, 10e-6)["000"]["gain"] == pytest.approx(
+            math.copysign(1.0, signed))
+
+
+@pytest.mark.parametrize("signed", [0.0, -0.989, -1.011, 0.989, 1.011, -2.0])
+def test_signed_gain_that_does_not_match_the_gain_fails(signed):
+    with pytest.raises(pga_model.ModelError, match="does not match"):
+        pga_model.parameters(figures_of({("ac", "gain_re"): signed}), 150e-15, 10e-6)
 
 
 def test_pole_below_the_load_and_wake_shorter_than_the_output_fail():

@@ -21,6 +21,8 @@ FSIG = 10e6
 VOUT_PEAK = 0.1
 CM_BAND = wake.BAND_V
 DIFF_BAND = 1 - 10 ** (-wake.BAND_DB / 20)
+# the signed gain, read at 1 kHz, and the gain in decibels, read from the same run, agree within this part
+SIGN_AGREEMENT = 0.01
 
 # width of the logic thresholds and of the wake switch, in volts of their own nodes
 LOGIC_EDGE = 0.05
@@ -31,6 +33,7 @@ WANTED = {
     ("ac", "gain_db"): CODES,
     ("ac", "bw_mhz"): CODES,
     ("ac", "rout_kohm"): CODES,
+    ("ac", "gain_re"): CODES,
     ("op", "idd_ua"): CODES,
     ("op", "vocm_v"): CODES,
     ("op", "vbias_v"): CODES,
@@ -87,11 +90,15 @@ def parameters(figures, cload, iref, vdd=3.3):
         def value(bench, figure):
             return figures[(bench, figure)][code]
 
+        # the magnitude from gain_db, the sense from the signed gain: the block inverts, so this is negative
         gain = 10 ** (value("ac", "gain_db") / 20)
+        signed = value("ac", "gain_re")
+        if signed == 0 or abs(abs(signed) / gain - 1) > SIGN_AGREEMENT:
+            raise ModelError(f"code {code}: the signed gain {signed:.4g} does not match the gain of {value('ac', 'gain_db'):.4g} dB")
         corner = value("ac", "bw_mhz") * 1e6
         rout = value("ac", "rout_kohm") * 1e3
         total = 1 / (2 * math.pi * rout * corner)
-        if not (gain > 0 and corner > 0 and rout > 0) or total <= cload:
+        if not (corner > 0 and rout > 0) or total <= cload:
             raise ModelError(f"code {code}: no output pole of {corner / 1e6:.4g} MHz from {rout:.4g} ohm into {cload * 1e15:.4g} fF")
         drop = vdd - value("op", "vocm_v")
         quiescent = value("op", "idd_ua") * 1e-6 - iref
@@ -117,7 +124,7 @@ def parameters(figures, cload, iref, vdd=3.3):
             raise ModelError(f"code {code}: wake time {settle * 1e9:.4g} ns is shorter than the output's own settling")
 
         table[code] = {
-            "gain": gain, "rout": rout, "cint": total - cload, "drop": drop, "iq": quiescent,
+            "gain": math.copysign(gain, signed), "rout": rout, "cint": total - cload, "drop": drop, "iq": quiescent,
             "ipd": value("op", "ipd_na") * 1e-9, "rbias": bias / iref, "vsat": vsat,
             "tau_wake": crossing / math.log(3), "inoise": noise * gain / (math.sqrt(2) * rout),
         }
@@ -177,7 +184,8 @@ def verilog(table, commit):
         "    I(wake, vss) <+ 1e-12 * (V(wake, vss) - 1.5 * (1 - asleep)) / (asleep * tau_sleep + (1 - asleep) * tau_wake);",
         "    awake = 0.5 * (1 + tanh((V(wake, vss) - 1) / wake_edge));",
         "",
-        "    // gain with its third-order term, output pole into the load, output common mode",
+        "    // gain with its sign and its third-order term, output pole into the load, output common mode;",
+        "    // gain is negative where the block inverts, and v(outp) - v(outn) then falls as v(inp) - v(inn) rises",
         "    vid = V(inp, inn);",
         "    u = gain * vsat * tanh(vid / vsat);",
         "    I(vdd, outp) <+ (V(vdd, outp) - awake * (drop - u / 2)) / rout;",

@@ -4,7 +4,7 @@ The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bi
 
 ## Design
 
-In each half the input follower M1 (48/0.5 um) carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL with a ratio k of 6 fingers to 5 (M2 6/1 um in five fingers, M3 7.2/1 um in six, MK and ML 40/0.5 um), so the output branch carries 84 uA. The MOS capacitors on X set the loop's phase margin (section Loop stability). The differential gain is alpha k RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S. The ratio, the channel length of M2 and M3, the widths of M1, MK and ML and the follower bias of four units come from the linearity work (section Linearity under mismatch).
+In each half the input follower M1 (48/0.5 um) carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL with a ratio k of 6 fingers to 5 (M2 6/1 um in five fingers, M3 7.2/1 um in six, MK and ML 40/0.5 um), so the output branch carries 84 uA. The MOS capacitors on X set the loop's phase margin (section Loop stability). The differential gain is alpha k RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S. The block inverts: v(outp) - v(outn) falls when v(inp) - v(inn) rises, because the output branch of the `inp` half, MLP into RLP, drives `outn`, and that of the `inn` half drives `outp`. The gains in this document are magnitudes. The ratio, the channel length of M2 and M3, the widths of M1, MK and ML and the follower bias of four units come from the linearity work (section Linearity under mismatch).
 
 The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 11.0 kohm (1.2 times the 9.2 kohm of the first design, with the copy ratio k), the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each switched unit also has a pull-down MHU (0.3/0.45) from its node between MSA and RU to `vss`, gated by the NOR output `z` of its code bit, so a unit whose switches are off is held at `vss` rather than floating on leakage. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
 
@@ -529,13 +529,14 @@ Before the mends of the operating points (Operating points), the grid on the ext
 
 `views/pga.va` is a Verilog-A model of the block at tt, 3.3 V and 27 C, for system simulation. `views/pga_model.py` writes it from the CACE run of that single condition on the extracted netlist (`blocks/pga/cace/results/extracted-point.csv`, written by `scripts/cace_grid.py --netlist extracted --chunk point`), and `make model` compiles it with OpenVAF into `build/model/pga.osdi`. `views/pga_model.spice` wraps the module as the subcircuit `pga` in the symbol's port order, so a deck runs it in place of the transistor netlist. `benches/pga/model.py BENCH` does that with the sign-off decks, with `benches/pga/nodeset_model.inc`, which holds no guess, in place of the transistor netlist's nodeset include.
 
-Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (62 to 121 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
+Each output is a Norton source from `vdd` with the measured output resistance of its side and an inner capacitance to `vss`. The inner capacitance is chosen so that the pole with the 150 fF load falls at the code's measured -3 dB frequency (62 to 121 fF), so the pole moves with the user's load. The source's target is `vdd` less the measured drop across RL, plus or minus half of the differential output. The differential output is the code's gain times vsat tanh(vid / vsat), where the gain takes its magnitude from `gain_db` and its sign from `gain_re`, the real part of the ac bench's gain at 1 kHz, so it is negative and the model inverts as the block does; and vsat is set so that the third harmonic at 10 MHz for 0.2 Vpp out, after the output pole, equals the code's THD without offset. A white current noise on each output gives the input-referred noise of code 000 at every code. The supply current and the current into `ibias` are those of the op bench. The code pins and `pd` are read at half the supply. An inner state charges towards 1.5 V after `pd` falls, and the block switches on where it crosses 1 V, timed so that the model settles at the code's measured wake time. OpenVAF has no `transition` or event operators, which is why the timer is a node. The parameters of the four codes are interpolated linearly in the logarithm of the units on, which gives the other codes gains between the listed ones.
 
-The model of the kept design is written from the point run of 67cf2a3 (commit eef05b4, `scripts/cace_grid.py --netlist extracted --chunk point --jobs 5`). The model and the extracted netlist through the same decks at tt give the following. The model's figures come from `benches/pga/model.py` on that model, the extracted netlist's at 150 fF from the point run, and its 300 fF and slow_cold figures from `signoff sim signoff/pga.toml ac --corner tt --at cload=300f` and `--corner slow_cold` on the layout of 05db465, whose circuit and layout are those of 67cf2a3.
+The model of the kept design is written from the point run at commit 660fa25 (`scripts/cace_grid.py --netlist extracted --chunk point --jobs 4`), whose circuit and layout are those of 67cf2a3. Its figures other than `gain_re` equal those of the earlier point run of 67cf2a3 (commit eef05b4) to the digits written. The model and the extracted netlist through the same decks at tt give the following. The model's figures come from `benches/pga/model.py` on that model, the extracted netlist's at 150 fF from the point run, and its 300 fF and slow_cold figures from `signoff sim signoff/pga.toml ac --corner tt --at cload=300f` and `--corner slow_cold` on the layout of 05db465, whose circuit and layout are those of 67cf2a3.
 
 | figure | model | extracted netlist | test bound |
 |---|---|---|---|
 | gain, codes 000 to 111 | 0.179, 6.178, 12.18, 18.18 dB | the same to 0.001 dB | 0.1 dB |
+| signed gain at 1 kHz (`gain_re`), codes 000 to 111 | -1.021, -2.037, -4.065, -8.107 | the same | same sign, magnitude within 0.1 dB |
 | -3 dB frequency, 150 fF | 135.8, 115.0, 112.6, 106.0 MHz | 136.1, 115.2, 112.8, 106.3 MHz | 10 % |
 | -3 dB frequency, 300 fF | 79.4, 71.8, 70.9, 68.2 MHz | 82.5, 76.1, 75.2, 72.6 MHz | 10 % |
 | supply current, output common mode, `ibias` voltage | 372.7 uA, 2.824 V, 1.251 V | the same | 1 %, 10 mV, 10 mV |
@@ -546,7 +547,7 @@ The model of the kept design is written from the point run of 67cf2a3 (commit ee
 | gain at slow_cold, 3.0 V, -40 C | 0.179 to 18.18 dB | 2.055 to 20.06 dB | listed miss |
 | -3 dB frequency at slow_cold | 135.8 to 106.0 MHz | 111.7 to 96.7 MHz | listed miss |
 
-`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB (code 111). The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures, with its -3 dB frequency 9.7 to 21.6 % high. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat), and it stops on results that lack a figure, repeat one, hold a failed run or lie at another condition.
+`tests/test_model.py` compiles the model with OpenVAF and holds every row with a bound in CI, against the sign-off runs at tt that it shares with the CACE test. The last three rows are xfail cases and rows of `signoff/pending`. The model has no second-order term, and the tanh's third-order term with the offset gives a second harmonic that overstates the transistor's by up to 2.9 dB (code 111). The model has no corner or temperature, so at slow_cold, where rhigh is higher and the gain 1.9 dB higher, it misses both figures, with its -3 dB frequency 9.7 to 21.6 % high. The test also fails when `views/pga.va` is missing, when OpenVAF refuses it or is not on the path, and when the committed model differs from what the generator writes from the committed point run. The generator's parameters are compared with a hand calculation of one case (inner capacitance, noise current and vsat, and the gain's sign taken from `gain_re` of either sign), and it stops on results that lack a figure, repeat one, hold a failed run, lie at another condition, or hold a signed gain more than 1 % from the gain of `gain_db`. On the extracted netlist at tt the magnitude of `gain_re` equals the gain of `gain_db` within 0.1 % at each code, a second reading of the same run that the test holds.
 
 ## Open items
 

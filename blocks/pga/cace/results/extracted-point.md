@@ -10,6 +10,7 @@
 | gain step between adjacent codes | ngspice              | step_db              |          5.5 dB |   5.996 dB |          any |   5.999 dB |       6.5 dB |   6.002 dB |   Pass ✅    |
 | -3 dB bandwidth at every code | ngspice              | bw_mhz               |          80 MHz | 106.292 MHz |          any | 114.037 MHz |            ​ |          ​ |   Pass ✅    |
 | output resistance of each side at 1 kHz | ngspice              | rout_kohm            |               ​ |          ​ |          any | 5.528 kOhm |            ​ |          ​ |   Pass ✅    |
+| signed differential gain of each code, the real part at 1 kHz; negative, as the block inverts | ngspice              | gain_re              |               ​ |          ​ |          any | -3.051 V/V |            ​ |          ​ |   Pass ✅    |
 | THD, harmonics 2 to 9 | ngspice              | thd_db               |               ​ |          ​ |          any | -79.935 dB |       -60 dB | -72.882 dB |   Pass ✅    |
 | supply current, enabled | ngspice              | idd_ua               |               ​ |          ​ |          any | 372.676 uA |       400 uA | 372.676 uA |   Pass ✅    |
 | output common mode, enabled | ngspice              | vocm_v               |               ​ |          ​ |          any |    2.824 V |            ​ |          ​ |   Pass ✅    |
