@@ -55,4 +55,4 @@ A parameter outside the kit's or the generator's limits raises `ganlay.Parameter
 
 The PGA's hand sizing, schematic, symbol, layout script and benches are in `blocks/pga/` and `benches/pga/`. `make layout` draws it, and `signoff/pga.toml` holds the netlist that Magic extracts from the layout to the specification at eight corners and over 30 Monte Carlo samples, and to a phase margin of at least 60 degrees in its local loops. The crossing study runs outside CI from `signoff/pga-study.toml`. `make datasheet JOBS=n`, with a Python that has the test extras (`PYTHON=.venv/bin/python`), runs the CACE datasheet `blocks/pga/cace/pga.yaml` over the specification's grid of 135 conditions and 30 Monte Carlo samples on the schematic and on the extracted netlist, outside CI, one chunk for each MOS corner, and writes `docs/pga-grid.md` from the tables in `blocks/pga/cace/results/`. Its testbenches are xschem schematics that instantiate the block through its symbol, written from the sign-off decks by `scripts/cace_benches.py`. `docs/pga.md` describes the design and its results. `docs/pga-datasheet.md` is the datasheet for the block's users, and `make docs` writes it and `docs/pga-grid.md` again from the committed results without simulating.
 
-The behavioural model `views/pga.va` is written by `views/pga_model.py` from the extracted netlist's CACE results at tt (`blocks/pga/cace/results/extracted-point.csv`, from `scripts/cace_grid.py --netlist extracted --chunk point`). `make model` compiles it with OpenVAF into `build/model/pga.osdi`, `views/pga_model.spice` wraps it as the subcircuit `pga`, and `python3 benches/pga/model.py BENCH` runs a bench deck on it in place of the transistor netlist.
+The behavioural model `views/pga.va` is written by `views/pga_model.py` from the extracted netlist's CACE results at tt (`blocks/pga/cace/results/extracted-point.csv`, from `scripts/cace_grid.py --netlist extracted --chunk point`). `make model` writes it again where its generator or those results are newer, and compiles it with OpenVAF into `build/model/pga.osdi`, `views/pga_model.spice` wraps it as the subcircuit `pga`, and `python3 benches/pga/model.py BENCH` runs a bench deck on it in place of the transistor netlist.
