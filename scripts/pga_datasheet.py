@@ -484,7 +484,12 @@ def function_lines():
         f"bank resistance and raises the gain by {STEP_DB:g} dB. Because every path through the bank has the same "
         "composition, the ratio between the codes holds over temperature and process corners. The code pins are "
         "buffered inside the block by gates supplied from `vdd`, so every switch gate is driven to `vdd` or `vss` "
-        "whatever the pin's own high level.", "",
+        "for a high level from 3.0 V up to `vdd` (the PGA study's `ac_drive` bench ran the pins at 3.0 V on a 3.6 V "
+        "supply). A high level of 1.8 V or below, as from core logic, fails: the PMOS pair of each gate stays on "
+        "against its NMOS, so the gates draw supply current. With a high level of 1.2 or 1.5 V, code 111 gives the "
+        "gain of code 000 and the supply current passes the 400 uA limit (at tt and fast_hot_high, and at slow_cold "
+        "with 1.2 V); at 1.8 V the gain is right, but the supply current still rises by tens of microamps. The same holds for `pd`: driven high at 1.8 V or below it powers the block down, but the block then "
+        "draws microamps in place of nanoamps. No bench of the project runs these low levels.", "",
         "The `pd` pin powers the block down (Power-down below).", ""]
 
 
@@ -572,7 +577,11 @@ def condition_lines(data, limits_path):
         f"| temperature | {low_temp:g} to {high_temp:g} C |",
         f"| MOS corners | {', '.join(grid.MOS)} |",
         f"| resistor and capacitor corners | {', '.join(grid.RES)} |",
-        f"| input common mode | {data['vcm_in']:g} V |",
+        f"| input common mode | {data['vcm_in']:g} V, held within a few tens of millivolts: THD at hot corners "
+        "falls steeply as it rises (at 1.70 V the code-000 THD at fast_hot_low read -60.86 dB on an earlier "
+        "revision), a common mode 100 mV high misses the THD row at fast_hot_low, code 000, on the extracted "
+        "netlist, and at 1.60 V the sources of the input pair fell below the headroom of M2 and MK at fast_hot_low "
+        "on that revision |",
         f"| load | {data['cload_ff']:g} fF from each output to `vss` |",
         f"| bias reference | {data['ibias_ua']:g} uA into `ibias` |",
         "| logic levels | `vss` for 0, `vdd` for 1 |", "",

@@ -8,7 +8,7 @@ The PGA is a 3-bit IF programmable gain amplifier in the 3.3 V devices of IHP SG
 
 The amplifier is a fully differential, gm-boosted, source-degenerated pair. In each half the input follower M1 is held at constant current by the feedback device M2, which lowers the impedance at the source of M1, and the signal current of M2 is copied by a matched NMOS into the rhigh load resistor RL at the output. The degeneration bank sits between the sources of the two halves. The differential gain is alpha RL / R, where alpha is the gate-to-source gain of M1 and R is half the bank resistance. The block inverts: v(outp) - v(outn) falls when v(inp) - v(inn) rises, because the load of the `inp` half drives `outn` and that of the `inn` half drives `outp`. The gains in this datasheet are magnitudes.
 
-The bank is built from eight identical units, each an rhigh resistor in series with two triode NMOS switches. R0 is one unit whose switches are always on, and the segments S1, S2 and S3 hold one, two and four units. The code is thermometer coded, so each step of the code doubles the units in parallel, halves the bank resistance and raises the gain by 6 dB. Because every path through the bank has the same composition, the ratio between the codes holds over temperature and process corners. The code pins are buffered inside the block by gates supplied from `vdd`, so every switch gate is driven to `vdd` or `vss` whatever the pin's own high level.
+The bank is built from eight identical units, each an rhigh resistor in series with two triode NMOS switches. R0 is one unit whose switches are always on, and the segments S1, S2 and S3 hold one, two and four units. The code is thermometer coded, so each step of the code doubles the units in parallel, halves the bank resistance and raises the gain by 6 dB. Because every path through the bank has the same composition, the ratio between the codes holds over temperature and process corners. The code pins are buffered inside the block by gates supplied from `vdd`, so every switch gate is driven to `vdd` or `vss` for a high level from 3.0 V up to `vdd` (the PGA study's `ac_drive` bench ran the pins at 3.0 V on a 3.6 V supply). A high level of 1.8 V or below, as from core logic, fails: the PMOS pair of each gate stays on against its NMOS, so the gates draw supply current. With a high level of 1.2 or 1.5 V, code 111 gives the gain of code 000 and the supply current passes the 400 uA limit (at tt and fast_hot_high, and at slow_cold with 1.2 V); at 1.8 V the gain is right, but the supply current still rises by tens of microamps. The same holds for `pd`: driven high at 1.8 V or below it powers the block down, but the block then draws microamps in place of nanoamps. No bench of the project runs these low levels.
 
 The `pd` pin powers the block down (Power-down below).
 
@@ -69,7 +69,7 @@ The values cover the four codes at tt, typ, 3.3 V and 27 C on the extracted netl
 | temperature | -40 to 125 C |
 | MOS corners | tt, ss, ff, sf, fs |
 | resistor and capacitor corners | typ, bcs, wcs |
-| input common mode | 1.65 V |
+| input common mode | 1.65 V, held within a few tens of millivolts: THD at hot corners falls steeply as it rises (at 1.70 V the code-000 THD at fast_hot_low read -60.86 dB on an earlier revision), a common mode 100 mV high misses the THD row at fast_hot_low, code 000, on the extracted netlist, and at 1.60 V the sources of the input pair fell below the headroom of M2 and MK at fast_hot_low on that revision |
 | load | 150 fF from each output to `vss` |
 | bias reference | 10 uA into `ibias` |
 | logic levels | `vss` for 0, `vdd` for 1 |

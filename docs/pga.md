@@ -6,9 +6,9 @@ The PGA is a fully differential, gm-boosted, source-degenerated pair with a 3-bi
 
 In each half the input follower M1 (48/0.5 um) carries a constant 70 uA from the PMOS source MI1. The feedback device M2 is driven from M1's drain X through the follower MF, which holds the source node S at a few ohms. MC cascodes M1, so the loop gain is set by MI1's output resistance. MK cascodes M2, so M2's output conductance does not appear in parallel with the degeneration bank. M3 and its cascode ML copy M2's current into the rhigh load RL with a ratio k of 6 fingers to 5 (M2 6/1 um in five fingers, M3 7.2/1 um in six, MK and ML 40/0.5 um), so the output branch carries 84 uA. The MOS capacitors on X set the loop's phase margin (section Loop stability). The differential gain is alpha k RL / (R + Zs), with alpha the gate-to-source gain of M1, R half the bank resistance and Zs the impedance at S. The block inverts: v(outp) - v(outn) falls when v(inp) - v(inn) rises, because the output branch of the `inp` half, MLP into RLP, drives `outn`, and that of the `inn` half drives `outp`. The gains in this document are magnitudes. The ratio, the channel length of M2 and M3, the widths of M1, MK and ML and the follower bias of four units come from the linearity work (section Linearity under mismatch).
 
-The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 11.0 kohm (1.2 times the 9.2 kohm of the first design, with the copy ratio k), the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each switched unit also has a pull-down MHU (0.3/0.45) from its node between MSA and RU to `vss`, gated by the NOR output `z` of its code bit, so a unit whose switches are off is held at `vss` rather than floating on leakage. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 whatever the pin's own high level. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
+The bank holds eight identical units, each an rhigh body RU between two triode switches MSA and MSB. At tt the switches take half of the unit's 11.0 kohm (1.2 times the 9.2 kohm of the first design, with the copy ratio k), the sizing rule of the switch-resistor segment in the primitive reference. R0's switch gates are tied to `vdd`. Each switched unit also has a pull-down MHU (0.3/0.45) from its node between MSA and RU to `vss`, gated by the NOR output `z` of its code bit, so a unit whose switches are off is held at `vss` rather than floating on leakage. Each code pin drives a NOR with `pd` followed by an inverter, both supplied from `vdd`, so every switch gate sits at `vdd` or 0 for a high level from 3.0 V up to `vdd` (section Gain-code drive ran the pins at 3.0 V on a 3.6 V supply). A high level of 1.8 V or below, as from core logic, fails: the PMOS pair of each NOR sees `vdd` less the pin level and stays on against the NMOS, so `z` stays high, the gates draw supply current through both pairs. With a high level of 1.2 or 1.5 V, code 111 gives the gain of code 000 and the supply current passes the 400 uA limit (at tt and fast_hot_high, and at slow_cold with 1.2 V); at 1.8 V the gain is right, but the supply current still rises by tens of microamps. The same holds for `pd`: driven high at 1.8 V or below it powers the block down, but the block then draws microamps in place of nanoamps. No bench of the project runs these low levels. With `pd` asserted every switch is on, the bias lines and the X, gate, source and cascode nodes are pulled to a rail, and the outputs go to `vdd` through RL.
 
-The input common mode is 1.65 V. It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners. In the first design, exploration runs (scratch decks, not committed) read a code-000 THD at fast_hot_low of -59.7 dB with a common mode of 2.0 V and -65.0 dB with 1.8 V. With the wider M1 of the revised design S sits 30 mV higher, and the common mode was lowered from 1.7 to 1.65 V, which moved the code-000 THD at fast_hot_low from -60.86 to -64.25 dB on a copy of the extracted netlist (section Linearity under mismatch). The output common mode is `vdd` - k I1 RL, about 0.47 V below `vdd` at tt. The PMOS sources IQ of the reference design were tried into the outputs and left out (section Linearity under mismatch).
+The input common mode is 1.65 V, and it must be held within a few tens of millivolts: THD at the hot corners falls steeply as it rises, and a common mode 100 mV high misses the THD row at fast_hot_low, code 000, while at 1.60 V S fell below the headroom of M2 and MK at fast_hot_low on an earlier revision (section Linearity under mismatch). It keeps M2 and MK saturated (S must stay above about 0.75 V) while limiting the switches' loss of overdrive at hot corners. In the first design, exploration runs (scratch decks, not committed) read a code-000 THD at fast_hot_low of -59.7 dB with a common mode of 2.0 V and -65.0 dB with 1.8 V. With the wider M1 of the revised design S sits 30 mV higher, and the common mode was lowered from 1.7 to 1.65 V, which moved the code-000 THD at fast_hot_low from -60.86 to -64.25 dB on a copy of the extracted netlist (section Linearity under mismatch). The output common mode is `vdd` - k I1 RL, about 0.47 V below `vdd` at tt. The PMOS sources IQ of the reference design were tried into the outputs and left out (section Linearity under mismatch).
 
 Three devices go beyond the plan, each added to meet a row in the same exploration runs. Without MC the source impedance was 52 to 56 ohm, which compresses the top step. Without MK the 000 to 001 step read 5.78 dB. MF gives the headroom for MC. The code-switched compensation capacitors MCK1 and MCK2 were added later to hold the loop's phase margin at every code (section Loop stability).
 
@@ -25,10 +25,10 @@ The follower MF (four 6/0.5 fingers on 20 uA from MIF) keeps the pole at gp high
 | pin | direction | function |
 |---|---|---|
 | `vdd`, `vss` | supply | 3.0 to 3.6 V |
-| `inp`, `inn` | input | differential input, common mode 1.65 V |
+| `inp`, `inn` | input | differential input, common mode 1.65 V held within a few tens of millivolts (section Design) |
 | `outp`, `outn` | output | differential output, 150 fF load on each, common mode `vdd` - 0.3 to 0.7 V |
-| `g0`, `g1`, `g2` | input | thermometer gain code, CMOS levels, buffered from `vdd` |
-| `pd` | input | power-down, active high |
+| `g0`, `g1`, `g2` | input | thermometer gain code, CMOS levels of `vdd`, buffered from `vdd` |
+| `pd` | input | power-down, active high, CMOS levels of `vdd` |
 | `ibias` | input | 10 uA sunk into the NMOS diode MB0, off while `pd` is high |
 
 The subcircuit is `pga` with the ports in the order above, written by `make netlist` from `blocks/pga/pga.sch` through the kit's xschemrc into `build/pga/pga.spice`.

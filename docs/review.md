@@ -53,10 +53,11 @@ The findings R18 to R24 came from a reading of the specification and the plan's 
 
 ## Third landing
 
-The findings R25 and R26 came from two runs made at the review of the third landing, on a clean clone of 21a866e. R27 came from a run of the model beside the extracted netlist.
+The findings R25 and R26 came from two runs made at the review of the third landing, on a clean clone of 21a866e. R27 and R28 came from runs beside the extracted netlist: of the model, and of the code pins and the input common mode away from their documented levels.
 
 | id | finding | state | closed by |
 |---|---|---|---|
 | R25 | CI's clean clone had no Tk for the CACE runner | closed | `.ci/run` installs python3-tk with the other Debian packages, and the README names it. The clean-clone run of `.ci/run` (`env -i` with `PATH=/usr/local/bin:/usr/bin:/bin` and an empty HOME, on a machine whose system Python had no tkinter) covers it |
 | R26 | THD was judged only with an applied three-sigma offset, which does not bound THD under full mismatch | closed | the locked row `thd_mismatch` holds THD to -60 dB in every one of 30 fixed-seed samples at `fast_hot_high`, where `benches/pga/thd.py` judges only the centred cases, since a sample carries the pair's own offset (a test holds both ways and a garbled `SIGNOFF_SEED`). On the first design `signoff run signoff/pga.toml` read a worst of -56.73 dB (sample 8), with 6 of 30 samples missing. The diagnosis put 79 to 95 % of the differential HD2 power on the threshold mismatch of M2 and its copy M3. The revised design (M2 and M3 at 1 um, a 5:4 copy, wider M1, MK and ML) met the row in all 30 samples, worst -61.83 dB, in the SIGNOFF PASS run of d95e8d2 (PGA reference, section Linearity under mismatch). The plan's target of -66 dB is missed and listed as `ganlay:pga:target:thd_mismatch` |
 | R27 | the behavioural model did not invert as the block does | closed | `views/pga_model.py` takes the gain's sign from `gain_re` of the ac bench, and `tests/test_model.py` holds the model's signed gain to the extracted netlist's at tt at each code |
+| R28 | documents allowed any code-pin high level and no common-mode tolerance | closed | the datasheet and the PGA reference give a 3.0 V high level up to `vdd`, failure at 1.8 V and below, and a common mode within tens of millivolts |
