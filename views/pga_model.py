@@ -93,7 +93,8 @@ def parameters(figures, cload, iref, vdd=3.3):
         # the magnitude from gain_db, the sense from the signed gain: the block inverts, so this is negative
         gain = 10 ** (value("ac", "gain_db") / 20)
         signed = value("ac", "gain_re")
-        if signed == 0 or abs(abs(signed) / gain - 1) > SIGN_AGREEMENT:
+        # a zero signed gain is 100 % from the gain, so this stops it too
+        if abs(abs(signed) / gain - 1) > SIGN_AGREEMENT:
             raise ModelError(f"code {code}: the signed gain {signed:.4g} does not match the gain of {value('ac', 'gain_db'):.4g} dB")
         corner = value("ac", "bw_mhz") * 1e6
         rout = value("ac", "rout_kohm") * 1e3
