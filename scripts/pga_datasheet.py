@@ -488,8 +488,9 @@ def function_lines():
         "supply). A high level of 1.8 V or below, as from core logic, fails: the PMOS pair of each gate stays on "
         "against its NMOS, so the gates draw supply current. With a high level of 1.2 or 1.5 V, code 111 gives the "
         "gain of code 000 and the supply current passes the 400 uA limit (at tt and fast_hot_high, and at slow_cold "
-        "with 1.2 V); at 1.8 V the gain is right, but the supply current still rises by tens of microamps. The same holds for `pd`: driven high at 1.8 V or below it powers the block down, but the block then "
-        "draws microamps in place of nanoamps. No bench of the project runs these low levels.", "",
+        "with 1.2 V); at 1.8 V the gain is right, but the supply current still rises by tens of microamps. The same "
+        "holds for `pd`: driven high at 1.8 V or below it powers the block down, but the block then draws microamps "
+        "in place of nanoamps. No bench of the project runs these low levels.", "",
         "The `pd` pin powers the block down (Power-down below).", ""]
 
 
